@@ -1,0 +1,68 @@
+* ------------------------------------------------------------------------------
+* output.sp  cascode output stage
+* ------------------------------------------------------------------------------
+
+.subckt rodex_output base_p base_n tap col_p col_n casc pdh vcc gnd
+
+* ------------------------------------------------------------------------------
+* Common-emitter pair, 6 Nx=5 instances a side
+* ------------------------------------------------------------------------------
+* 3.75 mA a side at 0.125 mA a unit, for output compression at -40 C
+XQp1 mid_p base_p gnd gnd npn13G2 Nx=5
+XQp2 mid_p base_p gnd gnd npn13G2 Nx=5
+XQp3 mid_p base_p gnd gnd npn13G2 Nx=5
+XQp4 mid_p base_p gnd gnd npn13G2 Nx=5
+XQp5 mid_p base_p gnd gnd npn13G2 Nx=5
+XQp6 mid_p base_p gnd gnd npn13G2 Nx=5
+XQn1 mid_n base_n gnd gnd npn13G2 Nx=5
+XQn2 mid_n base_n gnd gnd npn13G2 Nx=5
+XQn3 mid_n base_n gnd gnd npn13G2 Nx=5
+XQn4 mid_n base_n gnd gnd npn13G2 Nx=5
+XQn5 mid_n base_n gnd gnd npn13G2 Nx=5
+XQn6 mid_n base_n gnd gnd npn13G2 Nx=5
+
+* ------------------------------------------------------------------------------
+* Cascode pair
+* ------------------------------------------------------------------------------
+* same devices as the pair below, so both run at one current density
+XQcp1 col_p casc mid_p gnd npn13G2 Nx=5
+XQcp2 col_p casc mid_p gnd npn13G2 Nx=5
+XQcp3 col_p casc mid_p gnd npn13G2 Nx=5
+XQcp4 col_p casc mid_p gnd npn13G2 Nx=5
+XQcp5 col_p casc mid_p gnd npn13G2 Nx=5
+XQcp6 col_p casc mid_p gnd npn13G2 Nx=5
+XQcn1 col_n casc mid_n gnd npn13G2 Nx=5
+XQcn2 col_n casc mid_n gnd npn13G2 Nx=5
+XQcn3 col_n casc mid_n gnd npn13G2 Nx=5
+XQcn4 col_n casc mid_n gnd npn13G2 Nx=5
+XQcn5 col_n casc mid_n gnd npn13G2 Nx=5
+XQcn6 col_n casc mid_n gnd npn13G2 Nx=5
+
+* ------------------------------------------------------------------------------
+* Midpoint bleeders
+* ------------------------------------------------------------------------------
+* In power-down the cascode base rests at vccb and the pair below is off.
+* A weak bleed keeps the upper device conducting, so the midpoint sits one
+* small VBE under vccb and neither device sees 1.5 V.
+XMbleed_p mid_p pdh gnd gnd sg13_hv_nmos w=0.3u l=20u ng=1
++ as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMbleed_n mid_n pdh gnd gnd sg13_hv_nmos w=0.3u l=20u ng=1
++ as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+* ------------------------------------------------------------------------------
+* Decoupling
+* ------------------------------------------------------------------------------
+XCtap  tap  gnd cap_cmim w=36.5u l=36.5u
+XCcasc casc gnd cap_cmim w=36.5u l=36.5u
+XCvcc  vcc  gnd cap_cmim w=36.5u l=36.5u
+
+* ------------------------------------------------------------------------------
+* Wire load estimates
+* ------------------------------------------------------------------------------
+Cw_base_p base_p gnd 4f
+Cw_base_n base_n gnd 4f
+Cw_mid_p  mid_p  gnd 4f
+Cw_mid_n  mid_n  gnd 4f
+Cw_col_p  col_p  gnd 4f
+Cw_col_n  col_n  gnd 4f
+.ends rodex_output

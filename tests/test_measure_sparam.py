@@ -1,0 +1,453 @@
+# ----------------------------------------------------------------------------
+# test_measure_sparam.py: sparam and stability subcommands
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import cli
+from measure import wrdata
+
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+ROOT2 = np.sqrt(2)
+
+# 21.5, 26.5 and the ends lie outside a band in some tests on purpose
+GRID = np.array([1, 5, 10, 21.5, 22, 23, 24, 25, 26, 26.5, 40, 60]) * 1e9
+WIDE = np.array([0.5, 1, 10, 24, 40, 60, 65]) * 1e9
+
+
+@pytest.fixture(autouse=True)
+def no_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+
+def figures(capsys, *argv):
+    code = cli.main([str(arg) for arg in argv])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in captured.out.splitlines())}
+
+
+def refused(capsys, *argv):
+    code = cli.main([str(arg) for arg in argv])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert captured.out == ""
+    return captured.err
+
+
+def write_network(path, frequency, s):
+    s = np.asarray(s, dtype=complex)
+    ports = s.shape[1]
+    vectors = {f"S_{i + 1}_{j + 1}": s[:, i, j] for i in range(ports) for j in range(ports)}
+    wrdata.write(path, "frequency", frequency, vectors)
+    return path
+
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def rollett(s):
+    """K and |det S| of two-port arrays, written out from the definition."""
+    determinant = s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
+    k = ((1 - np.abs(s[..., 0, 0]) ** 2 - np.abs(s[..., 1, 1]) ** 2 + np.abs(determinant) ** 2)
+         / (2 * np.abs(s[..., 0, 1] * s[..., 1, 0])))
+    return k, np.abs(determinant)
+
+
+def s_from_y(y, z0=50.0):
+    identity = np.eye(y.shape[-1])
+    return (identity - z0 * y) @ np.linalg.inv(identity + z0 * y)
+
+
+# ----------------------------------------------------------------------------
+# Three-port builders
+# ----------------------------------------------------------------------------
+
+def as_array(value, frequency):
+    return np.broadcast_to(np.asarray(value, dtype=complex), frequency.shape)
+
+
+def balanced(frequency, gain, reflection=0.2, isolation=0.01, balance=1.0, sign=-1.0):
+    """rfin to outp and outn, outputs matched and uncoupled.
+
+    outp carries gain/sqrt2 and outn sign x balance x gain/sqrt2, so with
+    sign -1 and balance 1 the differential gain is exactly gain. The reverse
+    path is always differential, isolation in all.
+    """
+    gain, reflection, isolation, balance = (
+        as_array(value, frequency) for value in (gain, reflection, isolation, balance))
+    s = np.zeros((len(frequency), 3, 3), dtype=complex)
+    s[:, 0, 0] = reflection
+    s[:, 1, 0] = gain / ROOT2
+    s[:, 2, 0] = sign * balance * gain / ROOT2
+    s[:, 0, 1] = isolation / ROOT2
+    s[:, 0, 2] = -isolation / ROOT2
+    return s
+
+
+def k_balanced(gain, reflection, isolation):
+    return (1 - reflection ** 2 + (isolation * gain) ** 2) / (2 * isolation * gain)
+
+
+def s_from_abcd(abcd, z1, z2):
+    a, b, c, d = abcd[0, 0], abcd[0, 1], abcd[1, 0], abcd[1, 1]
+    denominator = a * z2 + b + c * z1 * z2 + d * z1
+    return np.array([
+        [(a * z2 + b - c * z1 * z2 - d * z1), 2 * (a * d - b * c) * np.sqrt(z1 * z2)],
+        [2 * np.sqrt(z1 * z2), (-a * z2 + b - c * z1 * z2 + d * z1)],
+    ]) / denominator
+
+
+def pad_into_balun():
+    """10 ohm series, 6 dB pi pad, ideal centre-tapped 1:sqrt2 balun.
+
+    Returns the two-port rfin to the 100 ohm differential output and the
+    single-ended three-port, outp = +Vd/2 and outn = -Vd/2, whose common
+    mode sees the grounded centre tap (a short).
+    """
+    series = np.array([[1, 10.0], [0, 1]])
+    shunt = np.array([[1, 0], [1 / 150, 1]])
+    middle = np.array([[1, 37.5], [0, 1]])
+    balun = np.array([[1 / ROOT2, 0], [0, ROOT2]])
+    two_port = s_from_abcd(series @ shunt @ middle @ shunt @ balun, 50.0, 100.0)
+
+    mixed = np.zeros((3, 3))
+    mixed[:2, :2] = two_port
+    mixed[2, 2] = -1
+    to_mixed = np.array([[1, 0, 0], [0, 1 / ROOT2, -1 / ROOT2], [0, 1 / ROOT2, 1 / ROOT2]])
+    three_port = to_mixed.T @ mixed @ to_mixed
+    return two_port, np.broadcast_to(three_port, (len(GRID), 3, 3))
+
+
+# ----------------------------------------------------------------------------
+# sparam: known networks
+# ----------------------------------------------------------------------------
+
+def test_pad_into_balun(capsys, tmp_path):
+    two_port, three_port = pad_into_balun()
+    result = figures(capsys, "sparam", write_network(tmp_path / "pad.txt", GRID, three_port))
+    k, delta = rollett(two_port)
+
+    assert abs(two_port[1, 0]) == pytest.approx(0.5 * 100 / 110, rel=1e-9)
+    assert result["s21_min_db"] == pytest.approx(db(two_port[1, 0]), abs=1e-5)
+    assert result["s11_max_db"] == pytest.approx(db(10 / 110), abs=1e-5)
+    assert result["k_dm_min"] == pytest.approx(k, rel=1e-5)
+    assert result["delta_dm_max"] == pytest.approx(delta, rel=1e-5)
+    assert result["imbalance_db"] == pytest.approx(0, abs=1e-6)
+
+
+def test_non_reciprocal_amplifier_and_transposed_file(capsys, tmp_path):
+    s = balanced(GRID, gain=8.0)
+    forward = figures(capsys, "sparam", write_network(tmp_path / "forward.txt", GRID, s))
+    assert forward["s21_min_db"] == pytest.approx(db(8.0), abs=1e-5)
+    assert forward["s11_max_db"] == pytest.approx(db(0.2), abs=1e-5)
+    assert forward["k_dm_min"] == pytest.approx(k_balanced(8.0, 0.2, 0.01), rel=1e-6)
+    assert forward["delta_dm_max"] == pytest.approx(0.08, rel=1e-6)
+
+    # Drive and response swapped: S21 becomes the isolation, K and delta
+    # are symmetric in S12 and S21 and stay.
+    reverse = figures(capsys, "sparam",
+                      write_network(tmp_path / "reverse.txt", GRID, s.transpose(0, 2, 1)))
+    assert reverse["s21_min_db"] == pytest.approx(db(0.01), abs=1e-5)
+    assert reverse["k_dm_min"] == pytest.approx(forward["k_dm_min"], rel=1e-6)
+    assert reverse["delta_dm_max"] == pytest.approx(forward["delta_dm_max"], rel=1e-6)
+
+
+def test_output_phase_and_polarity(capsys, tmp_path):
+    anti = balanced(GRID, gain=4.0, balance=0.5, sign=-1.0)
+    same = balanced(GRID, gain=4.0, balance=0.5, sign=+1.0)
+    anti_figures = figures(capsys, "sparam", write_network(tmp_path / "anti.txt", GRID, anti))
+    same_figures = figures(capsys, "sparam", write_network(tmp_path / "same.txt", GRID, same))
+    assert anti_figures["s21_min_db"] == pytest.approx(db(4.0 * 0.75), abs=1e-5)
+    assert same_figures["s21_min_db"] == pytest.approx(db(4.0 * 0.25), abs=1e-5)
+    assert anti_figures["imbalance_db"] == pytest.approx(db(2.0), abs=1e-5)
+    assert same_figures["imbalance_db"] == pytest.approx(db(2.0), abs=1e-5)
+
+    # outp and outn exchanged only flips the sign of the differential port
+    swapped = anti[:, [0, 2, 1]][:, :, [0, 2, 1]]
+    swapped_figures = figures(capsys, "sparam",
+                              write_network(tmp_path / "swapped.txt", GRID, swapped))
+    assert swapped_figures == pytest.approx(anti_figures, rel=1e-6)
+
+
+def test_ngspice_amplifier(capsys):
+    path = CASES / "amplifier_sparam.txt"
+    frequency = np.arange(1, 61) * 1e9
+    y = np.zeros((len(frequency), 3, 3), dtype=complex)
+    y[:, 0, 0] = 1 / 100 + 1 / 2000
+    y[:, 0, 1] = -1 / 2000
+    y[:, 1, 0] = -0.02 - 1 / 2000
+    y[:, 1, 1] = 1 / 200 + 1 / 2000 + 2j * np.pi * frequency * 50e-15
+    y[:, 2, 0] = 0.018
+    y[:, 2, 2] = 1 / 200
+    s = s_from_y(y)
+
+    table = wrdata.read(str(path), "frequency")
+    assert np.allclose(table.complex("S_2_1"), s[:, 1, 0], rtol=1e-6)
+    assert np.allclose(table.complex("S_1_2"), s[:, 0, 1], rtol=1e-6)
+
+    differential = np.empty((len(frequency), 2, 2), dtype=complex)
+    differential[:, 0, 0] = s[:, 0, 0]
+    differential[:, 0, 1] = (s[:, 0, 1] - s[:, 0, 2]) / ROOT2
+    differential[:, 1, 0] = (s[:, 1, 0] - s[:, 2, 0]) / ROOT2
+    differential[:, 1, 1] = (s[:, 1, 1] - s[:, 1, 2] - s[:, 2, 1] + s[:, 2, 2]) / 2
+    k, delta = rollett(differential)
+    band = (frequency >= 22e9) & (frequency <= 26e9)
+
+    result = figures(capsys, "sparam", path)
+    assert result["s21_min_db"] == pytest.approx(db(differential[band, 1, 0]).min(), abs=1e-4)
+    assert result["s11_max_db"] == pytest.approx(db(s[band, 0, 0]).max(), abs=1e-4)
+    assert result["k_dm_min"] == pytest.approx(k.min(), rel=1e-4)
+    assert result["delta_dm_max"] == pytest.approx(delta.max(), rel=1e-4)
+    imbalance = np.abs(db(s[band, 1, 0]) - db(s[band, 2, 0])).max()
+    assert result["imbalance_db"] == pytest.approx(imbalance, abs=1e-4)
+    assert result["imbalance_db"] > 0.5
+
+
+# ----------------------------------------------------------------------------
+# sparam: worst point at either band edge
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge, outside", [(22e9, 21.5e9), (26e9, 26.5e9)])
+def test_signal_band_edges(capsys, tmp_path, edge, outside):
+    gain = np.full(len(GRID), 8.0)
+    reflection = np.full(len(GRID), 0.1)
+    balance = np.ones(len(GRID))
+    gain[GRID == edge], gain[GRID == outside] = 6.0, 2.0
+    reflection[GRID == edge], reflection[GRID == outside] = 0.3, 0.9
+    balance[GRID == edge], balance[GRID == outside] = 0.8, 0.5
+
+    s = balanced(GRID, gain=gain, reflection=reflection, balance=balance)
+    result = figures(capsys, "sparam", write_network(tmp_path / "edge.txt", GRID, s))
+    assert result["s21_min_db"] == pytest.approx(db(6.0 * 0.9), abs=1e-5)
+    assert result["s11_max_db"] == pytest.approx(db(0.3), abs=1e-5)
+    assert result["imbalance_db"] == pytest.approx(-db(0.8), abs=1e-5)
+
+
+@pytest.mark.parametrize("edge", [1e9, 60e9])
+def test_stability_band_edges(capsys, tmp_path, edge):
+    isolation = np.where(GRID == edge, 0.05, 0.01)
+    s = balanced(GRID, gain=8.0, isolation=isolation)
+    result = figures(capsys, "sparam", write_network(tmp_path / "edge.txt", GRID, s))
+    assert result["k_dm_min"] == pytest.approx(k_balanced(8.0, 0.2, 0.05), rel=1e-6)
+    assert result["k_dm_min"] == pytest.approx(1.4, rel=1e-6)
+    assert result["delta_dm_max"] == pytest.approx(0.4, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# sparam: refused input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("grid, message", [
+    (np.array([2, 10, 22, 24, 26, 60]) * 1e9, "does not cover 1 to 60 GHz"),
+    (np.array([1, 10, 22, 24, 26, 59]) * 1e9, "does not cover 1 to 60 GHz"),
+    (np.array([1, 10, 22, 24, 25.9]) * 1e9, "does not cover 22 to 26 GHz"),
+    (np.array([1, 21, 24, 27, 60]) * 1e9, "1 of the 3 points needed from 22 to 26 GHz"),
+])
+def test_band_refused(capsys, tmp_path, grid, message):
+    path = write_network(tmp_path / "band.txt", grid, balanced(grid, gain=8.0))
+    assert message in refused(capsys, "sparam", path)
+
+
+def test_missing_and_wrong_vectors_refused(capsys, tmp_path):
+    s = balanced(GRID, gain=8.0)
+    vectors = {f"S_{i + 1}_{j + 1}": s[:, i, j] for i in range(3) for j in range(3)}
+
+    missing = dict(vectors)
+    del missing["S_3_1"]
+    wrdata.write(tmp_path / "missing.txt", "frequency", GRID, missing)
+    assert "no vector named S_3_1" in refused(capsys, "sparam", tmp_path / "missing.txt")
+
+    real = dict(vectors, S_2_1=s[:, 1, 0].real)
+    wrdata.write(tmp_path / "real.txt", "frequency", GRID, real)
+    assert "S_2_1 is real" in refused(capsys, "sparam", tmp_path / "real.txt")
+
+    four = np.zeros((len(GRID), 4, 4), dtype=complex)
+    four[:, :3, :3] = s
+    path = write_network(tmp_path / "four.txt", GRID, four)
+    assert "a 3-port is expected" in refused(capsys, "sparam", path)
+
+
+def test_no_transmission_refused(capsys, tmp_path):
+    even = balanced(GRID, gain=8.0, sign=+1.0)
+    path = write_network(tmp_path / "even.txt", GRID, even)
+    assert "differential S21 is exactly zero" in refused(capsys, "sparam", path)
+
+    deaf = balanced(GRID, gain=8.0, isolation=1e-7)
+    path = write_network(tmp_path / "deaf.txt", GRID, deaf)
+    error = refused(capsys, "sparam", path)
+    assert "-121.9 dB" in error and "Rollett K is undefined" in error
+
+
+# ----------------------------------------------------------------------------
+# stability: stages from half circuits
+# ----------------------------------------------------------------------------
+
+def half_circuit(frequency, gm, base, collector, feedback, feedback_cap=0.0):
+    """Nodal Y of one half (base, collector): gm, shunts and RC feedback."""
+    gm = as_array(gm, frequency)
+    feedback_y = 1 / feedback + 2j * np.pi * frequency * feedback_cap
+    y = np.empty((len(frequency), 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / base + feedback_y
+    y[:, 0, 1] = -feedback_y
+    y[:, 1, 0] = gm - feedback_y
+    y[:, 1, 1] = 1 / collector + feedback_y
+    return y
+
+
+def stage(frequency, gm, base, collector, feedback, cross_base, cross_collector,
+          feedback_cap=0.0):
+    """Four-port S (base p, base n, collector p, collector n) and the
+    expected (K, delta) of each mode, taken from its half circuit."""
+    half = half_circuit(frequency, gm, base, collector, feedback, feedback_cap)
+    y = np.zeros((len(frequency), 4, 4), dtype=complex)
+    for side in ([0, 2], [1, 3]):
+        for row in range(2):
+            for column in range(2):
+                y[:, side[row], side[column]] = half[:, row, column]
+    for first, second, resistance in ((0, 1, cross_base), (2, 3, cross_collector)):
+        y[:, first, first] += 1 / resistance
+        y[:, second, second] += 1 / resistance
+        y[:, first, second] -= 1 / resistance
+        y[:, second, first] -= 1 / resistance
+
+    # the midpoint of a cross element is a virtual ground in the differential mode
+    differential = half_circuit(frequency, gm, 1 / (1 / base + 2 / cross_base),
+                                1 / (1 / collector + 2 / cross_collector), feedback, feedback_cap)
+    common = half
+    return s_from_y(y), rollett(s_from_y(differential)), rollett(s_from_y(common))
+
+
+def expected(mode):
+    k, delta = mode
+    return k.min(), delta.max()
+
+
+def test_ngspice_stage(capsys):
+    frequency = np.linspace(1e9, 60e9, 14)
+    s, differential, common = stage(frequency, 0.04, 100, 300, 1000, 400, 250,
+                                    feedback_cap=10e-15)
+    path = CASES / "stability_stage.txt"
+    table = wrdata.read(str(path), "frequency")
+    assert np.allclose(table.complex("S_3_1"), s[:, 2, 0], rtol=1e-6)
+    assert np.allclose(table.complex("S_4_1"), s[:, 3, 0], rtol=1e-6, atol=1e-9)
+
+    result = figures(capsys, "stability", path)
+    k_dm, delta_dm = expected(differential)
+    k_cm, delta_cm = expected(common)
+    assert result["k_dm_min"] == pytest.approx(k_dm, rel=1e-5)
+    assert result["delta_dm_max"] == pytest.approx(delta_dm, rel=1e-5)
+    assert result["k_cm_min"] == pytest.approx(k_cm, rel=1e-5)
+    assert result["delta_cm_max"] == pytest.approx(delta_cm, rel=1e-5)
+    assert result["k_dm_min_stage"] == result["k_dm_min"]
+    assert result["delta_cm_max_stage"] == result["delta_cm_max"]
+    assert abs(k_dm - k_cm) > 1
+
+
+def test_ngspice_balun_common_mode_refused(capsys):
+    error = refused(capsys, "stability", CASES / "stability_stage.txt",
+                    CASES / "stability_balun.txt")
+    assert "stability_balun.txt common mode" in error
+    assert "Rollett K is undefined" in error
+
+
+def test_ideal_balun_common_mode_refused(capsys, tmp_path):
+    # Each base drives both collectors equally and in anti-phase, so only
+    # the differential mode is transmitted, in both directions.
+    a, r = 0.6, 0.1
+    s = np.zeros((len(GRID), 4, 4), dtype=complex)
+    for port in range(4):
+        s[:, port, port] = r
+    for base, collector, sign in ((0, 2, 1), (0, 3, -1), (1, 2, -1), (1, 3, 1)):
+        s[:, collector, base] = sign * a / 2
+        s[:, base, collector] = sign * a / 20
+    error = refused(capsys, "stability", write_network(tmp_path / "ideal.txt", GRID, s))
+    assert "common mode: |S12 x S21| is zero" in error
+
+
+def test_worst_stage_first_or_last(capsys, tmp_path):
+    # input: the lower differential K, output: the lower common-mode K
+    first = stage(GRID, 0.05, 100, 300, 1000, 3000, 3000)
+    second = stage(GRID, 0.08, 100, 300, 500, 100, 100)
+    input_path = write_network(tmp_path / "stability_input.txt", GRID, first[0])
+    output_path = write_network(tmp_path / "stability_output.txt", GRID, second[0])
+    assert expected(first[1])[0] < expected(second[1])[0]
+    assert expected(first[2])[0] > expected(second[2])[0]
+    assert expected(first[1])[1] != expected(second[1])[1]
+
+    forward = figures(capsys, "stability", input_path, output_path)
+    backward = figures(capsys, "stability", output_path, input_path)
+    assert forward == backward
+
+    for stage_name, modes in (("input", first), ("output", second)):
+        k_dm, delta_dm = expected(modes[1])
+        k_cm, delta_cm = expected(modes[2])
+        assert forward[f"k_dm_min_{stage_name}"] == pytest.approx(k_dm, rel=1e-5)
+        assert forward[f"delta_dm_max_{stage_name}"] == pytest.approx(delta_dm, rel=1e-5)
+        assert forward[f"k_cm_min_{stage_name}"] == pytest.approx(k_cm, rel=1e-5)
+        assert forward[f"delta_cm_max_{stage_name}"] == pytest.approx(delta_cm, rel=1e-5)
+
+    assert forward["k_dm_min"] == forward["k_dm_min_input"]
+    assert forward["k_cm_min"] == forward["k_cm_min_output"]
+    assert forward["delta_dm_max"] == max(forward["delta_dm_max_input"],
+                                          forward["delta_dm_max_output"])
+    assert forward["delta_cm_max"] == max(forward["delta_cm_max_input"],
+                                          forward["delta_cm_max_output"])
+
+
+@pytest.mark.parametrize("edge", [1e9, 60e9])
+def test_stage_band_edges(capsys, tmp_path, edge):
+    # the strongest gm, so the lowest K, sits on a band edge, and a still
+    # stronger one just outside the band must be ignored
+    outside = 0.5e9 if edge == 1e9 else 65e9
+    gm = np.where(WIDE == edge, 0.2, np.where(WIDE == outside, 0.5, 0.05))
+    s, differential, common = stage(WIDE, gm, 100, 300, 1000, 400, 250)
+    result = figures(capsys, "stability", write_network(tmp_path / "edge.txt", WIDE, s))
+    inside = (WIDE >= 1e9) & (WIDE <= 60e9)
+    at_edge = WIDE == edge
+    assert result["k_dm_min"] == pytest.approx(differential[0][at_edge][0], rel=1e-5)
+    assert result["k_dm_min"] == pytest.approx(differential[0][inside].min(), rel=1e-5)
+    assert result["k_cm_min"] == pytest.approx(common[0][at_edge][0], rel=1e-5)
+    assert result["delta_cm_max"] == pytest.approx(common[1][inside].max(), rel=1e-5)
+    assert result["k_dm_min"] > differential[0].min()
+
+
+def test_stage_port_order(capsys, tmp_path):
+    s = stage(GRID, 0.08, 100, 300, 500, 300, 250)[0]
+    right = figures(capsys, "stability", write_network(tmp_path / "right.txt", GRID, s))
+
+    # Collector pair first swaps S12 and S21 of each mode, to which K and
+    # delta are blind, so the figures stay.
+    pairs = s[:, [2, 3, 0, 1]][:, :, [2, 3, 0, 1]]
+    turned = figures(capsys, "stability", write_network(tmp_path / "turned.txt", GRID, pairs))
+    assert turned["k_dm_min_turned"] == pytest.approx(right["k_dm_min_right"], rel=1e-6)
+    assert turned["k_cm_min_turned"] == pytest.approx(right["k_cm_min_right"], rel=1e-6)
+
+    # A file in the order base p, collector p, base n, collector n pairs the
+    # wrong ports and must not give the same answer.
+    interleaved = s[:, [0, 2, 1, 3]][:, :, [0, 2, 1, 3]]
+    wrong = figures(capsys, "stability",
+                    write_network(tmp_path / "wrong.txt", GRID, interleaved))
+    assert wrong["k_dm_min"] != pytest.approx(right["k_dm_min"], rel=1e-3)
+
+
+def test_stage_names_and_refusals(capsys, tmp_path):
+    s = stage(GRID, 0.08, 100, 300, 500, 300, 250)[0]
+    first = write_network(tmp_path / "stability_gain.txt", GRID, s)
+    (tmp_path / "other").mkdir()
+    second = write_network(tmp_path / "other" / "stability_gain.txt", GRID, s)
+    assert "second file for stage 'gain'" in refused(capsys, "stability", first, second)
+
+    odd = write_network(tmp_path / "stability-gain.txt", GRID, s)
+    assert "cannot name a figure" in refused(capsys, "stability", odd)
+
+    short = write_network(tmp_path / "short.txt", GRID[GRID <= 40e9], s[GRID <= 40e9])
+    assert "does not cover 1 to 60 GHz" in refused(capsys, "stability", first, short)
+
+    three = write_network(tmp_path / "three.txt", GRID, s[:, :3, :3])
+    assert "no vector named S_1_4" in refused(capsys, "stability", three)
