@@ -1,0 +1,217 @@
+* Rodex wake-up bench
+* ------------------------------------------------------------------------------
+* wakeup.sp  enable, active and power-down currents and voltages
+* ------------------------------------------------------------------------------
+
+.include ../circuit/transformers.sp
+.include ../circuit/rodex.sp
+
+Xdut rfin outp outn pd iref vcc1 vcc2 vcc3 vccb 0 rodex
+
+* ------------------------------------------------------------------------------
+* Source and load
+* ------------------------------------------------------------------------------
+Rs   rfin 0    50
+Rl   outp outn 100
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and power-down
+* ------------------------------------------------------------------------------
+Vcc1 vcc1 0 {vdd}
+Vcc2 vcc2 0 {vdd}
+Vcc3 vcc3 0 {vdd}
+Vccb vccb 0 {vdd}
+
+* PTAT reference, 1 mA at 27 C, sunk by the macro
+Bref 0 iref I=1m*(temper+273.15)/300.15
+Rref 0 iref 1meg
+
+* corner temperature as a voltage, for the reference in .control
+Btemp celsius 0 V=temper
+Rtemp celsius 0 1meg
+
+* held, enable at 20 ns, 1 us active, power-down at 1020 ns, 200 ns held
+Vpd  pd_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 1020n 0 1020.1n {vdd})
+Rpd  pd_drive pd 1k
+
+.control
+set num_threads=1
+
+* The stage collectors are ports of rodex_chain and appear as xdut.col*. Every
+* other net sits inside it, under xdut.xchain.
+
+* ------------------------------------------------------------------------------
+* Saved nets
+* ------------------------------------------------------------------------------
+save i(vcc1) i(vcc2) i(vcc3) i(vccb) v(vcc1) v(iref) v(celsius) v(pd)
+save v(xdut.col1_p) v(xdut.col1_n) v(xdut.xchain.emit1_a) v(xdut.xchain.emit1_b)
+save v(xdut.col2_p) v(xdut.col2_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n)
+save v(xdut.col3_p) v(xdut.col3_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
+save v(xdut.xchain.tap1) v(xdut.xchain.tap2) v(xdut.xchain.tap3) v(xdut.xchain.casc2) v(xdut.xchain.casc3)
+save v(xdut.xchain.fed) v(xdut.xchain.xinput.fed_sw) v(xdut.xchain.feed_gate) v(xdut.xchain.pdh)
+save v(xdut.xchain.xbias.refcol) v(xdut.xchain.xbias.refbase)
+save v(xdut.xchain.xbias.low2) v(xdut.xchain.xbias.low3)
+save v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.emit3)
+save v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.emit6)
+save v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.emit8)
+save v(xdut.xchain.xbias.sw1) v(xdut.xchain.xbias.sw2) v(xdut.xchain.xbias.sw3)
+save v(xdut.xchain.xbias.sw4) v(xdut.xchain.xbias.sw5) v(xdut.xchain.xbias.sw6)
+save v(xdut.xchain.xbias.sw7) v(xdut.xchain.xbias.sw8)
+
+tran 0.1n 1220n 0 0.5n
+
+* ------------------------------------------------------------------------------
+* Stage currents
+* ------------------------------------------------------------------------------
+let i1 = -i(vcc1)
+let i2 = -i(vcc2)
+let i3 = -i(vcc3)
+let ib = -i(vccb)
+let iall = i1 + i2 + i3 + ib
+
+meas tran iset1 avg i1 from=990n to=1015n
+meas tran iset2 avg i2 from=990n to=1015n
+meas tran iset3 avg i3 from=990n to=1015n
+meas tran isetb avg ib from=990n to=1015n
+meas tran iwake1 find i1 at=120n
+meas tran iwake2 find i2 at=120n
+meas tran iwake3 find i3 at=120n
+
+let error1 = abs(i1 - iset1) / iset1
+let error2 = abs(i2 - iset2) / iset2
+let error3 = abs(i3 - iset3) / iset3
+meas tran tlast1 when error1=0.02 cross=last from=20n to=1015n
+meas tran tlast2 when error2=0.02 cross=last from=20n to=1015n
+meas tran tlast3 when error3=0.02 cross=last from=20n to=1015n
+
+* ------------------------------------------------------------------------------
+* Reference and power
+* ------------------------------------------------------------------------------
+meas tran celsius find v(celsius) at=1000n
+meas tran viref avg v(iref) from=990n to=1015n
+let iref_t = 1m * (celsius + 273.15) / 300.15
+let power = v(vcc1) * iall
+meas tran pset avg power from=990n to=1015n
+
+meas tran ipd_start avg iall from=5n to=19n
+meas tran ipd_end avg iall from=1200n to=1220n
+
+* ------------------------------------------------------------------------------
+* Collector-emitter voltages
+* ------------------------------------------------------------------------------
+let vce_in_p  = v(xdut.col1_p) - v(xdut.xchain.emit1_b)
+let vce_in_n  = v(xdut.col1_n) - v(xdut.xchain.emit1_a)
+let vce_ce2_p = v(xdut.xchain.xgain.mid_p)
+let vce_ce2_n = v(xdut.xchain.xgain.mid_n)
+let vce_cc2_p = v(xdut.col2_p) - v(xdut.xchain.xgain.mid_p)
+let vce_cc2_n = v(xdut.col2_n) - v(xdut.xchain.xgain.mid_n)
+let vce_ce3_p = v(xdut.xchain.xoutput.mid_p)
+let vce_ce3_n = v(xdut.xchain.xoutput.mid_n)
+let vce_cc3_p = v(xdut.col3_p) - v(xdut.xchain.xoutput.mid_p)
+let vce_cc3_n = v(xdut.col3_n) - v(xdut.xchain.xoutput.mid_n)
+let vce_ref   = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit1)
+let vce_ref2  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit2)
+let vce_ref3  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit3)
+let vce_ref4  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit4)
+let vce_ref5  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit5)
+let vce_ref6  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit6)
+let vce_ref7  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit7)
+let vce_ref8  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit8)
+
+let peak_in  = max(vecmax(vce_in_p),  vecmax(vce_in_n))
+let peak_ce2 = max(vecmax(vce_ce2_p), vecmax(vce_ce2_n))
+let peak_cc2 = max(vecmax(vce_cc2_p), vecmax(vce_cc2_n))
+let peak_ce3 = max(vecmax(vce_ce3_p), vecmax(vce_ce3_n))
+let peak_cc3 = max(vecmax(vce_cc3_p), vecmax(vce_cc3_n))
+let peak_ref12 = max(vecmax(vce_ref),  vecmax(vce_ref2))
+let peak_ref34 = max(vecmax(vce_ref3), vecmax(vce_ref4))
+let peak_ref56 = max(vecmax(vce_ref5), vecmax(vce_ref6))
+let peak_ref78 = max(vecmax(vce_ref7), vecmax(vce_ref8))
+let peak_ref = max(max(peak_ref12, peak_ref34), max(peak_ref56, peak_ref78))
+let peak_all = max(max(peak_in, peak_ref), max(max(peak_ce2, peak_cc2), max(peak_ce3, peak_cc3)))
+
+meas tran vce_in_on  avg vce_in_p  from=990n to=1015n
+meas tran vce_ce2_on avg vce_ce2_p from=990n to=1015n
+meas tran vce_cc2_on avg vce_cc2_p from=990n to=1015n
+meas tran vce_ce3_on avg vce_ce3_p from=990n to=1015n
+meas tran vce_cc3_on avg vce_cc3_p from=990n to=1015n
+meas tran vce_ref_on avg vce_ref   from=990n to=1015n
+meas tran casc2_on   avg v(xdut.xchain.casc2) from=990n to=1015n
+meas tran casc3_on   avg v(xdut.xchain.casc3) from=990n to=1015n
+
+* ------------------------------------------------------------------------------
+* Series switches when on
+* ------------------------------------------------------------------------------
+let vds_feed = v(vcc1) - v(xdut.xchain.xinput.fed_sw)
+meas tran vfeed avg vds_feed from=990n to=1015n
+meas tran vemit1 avg v(xdut.xchain.xbias.sw1) from=990n to=1015n
+meas tran vemit8 avg v(xdut.xchain.xbias.sw8) from=990n to=1015n
+meas tran vlow2 avg v(xdut.xchain.xbias.low2) from=990n to=1015n
+meas tran vlow3 avg v(xdut.xchain.xbias.low3) from=990n to=1015n
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let wake1 = abs(iwake1 - iset1) / iset1 * 100
+let wake2 = abs(iwake2 - iset2) / iset2 * 100
+let wake3 = abs(iwake3 - iset3) / iset3 * 100
+let settle_error = max(wake1, max(wake2, wake3))
+let pd_current = max(ipd_start, ipd_end) * 1e6
+let power_total = (pset + iref_t * viref) * 1e3
+
+echo settle_error_pct = $&settle_error
+echo pd_current_ua = $&pd_current
+echo power_mw = $&power_total
+echo vce_peak_v = $&peak_all
+
+let t_settle_1 = (tlast1 - 20n) * 1e9
+let t_settle_2 = (tlast2 - 20n) * 1e9
+let t_settle_3 = (tlast3 - 20n) * 1e9
+echo t_settle_ns_1 = $&t_settle_1
+echo t_settle_ns_2 = $&t_settle_2
+echo t_settle_ns_3 = $&t_settle_3
+
+let ratio1 = iset1 / (6.0 * iref_t)
+let ratio2 = iset2 / (3.5 * iref_t)
+let ratio3 = iset3 / (7.5 * iref_t)
+echo i_ratio_1 = $&ratio1
+echo i_ratio_2 = $&ratio2
+echo i_ratio_3 = $&ratio3
+
+let stage1_ma = iset1 * 1e3
+let stage2_ma = iset2 * 1e3
+let stage3_ma = iset3 * 1e3
+let bias_ma = isetb * 1e3
+let pd_start_ua = ipd_start * 1e6
+let pd_end_ua = ipd_end * 1e6
+echo stage1_ma = $&stage1_ma
+echo stage2_ma = $&stage2_ma
+echo stage3_ma = $&stage3_ma
+echo vccb_ma = $&bias_ma
+echo pd_start_ua = $&pd_start_ua
+echo pd_end_ua = $&pd_end_ua
+
+let feed_mv = vfeed * 1e3
+let emit_mv = max(vemit1, vemit8) * 1e3
+let divider_mv = max(vlow2, vlow3) * 1e3
+echo vds_feed_mv = $&feed_mv
+echo vds_emitter_mv = $&emit_mv
+echo vds_divider_mv = $&divider_mv
+
+echo vce_input_v = $&vce_in_on
+echo vce_gain_ce_v = $&vce_ce2_on
+echo vce_gain_cascode_v = $&vce_cc2_on
+echo vce_output_ce_v = $&vce_ce3_on
+echo vce_output_cascode_v = $&vce_cc3_on
+echo vce_reference_v = $&vce_ref_on
+echo casc2_v = $&casc2_on
+echo casc3_v = $&casc3_on
+echo vce_peak_input_v = $&peak_in
+echo vce_peak_gain_ce_v = $&peak_ce2
+echo vce_peak_gain_cascode_v = $&peak_cc2
+echo vce_peak_output_ce_v = $&peak_ce3
+echo vce_peak_output_cascode_v = $&peak_cc3
+echo vce_peak_reference_v = $&peak_ref
+.endc
+
+.end

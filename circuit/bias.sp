@@ -1,0 +1,158 @@
+* ------------------------------------------------------------------------------
+* bias.sp  Rodex bias generator and power-down control
+* ------------------------------------------------------------------------------
+
+.subckt rodex_bias iref pd vccb tap1 tap2 tap3 casc2 casc3 feed_gate pdh gnd
+
+* ------------------------------------------------------------------------------
+* Reference, eight Nx=1 devices at 0.125 mA
+* ------------------------------------------------------------------------------
+* The iref pin is the mirror node. Its current reaches the collectors through
+* Rcol, so refcol sits about 1 mV under iref. Stage 1 is fed from iref, because
+* its emitters return through the emitter winding, and stages 2 and 3 from
+* refcol, because their emitters are grounded. Both offsets are IR drops of
+* the PTAT reference, so each ratio holds over temperature.
+XQr1 refcol refbase emit1 gnd npn13G2 Nx=1
+XQr2 refcol refbase emit2 gnd npn13G2 Nx=1
+XQr3 refcol refbase emit3 gnd npn13G2 Nx=1
+XQr4 refcol refbase emit4 gnd npn13G2 Nx=1
+XQr5 refcol refbase emit5 gnd npn13G2 Nx=1
+XQr6 refcol refbase emit6 gnd npn13G2 Nx=1
+XQr7 refcol refbase emit7 gnd npn13G2 Nx=1
+XQr8 refcol refbase emit8 gnd npn13G2 Nx=1
+
+* base copy, sized so the reference base current also makes up for the stage
+* base currents drawn from iref (18 VT / Iref over the scaled base resistors)
+XRbase iref   refbase gnd rppd w=2u   l=26.4u
+XRcol  iref   refcol  gnd rppd w=200u l=0.5u
+
+* emitter copies, about 10 ohm with the switch against 16 ohm for the winding
+* scaled to one unit. The shortfall offsets the 2.5% that the pair gains from
+* its higher VCE, and Rcol is set to match for stages 2 and 3.
+XRe1   emit1  sw1     gnd rppd w=20u  l=0.3u
+XRe2   emit2  sw2     gnd rppd w=20u  l=0.3u
+XRe3   emit3  sw3     gnd rppd w=20u  l=0.3u
+XRe4   emit4  sw4     gnd rppd w=20u  l=0.3u
+XRe5   emit5  sw5     gnd rppd w=20u  l=0.3u
+XRe6   emit6  sw6     gnd rppd w=20u  l=0.3u
+XRe7   emit7  sw7     gnd rppd w=20u  l=0.3u
+XRe8   emit8  sw8     gnd rppd w=20u  l=0.3u
+
+* emitter switches, about 3 ohm each so the drop stays under 1 mV
+XMe1 sw1 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
++ as=300p ad=300p ps=1200u pd=1200u
+XMe2 sw2 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
++ as=300p ad=300p ps=1200u pd=1200u
+XMe3 sw3 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
++ as=300p ad=300p ps=1200u pd=1200u
+XMe4 sw4 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
++ as=300p ad=300p ps=1200u pd=1200u
+XMe5 sw5 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
++ as=300p ad=300p ps=1200u pd=1200u
+XMe6 sw6 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
++ as=300p ad=300p ps=1200u pd=1200u
+XMe7 sw7 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
++ as=300p ad=300p ps=1200u pd=1200u
+XMe8 sw8 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
++ as=300p ad=300p ps=1200u pd=1200u
+
+* ------------------------------------------------------------------------------
+* Base lines
+* ------------------------------------------------------------------------------
+* N x Rb is the same for the three stages, less half the base winding
+XRb1 iref   tap1 gnd rppd w=2u l=3.58u
+XRb2 refcol tap2 gnd rppd w=2u l=6.32u
+XRb3 refcol tap3 gnd rppd w=2u l=2.80u
+
+* ------------------------------------------------------------------------------
+* Cascode dividers
+* ------------------------------------------------------------------------------
+XRu2 vccb  casc2 gnd rppd w=2u l=4.9u
+XRl2 casc2 low2  gnd rppd w=2u l=109.7u
+XMl2 low2  en    gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4
++ as=12p ad=12p ps=48u pd=48u
+
+XRu3 vccb  casc3 gnd rppd w=2u l=4.9u
+XRl3 casc3 low3  gnd rppd w=2u l=109.7u
+XMl3 low3  en    gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4
++ as=12p ad=12p ps=48u pd=48u
+
+* ------------------------------------------------------------------------------
+* Power-down inverters
+* ------------------------------------------------------------------------------
+XMi1p en  pd  vccb vccb sg13_hv_pmos w=80u l=0.45u ng=8
++ as=24p ad=24p ps=96u pd=96u
+XMi1n en  pd  gnd  gnd  sg13_hv_nmos w=40u l=0.45u ng=4
++ as=12p ad=12p ps=48u pd=48u
+
+XMi2p pdf en  vccb vccb sg13_hv_pmos w=40u l=0.45u ng=4
++ as=12p ad=12p ps=48u pd=48u
+XMi2n pdf en  gnd  gnd  sg13_hv_nmos w=20u l=0.45u ng=2
++ as=6p  ad=6p  ps=24u pd=24u
+
+* third stage drives the 16 pF of emitter switch gates, so en stays light and
+* on power-down the feed opens and the shunts close before the emitters open
+XMi3p engate pdf vccb vccb sg13_hv_pmos w=160u l=0.45u ng=16
++ as=48p ad=48p ps=192u pd=192u
+XMi3n engate pdf gnd  gnd  sg13_hv_nmos w=80u  l=0.45u ng=8
++ as=24p ad=24p ps=96u  pd=96u
+
+* ------------------------------------------------------------------------------
+* Shunts
+* ------------------------------------------------------------------------------
+XMsi  iref pdf gnd gnd sg13_hv_nmos w=100u l=0.45u ng=10
++ as=30p ad=30p ps=120u pd=120u
+XMst1 tap1 pdf gnd gnd sg13_hv_nmos w=10u  l=0.45u ng=2
++ as=3p  ad=3p  ps=14u  pd=14u
+XMst2 tap2 pdf gnd gnd sg13_hv_nmos w=10u  l=0.45u ng=2
++ as=3p  ad=3p  ps=14u  pd=14u
+XMst3 tap3 pdf gnd gnd sg13_hv_nmos w=10u  l=0.45u ng=2
++ as=3p  ad=3p  ps=14u  pd=14u
+
+* ------------------------------------------------------------------------------
+* Power-down high level for the fed shunt and midpoint bleeders
+* ------------------------------------------------------------------------------
+* A full-swing gate would run each bleeder at about 0.5 uA. Instead a weak
+* PMOS feeds two bleeder-sized diodes, so each bleeder mirrors half of its
+* current. The limiter's gate is grounded rather than on en, because its gate
+* capacitance would kick pdh below ground on power-down. The kick capacitor
+* from pdf lifts pdh at once, and the diodes then settle it over a few us.
+XMhs  hold  en  vccb vccb sg13_hv_pmos w=0.5u l=0.45u ng=1
++ as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XMhl  pdh   gnd hold vccb sg13_hv_pmos w=0.3u l=80u   ng=1
++ as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMhn  pdh   engate gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
++ as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMhd1 pdh   pdh gnd  gnd  sg13_hv_nmos w=0.3u l=20u   ng=1
++ as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XMhd2 pdh   pdh gnd  gnd  sg13_hv_nmos w=0.3u l=20u   ng=1
++ as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XCkick pdf  pdh cap_cmim w=11.5u l=11.5u
+
+* ------------------------------------------------------------------------------
+* Stage-1 feed gate
+* ------------------------------------------------------------------------------
+* The pull-up opens the feed as soon as en falls. The pull-down is a small
+* NMOS in saturation, started by engate, so the gate ramps down over about
+* 15 ns. The feed starts to conduct only as the base lines reach their final
+* level, and the pair stays saturated until the feed can carry its current.
+XMfu feed_gate en vccb vccb sg13_hv_pmos w=40u  l=0.45u ng=4
++ as=12p ad=12p ps=48u pd=48u
+XMfd feed_gate engate gnd gnd sg13_hv_nmos w=1.2u l=0.9u ng=1
++ as=0.4p ad=0.4p ps=3u pd=3u
+
+* ------------------------------------------------------------------------------
+* Wire load estimates
+* ------------------------------------------------------------------------------
+Cw_iref    iref    gnd 5f
+Cw_refcol  refcol  gnd 5f
+Cw_refbase refbase gnd 5f
+Cw_en      en      gnd 5f
+Cw_engate  engate  gnd 10f
+Cw_hold    hold    gnd 1f
+Cw_pdh     pdh     gnd 5f
+Cw_feed    feed_gate gnd 5f
+Cw_pdf     pdf     gnd 5f
+Cw_low2    low2    gnd 2f
+Cw_low3    low3    gnd 2f
+.ends rodex_bias
