@@ -63,8 +63,11 @@ def build_parser():
     compression = commands.add_parser("compression", help="input P1dB from one file per level")
     compression.add_argument("files", nargs="+", metavar="file")
     _tone_options(compression)
+    compression.add_argument("--peak", metavar="file",
+                             help="record whose largest value is printed as vce_peak_v")
     compression.set_defaults(run=lambda args: tone.compression_figures(
-        args.files, args.freq, args.rs, args.load, args.source_column, args.output_column))
+        args.files, args.freq, args.rs, args.load, args.source_column, args.output_column,
+        args.peak))
 
     single = commands.add_parser("tone", help="transducer gain of one record")
     single.add_argument("file")

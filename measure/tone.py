@@ -161,12 +161,23 @@ def input_p1db(levels):
         f"at up to {levels[-1].available_dbm:.4g} dBm)")
 
 
+def peak(path):
+    """Largest value of every vector of a transient record."""
+    table = wrdata.read(path, "time")
+    if not table.names:
+        raise MeasureError(f"{table.path}: holds no vector besides time")
+    return max(float(np.max(table.real(name))) for name in table.names)
+
+
 def compression_figures(paths, frequency, source_resistance, load_resistance,
-                        source_column, output_column):
+                        source_column, output_column, peak_path=None):
     levels = [measure_level(path, frequency, source_resistance, load_resistance,
                             source_column, output_column) for path in paths]
     point, small = input_p1db(levels)
-    return [("ip1db_dbm", point), ("gain_small_db", small)]
+    figures = [("ip1db_dbm", point), ("gain_small_db", small)]
+    if peak_path is not None:
+        figures.append(("vce_peak_v", peak(peak_path)))
+    return figures
 
 
 def tone_figures(path, frequency, source_resistance, load_resistance,

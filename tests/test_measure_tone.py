@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------------
+# test_measure_tone.py: noise figure, tone gain, P1dB and peak
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from measure import MeasureError
+from measure import cli
+from measure import network
+from measure import wrdata
+
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+TONE = 24e9
+PAD_LOSS_DB = 20 * math.log10(2)
+
+
+@pytest.fixture(autouse=True)
+def no_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+
+def figures(capsys, *argv):
+    code = cli.main([str(arg) for arg in argv])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in captured.out.splitlines()}
+
+
+def refused(capsys, *argv):
+    code = cli.main([str(arg) for arg in argv])
+    captured = capsys.readouterr()
+    assert code == 2
+    assert captured.out == ""
+    return captured.err
+
+
+# ----------------------------------------------------------------------------
+# Noise figure
+# ----------------------------------------------------------------------------
+
+def test_pad_noise_figure(capsys):
+    # A matched pad at 290 K has a noise figure equal to its loss.
+    result = figures(capsys, "noise", CASES / "pad_noise.txt", "--freq", "24e9")
+    assert result["nf_24g_db"] == pytest.approx(PAD_LOSS_DB, abs=0.01)
+
+
+def test_noise_source_resistance_and_name(capsys):
+    # The same noise against twice the source resistance: F - 1 halves.
+    result = figures(capsys, "noise", CASES / "pad_noise.txt", "--freq", "24e9",
+                     "--rs", "100", "--name", "nf_100r_db")
+    assert result["nf_100r_db"] == pytest.approx(10 * math.log10(2.5), abs=0.01)
+
+
+def test_noise_interpolates_power(capsys, tmp_path):
+    grid = np.array([22e9, 26e9])
+    density = np.sqrt(np.array([1.0, 3.0]) * 4 * 1.380649e-23 * 290 * 50)
+    path = tmp_path / "ramp.txt"
+    wrdata.write(path, "frequency", grid, {"inoise_spectrum": density})
+    result = figures(capsys, "noise", path, "--freq", "24e9")
+    assert result["nf_24g_db"] == pytest.approx(10 * math.log10(3.0), abs=1e-6)
+
+
+def test_noise_refusals(capsys, tmp_path):
+    error = refused(capsys, "noise", CASES / "pad_noise.txt", "--freq", "30e9")
+    assert "outside the data" in error
+
+    negative = tmp_path / "negative.txt"
+    wrdata.write(negative, "frequency", np.array([22e9, 26e9]),
+                 {"inoise_spectrum": np.array([1e-9, -1e-9])})
+    assert "negative density" in refused(capsys, "noise", negative, "--freq", "24e9")
+
+
+# ----------------------------------------------------------------------------
+# Tone gain
+# ----------------------------------------------------------------------------
+
+def test_pad_tone_gain(capsys):
+    result = figures(capsys, "tone", CASES / "pad_tone.txt", "--freq", "24e9")
+    assert result["gain_db"] == pytest.approx(-PAD_LOSS_DB, abs=0.02)
+
+
+def record(path, emf, gain, cubic=0.0, periods=12, steps=64, offset=0.0):
+    """Source EMF and a differential output with a cubic limiter."""
+    time = np.arange(periods * steps + 1) / (steps * TONE)
+    source = emf * np.sin(2 * np.pi * TONE * time)
+    drive = source / 2
+    output = gain * (drive - cubic * drive ** 3) + offset
+    wrdata.write(path, "time", time, {"v(src)": source, "v(outp)-v(outn)": output})
+    return str(path)
+
+
+def emf_for(dbm):
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def test_tone_gain_and_offset(capsys, tmp_path):
+    # A voltage gain of 10 from the matched input node into 100 ohm gives
+    # Pout / Pavail = (10 Vs/2)^2 / (2 x 100) / (Vs^2 / 400) = 50.
+    path = record(tmp_path / "tone.txt", emf_for(-40), 10.0, offset=0.3)
+    result = figures(capsys, "tone", path, "--freq", "24e9")
+    assert result["gain_db"] == pytest.approx(10 * math.log10(50), abs=0.01)
+
+
+def test_tone_refusals(capsys, tmp_path):
+    short = record(tmp_path / "short.txt", emf_for(-40), 10.0, periods=4)
+    assert "at least 8 are needed" in refused(capsys, "tone", short, "--freq", "24e9")
+
+    coarse = record(tmp_path / "coarse.txt", emf_for(-40), 10.0, steps=8)
+    assert "time step" in refused(capsys, "tone", coarse, "--freq", "24e9")
+
+    silent = record(tmp_path / "silent.txt", 0.0, 10.0)
+    assert "no clean tone" in refused(capsys, "tone", silent, "--freq", "24e9")
+
+
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+
+def cubic_p1db(cubic):
+    """Available power at 1 dB compression of x - c x^3 driven at Vs/2."""
+    drive = math.sqrt((1 - 10 ** (-1 / 20)) * 4 / (3 * cubic))
+    return 10 * math.log10((2 * drive) ** 2 / (8 * 50) / 1e-3)
+
+
+def compression_files(tmp_path, levels, cubic=2.0):
+    return [record(tmp_path / f"level{level}.txt", emf_for(level), 10.0, cubic)
+            for level in levels]
+
+
+def test_compression_point(capsys, tmp_path):
+    expected = cubic_p1db(2.0)
+    levels = [-40, -20, expected - 1, expected - 0.2, expected + 0.4, expected + 2]
+    files = compression_files(tmp_path, levels)
+    result = figures(capsys, "compression", *files, "--freq", "24e9")
+    assert result["ip1db_dbm"] == pytest.approx(expected, abs=0.1)
+    assert result["gain_small_db"] == pytest.approx(10 * math.log10(50), abs=0.01)
+
+    backwards = figures(capsys, "compression", *reversed(files), "--freq", "24e9")
+    assert backwards["ip1db_dbm"] == pytest.approx(result["ip1db_dbm"], abs=1e-9)
+
+
+def test_compression_refusals(capsys, tmp_path):
+    expected = cubic_p1db(2.0)
+    low = compression_files(tmp_path, [-40, -35, -30])
+    assert "no level is compressed" in refused(capsys, "compression", *low, "--freq", "24e9")
+
+    loud = compression_files(tmp_path, [expected - 1, expected, expected + 1])
+    assert "not small-signal" in refused(capsys, "compression", *loud, "--freq", "24e9")
+
+    twice = compression_files(tmp_path, [-40, -40, expected + 1])
+    assert "same input level" in refused(capsys, "compression", *twice, "--freq", "24e9")
+
+
+def test_peak_in_both_orders(capsys, tmp_path):
+    expected = cubic_p1db(2.0)
+    files = compression_files(tmp_path, [-40, -20, expected + 2])
+    time = np.linspace(0, 1e-9, 11)
+    for name, first, second in (("rising", 1.2, 1.4), ("falling", 1.4, 1.2)):
+        path = tmp_path / f"{name}.txt"
+        wrdata.write(path, "time", time, {"v(a)": np.full(11, first),
+                                          "v(b)": np.linspace(0, second, 11)})
+        result = figures(capsys, "compression", *files, "--freq", "24e9", "--peak", path)
+        assert result["vce_peak_v"] == pytest.approx(1.4)
+
+
+# ----------------------------------------------------------------------------
+# Unilateral points of a stage
+# ----------------------------------------------------------------------------
+
+def two_port(reverse, output_reflection):
+    frequency = np.array([1, 10, 30, 60]) * 1e9
+    s = np.zeros((4, 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.5
+    s[:, 1, 1] = output_reflection
+    s[:, 1, 0] = 3.0
+    s[:, 0, 1] = reverse
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=50,
+                        name="stage")
+
+
+@pytest.mark.parametrize("where", [0, 3])
+def test_unilateral_point_judged_by_reflections(where):
+    reverse = np.full(4, 0.05, dtype=complex)
+    reverse[where] = 1e-9
+    reflection = np.full(4, 0.6, dtype=complex)
+    rollett, determinant = network.stability(two_port(reverse, reflection))
+    expected = (1 - 0.25 - 0.36 + abs(0.3 - 0.15) ** 2) / (2 * 0.15)
+    assert rollett == pytest.approx(expected, rel=1e-9)
+    assert determinant == pytest.approx(0.3, rel=1e-6)
+
+    reflection[where] = 1.1
+    with pytest.raises(MeasureError, match="not unilaterally stable"):
+        network.stability(two_port(reverse, reflection))
+
+
+def test_no_point_above_the_floor_refused():
+    with pytest.raises(MeasureError, match="over the whole band"):
+        network.stability(two_port(np.full(4, 1e-9, dtype=complex), np.full(4, 0.6)))
