@@ -44,7 +44,7 @@ set num_threads=1
 * Saved nets
 * ------------------------------------------------------------------------------
 save i(vcc1) i(vcc2) i(vcc3) i(vccb) v(vcc1) v(iref) v(celsius) v(pd)
-save v(xdut.col1_p) v(xdut.col1_n) v(xdut.xchain.emit1_a) v(xdut.xchain.emit1_b)
+save v(xdut.col1_p) v(xdut.col1_n) v(xdut.xchain.xinput.ep) v(xdut.xchain.xinput.en)
 save v(xdut.col2_p) v(xdut.col2_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n)
 save v(xdut.col3_p) v(xdut.col3_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
 save v(xdut.xchain.tap1) v(xdut.xchain.tap2) v(xdut.xchain.tap3) v(xdut.xchain.casc2) v(xdut.xchain.casc3)
@@ -99,8 +99,8 @@ meas tran ipd_end avg iall from=1200n to=1220n
 * ------------------------------------------------------------------------------
 * Collector-emitter voltages
 * ------------------------------------------------------------------------------
-let vce_in_p  = v(xdut.col1_p) - v(xdut.xchain.emit1_b)
-let vce_in_n  = v(xdut.col1_n) - v(xdut.xchain.emit1_a)
+let vce_in_p  = v(xdut.col1_p) - v(xdut.xchain.xinput.ep)
+let vce_in_n  = v(xdut.col1_n) - v(xdut.xchain.xinput.en)
 let vce_ce2_p = v(xdut.xchain.xgain.mid_p)
 let vce_ce2_n = v(xdut.xchain.xgain.mid_n)
 let vce_cc2_p = v(xdut.col2_p) - v(xdut.xchain.xgain.mid_p)

@@ -126,30 +126,21 @@ def stability(two_port, band=STABILITY_BAND):
     # is refused rather than passed as unconditionally stable.
     product = np.abs(s[:, 0, 1] * s[:, 1, 0])
     floor = 10 ** (PRODUCT_MIN_DB / 20)
-    below = product < floor
     worst = int(np.argmin(product))
     level = f"{20 * np.log10(product[worst]):.1f} dB" if product[worst] > 0 else "zero"
-    if np.all(below):
+    if np.all(product < floor):
         raise MeasureError(
             f"{two_port.name}: |S12 x S21| is {level} at {frequency[worst] / 1e9:.6g} GHz, "
             f"below {PRODUCT_MIN_DB:g} dB over the whole band, so Rollett K is undefined")
 
-    # A cascode's reverse isolation puts points under the floor although it
-    # transmits. Such a point is unilateral, and is stable only with both
-    # reflections inside the unit circle, so it is judged that way instead.
-    reflection = np.maximum(np.abs(s[:, 0, 0]), np.abs(s[:, 1, 1]))
-    unstable = below & (reflection >= 1)
-    if np.any(unstable):
-        point = int(np.flatnonzero(unstable)[0])
-        raise MeasureError(
-            f"{two_port.name}: |S12 x S21| is below {PRODUCT_MIN_DB:g} dB at "
-            f"{frequency[point] / 1e9:.6g} GHz with a reflection of {reflection[point]:.4g}, "
-            f"so Rollett K is undefined where the two-port is not unilaterally stable")
-
-    with np.errstate(divide="ignore", invalid="ignore"):
-        rollett = two_port.stability[mask]
+    # A cascode's reverse isolation puts points under the floor although the
+    # stage transmits. There |S12 x S21| is taken at the floor, which keeps K
+    # finite and leaves its sign to the two reflections, as for any
+    # unilateral two-port.
     determinant = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
-    return float(np.min(rollett[~below])), float(np.max(determinant))
+    numerator = 1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + determinant ** 2
+    rollett = numerator / (2 * np.maximum(product, floor))
+    return float(np.min(rollett)), float(np.max(determinant))
 
 
 # ----------------------------------------------------------------------------

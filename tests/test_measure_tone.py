@@ -194,9 +194,12 @@ def test_unilateral_point_judged_by_reflections(where):
     assert rollett == pytest.approx(expected, rel=1e-9)
     assert determinant == pytest.approx(0.3, rel=1e-6)
 
+    # an output reflection above 1 at the unilateral point: K there is
+    # (1 - 0.25 - 1.21 + 0.55^2) / (2 x 1e-5), about -7900
     reflection[where] = 1.1
-    with pytest.raises(MeasureError, match="not unilaterally stable"):
-        network.stability(two_port(reverse, reflection))
+    rollett, determinant = network.stability(two_port(reverse, reflection))
+    assert rollett == pytest.approx((1 - 0.25 - 1.21 + (0.5 * 1.1) ** 2) / 2e-5, rel=1e-3)
+    assert determinant == pytest.approx(0.55, rel=1e-6)
 
 
 def test_no_point_above_the_floor_refused():

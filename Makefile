@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# Makefile  set-up, typical benches and tests of Rodex
+# ------------------------------------------------------------------------------
+
+PYTHON_SYSTEM ?= python3
+VENV          := build/venv
+PYTHON        := $(VENV)/bin/python
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES       := sparam stability noise compression wakeup function
+
+export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
+export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
+
+.PHONY: all venv typical test pytest signoff clean
+
+all: typical
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Typical corner, every bench
+# ------------------------------------------------------------------------------
+typical: venv
+	@set -e; for bench in $(BENCHES); do \
+		signoff sim signoff/rodex.toml $$bench --corner tt; \
+	done
+
+# ------------------------------------------------------------------------------
+# Tests, as CI runs them
+# ------------------------------------------------------------------------------
+test: pytest signoff
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	@set -e; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,64 @@
+* Rodex compression bench
+* ------------------------------------------------------------------------------
+* compression.sp  input 1 dB compression and collector swing at 24 GHz
+* ------------------------------------------------------------------------------
+
+.include ../circuit/transformers.sp
+.include ../circuit/rodex.sp
+
+Xdut rfin outp outn pd iref vcc1 vcc2 vcc3 vccb 0 rodex
+
+* ------------------------------------------------------------------------------
+* Tone source and load
+* ------------------------------------------------------------------------------
+* The amplitude is the EMF of the 50 ohm source for the available power
+* pin, in dBm.
+.param pin=-40
+.param emf={sqrt(8*50*1e-3*pwr(10, pin/10))}
+Vs   src  0    dc 0 sin(0 {emf} 24e9)
+Rs   src  rfin 50
+Rl   outp outn 100
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and enable
+* ------------------------------------------------------------------------------
+Vcc1 vcc1 0 {vdd}
+Vcc2 vcc2 0 {vdd}
+Vcc3 vcc3 0 {vdd}
+Vccb vccb 0 {vdd}
+
+* PTAT reference, 1 mA at 27 C, sunk by the macro
+Bref 0 iref I=1m*(temper+273.15)/300.15
+Rref 0 iref 1meg
+
+Vpd  pd_drive 0 0
+Rpd  pd_drive pd 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear
+
+* signal-path HBT terminals for the collector-emitter swing
+save v(src) v(outp) v(outn)
+save v(xdut.col1_p) v(xdut.col1_n) v(xdut.xchain.xinput.ep) v(xdut.xchain.xinput.en)
+save v(xdut.col2_p) v(xdut.col2_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n)
+save v(xdut.col3_p) v(xdut.col3_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
+
+* Each level starts from the active operating point, and the last 12
+* periods of 2 ns are kept.
+foreach level -40 -28 -22 -18 -15 -12
+  alterparam pin = $level
+  reset
+  tran 0.5p 2n 1.5n 1p
+  set record = "level$level"
+  wrdata $record v(src) v(outp)-v(outn)
+
+  if $level = -22
+    wrdata vce v(xdut.col1_p)-v(xdut.xchain.xinput.ep) v(xdut.col1_n)-v(xdut.xchain.xinput.en) v(xdut.col2_p)-v(xdut.xchain.xgain.mid_p) v(xdut.col2_n)-v(xdut.xchain.xgain.mid_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n) v(xdut.col3_p)-v(xdut.xchain.xoutput.mid_p) v(xdut.col3_n)-v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,49 @@
+* Rodex sparam bench
+* ------------------------------------------------------------------------------
+* sparam.sp  three-port S-parameters of the whole amplifier
+* ------------------------------------------------------------------------------
+
+.include ../circuit/transformers.sp
+.include ../circuit/rodex.sp
+
+Xdut rfin outp outn pd iref vcc1 vcc2 vcc3 vccb 0 rodex
+
+* ------------------------------------------------------------------------------
+* Ports, rfin 1, outp 2, outn 3
+* ------------------------------------------------------------------------------
+V1   rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2   outp 0 dc 0 ac 0 portnum 2 z0 50
+V3   outn 0 dc 0 ac 0 portnum 3 z0 50
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and enable
+* ------------------------------------------------------------------------------
+Vcc1 vcc1 0 {vdd}
+Vcc2 vcc2 0 {vdd}
+Vcc3 vcc3 0 {vdd}
+Vccb vccb 0 {vdd}
+
+* PTAT reference, 1 mA at 27 C, sunk by the macro
+Bref 0 iref I=1m*(temper+273.15)/300.15
+Rref 0 iref 1meg
+
+Vpd  pd_drive 0 0
+Rpd  pd_drive pd 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* stage currents of this sample
+op
+let i_stage1_ma = -i(vcc1)*1e3
+let i_stage2_ma = -i(vcc2)*1e3
+let i_stage3_ma = -i(vcc3)*1e3
+print i_stage1_ma i_stage2_ma i_stage3_ma
+
+sp lin 237 1e9 60e9
+wrdata sparam.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+.endc
+
+.end

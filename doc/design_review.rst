@@ -1,0 +1,132 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings and the checks that hold them
+.. ----------------------------------------------------------------------------
+
+=======================
+Rodex design review
+=======================
+
+1 Plan review
+=============
+
+The plan was reviewed before design work by hand calculation against the
+specification and the kit's model cards. Each finding below changed the plan,
+and no requirement was eased. The table gives the failing case, its severity,
+the fix and the bench, row or test that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Wake-up was budgeted in base voltage. 2% of collector current is about
+       0.5 mV on a base line that starts from 0 V, about 7.7 time constants,
+       so a 15 ns line took over 100 ns.
+     - high
+     - Settling is budgeted in current. Every CE base line has a time
+       constant of at most 6 ns, the reference is 1 mA and the tap slew is
+       counted.
+     - Row ``wakeup`` (``wakeup.settle_error_pct``) at every corner, with
+       ``t_settle_ns_1..3`` printed.
+   * - 2
+     - At 1.6 V the input pair saw 1.6 V collector-emitter in power-down and
+       above 1.5 V on both edges, and cascode midpoints floated.
+     - high
+     - The rule holds in every state. The stage-1 feed is an sg13_hv PMOS
+       series switch with an NMOS shunt, sequenced bias before feed on
+       enable and feed before bias on power-down. Dividers open only their
+       low leg, so each cascode base rests at vccb.
+     - Rows ``vce_modes`` (``wakeup.vce_peak_v`` over every HBT for the whole
+       run) and ``vce_swing`` (``compression.vce_peak_v``) at every corner.
+   * - 3
+     - With symmetric centre-tapped windings the three-port has no
+       common-mode transmission, so common-mode K at the ports could never
+       fail while a stage oscillated in common mode.
+     - high
+     - The stability bench takes each stage in both modes from DC-blocked
+       ports on its base and collector pairs, windings and neighbours
+       attached. The measurement refuses a two-port whose |S12 x S21| is
+       below -100 dB.
+     - Rows ``k_common``, ``delta_common`` and ``k_common_mismatch``.
+       ``tests/test_measure_sparam.py`` refuses an ideal symmetric balun.
+   * - 4
+     - A 100 uA reference carried the base currents of a 160:1 mirror, so
+       the stages ran 20% low at ss_hot.
+     - high
+     - The reference is 1 mA and PTAT, for a 17:1 ratio.
+     - ``wakeup`` prints ``i_ratio_1..3`` (stage current over N x Iref(T))
+       at every corner. Row ``s21`` at ss_hot.
+   * - 5
+     - One reference instance moved every stage current together under
+       mismatch, about 2.6 dB of S21 spread.
+     - high
+     - At least four reference instances and six a side in each pair, never
+       m=.
+     - Rows ``s21_mismatch`` and ``s11_mismatch``. ``sparam`` prints each
+       sample's stage currents.
+   * - 6
+     - Switches in VBE-level base lines had no gate drive at ss_cold.
+     - medium
+     - Switches sit at rails only: reference emitter legs, divider low legs,
+       reference and base-line shunts and the stage-1 feed.
+     - ``wakeup`` prints ``vds_feed_mv``, ``vds_emitter_mv`` and
+       ``vds_divider_mv`` at every corner.
+   * - 7
+     - An 18-level compression sweep took 14 to 28 minutes a corner.
+     - high
+     - Six levels bracket the compression point from the settled active
+       state. Bench ``minutes`` are set from measured CPU time.
+     - Bench ``compression``, CPU times in ``doc/notes.rst``.
+   * - 8
+     - With PTAT bias the output stage runs at 0.78 of typical at -40 C and
+       S21 reaches 23 dB at ff_cold, so input P1dB fell to -22.2 dBm.
+     - medium
+     - The output stage carries 7.5 mA, input P1dB is allotted by the
+       cascade rule, and ff_cold and ss_cold are compression corners.
+     - Row ``ip1db`` at every corner, ``sparam.s21_min_db`` at ff_cold.
+
+2 Second review
+===============
+
+A second reading of the plan raised three more cases. Each was checked with
+the shortest run that shows it, and all three held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Differential stability was judged on the whole chain only, whose
+       isolation through two cascodes can make K large while one stage
+       oscillates.
+     - high
+     - The stability bench prints the least differential K and greatest
+       determinant over the stages, held to the specification's limits.
+     - Project rows ``k_stage_differential``, ``delta_stage_differential``
+       and their 16-sample mismatch rows in ``signoff/rodex.toml``.
+   * - 10
+     - On enable at ff_cold the stage-1 feed put 1.6 V across a pair whose
+       bases were still low, because released bias is not flowing current.
+     - high
+     - The feed gate stays high until the base lines are up and then ramps
+       down over about 15 ns through a small NMOS in saturation. The feed
+       still opens at once on power-down.
+     - Row ``vce_modes`` at ff_cold, ``t_settle_ns_1`` at every corner.
+   * - 11
+     - In hot power-down the lower cascode devices could sit above 1.5 V,
+       because the midpoint follows vccb when nothing draws current.
+     - medium
+     - Each cascode midpoint has a weak sg13_hv bleeder (0.3 um by 20 um),
+       driven by the power-down level pdh, which draws tens of nA.
+     - Row ``vce_modes`` at ff_hot, with ``vce_peak_output_ce_v`` and
+       ``vce_peak_gain_ce_v`` printed.
