@@ -24,19 +24,20 @@ XQr8 refcol refbase emit8 gnd npn13G2 Nx=1
 * base copy, sized so the reference base current also makes up for the stage
 * base currents drawn from iref (18 VT / Iref over the scaled base resistors)
 XRbase iref   refbase gnd rppd w=2u   l=26.4u
-XRcol  iref   refcol  gnd rppd w=200u l=0.5u
+XRcol  iref   refcol  gnd rppd w=31u  l=0.5u
 
-* emitter copies, about 10 ohm with the switch against 16 ohm for the winding
-* scaled to one unit. The shortfall offsets the 2.5% that the pair gains from
-* its higher VCE, and Rcol is set to match for stages 2 and 3.
-XRe1   emit1  sw1     gnd rppd w=20u  l=0.3u
-XRe2   emit2  sw2     gnd rppd w=20u  l=0.3u
-XRe3   emit3  sw3     gnd rppd w=20u  l=0.3u
-XRe4   emit4  sw4     gnd rppd w=20u  l=0.3u
-XRe5   emit5  sw5     gnd rppd w=20u  l=0.3u
-XRe6   emit6  sw6     gnd rppd w=20u  l=0.3u
-XRe7   emit7  sw7     gnd rppd w=20u  l=0.3u
-XRe8   emit8  sw8     gnd rppd w=20u  l=0.3u
+* emitter copies, about 54 ohm with the switch against 60 ohm for the winding
+* and the 1.8 ohm degeneration scaled to one unit. The shortfall offsets the
+* 2.5% that the pair gains from its higher VCE, and Rcol is set to match for
+* stages 2 and 3.
+XRe1   emit1  sw1     gnd rppd w=4u   l=0.51u
+XRe2   emit2  sw2     gnd rppd w=4u   l=0.51u
+XRe3   emit3  sw3     gnd rppd w=4u   l=0.51u
+XRe4   emit4  sw4     gnd rppd w=4u   l=0.51u
+XRe5   emit5  sw5     gnd rppd w=4u   l=0.51u
+XRe6   emit6  sw6     gnd rppd w=4u   l=0.51u
+XRe7   emit7  sw7     gnd rppd w=4u   l=0.51u
+XRe8   emit8  sw8     gnd rppd w=4u   l=0.51u
 
 * emitter switches, about 3 ohm each so the drop stays under 1 mV
 XMe1 sw1 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
@@ -136,8 +137,8 @@ XCkick pdf  pdh cap_cmim w=11.5u l=11.5u
 * NMOS in saturation, started by engate, so the gate ramps down over about
 * 15 ns. The feed starts to conduct only as the base lines reach their final
 * level, and the pair stays saturated until the feed can carry its current.
-XMfu feed_gate en vccb vccb sg13_hv_pmos w=40u  l=0.45u ng=4
-+ as=12p ad=12p ps=48u pd=48u
+XMfu feed_gate en vccb vccb sg13_hv_pmos w=160u l=0.45u ng=16
++ as=48p ad=48p ps=192u pd=192u
 XMfd feed_gate engate gnd gnd sg13_hv_nmos w=1.2u l=0.9u ng=1
 + as=0.4p ad=0.4p ps=3u pd=3u
 

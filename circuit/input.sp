@@ -3,26 +3,26 @@
 * ------------------------------------------------------------------------------
 
 .subckt rodex_input base_p base_n emit_p emit_n col_p col_n tap fed vcc1
-+ feed_gate pdh gnd
-+ wneut=4.2u
++ feed_gate gnd
++ wneut=4.0u wemit=110u lload=10u
 
 * ------------------------------------------------------------------------------
 * Input pair, six Nx=4 instances a side
 * ------------------------------------------------------------------------------
 * 3 mA a side at 0.125 mA a unit of the mirror; six instances average the
 * per-instance area mismatch to about 4%
-XQp1 col_p base_p emit_p gnd npn13G2 Nx=4
-XQp2 col_p base_p emit_p gnd npn13G2 Nx=4
-XQp3 col_p base_p emit_p gnd npn13G2 Nx=4
-XQp4 col_p base_p emit_p gnd npn13G2 Nx=4
-XQp5 col_p base_p emit_p gnd npn13G2 Nx=4
-XQp6 col_p base_p emit_p gnd npn13G2 Nx=4
-XQn1 col_n base_n emit_n gnd npn13G2 Nx=4
-XQn2 col_n base_n emit_n gnd npn13G2 Nx=4
-XQn3 col_n base_n emit_n gnd npn13G2 Nx=4
-XQn4 col_n base_n emit_n gnd npn13G2 Nx=4
-XQn5 col_n base_n emit_n gnd npn13G2 Nx=4
-XQn6 col_n base_n emit_n gnd npn13G2 Nx=4
+XQp1 col_p base_p ep gnd npn13G2 Nx=4
+XQp2 col_p base_p ep gnd npn13G2 Nx=4
+XQp3 col_p base_p ep gnd npn13G2 Nx=4
+XQp4 col_p base_p ep gnd npn13G2 Nx=4
+XQp5 col_p base_p ep gnd npn13G2 Nx=4
+XQp6 col_p base_p ep gnd npn13G2 Nx=4
+XQn1 col_n base_n en gnd npn13G2 Nx=4
+XQn2 col_n base_n en gnd npn13G2 Nx=4
+XQn3 col_n base_n en gnd npn13G2 Nx=4
+XQn4 col_n base_n en gnd npn13G2 Nx=4
+XQn5 col_n base_n en gnd npn13G2 Nx=4
+XQn6 col_n base_n en gnd npn13G2 Nx=4
 
 * ------------------------------------------------------------------------------
 * Neutralisation
@@ -32,23 +32,41 @@ XQn6 col_n base_n emit_n gnd npn13G2 Nx=4
 * 33 GHz.
 XCnp col_p base_n cap_cmim w={wneut} l={wneut}
 XCnn col_n base_p cap_cmim w={wneut} l={wneut}
+XRload col_p col_n gnd rppd w=2u l={lload}
+
+* ------------------------------------------------------------------------------
+* Emitter degeneration
+* ------------------------------------------------------------------------------
+* 1.8 ohm a side lifts the real part of the input impedance, so the input
+* match holds at ss_hot and the resonance near 30 GHz stays damped
+XRemp ep emit_p gnd rppd w={wemit} l=0.5u
+XRemn en emit_n gnd rppd w={wemit} l=0.5u
 
 * ------------------------------------------------------------------------------
 * Switched supply feed
 * ------------------------------------------------------------------------------
-* series PMOS and rppd drop about 0.3 V at 6 mA, so the pair stays under
-* 1.5 V collector-emitter at 1.6 V with its swing
-XMfeed fed_sw feed_gate vcc1 vcc1 sg13_hv_pmos w=400u l=0.45u ng=40
-+ as=120p ad=120p ps=440u pd=440u
+* series PMOS and rppd drop about 0.2 V at 6 mA, so the pair stays under
+* 1.5 V collector-emitter at 1.6 V with its swing. The PMOS is wide for the
+* 8 mA PTAT current at ss_hot, where the gate drive is least.
+XMfeed fed_sw feed_gate vcc1 vcc1 sg13_hv_pmos w=800u l=0.45u ng=80
++ as=240p ad=240p ps=880u pd=880u
 XRfeed fed_sw fed gnd rppd w=10u l=1.5u
-XMshunt fed pdh gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
+* The shunt shares the feed's gate, so it holds the fed node at ground
+* whenever the feed is open. A weaker gate left the energy of the interstage
+* winding on the fed node at power-down (1.65 V at ff_cold).
+XMshunt fed feed_gate gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
 + as=3p ad=3p ps=14u pd=14u
 
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
-XCtap  tap  gnd cap_cmim w=36.5u l=36.5u
-XCfed  fed  gnd cap_cmim w=36.5u l=36.5u
+* 20 ohm in series with the tap and fed decoupling damps the common-mode
+* resonance of the half windings with these capacitors (K fell to 0.6 near
+* 3 GHz without it). Differential current does not flow in a centre tap.
+XRtapd tap  tapd gnd rppd w=10u l=0.5u
+XCtap  tapd gnd  cap_cmim w=36.5u l=36.5u
+XRfedd fed  fedd gnd rppd w=10u l=0.5u
+XCfed  fedd gnd  cap_cmim w=36.5u l=36.5u
 XCvcc  vcc1 gnd cap_cmim w=36.5u l=36.5u
 
 * ------------------------------------------------------------------------------

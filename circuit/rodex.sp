@@ -3,12 +3,23 @@
 * ------------------------------------------------------------------------------
 
 .subckt rodex rfin outp outn pd iref vcc1 vcc2 vcc3 vccb gnd
+Xchain rfin outp outn pd iref vcc1 vcc2 vcc3 vccb gnd
++ base1_a base1_b col1_p col1_n base2_p base2_n col2_p col2_n
++ base3_p base3_n col3_p col3_n rodex_chain
+.ends rodex
+
+* ------------------------------------------------------------------------------
+* Signal chain with its stage nets brought out for the stability bench
+* ------------------------------------------------------------------------------
+.subckt rodex_chain rfin outp outn pd iref vcc1 vcc2 vcc3 vccb gnd
++ base1_a base1_b col1_p col1_n base2_p base2_n col2_p col2_n
++ base3_p base3_n col3_p col3_n
 
 * ------------------------------------------------------------------------------
 * Input balun
 * ------------------------------------------------------------------------------
 Xbal rfin base1_a tap1 base1_b emit1_a gnd emit1_b gnd rodex_balun_in
-+ lp=368p lg=417p ls=107p
++ lp=375p lg=398p ls=106p
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -16,24 +27,24 @@ Xbal rfin base1_a tap1 base1_b emit1_a gnd emit1_b gnd rodex_balun_in
 * The emitter secondary is crossed here, so each base and its emitter swing
 * in anti-phase and the emitter drive adds to the base drive.
 Xinput base1_a base1_b emit1_b emit1_a col1_p col1_n tap1 fed vcc1
-+ feed_gate pdh gnd rodex_input
++ feed_gate gnd rodex_input
 
 * ------------------------------------------------------------------------------
 * Interstage A and gain stage
 * ------------------------------------------------------------------------------
-Xxa col1_p fed col1_n base2_p tap2 base2_n rodex_xfmr l1=294p l2=259p k=0.78
+Xxa col1_p fed col1_n base2_p tap2 base2_n rodex_xfmr l1=277p l2=264p k=0.80
 Xgain base2_p base2_n tap2 col2_p col2_n casc2 pdh vcc2 gnd rodex_gain
 
 * ------------------------------------------------------------------------------
 * Interstage B and output stage
 * ------------------------------------------------------------------------------
-Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=311p l2=463p k=0.79
+Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=341p l2=427p k=0.80
 Xoutput base3_p base3_n tap3 col3_p col3_n casc3 pdh vcc3 gnd rodex_output
 
 * ------------------------------------------------------------------------------
 * Output balun
 * ------------------------------------------------------------------------------
-Xxo col3_p vcc3 col3_n outp gnd outn rodex_xfmr l1=137p l2=96p k=0.74
+Xxo col3_p vcc3 col3_n outp gnd outn rodex_xfmr l1=146p l2=94p k=0.80
 
 * ------------------------------------------------------------------------------
 * Bias generator
@@ -64,4 +75,4 @@ Cw_t3  tap3    gnd 10f
 Cw_k2  casc2   gnd 10f
 Cw_k3  casc3   gnd 10f
 Cw_fed fed     gnd 10f
-.ends rodex
+.ends rodex_chain
