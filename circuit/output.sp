@@ -3,7 +3,6 @@
 * ------------------------------------------------------------------------------
 
 .subckt rodex_output base_p base_n tap col_p col_n casc pdh vcc gnd
-+ wtune=6u
 
 * ------------------------------------------------------------------------------
 * Common-emitter pair, 6 Nx=5 instances a side
@@ -38,14 +37,6 @@ XQcn3 col_n casc mid_n gnd npn13G2 Nx=5
 XQcn4 col_n casc mid_n gnd npn13G2 Nx=5
 XQcn5 col_n casc mid_n gnd npn13G2 Nx=5
 XQcn6 col_n casc mid_n gnd npn13G2 Nx=5
-
-* ------------------------------------------------------------------------------
-* Collector tuning
-* ------------------------------------------------------------------------------
-* The tank capacitance keeps the collector impedance low at the harmonics,
-* so the swing stays a sine and the peak collector-emitter voltage is set by
-* the fundamental alone
-XCtune col_p col_n cap_cmim w={wtune} l={wtune}
 
 * ------------------------------------------------------------------------------
 * Midpoint bleeders
