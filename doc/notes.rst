@@ -78,3 +78,97 @@ plain loss. The emitter-current feedback through the balun then gives a
 negative input resistance, so S11 rises to +8 dB and K falls below 0, while
 the linear S21 stays above 21 dB. The planted fault is therefore aimed at
 the s11 and k_differential rows.
+
+2 Open rows
+===========
+
+2.1 Collector-emitter voltage with the swing (vce_swing)
+--------------------------------------------------------
+
+At -22 dBm input the output cascode devices see 1.80 V at tt and 2.81 V at
+ff_cold from collector to emitter (``signoff run``, schematic). The input
+1 dB compression point is still -15.5 dBm at tt, so the stage is not
+compressed there. The cause is the load line of the output stage. The
+output balun presents only a few ohm at the collectors at 24 GHz, so the
+output stage needs a base swing about as large as the output itself (base
+over output 1.1 at tt, from an AC run), runs far into its exponential, and
+its third harmonic reaches the fundamental at the collectors. The attempts
+below were single-corner schematic runs of the compression bench deck with
+the same bias, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Tuning capacitor across the output collectors (cap_cmim 8 um by
+       8 um), windings unchanged.
+     - VCE 1.77 V at tt against 1.97 V before, S21 up to 24.4 to 29.0 dB,
+       input P1dB -18.2 dBm.
+   * - 2
+     - 2 ohm rppd degeneration in each emitter of the output pair, with the
+       stage-3 base line moved to the reference node so that its emitter
+       resistance a unit matches the reference copy (60 ohm).
+     - VCE 1.77 V at tt and 2.43 V at ff_cold. With the capacitor of
+       attempt 1 as well, 1.59 V at tt and 2.00 V at ff_cold.
+   * - 3
+     - Output balun resized to load the output stage for power (500 pH to
+       600 pH, k 0.8, 6 um tuning capacitor), with the degeneration of
+       attempt 2.
+     - S21 rose to 36 dB, flat. Cutting the gain with a 1.5 mA gain stage
+       gave 25 to 28 dB and 1.44 V at tt, but NF 5.2 dB at tt and 6.2 dB
+       at ss_hot, and K below 0 at ff_cold. Cutting it with a stepped-down
+       interstage B gave 1.16 V at tt with 15.1 to 24.7 dB of S21 ripple.
+
+Attempt 3 shows the way out. With the output stage loaded for power, three
+stages give about 15 dB more gain than the specification needs, and that
+gain must be taken out ahead of the output stage without raising the noise
+figure. That is a new gain plan for the chain, and the row stays open until
+it is done.
+
+3 Bench CPU time
+================
+
+Each bench was run alone with ``signoff sim signoff/rodex.toml BENCH --corner
+CORNER --samples 0`` on one thread. The times below are user CPU and include
+about 1 s of model loading, and each bench's ``minutes`` in
+``signoff/rodex.toml`` is set with a wide margin over them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - minutes
+   * - sparam
+     - 2.6 s
+     - 3.0 s
+     - 3
+   * - stability
+     - 2.9 s
+     - 4.4 s
+     - 3
+   * - noise
+     - 2.3 s
+     - 3.1 s
+     - 3
+   * - compression
+     - 49 s
+     - 30 s
+     - 10
+   * - wakeup
+     - 6.0 s
+     - 5.3 s
+     - 5
+   * - function
+     - 18 s
+     - 14 s
+     - 5
+
+A whole ``signoff run`` with 16 mismatch samples on sparam, stability and
+noise, five corners and both planted faults took 67 s of spec checks and
+10 s of fault checks on eight cores, well inside the 30 minute aim.
