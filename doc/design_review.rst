@@ -99,10 +99,11 @@ neutralisation capacitors of 6 um instead of 4 um at ff_cold drove the least
 differential K over the stages to -197 (stability bench). In this circuit the
 chain's own K fell below 0 as well, because the stage that went unstable is
 the first and its input is the chain's input, but a later stage would stay
-hidden, so the rows were added. For case 10, the first feed ramp put 1.28 V
-across the pair at 1.8 mA at tt before the bases were up (wakeup bench), and
-a feed opened by a weak pull-up left 1.65 V on the fed node at ff_cold after
-power-down. For case 11, the output-stage midpoint rests at 1.34 V in
+hidden, so the rows were added. For case 10, the wakeup bench at ff_cold with
+a fast feed pull-down (40 um instead of the 1.2 um ramp device) put 1.61 V
+across the input pair on enable, against 1.35 V with the ramp. A feed opened
+by a weak pull-up also left 1.65 V on the fed node at ff_cold after
+power-down, which the stronger pull-up removed. For case 11, the output-stage midpoint rests at 1.34 V in
 power-down at ff_hot and peaks at 1.45 V on enable with the bleeders in place
 (wakeup bench).
 
