@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import cli
 from measure import wrdata
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
@@ -16,27 +15,6 @@ ROOT2 = np.sqrt(2)
 # 21.5, 26.5 and the ends lie outside a band in some tests on purpose
 GRID = np.array([1, 5, 10, 21.5, 22, 23, 24, 25, 26, 26.5, 40, 60]) * 1e9
 WIDE = np.array([0.5, 1, 10, 24, 40, 60, 65]) * 1e9
-
-
-@pytest.fixture(autouse=True)
-def no_run_folder(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-
-
-def figures(capsys, *argv):
-    code = cli.main([str(arg) for arg in argv])
-    captured = capsys.readouterr()
-    assert code == 0, captured.err
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in captured.out.splitlines())}
-
-
-def refused(capsys, *argv):
-    code = cli.main([str(arg) for arg in argv])
-    captured = capsys.readouterr()
-    assert code == 2
-    assert captured.out == ""
-    return captured.err
 
 
 def write_network(path, frequency, s):
@@ -128,9 +106,9 @@ def pad_into_balun():
 # sparam: known networks
 # ----------------------------------------------------------------------------
 
-def test_pad_into_balun(capsys, tmp_path):
+def test_pad_into_balun(figures, tmp_path):
     two_port, three_port = pad_into_balun()
-    result = figures(capsys, "sparam", write_network(tmp_path / "pad.txt", GRID, three_port))
+    result = figures("sparam", write_network(tmp_path / "pad.txt", GRID, three_port))
     k, delta = rollett(two_port)
 
     assert abs(two_port[1, 0]) == pytest.approx(0.5 * 100 / 110, rel=1e-9)
@@ -141,9 +119,9 @@ def test_pad_into_balun(capsys, tmp_path):
     assert result["imbalance_db"] == pytest.approx(0, abs=1e-6)
 
 
-def test_non_reciprocal_amplifier_and_transposed_file(capsys, tmp_path):
+def test_non_reciprocal_amplifier_and_transposed_file(figures, tmp_path):
     s = balanced(GRID, gain=8.0)
-    forward = figures(capsys, "sparam", write_network(tmp_path / "forward.txt", GRID, s))
+    forward = figures("sparam", write_network(tmp_path / "forward.txt", GRID, s))
     assert forward["s21_min_db"] == pytest.approx(db(8.0), abs=1e-5)
     assert forward["s11_max_db"] == pytest.approx(db(0.2), abs=1e-5)
     assert forward["k_dm_min"] == pytest.approx(k_balanced(8.0, 0.2, 0.01), rel=1e-6)
@@ -151,18 +129,18 @@ def test_non_reciprocal_amplifier_and_transposed_file(capsys, tmp_path):
 
     # Drive and response swapped: S21 becomes the isolation, K and delta
     # are symmetric in S12 and S21 and stay.
-    reverse = figures(capsys, "sparam",
+    reverse = figures("sparam",
                       write_network(tmp_path / "reverse.txt", GRID, s.transpose(0, 2, 1)))
     assert reverse["s21_min_db"] == pytest.approx(db(0.01), abs=1e-5)
     assert reverse["k_dm_min"] == pytest.approx(forward["k_dm_min"], rel=1e-6)
     assert reverse["delta_dm_max"] == pytest.approx(forward["delta_dm_max"], rel=1e-6)
 
 
-def test_output_phase_and_polarity(capsys, tmp_path):
+def test_output_phase_and_polarity(figures, tmp_path):
     anti = balanced(GRID, gain=4.0, balance=0.5, sign=-1.0)
     same = balanced(GRID, gain=4.0, balance=0.5, sign=+1.0)
-    anti_figures = figures(capsys, "sparam", write_network(tmp_path / "anti.txt", GRID, anti))
-    same_figures = figures(capsys, "sparam", write_network(tmp_path / "same.txt", GRID, same))
+    anti_figures = figures("sparam", write_network(tmp_path / "anti.txt", GRID, anti))
+    same_figures = figures("sparam", write_network(tmp_path / "same.txt", GRID, same))
     assert anti_figures["s21_min_db"] == pytest.approx(db(4.0 * 0.75), abs=1e-5)
     assert same_figures["s21_min_db"] == pytest.approx(db(4.0 * 0.25), abs=1e-5)
     assert anti_figures["imbalance_db"] == pytest.approx(db(2.0), abs=1e-5)
@@ -170,12 +148,12 @@ def test_output_phase_and_polarity(capsys, tmp_path):
 
     # outp and outn exchanged only flips the sign of the differential port
     swapped = anti[:, [0, 2, 1]][:, :, [0, 2, 1]]
-    swapped_figures = figures(capsys, "sparam",
+    swapped_figures = figures("sparam",
                               write_network(tmp_path / "swapped.txt", GRID, swapped))
     assert swapped_figures == pytest.approx(anti_figures, rel=1e-6)
 
 
-def test_ngspice_amplifier(capsys):
+def test_ngspice_amplifier(figures):
     path = CASES / "amplifier_sparam.txt"
     frequency = np.arange(1, 61) * 1e9
     y = np.zeros((len(frequency), 3, 3), dtype=complex)
@@ -199,7 +177,7 @@ def test_ngspice_amplifier(capsys):
     k, delta = rollett(differential)
     band = (frequency >= 22e9) & (frequency <= 26e9)
 
-    result = figures(capsys, "sparam", path)
+    result = figures("sparam", path)
     assert result["s21_min_db"] == pytest.approx(db(differential[band, 1, 0]).min(), abs=1e-4)
     assert result["s11_max_db"] == pytest.approx(db(s[band, 0, 0]).max(), abs=1e-4)
     assert result["k_dm_min"] == pytest.approx(k.min(), rel=1e-4)
@@ -214,7 +192,7 @@ def test_ngspice_amplifier(capsys):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("edge, outside", [(22e9, 21.5e9), (26e9, 26.5e9)])
-def test_signal_band_edges(capsys, tmp_path, edge, outside):
+def test_signal_band_edges(figures, tmp_path, edge, outside):
     gain = np.full(len(GRID), 8.0)
     reflection = np.full(len(GRID), 0.1)
     balance = np.ones(len(GRID))
@@ -223,17 +201,17 @@ def test_signal_band_edges(capsys, tmp_path, edge, outside):
     balance[GRID == edge], balance[GRID == outside] = 0.8, 0.5
 
     s = balanced(GRID, gain=gain, reflection=reflection, balance=balance)
-    result = figures(capsys, "sparam", write_network(tmp_path / "edge.txt", GRID, s))
+    result = figures("sparam", write_network(tmp_path / "edge.txt", GRID, s))
     assert result["s21_min_db"] == pytest.approx(db(6.0 * 0.9), abs=1e-5)
     assert result["s11_max_db"] == pytest.approx(db(0.3), abs=1e-5)
     assert result["imbalance_db"] == pytest.approx(-db(0.8), abs=1e-5)
 
 
 @pytest.mark.parametrize("edge", [1e9, 60e9])
-def test_stability_band_edges(capsys, tmp_path, edge):
+def test_stability_band_edges(figures, tmp_path, edge):
     isolation = np.where(GRID == edge, 0.05, 0.01)
     s = balanced(GRID, gain=8.0, isolation=isolation)
-    result = figures(capsys, "sparam", write_network(tmp_path / "edge.txt", GRID, s))
+    result = figures("sparam", write_network(tmp_path / "edge.txt", GRID, s))
     assert result["k_dm_min"] == pytest.approx(k_balanced(8.0, 0.2, 0.05), rel=1e-6)
     assert result["k_dm_min"] == pytest.approx(1.4, rel=1e-6)
     assert result["delta_dm_max"] == pytest.approx(0.4, rel=1e-6)
@@ -249,38 +227,38 @@ def test_stability_band_edges(capsys, tmp_path, edge):
     (np.array([1, 10, 22, 24, 25.9]) * 1e9, "does not cover 22 to 26 GHz"),
     (np.array([1, 21, 24, 27, 60]) * 1e9, "1 of the 3 points needed from 22 to 26 GHz"),
 ])
-def test_band_refused(capsys, tmp_path, grid, message):
+def test_band_refused(refused, tmp_path, grid, message):
     path = write_network(tmp_path / "band.txt", grid, balanced(grid, gain=8.0))
-    assert message in refused(capsys, "sparam", path)
+    assert message in refused("sparam", path)
 
 
-def test_missing_and_wrong_vectors_refused(capsys, tmp_path):
+def test_missing_and_wrong_vectors_refused(refused, tmp_path):
     s = balanced(GRID, gain=8.0)
     vectors = {f"S_{i + 1}_{j + 1}": s[:, i, j] for i in range(3) for j in range(3)}
 
     missing = dict(vectors)
     del missing["S_3_1"]
     wrdata.write(tmp_path / "missing.txt", "frequency", GRID, missing)
-    assert "no vector named S_3_1" in refused(capsys, "sparam", tmp_path / "missing.txt")
+    assert "no vector named S_3_1" in refused("sparam", tmp_path / "missing.txt")
 
     real = dict(vectors, S_2_1=s[:, 1, 0].real)
     wrdata.write(tmp_path / "real.txt", "frequency", GRID, real)
-    assert "S_2_1 is real" in refused(capsys, "sparam", tmp_path / "real.txt")
+    assert "S_2_1 is real" in refused("sparam", tmp_path / "real.txt")
 
     four = np.zeros((len(GRID), 4, 4), dtype=complex)
     four[:, :3, :3] = s
     path = write_network(tmp_path / "four.txt", GRID, four)
-    assert "a 3-port is expected" in refused(capsys, "sparam", path)
+    assert "a 3-port is expected" in refused("sparam", path)
 
 
-def test_no_transmission_refused(capsys, tmp_path):
+def test_no_transmission_refused(refused, tmp_path):
     even = balanced(GRID, gain=8.0, sign=+1.0)
     path = write_network(tmp_path / "even.txt", GRID, even)
-    assert "differential S21 is exactly zero" in refused(capsys, "sparam", path)
+    assert "differential S21 is exactly zero" in refused("sparam", path)
 
     deaf = balanced(GRID, gain=8.0, isolation=1e-7)
     path = write_network(tmp_path / "deaf.txt", GRID, deaf)
-    error = refused(capsys, "sparam", path)
+    error = refused("sparam", path)
     assert "-121.9 dB" in error and "Rollett K is undefined" in error
 
 
@@ -328,7 +306,7 @@ def expected(mode):
     return k.min(), delta.max()
 
 
-def test_ngspice_stage(capsys):
+def test_ngspice_stage(figures):
     frequency = np.linspace(1e9, 60e9, 14)
     s, differential, common = stage(frequency, 0.04, 100, 300, 1000, 400, 250,
                                     feedback_cap=10e-15)
@@ -337,7 +315,7 @@ def test_ngspice_stage(capsys):
     assert np.allclose(table.complex("S_3_1"), s[:, 2, 0], rtol=1e-6)
     assert np.allclose(table.complex("S_4_1"), s[:, 3, 0], rtol=1e-6, atol=1e-9)
 
-    result = figures(capsys, "stability", path)
+    result = figures("stability", path)
     k_dm, delta_dm = expected(differential)
     k_cm, delta_cm = expected(common)
     assert result["k_dm_min"] == pytest.approx(k_dm, rel=1e-5)
@@ -349,14 +327,14 @@ def test_ngspice_stage(capsys):
     assert abs(k_dm - k_cm) > 1
 
 
-def test_ngspice_balun_common_mode_refused(capsys):
-    error = refused(capsys, "stability", CASES / "stability_stage.txt",
+def test_ngspice_balun_common_mode_refused(refused):
+    error = refused("stability", CASES / "stability_stage.txt",
                     CASES / "stability_balun.txt")
     assert "stability_balun.txt common mode" in error
     assert "Rollett K is undefined" in error
 
 
-def test_ideal_balun_common_mode_refused(capsys, tmp_path):
+def test_ideal_balun_common_mode_refused(refused, tmp_path):
     # Each base drives both collectors equally and in anti-phase, so only
     # the differential mode is transmitted, in both directions.
     a, r = 0.6, 0.1
@@ -366,11 +344,11 @@ def test_ideal_balun_common_mode_refused(capsys, tmp_path):
     for base, collector, sign in ((0, 2, 1), (0, 3, -1), (1, 2, -1), (1, 3, 1)):
         s[:, collector, base] = sign * a / 2
         s[:, base, collector] = sign * a / 20
-    error = refused(capsys, "stability", write_network(tmp_path / "ideal.txt", GRID, s))
+    error = refused("stability", write_network(tmp_path / "ideal.txt", GRID, s))
     assert "common mode: |S12 x S21| is zero" in error
 
 
-def test_worst_stage_first_or_last(capsys, tmp_path):
+def test_worst_stage_first_or_last(figures, tmp_path):
     # input: the lower differential K, output: the lower common-mode K
     first = stage(GRID, 0.05, 100, 300, 1000, 3000, 3000)
     second = stage(GRID, 0.08, 100, 300, 500, 100, 100)
@@ -380,8 +358,8 @@ def test_worst_stage_first_or_last(capsys, tmp_path):
     assert expected(first[2])[0] > expected(second[2])[0]
     assert expected(first[1])[1] != expected(second[1])[1]
 
-    forward = figures(capsys, "stability", input_path, output_path)
-    backward = figures(capsys, "stability", output_path, input_path)
+    forward = figures("stability", input_path, output_path)
+    backward = figures("stability", output_path, input_path)
     assert forward == backward
 
     for stage_name, modes in (("input", first), ("output", second)):
@@ -401,13 +379,13 @@ def test_worst_stage_first_or_last(capsys, tmp_path):
 
 
 @pytest.mark.parametrize("edge", [1e9, 60e9])
-def test_stage_band_edges(capsys, tmp_path, edge):
+def test_stage_band_edges(figures, tmp_path, edge):
     # the strongest gm, so the lowest K, sits on a band edge, and a still
     # stronger one just outside the band must be ignored
     outside = 0.5e9 if edge == 1e9 else 65e9
     gm = np.where(WIDE == edge, 0.2, np.where(WIDE == outside, 0.5, 0.05))
     s, differential, common = stage(WIDE, gm, 100, 300, 1000, 400, 250)
-    result = figures(capsys, "stability", write_network(tmp_path / "edge.txt", WIDE, s))
+    result = figures("stability", write_network(tmp_path / "edge.txt", WIDE, s))
     inside = (WIDE >= 1e9) & (WIDE <= 60e9)
     at_edge = WIDE == edge
     assert result["k_dm_min"] == pytest.approx(differential[0][at_edge][0], rel=1e-5)
@@ -417,37 +395,37 @@ def test_stage_band_edges(capsys, tmp_path, edge):
     assert result["k_dm_min"] > differential[0].min()
 
 
-def test_stage_port_order(capsys, tmp_path):
+def test_stage_port_order(figures, tmp_path):
     s = stage(GRID, 0.08, 100, 300, 500, 300, 250)[0]
-    right = figures(capsys, "stability", write_network(tmp_path / "right.txt", GRID, s))
+    right = figures("stability", write_network(tmp_path / "right.txt", GRID, s))
 
     # Collector pair first swaps S12 and S21 of each mode, to which K and
     # delta are blind, so the figures stay.
     pairs = s[:, [2, 3, 0, 1]][:, :, [2, 3, 0, 1]]
-    turned = figures(capsys, "stability", write_network(tmp_path / "turned.txt", GRID, pairs))
+    turned = figures("stability", write_network(tmp_path / "turned.txt", GRID, pairs))
     assert turned["k_dm_min_turned"] == pytest.approx(right["k_dm_min_right"], rel=1e-6)
     assert turned["k_cm_min_turned"] == pytest.approx(right["k_cm_min_right"], rel=1e-6)
 
     # A file in the order base p, collector p, base n, collector n pairs the
     # wrong ports and must not give the same answer.
     interleaved = s[:, [0, 2, 1, 3]][:, :, [0, 2, 1, 3]]
-    wrong = figures(capsys, "stability",
+    wrong = figures("stability",
                     write_network(tmp_path / "wrong.txt", GRID, interleaved))
     assert wrong["k_dm_min"] != pytest.approx(right["k_dm_min"], rel=1e-3)
 
 
-def test_stage_names_and_refusals(capsys, tmp_path):
+def test_stage_names_and_refusals(refused, tmp_path):
     s = stage(GRID, 0.08, 100, 300, 500, 300, 250)[0]
     first = write_network(tmp_path / "stability_gain.txt", GRID, s)
     (tmp_path / "other").mkdir()
     second = write_network(tmp_path / "other" / "stability_gain.txt", GRID, s)
-    assert "second file for stage 'gain'" in refused(capsys, "stability", first, second)
+    assert "second file for stage 'gain'" in refused("stability", first, second)
 
     odd = write_network(tmp_path / "stability-gain.txt", GRID, s)
-    assert "cannot name a figure" in refused(capsys, "stability", odd)
+    assert "cannot name a figure" in refused("stability", odd)
 
     short = write_network(tmp_path / "short.txt", GRID[GRID <= 40e9], s[GRID <= 40e9])
-    assert "does not cover 1 to 60 GHz" in refused(capsys, "stability", first, short)
+    assert "does not cover 1 to 60 GHz" in refused("stability", first, short)
 
     three = write_network(tmp_path / "three.txt", GRID, s[:, :3, :3])
-    assert "no vector named S_1_4" in refused(capsys, "stability", three)
+    assert "no vector named S_1_4" in refused("stability", three)

@@ -10,7 +10,6 @@ import pytest
 import skrf
 
 from measure import MeasureError
-from measure import cli
 from measure import network
 from measure import wrdata
 
@@ -19,69 +18,48 @@ TONE = 24e9
 PAD_LOSS_DB = 20 * math.log10(2)
 
 
-@pytest.fixture(autouse=True)
-def no_run_folder(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-
-
-def figures(capsys, *argv):
-    code = cli.main([str(arg) for arg in argv])
-    captured = capsys.readouterr()
-    assert code == 0, captured.err
-    return {line.split(" = ")[0]: float(line.split(" = ")[1])
-            for line in captured.out.splitlines()}
-
-
-def refused(capsys, *argv):
-    code = cli.main([str(arg) for arg in argv])
-    captured = capsys.readouterr()
-    assert code == 2
-    assert captured.out == ""
-    return captured.err
-
-
 # ----------------------------------------------------------------------------
 # Noise figure
 # ----------------------------------------------------------------------------
 
-def test_pad_noise_figure(capsys):
+def test_pad_noise_figure(figures):
     # A matched pad at 290 K has a noise figure equal to its loss.
-    result = figures(capsys, "noise", CASES / "pad_noise.txt", "--freq", "24e9")
+    result = figures("noise", CASES / "pad_noise.txt", "--freq", "24e9")
     assert result["nf_24g_db"] == pytest.approx(PAD_LOSS_DB, abs=0.01)
 
 
-def test_noise_source_resistance_and_name(capsys):
+def test_noise_source_resistance_and_name(figures):
     # The same noise against twice the source resistance: F - 1 halves.
-    result = figures(capsys, "noise", CASES / "pad_noise.txt", "--freq", "24e9",
+    result = figures("noise", CASES / "pad_noise.txt", "--freq", "24e9",
                      "--rs", "100", "--name", "nf_100r_db")
     assert result["nf_100r_db"] == pytest.approx(10 * math.log10(2.5), abs=0.01)
 
 
-def test_noise_interpolates_power(capsys, tmp_path):
+def test_noise_interpolates_power(figures, tmp_path):
     grid = np.array([22e9, 26e9])
     density = np.sqrt(np.array([1.0, 3.0]) * 4 * 1.380649e-23 * 290 * 50)
     path = tmp_path / "ramp.txt"
     wrdata.write(path, "frequency", grid, {"inoise_spectrum": density})
-    result = figures(capsys, "noise", path, "--freq", "24e9")
+    result = figures("noise", path, "--freq", "24e9")
     assert result["nf_24g_db"] == pytest.approx(10 * math.log10(3.0), abs=1e-6)
 
 
-def test_noise_refusals(capsys, tmp_path):
-    error = refused(capsys, "noise", CASES / "pad_noise.txt", "--freq", "30e9")
+def test_noise_refusals(refused, tmp_path):
+    error = refused("noise", CASES / "pad_noise.txt", "--freq", "30e9")
     assert "outside the data" in error
 
     negative = tmp_path / "negative.txt"
     wrdata.write(negative, "frequency", np.array([22e9, 26e9]),
                  {"inoise_spectrum": np.array([1e-9, -1e-9])})
-    assert "negative density" in refused(capsys, "noise", negative, "--freq", "24e9")
+    assert "negative density" in refused("noise", negative, "--freq", "24e9")
 
 
 # ----------------------------------------------------------------------------
 # Tone gain
 # ----------------------------------------------------------------------------
 
-def test_pad_tone_gain(capsys):
-    result = figures(capsys, "tone", CASES / "pad_tone.txt", "--freq", "24e9")
+def test_pad_tone_gain(figures):
+    result = figures("tone", CASES / "pad_tone.txt", "--freq", "24e9")
     assert result["gain_db"] == pytest.approx(-PAD_LOSS_DB, abs=0.02)
 
 
@@ -99,23 +77,23 @@ def emf_for(dbm):
     return math.sqrt(8 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
-def test_tone_gain_and_offset(capsys, tmp_path):
+def test_tone_gain_and_offset(figures, tmp_path):
     # A voltage gain of 10 from the matched input node into 100 ohm gives
     # Pout / Pavail = (10 Vs/2)^2 / (2 x 100) / (Vs^2 / 400) = 50.
     path = record(tmp_path / "tone.txt", emf_for(-40), 10.0, offset=0.3)
-    result = figures(capsys, "tone", path, "--freq", "24e9")
+    result = figures("tone", path, "--freq", "24e9")
     assert result["gain_db"] == pytest.approx(10 * math.log10(50), abs=0.01)
 
 
-def test_tone_refusals(capsys, tmp_path):
+def test_tone_refusals(refused, tmp_path):
     short = record(tmp_path / "short.txt", emf_for(-40), 10.0, periods=4)
-    assert "at least 8 are needed" in refused(capsys, "tone", short, "--freq", "24e9")
+    assert "at least 8 are needed" in refused("tone", short, "--freq", "24e9")
 
     coarse = record(tmp_path / "coarse.txt", emf_for(-40), 10.0, steps=8)
-    assert "time step" in refused(capsys, "tone", coarse, "--freq", "24e9")
+    assert "time step" in refused("tone", coarse, "--freq", "24e9")
 
     silent = record(tmp_path / "silent.txt", 0.0, 10.0)
-    assert "no clean tone" in refused(capsys, "tone", silent, "--freq", "24e9")
+    assert "no clean tone" in refused("tone", silent, "--freq", "24e9")
 
 
 # ----------------------------------------------------------------------------
@@ -133,31 +111,31 @@ def compression_files(tmp_path, levels, cubic=2.0):
             for level in levels]
 
 
-def test_compression_point(capsys, tmp_path):
+def test_compression_point(figures, tmp_path):
     expected = cubic_p1db(2.0)
     levels = [-40, -20, expected - 1, expected - 0.2, expected + 0.4, expected + 2]
     files = compression_files(tmp_path, levels)
-    result = figures(capsys, "compression", *files, "--freq", "24e9")
+    result = figures("compression", *files, "--freq", "24e9")
     assert result["ip1db_dbm"] == pytest.approx(expected, abs=0.1)
     assert result["gain_small_db"] == pytest.approx(10 * math.log10(50), abs=0.01)
 
-    backwards = figures(capsys, "compression", *reversed(files), "--freq", "24e9")
+    backwards = figures("compression", *reversed(files), "--freq", "24e9")
     assert backwards["ip1db_dbm"] == pytest.approx(result["ip1db_dbm"], abs=1e-9)
 
 
-def test_compression_refusals(capsys, tmp_path):
+def test_compression_refusals(refused, tmp_path):
     expected = cubic_p1db(2.0)
     low = compression_files(tmp_path, [-40, -35, -30])
-    assert "no level is compressed" in refused(capsys, "compression", *low, "--freq", "24e9")
+    assert "no level is compressed" in refused("compression", *low, "--freq", "24e9")
 
     loud = compression_files(tmp_path, [expected - 1, expected, expected + 1])
-    assert "not small-signal" in refused(capsys, "compression", *loud, "--freq", "24e9")
+    assert "not small-signal" in refused("compression", *loud, "--freq", "24e9")
 
     twice = compression_files(tmp_path, [-40, -40, expected + 1])
-    assert "same input level" in refused(capsys, "compression", *twice, "--freq", "24e9")
+    assert "same input level" in refused("compression", *twice, "--freq", "24e9")
 
 
-def test_peak_in_both_orders(capsys, tmp_path):
+def test_peak_in_both_orders(figures, tmp_path):
     expected = cubic_p1db(2.0)
     files = compression_files(tmp_path, [-40, -20, expected + 2])
     time = np.linspace(0, 1e-9, 11)
@@ -165,7 +143,7 @@ def test_peak_in_both_orders(capsys, tmp_path):
         path = tmp_path / f"{name}.txt"
         wrdata.write(path, "time", time, {"v(a)": np.full(11, first),
                                           "v(b)": np.linspace(0, second, 11)})
-        result = figures(capsys, "compression", *files, "--freq", "24e9", "--peak", path)
+        result = figures("compression", *files, "--freq", "24e9", "--peak", path)
         assert result["vce_peak_v"] == pytest.approx(1.4)
 
 

@@ -18,23 +18,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
 
 
-@pytest.fixture(autouse=True)
-def no_run_folder(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-
-
 def text_file(tmp_path, text, name="table.txt"):
     path = tmp_path / name
     path.write_text(text)
     return str(path)
-
-
-def refused(capsys, *argv):
-    code = cli.main([str(arg) for arg in argv])
-    captured = capsys.readouterr()
-    assert code == 2
-    assert captured.out == ""
-    return captured.err
 
 
 # ----------------------------------------------------------------------------
@@ -137,16 +124,16 @@ def test_repeated_row_dropped(tmp_path):
     ["compression", "--freq", "24e9"],
     ["tone", "--freq", "24e9"],
 ])
-def test_missing_file_fails_every_subcommand(capsys, tmp_path, command):
+def test_missing_file_fails_every_subcommand(refused, tmp_path, command):
     absent = tmp_path / "absent.txt"
-    error = refused(capsys, command[0], absent, *command[1:])
+    error = refused(command[0], absent, *command[1:])
     assert "cannot read" in error and str(absent) in error
 
 
-def test_garbled_file_fails_every_subcommand(capsys, tmp_path):
+def test_garbled_file_fails_every_subcommand(refused, tmp_path):
     path = text_file(tmp_path, "frequency S_1_1 S_1_1\n1e9 0.1 zero\n")
     for argv in (["sparam", path], ["stability", path], ["noise", path, "--freq", "1e9"]):
-        assert "'zero' is not a finite number" in refused(capsys, *argv)
+        assert "'zero' is not a finite number" in refused(*argv)
 
 
 def test_bad_option_value_exits_2(capsys, tmp_path):
