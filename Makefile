@@ -29,10 +29,12 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------------------
 # Typical corner, every bench
 # ------------------------------------------------------------------------------
+# Every bench runs even after a missed row, and make fails at the end.
 typical: venv
-	@set -e; for bench in $(BENCHES); do \
-		signoff sim signoff/rodex.toml $$bench --corner tt; \
-	done
+	@missed=""; for bench in $(BENCHES); do \
+		signoff sim signoff/rodex.toml $$bench --corner tt || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "rows missed or failed at tt in:$$missed"; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Tests, as CI runs them
