@@ -11,7 +11,7 @@ BENCHES       := sparam stability noise compression wakeup function
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv typical test pytest signoff clean
+.PHONY: all venv typical plots test pytest signoff clean
 
 all: typical
 
@@ -35,6 +35,12 @@ typical: venv
 		signoff sim signoff/rodex.toml $$bench --corner tt || missed="$$missed $$bench"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "rows missed or failed at tt in:$$missed"; exit 1; fi
+
+# Datasheet curves from the typical runs
+plots: venv
+	signoff sim signoff/rodex.toml sparam --corner tt --samples 0
+	signoff sim signoff/rodex.toml noise --corner tt --samples 0
+	$(PYTHON) tools/plot_curves.py
 
 # ------------------------------------------------------------------------------
 # Tests, as CI runs them

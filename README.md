@@ -79,6 +79,11 @@ corner or sample. The model row has no figure yet.
 | Stretch: NF at typical | at most 4.5 dB | 3.72 dB | | met |
 | Stretch: output imbalance under mismatch | at most 0.5 dB | | 0 dB | met, see note |
 
+The curves below are written by `make plots` (tools/plot_curves.py) from the
+tt runs of the sparam and noise benches on the schematic.
+
+![S21, S11 and noise figure at tt](doc/curves.png)
+
 The output imbalance is exactly 0 dB because the coupled-inductor balun has
 no interwinding capacitance, so its grounded centre tap splits the secondary
 voltage evenly whatever the collectors do. The figure says nothing about a
