@@ -11,7 +11,7 @@ BENCHES       := sparam stability noise compression wakeup function
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv typical plots test pytest signoff clean
+.PHONY: all venv typical plots crossings test pytest signoff clean
 
 all: typical
 
@@ -41,6 +41,14 @@ plots: venv
 	signoff sim signoff/rodex.toml sparam --corner tt --samples 0
 	signoff sim signoff/rodex.toml noise --corner tt --samples 0
 	$(PYTHON) tools/plot_curves.py
+
+# Corner crossings, once outside CI
+CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives
+
+crossings: venv
+	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	done; done
 
 # ------------------------------------------------------------------------------
 # Tests, as CI runs them

@@ -30,8 +30,12 @@ XQn6 col_n base_n en gnd npn13G2 Nx=4
 * Cross-coupled caps cancel the pair's base-collector capacitance. Without
 * them the inductive collector load gives a negative input resistance near
 * 33 GHz.
-XCnp col_p base_n cap_cmim w={wneut} l={wneut}
-XCnn col_n base_p cap_cmim w={wneut} l={wneut}
+* The 20 ohm in series damps the over-compensation near 60 GHz that the wcs
+* capacitors bring at ff_cold (S11 above 0 dB without it).
+XCnp col_p neut_p cap_cmim w={wneut} l={wneut}
+XRnp neut_p base_n gnd rppd w=10u l=0.5u
+XCnn col_n neut_n cap_cmim w={wneut} l={wneut}
+XRnn neut_n base_p gnd rppd w=10u l=0.5u
 XRload col_p col_n gnd rppd w=2u l={lload}
 
 * ------------------------------------------------------------------------------

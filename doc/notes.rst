@@ -42,6 +42,16 @@ With 5 um neutralisation capacitors the chain's S11 exceeded 0 dB near
 60 GHz at typical, while 3.6 um left the 31 GHz resonance of 1.1 unstable at
 ff_cold. 4.0 um is the value used.
 
+1.3a Over-compensation at a corner crossing
+-------------------------------------------
+
+``make crossings`` showed the chain's S11 at 1.02 near 60 GHz (K -385) at
+ff_cold with wcs passives, a crossing the five sign-off corners leave out.
+The larger wcs neutralisation capacitors over-compensate the pair there. A
+20 ohm rppd in series with each neutralisation capacitor damps it, and the
+crossing's least K is then 625 (exploration run of the sparam deck) with the
+five corners unchanged within 0.1 dB.
+
 1.4 Cascode stages refused by the K measurement
 -----------------------------------------------
 
