@@ -102,9 +102,9 @@ compressed there. The cause is the load line of the output stage. The
 output balun presents only a few ohm at the collectors at 24 GHz, so the
 output stage needs a base swing about as large as the output itself (base
 over output 1.1 at tt, from an AC run), runs far into its exponential, and
-its third harmonic reaches the fundamental at the collectors. The attempts
-below were single-corner schematic runs of the compression bench deck with
-the same bias, outside CI.
+its third harmonic reaches the fundamental at the collectors. Attempts 1 to 3
+were single-corner schematic runs of the compression bench deck with the
+same bias, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -133,11 +133,30 @@ the same bias, outside CI.
        at ss_hot, and K below 0 at ff_cold. Cutting it with a stepped-down
        interstage B gave 1.16 V at tt with 15.1 to 24.7 dB of S21 ripple.
 
-Attempt 3 shows the way out. With the output stage loaded for power, three
-stages give about 15 dB more gain than the specification needs, and that
-gain must be taken out ahead of the output stage without raising the noise
-figure. That is a new gain plan for the chain, and the row stays open until
-it is done.
+   * - 4
+     - New gain plan. Output balun 592 pH to 307 pH (about 350 ohm across
+       the collectors) with a 4 um tuning capacitor and 2 ohm degeneration.
+       Gain stage at 3 mA (12 Nx=2 a side) with 2.5 ohm degeneration, a
+       9.8 um tuning capacitor and 40 ohm across its collectors.
+       Interstage A 397 pH to 307 pH, re-centred at 24 GHz for noise.
+       Interstage B 346 pH to 66 pH. Input balun 419, 342 and 105 pH.
+       Stage-2 and stage-3 base lines from iref, so every stage has 60 ohm
+       of emitter resistance a unit, as the reference copy.
+     - ``signoff sim`` at the five corners, no mismatch: VCE 1.07 to
+       1.38 V, input P1dB -17.0 to -14.6 dBm, NF 3.79 dB at tt and 5.24 dB
+       at ss_hot, stage K at least 1.42 in both modes, 29.2 mW. The chain's
+       |S12 x S21| stays below -100 dB from 1 to 60 GHz (at most -107.8 dB),
+       so the sparam measurement refuses the chain and the s21, s11,
+       k_differential and delta_differential rows give no figure.
+
+Attempt 4 meets the row on the schematic. It was not adopted, because its
+two cascodes isolate the chain so well that the measurement's -100 dB
+floor, which keeps a two-port without transmission from passing as stable,
+refuses it, and the k_differential row that is met now would then give no
+figure. Taking it needs a rule for a chain that transmits forward but not
+back (judged unilateral, as for points of a stage under the floor), and
+that rule is a change to the plan's measurement, so the row stays open
+until it is settled.
 
 3 Bench CPU time
 ================
