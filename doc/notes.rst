@@ -42,25 +42,17 @@ With 5 um neutralisation capacitors the chain's S11 exceeded 0 dB near
 60 GHz at typical, while 3.6 um left the 31 GHz resonance of 1.1 unstable at
 ff_cold. 4.0 um is the value used.
 
-1.3a Over-compensation at a corner crossing
--------------------------------------------
-
-``make crossings`` showed the chain's S11 at 1.02 near 60 GHz (K -385) at
-ff_cold with wcs passives, a crossing the five sign-off corners leave out.
-The larger wcs neutralisation capacitors over-compensate the pair there. A
-20 ohm rppd in series with each neutralisation capacitor damps it, and the
-crossing's least K is then 625 (exploration run of the sparam deck) with the
-five corners unchanged within 0.1 dB.
-
 1.4 Cascode stages refused by the K measurement
 -----------------------------------------------
 
 A cascode's reverse isolation puts |S12 x S21| of its two-port below
 -100 dB up to 31 GHz in common mode, so the measurement refused every
-cascode stage. Points under the floor are now judged as unilateral, stable
-only with both reflections inside the unit circle, and a two-port with no
-point above the floor is still refused (the ideal balun case). Rollett K is
-taken over the points above the floor.
+cascode stage. At a point under the floor |S12 x S21| is now taken at the
+floor, which keeps K finite and leaves its sign to the two reflections, as
+for any unilateral two-port, and overstates no margin. A two-port with no
+point above the floor is still refused (the ideal balun case). The first
+form of this change refused a unilateral point with a reflection of 1 or
+more, which turned the planted fault into a crash instead of a failing K.
 
 1.5 Stage-1 feed too weak at ss_hot
 -----------------------------------
@@ -88,6 +80,16 @@ plain loss. The emitter-current feedback through the balun then gives a
 negative input resistance, so S11 rises to +8 dB and K falls below 0, while
 the linear S21 stays above 21 dB. The planted fault is therefore aimed at
 the s11 and k_differential rows.
+
+1.8 Over-compensation at a corner crossing
+------------------------------------------
+
+``make crossings`` showed the chain's S11 at 1.02 near 60 GHz (K -385) at
+ff_cold with wcs passives, a crossing the five sign-off corners leave out.
+The larger wcs neutralisation capacitors over-compensate the pair there. A
+20 ohm rppd in series with each neutralisation capacitor damps it, and the
+crossing's least K is then 625 (exploration run of the sparam deck) with the
+five corners unchanged within 0.1 dB.
 
 2 Open rows
 ===========
@@ -132,7 +134,6 @@ same bias, outside CI.
        gave 25 to 28 dB and 1.44 V at tt, but NF 5.2 dB at tt and 6.2 dB
        at ss_hot, and K below 0 at ff_cold. Cutting it with a stepped-down
        interstage B gave 1.16 V at tt with 15.1 to 24.7 dB of S21 ripple.
-
    * - 4
      - New gain plan. Output balun 592 pH to 307 pH (about 350 ohm across
        the collectors) with a 4 um tuning capacitor and 2 ohm degeneration.
