@@ -202,3 +202,64 @@ about 1 s of model loading, and each bench's ``minutes`` in
 A whole ``signoff run`` with 16 mismatch samples on sparam, stability and
 noise, five corners and both planted faults took 67 s of spec checks and
 10 s of fault checks on eight cores, well inside the 30 minute aim.
+
+4 Corner crossings
+==================
+
+``make crossings`` runs every bench once at the three crossings that the
+five sign-off corners leave out (``benches/crossings.toml``, outside CI).
+The figures below are from that run on the schematic, after the fix of
+section 1.8. Every row is met there except the swing row, which misses as
+it does at the sign-off corners (section 2.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low (ff, bcs, 1.4 V, 125 C)
+     - ss_hot_fast_passives (ss, wcs HBT, bcs R and C, 1.4 V, 125 C)
+     - ff_cold_slow_passives (ff, bcs HBT, wcs R and C, 1.6 V, -40 C)
+   * - S21 least, 22 to 26 GHz
+     - 21.5 dB
+     - 15.8 dB
+     - 21.8 dB
+   * - S11 greatest, 22 to 26 GHz
+     - -11.2 dB
+     - -9.4 dB
+     - -10.2 dB
+   * - NF at 24 GHz
+     - 4.31 dB
+     - 4.65 dB
+     - 3.04 dB
+   * - K chain, differential
+     - 722
+     - 739
+     - 625
+   * - K least over stages, differential and common mode
+     - 2.06, 1.40
+     - 2.43, 1.25
+     - 2.27, 1.82
+   * - Input P1dB
+     - -18.6 dBm
+     - -17.8 dBm
+     - -15.4 dBm
+   * - VCE with the swing at -22 dBm
+     - 1.75 V
+     - 1.15 V
+     - 2.75 V
+   * - VCE through power-down and both edges
+     - 1.27 V
+     - 1.25 V
+     - 1.32 V
+   * - Stage current error 100 ns after enable
+     - 0.04 %
+     - 0.14 %
+     - 0.01 %
+   * - Power-down current
+     - 0.20 uA
+     - 0.10 uA
+     - 0.23 uA
+   * - 24 GHz gain after enable
+     - 22.3 dB
+     - 17.6 dB
+     - 24.4 dB
