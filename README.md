@@ -58,23 +58,23 @@ corner or sample. The model row has no figure yet.
 |---|---|---|---|---|
 | S21, 22 to 26 GHz (least) | at least 14 dB | 20.0 dB | 15.8 dB (ss_hot) | met |
 | Noise figure at 24 GHz | at most 6 dB | 3.72 dB | 4.67 dB (ss_hot) | met |
-| S11, 22 to 26 GHz (greatest) | at most -8 dB | -11.9 dB | -10.4 dB (ss_hot) | met |
-| Input P1dB at 24 GHz | at least -22 dBm | -15.5 dBm | -17.7 dBm (ss_hot) | met |
-| Stage current error 100 ns after enable | at most 2 % | 0.007 % | 0.19 % (ss_hot) | met |
+| S11, 22 to 26 GHz (greatest) | at most -8 dB | -11.8 dB | -10.5 dB (ff_cold) | met |
+| Input P1dB at 24 GHz | at least -22 dBm | -15.5 dBm | -17.8 dBm (ss_hot) | met |
+| Stage current error 100 ns after enable | at most 2 % | 0.004 % | 0.19 % (ss_hot) | met |
 | Power-down current, reference excluded | at most 2 uA | 0.13 uA | 0.25 uA (ff_hot) | met |
 | Active power | at most 32 mW | 26.4 mW | (tt only) | met |
 | HBT VCE with the swing at -22 dBm | at most 1.5 V | 1.80 V | 2.81 V (ff_cold) | missed, pending |
 | HBT VCE through power-down and both edges | at most 1.5 V | 1.19 V | 1.45 V (ff_hot) | met |
-| K, differential, whole chain | above 1 | 678 | 452 (ff_cold) | met |
+| K, differential, whole chain | above 1 | 739 | 645 (ff_cold) | met |
 | Determinant, differential, whole chain | at most 1 | 0.807 | 0.807 (ss_hot) | met |
-| K, common mode, least over stages | above 1 | 1.54 | 1.43 (mismatch) | met |
+| K, common mode, least over stages | above 1 | 1.55 | 1.44 (mismatch) | met |
 | Determinant, common mode, over stages | at most 1 | 0.881 | 0.882 (ss_cold) | met |
-| K, differential, least over stages (project row) | above 1 | 2.29 | 1.94 (ff_cold) | met |
+| K, differential, least over stages (project row) | above 1 | 2.29 | 1.92 (ff_cold) | met |
 | Determinant, differential, over stages (project row) | at most 1 | 0.863 | 0.863 (ff_hot) | met |
 | 24 GHz gain after enable, transient | at least 14 dB | 20.7 dB | 17.6 dB (ss_hot) | met |
-| S21 under mismatch | at least 14 dB | | 19.2 dB | met |
-| S11 under mismatch | at most -8 dB | | -11.4 dB | met |
-| NF under mismatch | at most 6 dB | | 3.89 dB | met |
+| S21 under mismatch | at least 14 dB | | 18.7 dB | met |
+| S11 under mismatch | at most -8 dB | | -11.2 dB | met |
+| NF under mismatch | at most 6 dB | | 3.85 dB | met |
 | Model against circuit, S21 at 24 GHz | at most 1 dB | | | not built, pending |
 | Stretch: NF at typical | at most 4.5 dB | 3.72 dB | | met |
 | Stretch: output imbalance under mismatch | at most 0.5 dB | | 0 dB | met, see note |
