@@ -105,6 +105,8 @@ make        # Python environment, then every bench at the typical corner
 make test   # what CI runs: pytest, then signoff run on each configuration
 ```
 
+`make plots` redraws `doc/curves.png`, and `make crossings` runs every bench
+once at the corner crossings of `benches/crossings.toml`, outside CI.
 `.ci/run` installs what it uses, runs `make test` and prints
 `signoff/pending`. Python packages (scikit-rf, NumPy, SciPy, Matplotlib,
 pytest) are pinned in `requirements.txt` and go into `build/venv`.
