@@ -40,11 +40,12 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 
-* signal-path HBT terminals for the collector-emitter swing
+* HBT terminals for the collector-emitter swing, reference devices included
 save v(src) v(outp) v(outn)
 save v(xdut.col1_p) v(xdut.col1_n) v(xdut.xchain.xinput.ep) v(xdut.xchain.xinput.en)
 save v(xdut.col2_p) v(xdut.col2_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n)
 save v(xdut.col3_p) v(xdut.col3_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
+save v(xdut.xchain.xbias.refcol) v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.emit6) v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.emit8)
 
 * Each level starts from the active operating point, and the last 12
 * periods of 2 ns are kept.
@@ -56,7 +57,7 @@ foreach level -40 -28 -22 -18 -15 -12
   wrdata $record v(src) v(outp)-v(outn)
 
   if $level = -22
-    wrdata vce v(xdut.col1_p)-v(xdut.xchain.xinput.ep) v(xdut.col1_n)-v(xdut.xchain.xinput.en) v(xdut.col2_p)-v(xdut.xchain.xgain.mid_p) v(xdut.col2_n)-v(xdut.xchain.xgain.mid_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n) v(xdut.col3_p)-v(xdut.xchain.xoutput.mid_p) v(xdut.col3_n)-v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
+    wrdata vce v(xdut.col1_p)-v(xdut.xchain.xinput.ep) v(xdut.col1_n)-v(xdut.xchain.xinput.en) v(xdut.col2_p)-v(xdut.xchain.xgain.mid_p) v(xdut.col2_n)-v(xdut.xchain.xgain.mid_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n) v(xdut.col3_p)-v(xdut.xchain.xoutput.mid_p) v(xdut.col3_n)-v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit6) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit8)
   end
 end
 .endc
