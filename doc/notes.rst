@@ -263,3 +263,46 @@ it does at the sign-off corners (section 2.1).
      - 22.3 dB
      - 17.6 dB
      - 24.4 dB
+
+5 Long mismatch run
+===================
+
+``signoff sim signoff/rodex.toml BENCH --corner tt --samples 300`` was run
+once outside CI for sparam, stability and noise, on the schematic. In the
+first sparam run one draw of 300 (sample 90) failed its operating point,
+because ngspice's transient fallback stalled on nodes without capacitance.
+``cshunt=1e-18`` in the project's ngspice options gives every node 1 aF and
+the run then converged in all 300 draws. The figures below are from the
+converged runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Sigma
+   * - S21, least from 22 to 26 GHz
+     - 17.8 dB
+     - 22.6 dB
+     - 0.78 dB
+   * - S11, greatest from 22 to 26 GHz
+     - -13.2 dB
+     - -10.8 dB
+     - 0.41 dB
+   * - Stage currents, input, gain, output
+     - 5.41, 3.10, 6.76 mA
+     - 6.55, 3.97, 8.25 mA
+     - 0.19, 0.13, 0.28 mA
+   * - K, differential, whole chain
+     - 693
+     - 740
+     -
+   * - K, least over stages, differential and common mode
+     - 1.99, 1.35
+     - 2.65, 1.73
+     - 0.12, 0.06
+   * - NF at 24 GHz
+     - 3.44 dB
+     - 4.07 dB
+     - 0.10 dB

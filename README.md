@@ -77,14 +77,14 @@ corner or sample. The model row has no figure yet.
 | NF under mismatch | at most 6 dB | | 3.85 dB | met |
 | Model against circuit, S21 at 24 GHz | at most 1 dB | | | not built, pending |
 | Stretch: NF at typical | at most 4.5 dB | 3.72 dB | | met |
-| Stretch: output imbalance under mismatch | at most 0.5 dB | | 0 dB | met, see note |
+| Stretch: output imbalance under mismatch | at most 0.5 dB | | 4e-6 dB | met, see note |
 
 The curves below are written by `make plots` (tools/plot_curves.py) from the
 tt runs of the sparam and noise benches on the schematic.
 
 ![S21, S11 and noise figure at tt](doc/curves.png)
 
-The output imbalance is exactly 0 dB because the coupled-inductor balun has
+The output imbalance is a few millionths of a dB because the coupled-inductor balun has
 no interwinding capacitance, so its grounded centre tap splits the secondary
 voltage evenly whatever the collectors do. The figure says nothing about a
 drawn balun. Open items and their reasons are in `signoff/pending`, and the
