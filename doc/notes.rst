@@ -272,8 +272,9 @@ once outside CI for sparam, stability and noise, on the schematic. In the
 first sparam run one draw of 300 (sample 90) failed its operating point,
 because ngspice's transient fallback stalled on nodes without capacitance.
 ``cshunt=1e-18`` in the project's ngspice options gives every node 1 aF and
-the run then converged in all 300 draws. The figures below are from the
-converged runs.
+the sparam rerun then converged in all 300 draws. Stability and noise
+converged in every draw of the first run, without the option. The figures
+below are from those converged runs.
 
 .. list-table::
    :header-rows: 1
