@@ -8,9 +8,9 @@
 * Reference, eight Nx=1 devices at 0.125 mA
 * ------------------------------------------------------------------------------
 * The iref pin is the mirror node. Its current reaches the collectors through
-* Rcol, so refcol sits about 1 mV under iref. Stage 1 is fed from iref, because
-* its emitters return through the emitter winding, and stages 2 and 3 from
-* refcol, because their emitters are grounded. Both offsets are IR drops of
+* Rcol, so refcol sits about 6.5 mV under iref. Stage 1 is fed from iref,
+* because its emitters return through the winding and degeneration, and
+* stages 2 and 3 from refcol, because their emitters are grounded. Both offsets are IR drops of
 * the PTAT reference, so each ratio holds over temperature.
 XQr1 refcol refbase emit1 gnd npn13G2 Nx=1
 XQr2 refcol refbase emit2 gnd npn13G2 Nx=1
@@ -111,7 +111,7 @@ XMst3 tap3 pdf gnd gnd sg13_hv_nmos w=10u  l=0.45u ng=2
 + as=3p  ad=3p  ps=14u  pd=14u
 
 * ------------------------------------------------------------------------------
-* Power-down high level for the fed shunt and midpoint bleeders
+* Power-down high level for the midpoint bleeders
 * ------------------------------------------------------------------------------
 * A full-swing gate would run each bleeder at about 0.5 uA. Instead a weak
 * PMOS feeds two bleeder-sized diodes, so each bleeder mirrors half of its
