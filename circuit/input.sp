@@ -4,7 +4,7 @@
 
 .subckt rodex_input base_p base_n emit_p emit_n col_p col_n tap fed vcc1
 + feed_gate gnd
-+ wneut=4.0u wemit=110u lload=10u
++ wneut=4.0u
 
 * ------------------------------------------------------------------------------
 * Input pair, six Nx=4 instances a side
@@ -36,15 +36,21 @@ XCnp col_p neut_p cap_cmim w={wneut} l={wneut}
 XRnp neut_p base_n gnd rppd w=10u l=0.5u
 XCnn col_n neut_n cap_cmim w={wneut} l={wneut}
 XRnn neut_n base_p gnd rppd w=10u l=0.5u
-XRload col_p col_n gnd rppd w=2u l={lload}
+
+* ------------------------------------------------------------------------------
+* Collector load
+* ------------------------------------------------------------------------------
+* 1.4 kohm across the collectors damps the interstage tank that feeds the
+* input resonance near 31 GHz (K below 0 at ff_cold without it)
+XRload col_p col_n gnd rppd w=2u l=10u
 
 * ------------------------------------------------------------------------------
 * Emitter degeneration
 * ------------------------------------------------------------------------------
 * 1.8 ohm a side lifts the real part of the input impedance, so the input
 * match holds at ss_hot and the resonance near 30 GHz stays damped
-XRemp ep emit_p gnd rppd w={wemit} l=0.5u
-XRemn en emit_n gnd rppd w={wemit} l=0.5u
+XRemp ep emit_p gnd rppd w=110u l=0.5u
+XRemn en emit_n gnd rppd w=110u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Switched supply feed
