@@ -35,9 +35,12 @@ def noise_figure(path, source_resistance, frequency):
             f"({low / 1e9:.6g} to {high / 1e9:.6g} GHz)")
     frequency = min(max(frequency, low), high)
 
-    power = np.interp(frequency, grid, density ** 2)
-    factor = 1 + power / (4 * BOLTZMANN * REFERENCE_KELVIN * source_resistance)
-    return float(10 * np.log10(factor))
+    return float(figure_db(np.interp(frequency, grid, density ** 2), source_resistance))
+
+
+def figure_db(power, source_resistance):
+    """Noise figure in dB of an input-referred noise power density (V^2/Hz)."""
+    return 10 * np.log10(1 + power / (4 * BOLTZMANN * REFERENCE_KELVIN * source_resistance))
 
 
 def noise_figures(path, source_resistance, frequency, name="nf_24g_db"):

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # plot_curves.py: datasheet curves from the typical sparam and noise runs
 # ----------------------------------------------------------------------------
-"""Writes doc/curves.png from the tt runs left by `make typical`."""
+"""Writes doc/curves.png from the tt sparam and noise runs of `make plots`."""
 
 import sys
 from pathlib import Path
@@ -30,7 +30,7 @@ def main():
     match = 20 * np.log10(np.abs(chain.s[:, 0, 0]))
 
     table = wrdata.read(str(NOISE), "frequency")
-    figure_db = [noise.noise_figure(str(NOISE), 50.0, f) for f in table.scale]
+    figure_db = noise.figure_db(table.real(noise.NOISE_VECTOR) ** 2, 50.0)
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), dpi=100)
     top.plot(frequency, gain, label="S21, rfin to outp-outn")
