@@ -126,9 +126,9 @@ def stability(two_port, band=STABILITY_BAND):
     # is refused rather than passed as unconditionally stable.
     product = np.abs(s[:, 0, 1] * s[:, 1, 0])
     floor = 10 ** (PRODUCT_MIN_DB / 20)
-    worst = int(np.argmin(product))
-    level = f"{20 * np.log10(product[worst]):.1f} dB" if product[worst] > 0 else "zero"
     if np.all(product < floor):
+        worst = int(np.argmin(product))
+        level = f"{20 * np.log10(product[worst]):.1f} dB" if product[worst] > 0 else "zero"
         raise MeasureError(
             f"{two_port.name}: |S12 x S21| is {level} at {frequency[worst] / 1e9:.6g} GHz, "
             f"below {PRODUCT_MIN_DB:g} dB over the whole band, so Rollett K is undefined")
