@@ -94,7 +94,8 @@ the fix and the bench, row or test that covers it in this project.
 ===============
 
 A second reading of the plan raised three more cases. Each was checked with
-the shortest run that shows it, and all three held for the plan. For case 9,
+the shortest run that shows it, on the schematic, and all three held for the
+plan. For case 9,
 neutralisation capacitors of 6 um instead of 4 um at ff_cold drove the least
 differential K over the stages to -197 (stability bench). In this circuit the
 chain's own K fell below 0 as well, because the stage that went unstable is

@@ -91,6 +91,17 @@ The larger wcs neutralisation capacitors over-compensate the pair there. A
 crossing's least K is then 625 (exploration run of the sparam deck) with the
 five corners unchanged within 0.1 dB.
 
+1.9 Fed node left charged at power-down
+--------------------------------------
+
+At ff_cold the stage-1 pair saw 1.65 V after power-down (wakeup bench). The
+fed-node shunt was driven by pdh, which sits near 0.78 V in power-down, so
+it barely conducted and the energy of interstage A stayed on the fed node.
+The shunt now shares the feed's gate. The feed then still opened too slowly
+after the 800 um widening, so the pair current fell while the feed was on
+and the node rose to 1.6 V, and a 160 um pull-up on the feed gate (from
+40 um) fixed that. The peak is now 1.35 V at ff_cold.
+
 2 Open rows
 ===========
 
@@ -143,7 +154,7 @@ same bias, outside CI.
        Interstage B 346 pH to 66 pH. Input balun 419, 342 and 105 pH.
        Stage-2 and stage-3 base lines from iref, so every stage has 60 ohm
        of emitter resistance a unit, as the reference copy.
-     - ``signoff sim`` at the five corners, no mismatch: VCE 1.07 to
+     - ``signoff sim`` on the schematic at the five corners, no mismatch: VCE 1.07 to
        1.38 V, input P1dB -17.0 to -14.6 dBm, NF 3.79 dB at tt and 5.24 dB
        at ss_hot, stage K at least 1.42 in both modes, 29.2 mW. The chain's
        |S12 x S21| stays below -100 dB from 1 to 60 GHz (at most -107.8 dB),
