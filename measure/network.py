@@ -122,21 +122,22 @@ def stability(two_port, band=STABILITY_BAND):
     s = two_port.s[mask]
     frequency = two_port.frequency.f[mask]
 
-    # K of a two-port without transmission is undefined, not large, so it
-    # is refused rather than passed as unconditionally stable.
-    product = np.abs(s[:, 0, 1] * s[:, 1, 0])
+    # K of a two-port that transmits nothing forward is undefined, not large,
+    # so it is refused rather than passed as unconditionally stable.
+    forward = np.abs(s[:, 1, 0])
     floor = 10 ** (PRODUCT_MIN_DB / 20)
-    if np.all(product < floor):
-        worst = int(np.argmin(product))
-        level = f"{20 * np.log10(product[worst]):.1f} dB" if product[worst] > 0 else "zero"
+    if np.all(forward < floor):
+        worst = int(np.argmax(forward))
+        level = f"{20 * np.log10(forward[worst]):.1f} dB" if forward[worst] > 0 else "zero"
         raise MeasureError(
-            f"{two_port.name}: |S12 x S21| is {level} at {frequency[worst] / 1e9:.6g} GHz, "
+            f"{two_port.name}: |S21| is at most {level} (at {frequency[worst] / 1e9:.6g} GHz), "
             f"below {PRODUCT_MIN_DB:g} dB over the whole band, so Rollett K is undefined")
 
-    # A cascode's reverse isolation puts points under the floor although the
-    # stage transmits. There |S12 x S21| is taken at the floor, which keeps K
-    # finite and leaves its sign to the two reflections, as for any
-    # unilateral two-port.
+    # A transmitting two-port whose |S12 x S21| falls under the floor (a
+    # cascode, or a chain of them) is taken as unilateral there. The product
+    # is held at the floor, which keeps K finite, never turns a point with
+    # K under 1 into one above it, and leaves its sign to the reflections.
+    product = np.abs(s[:, 0, 1] * s[:, 1, 0])
     determinant = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
     numerator = 1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + determinant ** 2
     rollett = numerator / (2 * np.maximum(product, floor))

@@ -256,10 +256,19 @@ def test_no_transmission_refused(refused, tmp_path):
     path = write_network(tmp_path / "even.txt", GRID, even)
     assert "differential S21 is exactly zero" in refused("sparam", path)
 
-    deaf = balanced(GRID, gain=8.0, isolation=1e-7)
-    path = write_network(tmp_path / "deaf.txt", GRID, deaf)
+    silent = balanced(GRID, gain=1e-6, isolation=0.5)
+    path = write_network(tmp_path / "silent.txt", GRID, silent)
     error = refused("sparam", path)
-    assert "-121.9 dB" in error and "Rollett K is undefined" in error
+    assert "-120.0 dB" in error and "Rollett K is undefined" in error
+
+
+def test_deaf_amplifier_at_floor(figures, tmp_path):
+    # 8 forward and 1e-7 back is -121.9 dB of |S12 x S21|, so K is taken at
+    # the floor and the chain is judged by its reflections.
+    deaf = balanced(GRID, gain=8.0, reflection=0.2, isolation=1e-7)
+    result = figures("sparam", write_network(tmp_path / "deaf.txt", GRID, deaf))
+    assert result["k_dm_min"] == pytest.approx((1 - 0.04 - 0.0 + 0.0) / (2 * 1e-5), rel=1e-3)
+    assert result["k_dm_min"] > 1
 
 
 # ----------------------------------------------------------------------------
@@ -345,7 +354,7 @@ def test_ideal_balun_common_mode_refused(refused, tmp_path):
         s[:, collector, base] = sign * a / 2
         s[:, base, collector] = sign * a / 20
     error = refused("stability", write_network(tmp_path / "ideal.txt", GRID, s))
-    assert "common mode: |S12 x S21| is zero" in error
+    assert "common mode: |S21| is at most zero" in error
 
 
 def test_worst_stage_first_or_last(figures, tmp_path):

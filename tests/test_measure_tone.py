@@ -180,6 +180,22 @@ def test_unilateral_point_judged_by_reflections(where):
     assert determinant == pytest.approx(0.55, rel=1e-6)
 
 
-def test_no_point_above_the_floor_refused():
+def test_unilateral_everywhere_judged_by_reflections():
+    # |S12 x S21| under the floor at every point of a transmitting two-port
+    # gives a finite K from the reflections, above 1 while they are passive
+    # and under 1 once the output reflection exceeds 1.
+    reverse = np.full(4, 1e-9, dtype=complex)
+    rollett, _ = network.stability(two_port(reverse, np.full(4, 0.6)))
+    assert rollett == pytest.approx((1 - 0.25 - 0.36 + 0.3 ** 2) / 2e-5, rel=1e-6)
+    assert rollett > 1
+
+    rollett, _ = network.stability(two_port(reverse, np.full(4, 1.1)))
+    assert rollett == pytest.approx((1 - 0.25 - 1.21 + 0.55 ** 2) / 2e-5, rel=1e-6)
+    assert rollett < 1
+
+
+def test_no_forward_transmission_refused():
+    silent = two_port(np.full(4, 0.05, dtype=complex), np.full(4, 0.6))
+    silent.s[:, 1, 0] = 1e-6
     with pytest.raises(MeasureError, match="over the whole band"):
-        network.stability(two_port(np.full(4, 1e-9, dtype=complex), np.full(4, 0.6)))
+        network.stability(silent)
