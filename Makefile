@@ -7,11 +7,14 @@ VENV          := build/venv
 PYTHON        := $(VENV)/bin/python
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES       := sparam stability noise compression wakeup function
+KLAYOUT_PY    ?= $(or $(PYTHON_EXE),python3)
+BLOCKS        := rodex_input
+GDS           := $(BLOCKS:%=build/gds/%.gds)
 
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv typical plots crossings test pytest signoff clean
+.PHONY: all venv layout typical plots crossings test pytest signoff clean
 
 all: typical
 
@@ -27,17 +30,25 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Layout of the drawn blocks
+# ------------------------------------------------------------------------------
+layout: $(GDS)
+
+build/gds/%.gds: layout/rodex_layout.py
+	$(KLAYOUT_PY) layout/rodex_layout.py $* $@
+
+# ------------------------------------------------------------------------------
 # Typical corner, every bench
 # ------------------------------------------------------------------------------
 # Every bench runs even after a missed row, and make fails at the end.
-typical: venv
+typical: venv layout
 	@missed=""; for bench in $(BENCHES); do \
 		signoff sim signoff/rodex.toml $$bench --corner tt || missed="$$missed $$bench"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "rows missed or failed at tt in:$$missed"; exit 1; fi
 
 # Datasheet curves from the typical runs
-plots: venv
+plots: venv layout
 	signoff sim signoff/rodex.toml sparam --corner tt --samples 0
 	signoff sim signoff/rodex.toml noise --corner tt --samples 0
 	$(PYTHON) tools/plot_curves.py
@@ -45,7 +56,7 @@ plots: venv
 # Corner crossings, once outside CI
 CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives
 
-crossings: venv
+crossings: venv layout
 	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
@@ -58,7 +69,7 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config; \

@@ -200,6 +200,228 @@ def block(function):
     return function
 
 
+# ------------------------------------------------------------------------------
+# rodex_input
+# ------------------------------------------------------------------------------
+# The pair is two rows of npn13G2 Nx=4 about a horizontal differential axis.
+# Each half is drawn once in its own coordinates and flipped onto the other
+# with p and n exchanged, so every wire of one side has its image on the
+# other. Only the two collector spines at the right edge sit side by side.
+# Signal flows from the balun at the left edge to the interstage at the right.
+PITCH  = 12.25          # npn13G2 Nx=4 pSD width, rows abut on pSD
+ROW_Y  = 3.33           # device origin above the axis
+COLUMNS = 8             # a dummy at each end
+OFFSET = 1.6            # far stubs step aside so the two rows' stubs pass
+
+BASE_BUS = (0.3, 1.5)   # Metal3, own half
+EMIT_BUS = (0.3, 1.5)   # Metal5, own half
+NEAR_BUS = (9.2, 10.4)  # Metal3 collector bus of the even columns
+FAR_BUS  = (11.0, 12.2) # Metal3 collector bus of the odd columns
+TIE_Y    = 7.5          # ptap strip
+REM_Y    = 13.5         # emitter resistor body
+SPINE    = {"p": (112.0, 114.0), "n": (116.0, 118.0)}
+GND_X    = (120.0, 122.0)
+LEFT     = -10.0
+RIGHT    = 124.0
+
+
+def other(letter):
+    return "n" if letter == "p" else "p"
+
+
+class Half:
+    """Drawing in the coordinates of the upper half, flipped for the lower one."""
+
+    def __init__(self, drawing, sign):
+        self.drawing = drawing
+        self.sign = sign
+        self.base = "p" if sign > 0 else "n"     # base bus and odd columns
+        self.emit = other(self.base)            # emitter bus and even columns
+
+    def metal(self, level, x1, y1, x2, y2):
+        self.drawing.metal(level, x1, self.sign * y1, x2, self.sign * y2)
+
+    def via(self, low, high, x1, y1, x2, y2):
+        self.drawing.via(low, high, x1, self.sign * y1, x2, self.sign * y2)
+
+    def label(self, level, x, y, text):
+        self.drawing.label(level, x, self.sign * y, text)
+
+    def place(self, name, params, x, y):
+        return self.drawing.place(name, params, x, self.sign * y, mirror=self.sign < 0)
+
+
+def pair_row(half):
+    for column in range(COLUMNS):
+        x = 3.35 + column * PITCH
+        centre = x + 2.775
+        half.place("npn13G2", {"Nx": 4}, x, ROW_Y)
+        half.via(1, 2, x - 0.5, ROW_Y - 1.26, x + 6.05, ROW_Y - 1.04)
+        half.via(1, 2, x - 0.5, ROW_Y + 1.02, x + 6.05, ROW_Y + 1.46)
+
+        # dummies, every terminal on gnd
+        if column in (0, COLUMNS - 1):
+            half.metal(2, x - 0.5, ROW_Y - 1.26, x + 6.05, ROW_Y + 1.46)
+            half.metal(1, centre - 0.5, ROW_Y + 1.46, centre + 0.5, TIE_Y + 0.5)
+            continue
+
+        odd = column % 2 == 1
+        aside = centre - OFFSET * half.sign
+
+        # base stub, near bus for odd columns
+        stub = centre if odd else aside
+        bus = BASE_BUS if odd else (-BASE_BUS[1], -BASE_BUS[0])
+        half.metal(2, stub - 0.4, bus[0], stub + 0.4, ROW_Y - 1.04)
+        half.via(2, 3, stub - 0.4, bus[0] + 0.1, stub + 0.4, bus[1] - 0.1)
+
+        # emitter stack and stub, near bus for even columns
+        stub = aside if odd else centre
+        bus = (-EMIT_BUS[1], -EMIT_BUS[0]) if odd else EMIT_BUS
+        half.via(2, 4, stub - 0.6, ROW_Y - 0.6, stub + 0.6, ROW_Y + 0.6)
+        half.metal(4, stub - 0.6, bus[0], stub + 0.6, ROW_Y + 0.6)
+        half.via(4, 5, stub - 0.6, bus[0] + 0.1, stub + 0.6, bus[1] - 0.1)
+
+        # collector stub
+        bus = FAR_BUS if odd else NEAR_BUS
+        half.metal(2, centre - 0.8, ROW_Y + 1.02, centre + 0.8, bus[1])
+        half.via(2, 3, centre - 0.8, bus[0] + 0.1, centre + 0.8, bus[1] - 0.1)
+
+
+def pair_half(half):
+    pair_row(half)
+    right = 3.35 + COLUMNS * PITCH - 3.35
+
+    # substrate tie beside the row, out to the gnd spine
+    half.place("ptap1", {"w": f"{GND_X[1]}u", "l": "1u"}, 0, TIE_Y)
+
+    # buses
+    half.metal(3, LEFT, BASE_BUS[0], 110.0, BASE_BUS[1])
+    half.label(3, LEFT + 0.5, sum(BASE_BUS) / 2, f"base_{half.base}")
+    half.metal(5, -7.0, EMIT_BUS[0], right, EMIT_BUS[1])
+    for bus, letter in ((NEAR_BUS, half.emit), (FAR_BUS, half.base)):
+        spine = SPINE[letter]
+        half.metal(3, 0, bus[0], spine[1], bus[1])
+        half.via(3, 4, spine[0], bus[0], spine[1], bus[1])
+
+    # emitter resistor, inner head to the emitter bus
+    inner, outer = rppd_placed(half, 110, 0.5, -8.0, REM_Y)
+    half.via(1, 5, inner.left + 0.2, REM_Y - 0.43, inner.right - 0.2, REM_Y - 0.13)
+    half.metal(5, -7.0, EMIT_BUS[0], -5.0, REM_Y - 0.13)
+    half.label(1, -7.5, REM_Y + 0.78, f"emit_{half.emit}")
+
+    # neutralisation, collector of the emitter-bus side to the other base
+    rppd_placed(half, 10, 0.5, 102.5, 2.5)
+    half.via(1, 3, 103.0, 2.07, 110.0, 2.37)
+    half.metal(3, 103.0, BASE_BUS[0], 110.0, 2.37)
+    half.via(1, 5, 103.0, 3.13, 110.0, 3.43)
+    half.metal(5, 106.4, 3.13, 110.0, 3.6)
+    half.place("cmim", {"w": "4u", "l": "4u"}, 107.0, 3.6)
+    spine = SPINE[half.emit]
+    half.metal(6, 110.5, 4.8, spine[1], 6.44)
+    half.via(4, 6, spine[0], 4.8, spine[1], 6.44)
+
+
+def rppd_placed(half, w, l, x, y):
+    device = half.place("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y)
+    heads = device.boxes(METALS[1])
+    heads.sort(key=lambda box: abs(box.center().y))
+    return heads[0], heads[-1]
+
+
+@block
+def rodex_input():
+    drawing = Drawing("rodex_input")
+    for sign in (1, -1):
+        pair_half(Half(drawing, sign))
+
+    # collector spines and the load across them
+    for letter, spine in SPINE.items():
+        low = -FAR_BUS[1] if letter == "n" else -NEAR_BUS[1]
+        high = FAR_BUS[1] if letter == "p" else NEAR_BUS[1]
+        drawing.metal(4, spine[0], low, spine[1], high)
+        drawing.label(4, sum(spine) / 2, 0, f"col_{letter}")
+    upper, lower = rppd(drawing, 2, 10, 99.0, -5.0)[::-1]
+    for head, letter in ((upper, "p"), (lower, "n")):
+        spine = SPINE[letter]
+        drawing.via(1, 2, head.left + 0.1, head.bottom, head.right - 0.1, head.top)
+        drawing.metal(2, head.left + 0.1, head.bottom, spine[1], head.top)
+        drawing.via(2, 4, spine[0], head.bottom, spine[1], head.top)
+
+    supply(drawing)
+
+    # gnd spine joins every tie
+    drawing.via(1, 2, GND_X[0], -86.0, GND_X[1], TIE_Y + 1.0)
+    return drawing
+
+
+def supply(drawing):
+    """Feed switch, shunt and decoupling under the pair."""
+    # feed PMOS, sources and bulk on vcc1
+    source, drain, gate = mos_wired(drawing, "p", 800, 0.45, 80, 0, -30.0)
+    well = drawing.place("ntap1", {"w": f"{snap(source.width())}u", "l": "1u"}, source.left, source.top + 0.5)
+    drawing.box(NWELL, source.left - 0.7, -30.0, source.right + 0.7, source.top + 1.9)
+    drawing.metal(1, source.left, source.bottom, source.right, source.top + 1.0)
+    drawing.metal(4, 0, source.top + 0.3, RIGHT, source.top + 1.5)
+    for x in range(2, 66, 8):
+        drawing.via(1, 4, x, source.top + 0.3, x + 3, source.top + 1.4)
+    drawing.label(4, RIGHT - 0.5, source.top + 0.9, "vcc1")
+
+    # feed_gate runs along both gate bars
+    drawing.metal(1, LEFT, gate.bottom, 83.0, gate.top)
+    drawing.label(1, LEFT + 0.5, gate.center().y, "feed_gate")
+
+    # series resistor from the drain bar to fed
+    low, high = rppd(drawing, 10, 1.5, 68.0, drain.center().y + 0.3)
+    drawing.metal(2, drain.right, drain.bottom, low.right, drain.top)
+    drawing.via(1, 2, low.left + 0.1, low.bottom, low.right - 0.1, low.top)
+    fed_y = (high.bottom - 0.15, high.top + 0.15)
+    drawing.via(1, 3, high.left + 0.1, high.bottom, high.right - 0.1, high.top)
+    drawing.metal(3, 36.0, fed_y[0], RIGHT, fed_y[1])
+    drawing.label(3, RIGHT - 0.5, sum(fed_y) / 2, "fed")
+
+    # shunt NMOS, drain on fed, source on its own tie
+    s_bar, d_bar, g_bar = mos_wired(drawing, "n", 10, 0.45, 2, 81.0, -30.0)
+    drawing.via(2, 3, d_bar.left, d_bar.bottom, d_bar.right, d_bar.top)
+    drawing.metal(3, d_bar.left, d_bar.bottom, d_bar.right, fed_y[1])
+    ptap(drawing, 85.0, -30.0, 87.0, -25.0)
+    drawing.metal(1, s_bar.left, s_bar.bottom, 87.0, s_bar.top)
+    drawing.metal(1, 85.1, -25.1, 86.9, s_bar.top)
+    drawing.metal(1, 85.1, -27.0, GND_X[1], -26.0)
+
+    # decoupling, top plates up through TopMetal1, bottom plates to gnd
+    bottom = -83.1
+    plates = []
+    for x in (-6.0, 33.0, 72.0):
+        plate, top = cmim(drawing, 36.5, x, bottom)
+        plates.append(plate)
+    islands = []
+    for plate, x in zip(plates, (0.0, 36.0, 95.0)):
+        y = plate.top + 0.6
+        drawing.metal(6, x, plate.top - 2.0, x + 6.0, y + 2.8)
+        drawing.via(1, 6, x, y, x + 6.0, y + 2.8)
+        islands.append((x, y + 2.8))
+    drawing.metal(5, plates[0].left, plates[0].bottom, plates[-1].right, plates[0].bottom + 0.7)
+    ptap(drawing, plates[0].left, -86.2, GND_X[1], -84.8)
+    for x in range(0, 110, 12):
+        drawing.via(1, 5, plates[0].left + x + 0.5, -86.0, plates[0].left + x + 3.5, plates[0].bottom + 0.5)
+    drawing.label(1, GND_X[0] + 1.0, -85.5, "gnd")
+
+    # tap and fed decoupling resistors
+    for (x, top), name in zip(islands[:2], ("tap", "fed")):
+        low, high = rppd(drawing, 10, 0.5, x, -39.0)
+        drawing.metal(1, x + 0.2, top - 0.2, x + 5.8, low.top)
+        if name == "tap":
+            drawing.metal(1, LEFT, high.bottom, high.right, high.top)
+            drawing.label(1, LEFT + 0.5, high.center().y, "tap")
+        else:
+            drawing.via(1, 3, high.left + 0.1, high.bottom, high.right - 0.1, high.top)
+            drawing.metal(3, x, high.bottom, x + 3.0, fed_y[1])
+
+    # vcc1 decoupling
+    x, top = islands[2]
+    drawing.metal(4, x, top - 1.0, x + 6.0, source.top + 1.5)
+
+
 def main():
     if len(sys.argv) < 2 or sys.argv[1] not in BLOCKS:
         sys.exit(f"usage: rodex_layout.py BLOCK [OUT.gds], with BLOCK one of {', '.join(BLOCKS)}")
