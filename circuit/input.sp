@@ -79,13 +79,4 @@ XRfedd fed  fedd gnd rppd w=10u l=0.5u
 XCfed  fedd gnd  cap_cmim w=36.5u l=36.5u
 XCvcc  vcc1 gnd cap_cmim w=36.5u l=36.5u
 
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-Cw_bp base_p gnd 4f
-Cw_bn base_n gnd 4f
-Cw_ep emit_p gnd 4f
-Cw_en emit_n gnd 4f
-Cw_cp col_p  gnd 4f
-Cw_cn col_n  gnd 4f
 .ends rodex_input
