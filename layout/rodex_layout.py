@@ -208,25 +208,34 @@ def block(function):
 # with p and n exchanged, so every wire of one side has its image on the
 # other. Only the two collector spines at the right edge sit side by side.
 # Signal flows from the balun at the left edge to the interstage at the right.
-PITCH  = 12.25          # npn13G2 Nx=4 pSD width, rows abut on pSD
-ROW_Y  = 3.33           # device origin above the axis
-COLUMNS = 8             # a dummy at each end
-OFFSET = 1.6            # far stubs step aside so the two rows' stubs pass
+PITCH   = 12.25          # npn13G2 Nx=4 pSD width, rows abut on pSD
+ROW_Y   = 5.33           # device origin above the axis
+COLUMNS = 8              # a dummy at each end
+OFFSET  = 1.6            # far stubs step aside so the two rows' stubs pass
+STUB    = 0.8            # stub width
 
-BASE_BUS = (0.3, 1.5)   # Metal3, own half
-EMIT_BUS = (0.3, 1.5)   # Metal5, own half
-NEAR_BUS = (9.2, 10.4)  # Metal3 collector bus of the even columns
-FAR_BUS  = (11.0, 12.2) # Metal3 collector bus of the odd columns
-TIE_Y    = 7.5          # ptap strip
-REM_Y    = 13.5         # emitter resistor body
-SPINE    = {"p": (112.0, 114.0), "n": (116.0, 118.0)}
+# The buses of one half sit apart from each other and from the other half's,
+# because their coupling loads the interstage tank and the input match.
+BASE_BUS = (2.8, 3.6)    # Metal3
+EMIT_BUS = (1.0, 1.8)    # Metal5
+NEAR_BUS = (11.6, 12.4)  # Metal3 collector bus of the even columns
+FAR_BUS  = (14.4, 15.2)  # Metal3 collector bus of the odd columns
+TIE_Y    = 9.5           # ptap strip
+REM_Y    = 17.8          # emitter resistor body
+SPINE    = {"p": (112.0, 113.2), "n": (116.4, 117.6)}
 GND_X    = (120.0, 122.0)
 LEFT     = -10.0
 RIGHT    = 124.0
+FEED_Y   = -36.0         # feed PMOS active, bottom edge
+BOTTOM   = FEED_Y - 56.2 # decoupling tie strip
 
 
 def other(letter):
     return "n" if letter == "p" else "p"
+
+
+def flipped(bus):
+    return (-bus[1], -bus[0])
 
 
 class Half:
@@ -256,40 +265,44 @@ def pair_row(half):
         x = 3.35 + column * PITCH
         centre = x + 2.775
         half.place("npn13G2", {"Nx": 4}, x, ROW_Y)
-        half.via(1, 2, x - 0.5, ROW_Y - 1.26, x + 6.05, ROW_Y - 1.04)
-        half.via(1, 2, x - 0.5, ROW_Y + 1.02, x + 6.05, ROW_Y + 1.46)
 
         # dummies, every terminal on gnd
         if column in (0, COLUMNS - 1):
+            half.via(1, 2, x - 0.5, ROW_Y - 1.26, x + 6.05, ROW_Y - 1.04)
+            half.via(1, 2, x - 0.5, ROW_Y + 1.02, x + 6.05, ROW_Y + 1.46)
             half.metal(2, x - 0.5, ROW_Y - 1.26, x + 6.05, ROW_Y + 1.46)
             half.metal(1, centre - 0.5, ROW_Y + 1.46, centre + 0.5, TIE_Y + 0.5)
             continue
 
         odd = column % 2 == 1
         aside = centre - OFFSET * half.sign
+        width = STUB / 2
 
         # base stub, near bus for odd columns
         stub = centre if odd else aside
-        bus = BASE_BUS if odd else (-BASE_BUS[1], -BASE_BUS[0])
-        half.metal(2, stub - 0.4, bus[0], stub + 0.4, ROW_Y - 1.04)
-        half.via(2, 3, stub - 0.4, bus[0] + 0.1, stub + 0.4, bus[1] - 0.1)
+        bus = BASE_BUS if odd else flipped(BASE_BUS)
+        half.via(1, 2, stub - width - 0.3, ROW_Y - 1.26, stub + width + 0.3, ROW_Y - 1.04)
+        half.metal(2, stub - width, bus[0], stub + width, ROW_Y - 1.04)
+        half.via(2, 3, stub - width, bus[0] + 0.1, stub + width, bus[1] - 0.1)
 
         # emitter stack and stub, near bus for even columns
         stub = aside if odd else centre
-        bus = (-EMIT_BUS[1], -EMIT_BUS[0]) if odd else EMIT_BUS
-        half.via(2, 4, stub - 0.6, ROW_Y - 0.6, stub + 0.6, ROW_Y + 0.6)
-        half.metal(4, stub - 0.6, bus[0], stub + 0.6, ROW_Y + 0.6)
-        half.via(4, 5, stub - 0.6, bus[0] + 0.1, stub + 0.6, bus[1] - 0.1)
+        bus = flipped(EMIT_BUS) if odd else EMIT_BUS
+        half.via(2, 4, stub - width, ROW_Y - 0.6, stub + width, ROW_Y + 0.6)
+        half.metal(4, stub - width, bus[0], stub + width, ROW_Y + 0.6)
+        half.via(4, 5, stub - width, bus[0] + 0.1, stub + width, bus[1] - 0.1)
 
         # collector stub
         bus = FAR_BUS if odd else NEAR_BUS
-        half.metal(2, centre - 0.8, ROW_Y + 1.02, centre + 0.8, bus[1])
-        half.via(2, 3, centre - 0.8, bus[0] + 0.1, centre + 0.8, bus[1] - 0.1)
+        half.via(1, 2, centre - width - 0.3, ROW_Y + 1.02, centre + width + 0.3, ROW_Y + 1.46)
+        half.metal(2, centre - width, ROW_Y + 1.02, centre + width, bus[1])
+        half.via(2, 3, centre - width, bus[0] + 0.1, centre + width, bus[1] - 0.1)
 
 
 def pair_half(half):
     pair_row(half)
     right = 3.35 + COLUMNS * PITCH - 3.35
+    first = 3.35 + PITCH + 2.775 - OFFSET - STUB
 
     # substrate tie beside the row, out to the gnd spine
     half.place("ptap1", {"w": f"{GND_X[1]}u", "l": "1u"}, 0, TIE_Y)
@@ -297,28 +310,28 @@ def pair_half(half):
     # buses
     half.metal(3, LEFT, BASE_BUS[0], 110.0, BASE_BUS[1])
     half.label(3, LEFT + 0.5, sum(BASE_BUS) / 2, f"base_{half.base}")
-    half.metal(5, -7.0, EMIT_BUS[0], right, EMIT_BUS[1])
+    half.metal(5, -7.0, EMIT_BUS[0], right - PITCH, EMIT_BUS[1])
     for bus, letter in ((NEAR_BUS, half.emit), (FAR_BUS, half.base)):
         spine = SPINE[letter]
-        half.metal(3, 0, bus[0], spine[1], bus[1])
+        half.metal(3, first, bus[0], spine[1], bus[1])
         half.via(3, 4, spine[0], bus[0], spine[1], bus[1])
 
-    # emitter resistor, inner head to the emitter bus
+    # emitter resistor, inner head to the emitter bus at its left end
     inner, outer = rppd_placed(half, 110, 0.5, -8.0, REM_Y)
-    half.via(1, 5, inner.left + 0.2, REM_Y - 0.43, inner.right - 0.2, REM_Y - 0.13)
+    half.via(1, 2, inner.left + 0.2, REM_Y - 0.43, inner.right - 0.2, REM_Y - 0.13)
+    half.via(2, 5, -7.0, REM_Y - 0.43, -5.0, REM_Y - 0.13)
     half.metal(5, -7.0, EMIT_BUS[0], -5.0, REM_Y - 0.13)
     half.label(1, -7.5, REM_Y + 0.78, f"emit_{half.emit}")
 
     # neutralisation, collector of the emitter-bus side to the other base
-    rppd_placed(half, 10, 0.5, 102.5, 2.5)
-    half.via(1, 3, 103.0, 2.07, 110.0, 2.37)
-    half.metal(3, 103.0, BASE_BUS[0], 110.0, 2.37)
-    half.via(1, 5, 103.0, 3.13, 110.0, 3.43)
-    half.metal(5, 106.4, 3.13, 110.0, 3.6)
-    half.place("cmim", {"w": "4u", "l": "4u"}, 107.0, 3.6)
+    rppd_placed(half, 10, 0.5, 102.5, 3.3)
+    half.via(1, 3, 103.0, 2.87, 110.0, 3.17)
+    half.via(1, 5, 103.0, 3.93, 110.0, 4.23)
+    half.metal(5, 105.9, 3.93, 110.0, 4.4)
+    half.place("cmim", {"w": "4u", "l": "4u"}, 106.5, 4.4)
     spine = SPINE[half.emit]
-    half.metal(6, 110.5, 4.8, spine[1], 6.44)
-    half.via(4, 6, spine[0], 4.8, spine[1], 6.44)
+    half.metal(6, 110.0, 5.6, spine[1] + 0.4, 7.24)
+    half.via(4, 6, spine[0] - 0.4, 5.6, spine[1] + 0.4, 7.24)
 
 
 def rppd_placed(half, w, l, x, y):
@@ -350,16 +363,16 @@ def rodex_input():
     supply(drawing)
 
     # gnd spine joins every tie
-    drawing.via(1, 2, GND_X[0], -86.0, GND_X[1], TIE_Y + 1.0)
+    drawing.via(1, 2, GND_X[0], BOTTOM + 0.2, GND_X[1], TIE_Y + 1.0)
     return drawing
 
 
 def supply(drawing):
     """Feed switch, shunt and decoupling under the pair."""
     # feed PMOS, sources and bulk on vcc1
-    source, drain, gate = mos_wired(drawing, "p", 800, 0.45, 80, 0, -30.0)
-    well = drawing.place("ntap1", {"w": f"{snap(source.width())}u", "l": "1u"}, source.left, source.top + 0.5)
-    drawing.box(NWELL, source.left - 0.7, -30.0, source.right + 0.7, source.top + 1.9)
+    source, drain, gate = mos_wired(drawing, "p", 800, 0.45, 80, 0, FEED_Y)
+    drawing.place("ntap1", {"w": f"{snap(source.width())}u", "l": "1u"}, source.left, source.top + 0.5)
+    drawing.box(NWELL, source.left - 0.7, FEED_Y, source.right + 0.7, source.top + 1.9)
     drawing.metal(1, source.left, source.bottom, source.right, source.top + 1.0)
     drawing.metal(4, 0, source.top + 0.3, RIGHT, source.top + 1.5)
     for x in range(2, 66, 8):
@@ -380,16 +393,16 @@ def supply(drawing):
     drawing.label(3, RIGHT - 0.5, sum(fed_y) / 2, "fed")
 
     # shunt NMOS, drain on fed, source on its own tie
-    s_bar, d_bar, g_bar = mos_wired(drawing, "n", 10, 0.45, 2, 81.0, -30.0)
+    s_bar, d_bar, g_bar = mos_wired(drawing, "n", 10, 0.45, 2, 81.0, FEED_Y)
     drawing.via(2, 3, d_bar.left, d_bar.bottom, d_bar.right, d_bar.top)
     drawing.metal(3, d_bar.left, d_bar.bottom, d_bar.right, fed_y[1])
-    ptap(drawing, 85.0, -30.0, 87.0, -25.0)
+    ptap(drawing, 85.0, FEED_Y, 87.0, FEED_Y + 5.0)
     drawing.metal(1, s_bar.left, s_bar.bottom, 87.0, s_bar.top)
-    drawing.metal(1, 85.1, -25.1, 86.9, s_bar.top)
-    drawing.metal(1, 85.1, -27.0, GND_X[1], -26.0)
+    drawing.metal(1, 85.1, FEED_Y + 4.9, 86.9, s_bar.top)
+    drawing.metal(1, 85.1, FEED_Y + 3.0, GND_X[1], FEED_Y + 4.0)
 
     # decoupling, top plates up through TopMetal1, bottom plates to gnd
-    bottom = -83.1
+    bottom = FEED_Y - 53.1
     plates = []
     for x in (-6.0, 33.0, 72.0):
         plate, top = cmim(drawing, 36.5, x, bottom)
@@ -401,14 +414,14 @@ def supply(drawing):
         drawing.via(1, 6, x, y, x + 6.0, y + 2.8)
         islands.append((x, y + 2.8))
     drawing.metal(5, plates[0].left, plates[0].bottom, plates[-1].right, plates[0].bottom + 0.7)
-    ptap(drawing, plates[0].left, -86.2, GND_X[1], -84.8)
+    ptap(drawing, plates[0].left, BOTTOM, GND_X[1], BOTTOM + 1.4)
     for x in range(0, 110, 12):
-        drawing.via(1, 5, plates[0].left + x + 0.5, -86.0, plates[0].left + x + 3.5, plates[0].bottom + 0.5)
-    drawing.label(1, GND_X[0] + 1.0, -85.5, "gnd")
+        drawing.via(1, 5, plates[0].left + x + 0.5, BOTTOM + 0.2, plates[0].left + x + 3.5, plates[0].bottom + 0.5)
+    drawing.label(1, GND_X[0] + 1.0, BOTTOM + 0.7, "gnd")
 
     # tap and fed decoupling resistors
     for (x, top), name in zip(islands[:2], ("tap", "fed")):
-        low, high = rppd(drawing, 10, 0.5, x, -39.0)
+        low, high = rppd(drawing, 10, 0.5, x, FEED_Y - 9.0)
         drawing.metal(1, x + 0.2, top - 0.2, x + 5.8, low.top)
         if name == "tap":
             drawing.metal(1, LEFT, high.bottom, high.right, high.top)
