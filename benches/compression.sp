@@ -34,20 +34,22 @@ set wr_vecnames
 option method=gear
 
 * HBT terminals for the collector-emitter swing, reference devices included
-save v(src) v(outp) v(outn)
+save v(src) v(outp) v(outn) i(vcc1) i(vcc2) i(vcc3) i(vccb)
 save v(xdut.col1_p) v(xdut.col1_n) v(xdut.xchain.xinput.ep) v(xdut.xchain.xinput.en)
 save v(xdut.col2_p) v(xdut.col2_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n)
 save v(xdut.col3_p) v(xdut.col3_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
 save v(xdut.xchain.xbias.refcol) v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.emit6) v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.emit8)
 
-* Each level starts from the active operating point, and the last 12
-* periods of 2 ns are kept.
+* Each level starts from the active operating point. The base lines and
+* tap capacitors shift under drive for several ns, so each level runs 7 ns
+* and 5 to 7 ns is kept, as two windows of 24 periods that the measurement
+* compares. Saving starts 20 ps early so that both windows are whole.
 foreach level -40 -28 -22 -18 -15 -12
   alterparam pin = $level
   reset
-  tran 0.5p 2n 1.5n 1p
+  tran 0.5p 7n 4.98n 1p
   set record = "level$level"
-  wrdata $record v(src) v(outp)-v(outn)
+  wrdata $record v(src) v(outp)-v(outn) i(vcc1) i(vcc2) i(vcc3) i(vccb)
 
   if $level = -22
     wrdata vce v(xdut.col1_p)-v(xdut.xchain.xinput.ep) v(xdut.col1_n)-v(xdut.xchain.xinput.en) v(xdut.col2_p)-v(xdut.xchain.xgain.mid_p) v(xdut.col2_n)-v(xdut.xchain.xgain.mid_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n) v(xdut.col3_p)-v(xdut.xchain.xoutput.mid_p) v(xdut.col3_n)-v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit6) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit8)

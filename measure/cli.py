@@ -60,14 +60,21 @@ def build_parser():
     spot.set_defaults(run=lambda args: noise.noise_figures(
         args.file, args.rs, args.freq, args.name))
 
-    compression = commands.add_parser("compression", help="input P1dB from one file per level")
+    compression = commands.add_parser(
+        "compression", help="input P1dB, settling and supply currents from one file per level")
     compression.add_argument("files", nargs="+", metavar="file")
     _tone_options(compression)
     compression.add_argument("--peak", metavar="file",
                              help="record whose largest value is printed as vce_peak_v")
+    compression.add_argument("--harmonic", metavar="file",
+                             help="level whose output third harmonic against its fundamental "
+                             "is printed as h3_dbc")
+    compression.add_argument("--supply-ratio", nargs=2, metavar=("loaded", "quiescent"),
+                             help="levels whose total supply currents are printed as "
+                             "supply_ratio, loaded over quiescent")
     compression.set_defaults(run=lambda args: tone.compression_figures(
         args.files, args.freq, args.rs, args.load, args.source_column, args.output_column,
-        args.peak))
+        args.peak, args.harmonic, args.supply_ratio))
 
     single = commands.add_parser("tone", help="transducer gain of one record")
     single.add_argument("file")

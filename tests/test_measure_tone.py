@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_measure_tone.py: noise figure, tone gain, P1dB and peak
+# test_measure_tone.py: noise figure, tone gain, P1dB, settling, harmonic
 # ----------------------------------------------------------------------------
 
 import math
@@ -63,13 +63,30 @@ def test_pad_tone_gain(figures):
     assert result["gain_db"] == pytest.approx(-PAD_LOSS_DB, abs=0.02)
 
 
-def record(path, emf, gain, cubic=0.0, periods=12, steps=64, offset=0.0):
-    """Source EMF and a differential output with a cubic limiter."""
+SUPPLIES_MA = {"vcc1": 6.0, "vcc2": 3.5, "vcc3": 7.5, "vccb": 0.3}
+
+
+def record(path, emf, gain, cubic=0.0, periods=48, steps=64, offset=0.0, step_db=0.0,
+           third_dbc=None, supplies_ma=SUPPLIES_MA):
+    """Source EMF, a differential output with a cubic limiter, and supply currents.
+
+    The output tone is scaled by step_db from the middle of the record on,
+    which is the boundary of the two windows of the compression subcommand.
+    Each supply carries a ripple at twice the tone that whole periods cancel.
+    """
     time = np.arange(periods * steps + 1) / (steps * TONE)
-    source = emf * np.sin(2 * np.pi * TONE * time)
+    phase = 2 * np.pi * TONE * time
+    source = emf * np.sin(phase)
     drive = source / 2
-    output = gain * (drive - cubic * drive ** 3) + offset
-    wrdata.write(path, "time", time, {"v(src)": source, "v(outp)-v(outn)": output})
+    output = gain * (drive - cubic * drive ** 3)
+    if third_dbc is not None:
+        output += gain * emf / 2 * 10 ** (third_dbc / 20) * np.sin(3 * phase + 0.7)
+    output = output * np.where(np.arange(len(time)) < periods * steps // 2, 1.0,
+                               10 ** (step_db / 20)) + offset
+    vectors = {"v(src)": source, "v(outp)-v(outn)": output}
+    for name, current in supplies_ma.items():
+        vectors[f"i({name})"] = -1e-3 * current * (1 + 0.2 * np.sin(2 * phase))
+    wrdata.write(path, "time", time, vectors)
     return str(path)
 
 
@@ -86,7 +103,7 @@ def test_tone_gain_and_offset(figures, tmp_path):
 
 
 def test_tone_refusals(refused, tmp_path):
-    short = record(tmp_path / "short.txt", emf_for(-40), 10.0, periods=4)
+    short = record(tmp_path / "short.txt", emf_for(-40), 10.0, periods=4, supplies_ma={})
     assert "at least 8 are needed" in refused("tone", short, "--freq", "24e9")
 
     coarse = record(tmp_path / "coarse.txt", emf_for(-40), 10.0, steps=8)
@@ -106,9 +123,9 @@ def cubic_p1db(cubic):
     return 10 * math.log10((2 * drive) ** 2 / (8 * 50) / 1e-3)
 
 
-def compression_files(tmp_path, levels, cubic=2.0):
-    return [record(tmp_path / f"level{level}.txt", emf_for(level), 10.0, cubic)
-            for level in levels]
+def compression_files(tmp_path, levels, cubic=2.0, **options):
+    return [record(tmp_path / f"record{index}", emf_for(level), 10.0, cubic, **options)
+            for index, level in enumerate(levels)]
 
 
 def test_compression_point(figures, tmp_path):
@@ -131,8 +148,94 @@ def test_compression_refusals(refused, tmp_path):
     loud = compression_files(tmp_path, [expected - 1, expected, expected + 1])
     assert "not small-signal" in refused("compression", *loud, "--freq", "24e9")
 
-    twice = compression_files(tmp_path, [-40, -40, expected + 1])
+    same = record(tmp_path / "again", emf_for(-40), 10.0, 2.0)
+    twice = compression_files(tmp_path, [-40, expected + 1]) + [same]
     assert "same input level" in refused("compression", *twice, "--freq", "24e9")
+
+
+# ----------------------------------------------------------------------------
+# Settling between the two windows
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step_db", [0.0, 0.04, -0.04])
+def test_settled_level_passes(figures, tmp_path, step_db):
+    files = compression_files(tmp_path, [-40, -20, cubic_p1db(2.0) + 2])
+    loud = record(tmp_path / "level0", emf_for(0), 10.0, 2.0, step_db=step_db)
+    result = figures("compression", *files, loud, "--freq", "24e9")
+    assert result["settle_db_0"] == pytest.approx(step_db, abs=1e-4)
+    assert result["settle_db_record0"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("step_db", [0.1, -0.1])
+def test_moving_level_refused(refused, tmp_path, step_db):
+    files = compression_files(tmp_path, [-40, -20, cubic_p1db(2.0) + 2])
+    moving = record(tmp_path / "level-10", emf_for(-10), 10.0, 2.0, step_db=step_db)
+    error = refused("compression", *files, moving, "--freq", "24e9")
+    assert f"level-10: output tone moved {step_db:+.3f} dB" in error
+    assert "the window 0 to 1 ns to the window 1 to 2 ns" in error
+    assert "has not settled" in error
+    assert "level-40" not in error
+
+
+def test_two_windows_needed(refused, tmp_path):
+    files = compression_files(tmp_path, [-40, -20, cubic_p1db(2.0) + 2], periods=12)
+    error = refused("compression", *files, "--freq", "24e9")
+    assert "at least 16 are needed (2 windows of 8)" in error
+
+
+# ----------------------------------------------------------------------------
+# Harmonic and supply currents
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("third_dbc", [-35.0, -35.0 + 20 * math.log10(2)])
+def test_third_harmonic(figures, tmp_path, third_dbc):
+    files = compression_files(tmp_path, [-20, cubic_p1db(2.0) + 2])
+    quiet = record(tmp_path / "level-40", emf_for(-40), 10.0, 2.0, third_dbc=third_dbc)
+    result = figures("compression", quiet, *files, "--freq", "24e9", "--harmonic", quiet)
+    assert result["h3_dbc"] == pytest.approx(third_dbc, abs=0.1)
+
+    # an amplitude off by a factor of 2 is 6 dB away, far outside the bound
+    assert abs(result["h3_dbc"] - (third_dbc - 20 * math.log10(2))) > 1
+
+
+def test_supply_currents(figures, tmp_path):
+    quiet = record(tmp_path / "level-40", emf_for(-40), 10.0, 2.0)
+    driven_ma = {name: 1.25 * current for name, current in SUPPLIES_MA.items()}
+    driven = record(tmp_path / "level-22", emf_for(-22), 10.0, 2.0, supplies_ma=driven_ma)
+    loud = record(tmp_path / "level0", emf_for(0), 10.0, 2.0)
+    result = figures("compression", quiet, driven, loud, "--freq", "24e9",
+                     "--supply-ratio", driven, quiet)
+    assert result["supply_ratio"] == pytest.approx(1.25, rel=1e-6)
+    for name, current in SUPPLIES_MA.items():
+        assert result[f"i_{name}_ma_m40"] == pytest.approx(current, rel=1e-6)
+        assert result[f"i_{name}_ma_m22"] == pytest.approx(1.25 * current, rel=1e-6)
+
+
+def test_record_and_option_refusals(refused, tmp_path):
+    files = compression_files(tmp_path, [-40, -20, cubic_p1db(2.0) + 2])
+
+    absent = tmp_path / "level-30"
+    assert "cannot read" in refused("compression", *files, absent, "--freq", "24e9")
+
+    garbled = tmp_path / "level-30"
+    lines = Path(files[0]).read_text().splitlines()
+    lines[100] = lines[100].replace("e-", "x-", 1)
+    garbled.write_text("\n".join(lines) + "\n")
+    assert "is not a finite number" in refused("compression", *files, garbled,
+                                               "--freq", "24e9")
+
+    record(tmp_path / "level-30", emf_for(-30), 10.0, 2.0, supplies_ma={"vcc1": 6.0})
+    error = refused("compression", *files, tmp_path / "level-30", "--freq", "24e9")
+    assert "no vector named i(vcc2)" in error
+
+    stray = record(tmp_path / "stray", emf_for(-30), 10.0, 2.0)
+    error = refused("compression", *files, "--freq", "24e9", "--harmonic", stray)
+    assert "--harmonic" in error and "not one of the level records" in error
+    error = refused("compression", *files, "--freq", "24e9", "--supply-ratio", files[0], stray)
+    assert "--supply-ratio" in error
+
+    odd = record(tmp_path / "level-3.5", emf_for(-3.5), 10.0, 2.0)
+    assert "cannot name a figure" in refused("compression", *files, odd, "--freq", "24e9")
 
 
 def test_peak_in_both_orders(figures, tmp_path):
