@@ -35,8 +35,13 @@ let i_stage2_ma = -i(vcc2)*1e3
 let i_stage3_ma = -i(vcc3)*1e3
 print i_stage1_ma i_stage2_ma i_stage3_ma
 
-sp lin 237 1e9 60e9
+* 0.25 GHz steps, so 24, 48, 60 and 72 GHz fall on the grid
+sp lin 597 1e9 150e9
 wrdata sparam.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+
+* output-stage collectors with port 1 driving and every port terminated
+ac lin 17 22e9 26e9
+wrdata collectors.txt v(xdut.col3_p) v(xdut.col3_n)
 .endc
 
 .end

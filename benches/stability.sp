@@ -23,8 +23,8 @@ Rl   outp outn 100
 * Ports, base p 1, base n 2, collector p 3, collector n 4
 * ------------------------------------------------------------------------------
 * Each port reaches the three stages through DC blocks. The blocks of the
-* stage under test are 100 pF and the others 1 aF, which is 2.6 Mohm at
-* 60 GHz, so one deck measures the three stages in turn.
+* stage under test are 100 pF and the others 1 aF, which is 1.06 Mohm at
+* 150 GHz, so one deck measures the three stages in turn.
 .param cblock1=100p cblock2=1e-18 cblock3=1e-18
 
 V1   port1 0 dc 0 ac 1 portnum 1 z0 50
@@ -59,21 +59,21 @@ set wr_singlescale
 set wr_vecnames
 
 * input pair
-sp lin 237 1e9 60e9
+sp lin 597 1e9 150e9
 wrdata stability_input.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 
 * gain stage
 alterparam cblock1=1e-18
 alterparam cblock2=100p
 reset
-sp lin 237 1e9 60e9
+sp lin 597 1e9 150e9
 wrdata stability_gain.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 
 * output stage
 alterparam cblock2=1e-18
 alterparam cblock3=100p
 reset
-sp lin 237 1e9 60e9
+sp lin 597 1e9 150e9
 wrdata stability_output.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 

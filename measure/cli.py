@@ -44,7 +44,10 @@ def build_parser():
     sparam = commands.add_parser(
         "sparam", help="three-port rfin, outp, outn to gain, match, K and imbalance")
     sparam.add_argument("file")
-    sparam.set_defaults(run=lambda args: network.sparam_figures(args.file))
+    sparam.add_argument("--collectors", metavar="file",
+                        help="AC record of the output-stage collectors, printed as "
+                        "collector_imbalance_db")
+    sparam.set_defaults(run=lambda args: network.sparam_figures(args.file, args.collectors))
 
     stability = commands.add_parser(
         "stability", help="four-port stages to differential and common-mode K")

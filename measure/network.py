@@ -21,12 +21,16 @@ from . import wrdata
 # Limits
 # ----------------------------------------------------------------------------
 
-PORT_IMPEDANCE  = 50.0
-SIGNAL_BAND     = (22e9, 26e9)
-STABILITY_BAND  = (1e9, 60e9)
-BAND_POINTS_MIN = 3
-BAND_TOLERANCE  = 1e-9
-PRODUCT_MIN_DB  = -100.0
+PORT_IMPEDANCE    = 50.0
+SIGNAL_BAND       = (22e9, 26e9)
+STABILITY_BAND    = (1e9, 60e9)
+HIGH_BAND         = (60e9, 150e9)
+SWEEP_BAND        = (STABILITY_BAND[0], HIGH_BAND[1])
+SPOT_GAINS        = (("s21_48g_db", 48e9), ("s21_72g_db", 72e9))
+COLLECTOR_COLUMNS = ("v(xdut.col3_p)", "v(xdut.col3_n)")
+BAND_POINTS_MIN   = 3
+BAND_TOLERANCE    = 1e-9
+PRODUCT_MIN_DB    = -100.0
 
 
 # ----------------------------------------------------------------------------
@@ -57,16 +61,19 @@ def read_network(path, ports):
 
 def band_mask(network, band):
     """Points of the band, edges included, refused if the file does not span it."""
-    frequency = network.frequency.f
+    return frequency_mask(network.frequency.f, band, network.name)
+
+
+def frequency_mask(frequency, band, name):
     low, high = band
     if frequency[0] > low * (1 + BAND_TOLERANCE) or frequency[-1] < high * (1 - BAND_TOLERANCE):
         raise MeasureError(
-            f"{network.name}: data span {frequency[0] / 1e9:.6g} to {frequency[-1] / 1e9:.6g} GHz, "
+            f"{name}: data span {frequency[0] / 1e9:.6g} to {frequency[-1] / 1e9:.6g} GHz, "
             f"which does not cover {low / 1e9:g} to {high / 1e9:g} GHz")
     mask = (frequency >= low * (1 - BAND_TOLERANCE)) & (frequency <= high * (1 + BAND_TOLERANCE))
     if np.count_nonzero(mask) < BAND_POINTS_MIN:
         raise MeasureError(
-            f"{network.name}: {np.count_nonzero(mask)} of the {BAND_POINTS_MIN} points needed "
+            f"{name}: {np.count_nonzero(mask)} of the {BAND_POINTS_MIN} points needed "
             f"from {low / 1e9:g} to {high / 1e9:g} GHz")
     return mask
 
@@ -131,7 +138,8 @@ def stability(two_port, band=STABILITY_BAND):
         level = f"{20 * np.log10(forward[worst]):.1f} dB" if forward[worst] > 0 else "zero"
         raise MeasureError(
             f"{two_port.name}: |S21| is at most {level} (at {frequency[worst] / 1e9:.6g} GHz), "
-            f"below {PRODUCT_MIN_DB:g} dB over the whole band, so Rollett K is undefined")
+            f"below {PRODUCT_MIN_DB:g} dB over the whole band from {band[0] / 1e9:g} to "
+            f"{band[1] / 1e9:g} GHz, so Rollett K is undefined")
 
     # A transmitting two-port whose |S12 x S21| falls under the floor (a
     # cascode, or a chain of them) is taken as unilateral there. The product
@@ -148,10 +156,30 @@ def stability(two_port, band=STABILITY_BAND):
 # Subcommands
 # ----------------------------------------------------------------------------
 
-def sparam_figures(path):
+def spot_decibel(frequency, level_db, target):
+    """Level at one frequency inside the data, linear in dB between two points."""
+    exact = np.abs(frequency - target) <= target * BAND_TOLERANCE
+    if np.any(exact):
+        return float(level_db[np.argmax(exact)])
+    return float(np.interp(target, frequency, level_db))
+
+
+def collector_imbalance(path, band=SIGNAL_BAND):
+    """Greatest |20 log10 |Vp / Vn|| of the output-stage collectors over the band."""
+    table = wrdata.read(path, "frequency")
+    mask = frequency_mask(table.scale, band, table.path)
+    positive, negative = (table.complex(name)[mask] for name in COLLECTOR_COLUMNS)
+    if np.any(positive == 0) or np.any(negative == 0):
+        raise MeasureError(f"{table.path}: a collector voltage is exactly zero, no ratio in dB")
+    return float(np.max(np.abs(20 * np.log10(np.abs(positive) / np.abs(negative)))))
+
+
+def sparam_figures(path, collectors_path=None):
     network = read_network(path, 3)
     signal = band_mask(network, SIGNAL_BAND)
     band_mask(network, STABILITY_BAND)
+    high = band_mask(network, HIGH_BAND)
+    sweep = band_mask(network, SWEEP_BAND)
     two_port = differential_output(network)
 
     gain = decibel(two_port.s[signal, 1, 0], "differential S21", network)
@@ -159,14 +187,28 @@ def sparam_figures(path):
     positive = decibel(network.s[signal, 1, 0], "S21 to outp", network)
     negative = decibel(network.s[signal, 2, 0], "S31 to outn", network)
     rollett, determinant = stability(two_port)
+    rollett_high, determinant_high = stability(two_port, HIGH_BAND)
 
-    return [
-        ("s21_min_db",   float(np.min(gain))),
-        ("s11_max_db",   float(np.max(match))),
-        ("k_dm_min",     rollett),
-        ("delta_dm_max", determinant),
-        ("imbalance_db", float(np.max(np.abs(positive - negative)))),
+    frequency = network.frequency.f[sweep]
+    response = decibel(two_port.s[sweep, 1, 0], "differential S21", network)
+
+    figures = [
+        ("s21_min_db",        float(np.min(gain))),
+        ("s11_max_db",        float(np.max(match))),
+        ("k_dm_min",          rollett),
+        ("delta_dm_max",      determinant),
+        ("imbalance_db",      float(np.max(np.abs(positive - negative)))),
+        ("k_dm_min_hf",       rollett_high),
+        ("delta_dm_max_hf",   determinant_high),
+        ("s11_mag_max_hf",    float(np.max(np.abs(network.s[high, 0, 0])))),
+        ("s22_dm_mag_max_hf", float(np.max(np.abs(two_port.s[high, 1, 1])))),
+        ("peak_ghz",          float(frequency[np.argmax(response)] / 1e9)),
     ]
+    figures += [(name, spot_decibel(frequency, response, target))
+                for name, target in SPOT_GAINS]
+    if collectors_path is not None:
+        figures.append(("collector_imbalance_db", collector_imbalance(collectors_path)))
+    return figures
 
 
 def stage_name(path):
@@ -187,19 +229,16 @@ def stability_figures(paths):
             raise MeasureError(f"{path}: a second file for stage '{name}'")
         network = read_network(path, 4)
         differential, common = stage_modes(network)
-        stages[name] = stability(differential) + stability(common)
+        stages[name] = (stability(differential) + stability(common)
+                        + stability(differential, HIGH_BAND) + stability(common, HIGH_BAND))
 
-    figures = [
-        ("k_dm_min",     min(values[0] for values in stages.values())),
-        ("delta_dm_max", max(values[1] for values in stages.values())),
-        ("k_cm_min",     min(values[2] for values in stages.values())),
-        ("delta_cm_max", max(values[3] for values in stages.values())),
-    ]
+    # least K and greatest determinant, in the order of each stage's tuple
+    labels = ("k_dm_min", "delta_dm_max", "k_cm_min", "delta_cm_max",
+              "k_dm_min_hf", "delta_dm_max_hf", "k_cm_min_hf", "delta_cm_max_hf")
+    figures = []
+    for index, label in enumerate(labels):
+        worst = min if label.startswith("k_") else max
+        figures.append((label, worst(values[index] for values in stages.values())))
     for name, values in stages.items():
-        figures += [
-            (f"k_dm_min_{name}",     values[0]),
-            (f"delta_dm_max_{name}", values[1]),
-            (f"k_cm_min_{name}",     values[2]),
-            (f"delta_cm_max_{name}", values[3]),
-        ]
+        figures += [(f"{label}_{name}", value) for label, value in zip(labels, values)]
     return figures

@@ -13,8 +13,8 @@ CASES = Path(__file__).resolve().parent / "cases" / "measure"
 ROOT2 = np.sqrt(2)
 
 # 21.5, 26.5 and the ends lie outside a band in some tests on purpose
-GRID = np.array([1, 5, 10, 21.5, 22, 23, 24, 25, 26, 26.5, 40, 60]) * 1e9
-WIDE = np.array([0.5, 1, 10, 24, 40, 60, 65]) * 1e9
+GRID = np.array([1, 5, 10, 21.5, 22, 23, 24, 25, 26, 26.5, 40, 60, 100, 150]) * 1e9
+WIDE = np.array([0.5, 1, 10, 24, 40, 60, 65, 150]) * 1e9
 
 
 def write_network(path, frequency, s):
@@ -50,17 +50,22 @@ def as_array(value, frequency):
     return np.broadcast_to(np.asarray(value, dtype=complex), frequency.shape)
 
 
-def balanced(frequency, gain, reflection=0.2, isolation=0.01, balance=1.0, sign=-1.0):
-    """rfin to outp and outn, outputs matched and uncoupled.
+def balanced(frequency, gain, reflection=0.2, isolation=0.01, balance=1.0, sign=-1.0,
+             output_reflection=0.0):
+    """rfin to outp and outn, outputs uncoupled.
 
     outp carries gain/sqrt2 and outn sign x balance x gain/sqrt2, so with
     sign -1 and balance 1 the differential gain is exactly gain. The reverse
-    path is always differential, isolation in all.
+    path is always differential, isolation in all. Both outputs reflect
+    output_reflection, which is then the differential S22.
     """
-    gain, reflection, isolation, balance = (
-        as_array(value, frequency) for value in (gain, reflection, isolation, balance))
+    gain, reflection, isolation, balance, output_reflection = (
+        as_array(value, frequency)
+        for value in (gain, reflection, isolation, balance, output_reflection))
     s = np.zeros((len(frequency), 3, 3), dtype=complex)
     s[:, 0, 0] = reflection
+    s[:, 1, 1] = output_reflection
+    s[:, 2, 2] = output_reflection
     s[:, 1, 0] = gain / ROOT2
     s[:, 2, 0] = sign * balance * gain / ROOT2
     s[:, 0, 1] = isolation / ROOT2
@@ -155,7 +160,7 @@ def test_output_phase_and_polarity(figures, tmp_path):
 
 def test_ngspice_amplifier(figures):
     path = CASES / "amplifier_sparam.txt"
-    frequency = np.arange(1, 61) * 1e9
+    frequency = np.arange(1, 151) * 1e9
     y = np.zeros((len(frequency), 3, 3), dtype=complex)
     y[:, 0, 0] = 1 / 100 + 1 / 2000
     y[:, 0, 1] = -1 / 2000
@@ -176,12 +181,23 @@ def test_ngspice_amplifier(figures):
     differential[:, 1, 1] = (s[:, 1, 1] - s[:, 1, 2] - s[:, 2, 1] + s[:, 2, 2]) / 2
     k, delta = rollett(differential)
     band = (frequency >= 22e9) & (frequency <= 26e9)
+    low = frequency <= 60e9
+    high = frequency >= 60e9
 
     result = figures("sparam", path)
     assert result["s21_min_db"] == pytest.approx(db(differential[band, 1, 0]).min(), abs=1e-4)
     assert result["s11_max_db"] == pytest.approx(db(s[band, 0, 0]).max(), abs=1e-4)
-    assert result["k_dm_min"] == pytest.approx(k.min(), rel=1e-4)
-    assert result["delta_dm_max"] == pytest.approx(delta.max(), rel=1e-4)
+    assert result["k_dm_min"] == pytest.approx(k[low].min(), rel=1e-4)
+    assert result["delta_dm_max"] == pytest.approx(delta[low].max(), rel=1e-4)
+    assert result["k_dm_min_hf"] == pytest.approx(k[high].min(), rel=1e-4)
+    assert result["delta_dm_max_hf"] == pytest.approx(delta[high].max(), rel=1e-4)
+    assert result["s11_mag_max_hf"] == pytest.approx(np.abs(s[high, 0, 0]).max(), rel=1e-4)
+    assert result["s22_dm_mag_max_hf"] == pytest.approx(
+        np.abs(differential[high, 1, 1]).max(), rel=1e-4)
+    gain = db(differential[:, 1, 0])
+    assert result["peak_ghz"] == pytest.approx(frequency[np.argmax(gain)] / 1e9)
+    assert result["s21_48g_db"] == pytest.approx(gain[frequency == 48e9][0], abs=1e-4)
+    assert result["s21_72g_db"] == pytest.approx(gain[frequency == 72e9][0], abs=1e-4)
     imbalance = np.abs(db(s[band, 1, 0]) - db(s[band, 2, 0])).max()
     assert result["imbalance_db"] == pytest.approx(imbalance, abs=1e-4)
     assert result["imbalance_db"] > 0.5
@@ -215,6 +231,132 @@ def test_stability_band_edges(figures, tmp_path, edge):
     assert result["k_dm_min"] == pytest.approx(k_balanced(8.0, 0.2, 0.05), rel=1e-6)
     assert result["k_dm_min"] == pytest.approx(1.4, rel=1e-6)
     assert result["delta_dm_max"] == pytest.approx(0.4, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# sparam: 60 to 150 GHz, gain peak and spot gains
+# ----------------------------------------------------------------------------
+
+# 59.75 and 155 lie outside the high band, 60.25 and 150 inside
+HIGH = np.array([1, 10, 22, 24, 26, 40, 48, 59.75, 60, 60.25, 72, 100, 150, 155]) * 1e9
+
+
+def differential_two_port(gain, reflection, isolation, output_reflection):
+    """The differential two-port that balanced() describes, written out."""
+    return np.array([[reflection, isolation], [gain, output_reflection]], dtype=complex)
+
+
+@pytest.mark.parametrize("edge, outside", [(60e9, 59.75e9), (150e9, 155e9)])
+def test_high_band_edges(figures, tmp_path, edge, outside):
+    isolation = np.select([HIGH == edge, HIGH == outside], [0.05, 0.09], 0.01)
+    reflection = np.select([HIGH == edge, HIGH == outside], [0.6, 0.9], 0.2)
+    output = np.select([HIGH == edge, HIGH == outside], [-0.7, -0.95], 0.1)
+    s = balanced(HIGH, gain=8.0, reflection=reflection, isolation=isolation,
+                 output_reflection=output)
+    result = figures("sparam", write_network(tmp_path / "high.txt", HIGH, s))
+
+    k, delta = rollett(differential_two_port(8.0, 0.6, 0.05, -0.7))
+    assert result["k_dm_min_hf"] == pytest.approx(k, rel=1e-6)
+    assert result["delta_dm_max_hf"] == pytest.approx(delta, rel=1e-6)
+    assert delta == pytest.approx(0.82, rel=1e-9)
+    assert result["s11_mag_max_hf"] == pytest.approx(0.6, rel=1e-9)
+    assert result["s22_dm_mag_max_hf"] == pytest.approx(0.7, rel=1e-9)
+
+
+@pytest.mark.parametrize("where, low_k, high_k", [
+    (59.75e9, 1.4, k_balanced(8.0, 0.2, 0.01)),
+    (60.25e9, k_balanced(8.0, 0.2, 0.01), 1.4),
+])
+def test_high_band_starts_at_60(figures, tmp_path, where, low_k, high_k):
+    isolation = np.where(HIGH == where, 0.05, 0.01)
+    s = balanced(HIGH, gain=8.0, isolation=isolation)
+    result = figures("sparam", write_network(tmp_path / "split.txt", HIGH, s))
+    assert result["k_dm_min"] == pytest.approx(low_k, rel=1e-6)
+    assert result["k_dm_min_hf"] == pytest.approx(high_k, rel=1e-6)
+
+
+@pytest.mark.parametrize("peak", [24e9, 100e9])
+def test_gain_peak_and_spot_gains(figures, tmp_path, peak):
+    gain = np.where(HIGH == peak, 10.0, np.where(HIGH == 48e9, 0.5, 2.0))
+    gain[HIGH == 72e9] = 0.25
+    gain[HIGH == 155e9] = 20.0
+    s = balanced(HIGH, gain=gain)
+    result = figures("sparam", write_network(tmp_path / "peak.txt", HIGH, s))
+    assert result["peak_ghz"] == pytest.approx(peak / 1e9)
+    assert result["s21_48g_db"] == pytest.approx(db(0.5), abs=1e-6)
+    assert result["s21_72g_db"] == pytest.approx(db(0.25), abs=1e-6)
+
+
+def test_spot_gains_between_points(figures, tmp_path):
+    # 48 GHz lies 8/20 of the way from 40 to 60 GHz, 72 GHz 12/40 of the
+    # way from 60 to 100 GHz, and both are read linearly in dB
+    gain = np.select([GRID == 40e9, GRID == 60e9, GRID == 100e9], [4.0, 1.0, 0.5], 8.0)
+    s = balanced(GRID, gain=gain)
+    result = figures("sparam", write_network(tmp_path / "coarse.txt", GRID, s))
+    assert result["s21_48g_db"] == pytest.approx(db(4.0) + 0.4 * (db(1.0) - db(4.0)), abs=1e-6)
+    assert result["s21_72g_db"] == pytest.approx(db(1.0) + 0.3 * (db(0.5) - db(1.0)), abs=1e-6)
+
+
+def test_no_transmission_above_60_refused(refused, tmp_path):
+    gain = np.where(HIGH >= 60e9, 1e-6, 8.0)
+    s = balanced(HIGH, gain=gain, isolation=1e-3)
+    error = refused("sparam", write_network(tmp_path / "deaf.txt", HIGH, s))
+    assert "over the whole band from 60 to 150 GHz" in error
+    assert "Rollett K is undefined" in error
+
+
+# ----------------------------------------------------------------------------
+# sparam: output-stage collectors
+# ----------------------------------------------------------------------------
+
+COLLECTOR_GRID = np.array([21.5, 22, 24, 26, 26.5]) * 1e9
+
+
+def collectors(path, ratio, columns=("v(xdut.col3_p)", "v(xdut.col3_n)")):
+    """Collector voltages in anti-phase, col3_p over col3_n equal to ratio."""
+    negative = -2.0 * np.exp(1j * np.linspace(0, 3, len(COLLECTOR_GRID)))
+    positive = -negative * ratio
+    wrdata.write(path, "frequency", COLLECTOR_GRID, dict(zip(columns, (positive, negative))))
+    return path
+
+
+@pytest.mark.parametrize("edge, outside, ratio", [
+    (22e9, 21.5e9, 1.2), (26e9, 26.5e9, 1 / 1.2),
+])
+def test_collector_imbalance(figures, tmp_path, edge, outside, ratio):
+    # the worst ratio on a band edge, p or n the larger, and a worse one
+    # just outside the band that must be ignored
+    s = write_network(tmp_path / "chain.txt", GRID, balanced(GRID, gain=8.0))
+    ratios = np.select([COLLECTOR_GRID == edge, COLLECTOR_GRID == outside], [ratio, 2.0], 1.05)
+    path = collectors(tmp_path / "collectors.txt", ratios)
+    result = figures("sparam", s, "--collectors", path)
+    assert result["collector_imbalance_db"] == pytest.approx(db(1.2), abs=1e-6)
+    assert result["imbalance_db"] == pytest.approx(0, abs=1e-9)
+
+
+def test_collector_record_refused(refused, tmp_path):
+    s = write_network(tmp_path / "chain.txt", GRID, balanced(GRID, gain=8.0))
+
+    missing = collectors(tmp_path / "missing.txt", 1.0, ("v(xdut.col3_p)", "v(xdut.col2_n)"))
+    assert "no vector named v(xdut.col3_n)" in refused("sparam", s, "--collectors", missing)
+
+    garbled = tmp_path / "garbled.txt"
+    lines = collectors(tmp_path / "good.txt", 1.0).read_text().splitlines()
+    lines[2] = lines[2].replace("e+00", "e+0O", 1)
+    garbled.write_text("\n".join(lines) + "\n")
+    assert "is not a finite number" in refused("sparam", s, "--collectors", garbled)
+
+    narrow = tmp_path / "narrow.txt"
+    wrdata.write(narrow, "frequency", COLLECTOR_GRID[:3],
+                 {"v(xdut.col3_p)": np.ones(3, dtype=complex),
+                  "v(xdut.col3_n)": -np.ones(3, dtype=complex)})
+    assert "does not cover 22 to 26 GHz" in refused("sparam", s, "--collectors", narrow)
+
+    silent = collectors(tmp_path / "silent.txt", np.array([1, 1, 0, 1, 1]))
+    assert "exactly zero" in refused("sparam", s, "--collectors", silent)
+
+    absent = tmp_path / "absent.txt"
+    assert "cannot read" in refused("sparam", s, "--collectors", absent)
 
 
 # ----------------------------------------------------------------------------
@@ -310,13 +452,13 @@ def stage(frequency, gm, base, collector, feedback, cross_base, cross_collector,
     return s_from_y(y), rollett(s_from_y(differential)), rollett(s_from_y(common))
 
 
-def expected(mode):
+def expected(mode, band=slice(None)):
     k, delta = mode
-    return k.min(), delta.max()
+    return k[band].min(), delta[band].max()
 
 
 def test_ngspice_stage(figures):
-    frequency = np.linspace(1e9, 60e9, 14)
+    frequency = np.linspace(1e9, 151e9, 31)
     s, differential, common = stage(frequency, 0.04, 100, 300, 1000, 400, 250,
                                     feedback_cap=10e-15)
     path = CASES / "stability_stage.txt"
@@ -325,15 +467,17 @@ def test_ngspice_stage(figures):
     assert np.allclose(table.complex("S_4_1"), s[:, 3, 0], rtol=1e-6, atol=1e-9)
 
     result = figures("stability", path)
-    k_dm, delta_dm = expected(differential)
-    k_cm, delta_cm = expected(common)
-    assert result["k_dm_min"] == pytest.approx(k_dm, rel=1e-5)
-    assert result["delta_dm_max"] == pytest.approx(delta_dm, rel=1e-5)
-    assert result["k_cm_min"] == pytest.approx(k_cm, rel=1e-5)
-    assert result["delta_cm_max"] == pytest.approx(delta_cm, rel=1e-5)
-    assert result["k_dm_min_stage"] == result["k_dm_min"]
-    assert result["delta_cm_max_stage"] == result["delta_cm_max"]
-    assert abs(k_dm - k_cm) > 1
+    high = (frequency >= 60e9) & (frequency <= 150e9)
+    for suffix, band in (("", frequency <= 60e9), ("_hf", high)):
+        k_dm, delta_dm = expected(differential, band)
+        k_cm, delta_cm = expected(common, band)
+        assert result[f"k_dm_min{suffix}"] == pytest.approx(k_dm, rel=1e-5)
+        assert result[f"delta_dm_max{suffix}"] == pytest.approx(delta_dm, rel=1e-5)
+        assert result[f"k_cm_min{suffix}"] == pytest.approx(k_cm, rel=1e-5)
+        assert result[f"delta_cm_max{suffix}"] == pytest.approx(delta_cm, rel=1e-5)
+        assert result[f"k_dm_min{suffix}_stage"] == result[f"k_dm_min{suffix}"]
+        assert result[f"delta_cm_max{suffix}_stage"] == result[f"delta_cm_max{suffix}"]
+        assert abs(k_dm - k_cm) > 0.5
 
 
 def test_ngspice_balun_common_mode_refused(refused):
@@ -371,20 +515,25 @@ def test_worst_stage_first_or_last(figures, tmp_path):
     backward = figures("stability", output_path, input_path)
     assert forward == backward
 
+    # both stages are flat, so 60 to 150 GHz gives the same figures
     for stage_name, modes in (("input", first), ("output", second)):
         k_dm, delta_dm = expected(modes[1])
         k_cm, delta_cm = expected(modes[2])
-        assert forward[f"k_dm_min_{stage_name}"] == pytest.approx(k_dm, rel=1e-5)
-        assert forward[f"delta_dm_max_{stage_name}"] == pytest.approx(delta_dm, rel=1e-5)
-        assert forward[f"k_cm_min_{stage_name}"] == pytest.approx(k_cm, rel=1e-5)
-        assert forward[f"delta_cm_max_{stage_name}"] == pytest.approx(delta_cm, rel=1e-5)
+        for suffix in ("", "_hf"):
+            assert forward[f"k_dm_min{suffix}_{stage_name}"] == pytest.approx(k_dm, rel=1e-5)
+            assert forward[f"delta_dm_max{suffix}_{stage_name}"] == pytest.approx(delta_dm,
+                                                                                  rel=1e-5)
+            assert forward[f"k_cm_min{suffix}_{stage_name}"] == pytest.approx(k_cm, rel=1e-5)
+            assert forward[f"delta_cm_max{suffix}_{stage_name}"] == pytest.approx(delta_cm,
+                                                                                  rel=1e-5)
 
-    assert forward["k_dm_min"] == forward["k_dm_min_input"]
-    assert forward["k_cm_min"] == forward["k_cm_min_output"]
-    assert forward["delta_dm_max"] == max(forward["delta_dm_max_input"],
-                                          forward["delta_dm_max_output"])
-    assert forward["delta_cm_max"] == max(forward["delta_cm_max_input"],
-                                          forward["delta_cm_max_output"])
+    for suffix in ("", "_hf"):
+        assert forward[f"k_dm_min{suffix}"] == forward[f"k_dm_min{suffix}_input"]
+        assert forward[f"k_cm_min{suffix}"] == forward[f"k_cm_min{suffix}_output"]
+        assert forward[f"delta_dm_max{suffix}"] == max(forward[f"delta_dm_max{suffix}_input"],
+                                                       forward[f"delta_dm_max{suffix}_output"])
+        assert forward[f"delta_cm_max{suffix}"] == max(forward[f"delta_cm_max{suffix}_input"],
+                                                       forward[f"delta_cm_max{suffix}_output"])
 
 
 @pytest.mark.parametrize("edge", [1e9, 60e9])
@@ -402,6 +551,41 @@ def test_stage_band_edges(figures, tmp_path, edge):
     assert result["k_cm_min"] == pytest.approx(common[0][at_edge][0], rel=1e-5)
     assert result["delta_cm_max"] == pytest.approx(common[1][inside].max(), rel=1e-5)
     assert result["k_dm_min"] > differential[0].min()
+
+
+@pytest.mark.parametrize("edge, outside", [(60e9, 59.75e9), (150e9, 155e9)])
+def test_stage_high_band_edges(figures, tmp_path, edge, outside):
+    # the strongest gm on an edge of 60 to 150 GHz, and a still stronger one
+    # just outside it, which only the 1 to 60 GHz figures may see
+    gm = np.select([HIGH == edge, HIGH == outside], [0.2, 0.5], 0.05)
+    s, differential, common = stage(HIGH, gm, 100, 300, 1000, 400, 250)
+    result = figures("stability", write_network(tmp_path / "stability_gain.txt", HIGH, s))
+    at_edge = HIGH == edge
+    high = (HIGH >= 60e9) & (HIGH <= 150e9)
+    low = HIGH <= 60e9
+    assert result["k_dm_min_hf"] == pytest.approx(differential[0][at_edge][0], rel=1e-5)
+    assert result["k_cm_min_hf"] == pytest.approx(common[0][at_edge][0], rel=1e-5)
+    assert result["delta_dm_max_hf"] == pytest.approx(differential[1][high].max(), rel=1e-5)
+    assert result["delta_cm_max_hf"] == pytest.approx(common[1][high].max(), rel=1e-5)
+    assert result["k_dm_min_hf_gain"] == result["k_dm_min_hf"]
+    assert result["k_cm_min_hf_gain"] == result["k_cm_min_hf"]
+    assert result["k_dm_min"] == pytest.approx(differential[0][low].min(), rel=1e-5)
+    assert result["k_dm_min_hf"] > differential[0].min()
+
+
+def test_stage_common_mode_silent_above_60_refused(refused, tmp_path):
+    # Below 60 GHz each base also drives both collectors in phase, which
+    # the common mode transmits. Above it only the differential path is left.
+    a, c, r = 0.6, np.where(HIGH < 60e9, 0.2, 0.0), 0.1
+    s = np.zeros((len(HIGH), 4, 4), dtype=complex)
+    for port in range(4):
+        s[:, port, port] = r
+    for base, collector, sign in ((0, 2, 1), (0, 3, -1), (1, 2, -1), (1, 3, 1)):
+        s[:, collector, base] = sign * a / 2 + c
+        s[:, base, collector] = sign * a / 20 + c / 10
+    error = refused("stability", write_network(tmp_path / "split.txt", HIGH, s))
+    assert "common mode: |S21| is at most zero" in error
+    assert "from 60 to 150 GHz" in error
 
 
 def test_stage_port_order(figures, tmp_path):

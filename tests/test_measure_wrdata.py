@@ -47,8 +47,8 @@ def test_real_and_complex_columns(tmp_path):
 
 def test_ngspice_file_reads():
     table = wrdata.read(str(CASES / "amplifier_sparam.txt"), "frequency")
-    assert len(table) == 60
-    assert table.scale[0] == 1e9 and table.scale[-1] == 60e9
+    assert len(table) == 150
+    assert table.scale[0] == 1e9 and table.scale[-1] == 150e9
     assert len(table.names) == 9
     assert np.iscomplexobj(table.complex("S_2_1"))
 
@@ -156,7 +156,9 @@ def test_module_entry_point(tmp_path):
                             env=environment, capture_output=True, text=True)
     assert passed.returncode == 0, passed.stderr
     names = [line.split(" = ")[0] for line in passed.stdout.splitlines()]
-    assert names == ["s21_min_db", "s11_max_db", "k_dm_min", "delta_dm_max", "imbalance_db"]
+    assert names == ["s21_min_db", "s11_max_db", "k_dm_min", "delta_dm_max", "imbalance_db",
+                     "k_dm_min_hf", "delta_dm_max_hf", "s11_mag_max_hf", "s22_dm_mag_max_hf",
+                     "peak_ghz", "s21_48g_db", "s21_72g_db"]
 
     failed = subprocess.run(command + ["sparam", "pad_noise.txt"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)

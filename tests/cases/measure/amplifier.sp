@@ -25,7 +25,7 @@ Rfb  rfin outp 2k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-sp lin 60 1e9 60e9
+sp lin 150 1e9 150e9
 wrdata amplifier_sparam.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 .endc
 .end

@@ -29,7 +29,7 @@ Rcc  cp cn 250
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-sp lin 14 1e9 60e9
+sp lin 31 1e9 151e9
 wrdata stability_stage.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end
