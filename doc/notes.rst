@@ -102,6 +102,25 @@ after the 800 um widening, so the pair current fell while the feed was on
 and the node rose to 1.6 V, and a 160 um pull-up on the feed gate (from
 40 um) fixed that. The peak is now 1.35 V at ff_cold.
 
+1.10 Compression levels measured before they settled
+-----------------------------------------------------
+
+The compression bench kept 1.5 to 2 ns of each level, while the base lines
+and tap capacitors were still moving under the tone. With two windows of
+3 to 4 and 4 to 5 ns, ``signoff sim signoff/rodex.toml compression --corner
+tt --samples 0`` on the schematic refused the -22 dBm level, whose output
+tone fell 0.074 dB from the first window to the second. Each window also
+came out 23 periods long, because ngspice's first saved point lay just
+after the 3 ns start. A single-level run of the same deck to 12 ns at
+-22 dBm (tt, schematic, outside CI) showed the tone still 0.053 dB above
+its final value at 5 ns and 0.009 dB at 7 ns, while the stage-3 current
+rose from 7.45 mA quiescent to 39.9 mA. Each level now runs 7 ns and keeps
+5 to 7 ns, saved from 4.98 ns so that both windows are whole. The largest
+change between the windows is then 0.018 dB (-22 dBm). The same command on
+the new bench gives an input P1dB of -16.16 dBm and a peak
+collector-emitter voltage of 1.75 V at tt, against -15.52 dBm and 1.81 V
+with the old window.
+
 2 Open rows
 ===========
 
@@ -169,6 +188,20 @@ figure. Taking it needs a rule for a chain that transmits forward but not
 back (judged unilateral, as for points of a stage under the floor), and
 that rule is a change to the plan's measurement, so the row stays open
 until it is settled.
+
+2.2 Chain stability above 60 GHz (k_differential_hf)
+-----------------------------------------------------
+
+With the sparam bench swept to 150 GHz, ``signoff sim signoff/rodex.toml
+sparam --corner ff_cold`` on the schematic gives the chain's differential
+K as -264 at 68.5 GHz, and all 16 mismatch samples of that run lie between
+-385 and -78. The chain's input reflection exceeds 1 from 64.5 to 72.5 GHz
+(1.014 at 68 GHz), so the input shows a negative resistance there. The
+stability bench at the same corner keeps every stage's K at 1.33 or more
+from 60 to 150 GHz in both modes, nominal and sampled, so the stage rows
+do not see it. The same row is met at tt (K 896) and, in single runs with
+``--samples 0``, at ss_hot, ss_cold and ff_hot. The cause has not been
+examined yet.
 
 3 Bench CPU time
 ================
