@@ -198,6 +198,10 @@ def sparam_figures(path, collectors_path=None):
         ("k_dm_min",          rollett),
         ("delta_dm_max",      determinant),
         ("imbalance_db",      float(np.max(np.abs(positive - negative)))),
+    ]
+    if collectors_path is not None:
+        figures.append(("collector_imbalance_db", collector_imbalance(collectors_path)))
+    figures += [
         ("k_dm_min_hf",       rollett_high),
         ("delta_dm_max_hf",   determinant_high),
         ("s11_mag_max_hf",    float(np.max(np.abs(network.s[high, 0, 0])))),
@@ -206,8 +210,6 @@ def sparam_figures(path, collectors_path=None):
     ]
     figures += [(name, spot_decibel(frequency, response, target))
                 for name, target in SPOT_GAINS]
-    if collectors_path is not None:
-        figures.append(("collector_imbalance_db", collector_imbalance(collectors_path)))
     return figures
 
 

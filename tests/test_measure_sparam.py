@@ -330,6 +330,7 @@ def test_collector_imbalance(figures, tmp_path, edge, outside, ratio):
     ratios = np.select([COLLECTOR_GRID == edge, COLLECTOR_GRID == outside], [ratio, 2.0], 1.05)
     path = collectors(tmp_path / "collectors.txt", ratios)
     result = figures("sparam", s, "--collectors", path)
+    assert list(result)[4:6] == ["imbalance_db", "collector_imbalance_db"]
     assert result["collector_imbalance_db"] == pytest.approx(db(1.2), abs=1e-6)
     assert result["imbalance_db"] == pytest.approx(0, abs=1e-9)
 
