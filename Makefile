@@ -14,7 +14,7 @@ GDS           := $(BLOCKS:%=build/gds/%.gds)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv layout typical plots crossings test pytest signoff clean
+.PHONY: all venv layout layout-png typical plots crossings test pytest signoff clean
 
 all: typical
 
@@ -36,6 +36,10 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/rodex_layout.py
 	$(KLAYOUT_PY) layout/rodex_layout.py $* $@
+
+# Picture for the documents, committed
+layout-png: build/gds/rodex_input.gds
+	$(KLAYOUT_PY) tools/layout_png.py build/gds/rodex_input.gds doc/layout.png
 
 # ------------------------------------------------------------------------------
 # Typical corner, every bench
