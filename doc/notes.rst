@@ -351,3 +351,179 @@ below are from those converged runs.
      - 3.44 dB
      - 4.07 dB
      - 0.10 dB
+
+6 Device forms
+==============
+
+Before a block was drawn, one device of each form that the circuit uses was
+drawn alone with a ptap1 and labelled terminals by
+``tests/cases/forms/forms.py`` (into ``build/forms``), checked with the kit's
+DRC deck (``run_drc.py --path=build/forms/FORM.gds --topcell=FORM --mp=1
+--no_density``) and extracted with ``signoff extract
+tests/cases/forms/forms.toml FORM`` against ``tests/cases/forms/forms.sp``.
+The MOS forms use the same helpers as ``layout/rodex_layout.py``. The
+results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - DRC
+     - Extraction
+     - Added to the generator's drawing
+   * - sg13_hv_nmos w=10u l=0.45u ng=2
+     - 0 errors
+     - matches, two 5 um fingers
+     - gate bar in poly with contacts and Metal1 under the fingers, sources
+       joined on Metal1 above, drains on Metal2 across
+   * - sg13_hv_nmos w=40u l=0.45u ng=4
+     - 0 errors
+     - matches, four 10 um fingers
+     - as above
+   * - sg13_hv_pmos w=40u l=0.45u ng=4
+     - 0 errors
+     - matches
+     - as above, and an ntap1 strip along the sources for the bulk
+   * - sg13_hv_pmos w=800u l=0.45u ng=80
+     - 0 errors (LU.a with ntap1 only at the two ends, 66 um apart)
+     - matches, eighty 10 um fingers
+     - as above, with the ntap1 strip along the whole device
+   * - rppd w=2u l=26.4u, w=10u l=0.5u, w=110u l=0.5u, w=4u l=0.51u
+     - 0 errors
+     - matches
+     - nothing. The KLayout PCell draws EXTBlock itself (only GDS written by
+       Magic lacks it)
+   * - cap_cmim 36.5, 4 and 11.5 um square
+     - 0 errors
+     - matches, TopMetal1 plate first
+     - nothing
+   * - npn13G2 Nx=4, drawn again
+     - 0 errors
+     - matches, one device with nx=4
+     - nothing
+
+Every form passed, so no schematic had to be restated, and nothing was found
+at fault in signoff. Each extracted rppd carries its body as a separate net
+(net_X_Y) with its own capacitance, tied to node 0 by 1e15 ohm. The 110 um
+rppd alone extracts 13.4 fF from each head to gnd and 5.1 fF between its
+heads, and one npn13G2 Nx=4 alone 0.85 fF from emitter to gnd and 0.58 fF
+from base to emitter.
+
+7 Drawn input pair
+==================
+
+``layout/rodex_layout.py`` draws rodex_input from the kit's PCells (``make
+layout`` writes ``build/gds/rodex_input.gds``). The pair is two rows of eight
+npn13G2 Nx=4 about a horizontal differential axis, a grounded dummy at each
+row end. The upper row holds p, n, p, n, p, n between its dummies and the
+lower row n, p, n, p, n, p, so each side has its common centroid on the axis.
+Each half of the block is drawn once and flipped onto the other with p and n
+exchanged, so every wire has its mirror image on the other side. The base
+and emitter buses run along the axis to the balun edge (left), the collector
+buses outside the rows to two spines at the interstage edge (right), where
+the load, the neutralisation and the port labels sit. The feed switch,
+shunt and the three 36.5 um decoupling capacitors are placed below. The
+picture ``doc/layout.png`` is written by ``make layout-png``
+(``tools/layout_png.py``).
+
+The first drawing ran the buses 0.6 um apart along 110 um and put via stacks
+on the whole length of the pads and the emitter resistor heads. Its
+extraction gave 19 fF between the collectors and 12 fF between each base
+and its own emitter, and ``signoff sim signoff/rodex.toml sparam --corner
+tt`` gave S11 of -4.6 dB. The buses now sit 2 to 5.6 um apart, the pads
+cover only the stubs, and the emitter resistor heads are strapped on Metal2
+with a stack at one end.
+
+``signoff run signoff/rodex_input.toml`` passes: DRC with zero errors, LVS
+with 27 devices and 11 ports, and the pair_current row. That row compares the
+pair's collector current (``benches/input_alone.sp``, the pair with its
+windings at DC and a bench copy of the stage-1 part of the mirror reference)
+with 6 times the reference current. The run gave 0.22 % at tt, 0.61 % at
+ss_hot, 0.04 % at ss_cold, 0.81 % at ff_cold and 0.68 % at ff_hot on the
+extracted layout (6.01 mA against 1.00 mA at tt). The planted fault
+``tests/faults/miswired_emitter.patch`` wires one p emitter to the en bus and
+is caught by LVS.
+
+The extraction adds the following capacitance to each side of the pair
+(``build/extracted/rodex_input.spice``, p side, the n side differs by at most
+1.7 fF). The schematic had estimated 4 fF on each port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net pair
+     - Capacitance
+   * - ep to gnd (13.4 fF of it is the emitter resistor head)
+     - 30.2 fF
+   * - col_p to gnd
+     - 20.3 fF
+   * - base_p to gnd
+     - 11.8 fF
+   * - base_p to ep
+     - 6.3 fF
+   * - col_p to col_n
+     - 5.8 fF
+   * - col_p to ep
+     - 5.3 fF
+   * - ep to en
+     - 4.2 fF
+
+The chain was then simulated with rodex_input from its extraction and the
+other blocks from their schematics. The table below gives ``signoff sim
+signoff/rodex.toml sparam --corner CORNER --samples 0``, with and without
+``--schematic``, and the same for ``noise``. The schematic column no longer
+has the 4 fF estimates of the input pair, which were removed from
+``circuit/input.sp``. With them, tt gave S21 20.05 dB, S11 -11.8 dB and NF
+about 3.8 dB. Apart from the extracted sparam and noise runs at tt, the runs used an
+identical copy of ``signoff/rodex.toml``, so that two could run at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 schematic, extracted
+     - S11 schematic, extracted
+     - K schematic, extracted
+     - NF schematic, extracted
+   * - tt
+     - 19.82, 21.95 dB
+     - -11.52, -11.03 dB
+     - 739, 718
+     - 3.79, 3.28 dB
+   * - ss_hot
+     - 15.54, 17.90 dB
+     - -12.02, -5.53 dB
+     - 738.5, 738.5
+     - 4.74, 4.22 dB
+   * - ss_cold
+     - 17.45, 19.73 dB
+     - -12.34, -7.30 dB
+     - 739, 739
+     - not run
+   * - ff_cold
+     - 21.74, 23.67 dB
+     - -10.32, -12.11 dB
+     - 640, -844
+     - not run
+   * - ff_hot
+     - 21.41, 23.41 dB
+     - -10.84, -12.92 dB
+     - 692, -160
+     - not run
+
+The extracted input pair raises the gain by about 2 dB, spoils the input
+match at the slow corners and makes the chain unstable at the fast ones.
+The input stage's own differential K above 60 GHz (stability bench) fell
+from 2.29 on the schematic to 0.37 on the extraction at tt, and to -0.15 at
+ff_cold. With 16 samples at tt the extraction gave S11 from -12.8 to -7.0 dB
+and NF from 3.16 to 3.49 dB.
+
+To see which capacitance matters, the extracted netlist was given to a copy
+of ``signoff/rodex.toml`` through ``extracted`` with the capacitors of one
+group of nets removed. Without those on the collectors, S11 at ss_hot came
+back to -8.9 dB. Without those on ep and en, K at ff_cold came back to 126.
+No group alone restores every corner, and the emitter resistor head and the
+devices alone hold more than half of the emitter capacitance, so the stage
+has to be tuned again with the drawn loads (the windings and the
+neutralisation). Until then the rows that fail on the extraction are listed
+in ``signoff/pending``.

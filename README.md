@@ -52,7 +52,10 @@ Every supply pin takes the same rail.
 Every figure below comes from `signoff run signoff/rodex.toml` on the
 schematic (transistors with estimated wire loads, no layout yet), five
 corners and 16 fixed-seed mismatch samples at tt. "Worst" is the worst
-corner or sample. The model row has no figure yet.
+corner or sample. The model row has no figure yet. Since then rodex_input
+has been drawn, and the sign-off simulates the chain with its extracted
+netlist. Section 7 of `doc/notes.rst` compares the two at the five corners,
+and the rows that the extraction opens stand in `signoff/pending`.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -107,6 +110,9 @@ make test   # what CI runs: pytest, then signoff run on each configuration
 
 `make plots` redraws `doc/curves.png`, and `make crossings` runs every bench
 once at the corner crossings of `benches/crossings.toml`, outside CI.
+`make layout` draws the finished blocks into `build/gds` with
+`layout/rodex_layout.py` and runs before the benches and the sign-off, and
+`make layout-png` redraws `doc/layout.png`.
 `.ci/run` installs what it uses, runs `make test` and prints
 `signoff/pending`. Python packages (scikit-rf, NumPy, SciPy, Matplotlib,
 pytest) are pinned in `requirements.txt` and go into `build/venv`.
