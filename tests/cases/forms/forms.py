@@ -31,7 +31,6 @@ def pmos(name, w, ng):
     drawing.label(1, source.center().x, source.center().y, "s")
     drawing.label(2, drain.center().x, drain.center().y, "d")
     drawing.label(1, gate.center().x, gate.center().y, "g")
-    height = w / ng
     bottom = source.top + 0.6
     drawing.place("ntap1", {"w": f"{rl.snap(source.width())}u", "l": "1u"}, source.left, bottom)
     drawing.box(rl.NWELL, source.left - 0.7, 0, source.right + 0.7, bottom + 1.3)
@@ -61,12 +60,9 @@ def cmim(name, side):
 def npn(name, count):
     drawing = rl.Drawing(name)
     device = drawing.place("npn13G2", {"Nx": count}, 0, 0)
-    collector, base = device.boxes(rl.METALS[1])[-1], device.boxes(rl.METALS[1])[0]
-    for box in device.boxes(rl.METALS[1]):
-        if box.bottom > 0.9:
-            collector = box
-        if box.top < -0.9:
-            base = box
+    metal = device.boxes(rl.METALS[1])
+    collector = next(box for box in metal if box.bottom > 0.9)
+    base = next(box for box in metal if box.top < -0.9)
     emitter = device.boxes(rl.METALS[2])[0]
     drawing.label(1, collector.center().x, collector.center().y, "c")
     drawing.label(1, base.center().x, base.center().y, "b")
