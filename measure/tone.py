@@ -33,7 +33,7 @@ RESAMPLE_POINTS    = 64
 TONE_SHARE_MIN     = 0.9
 LEVELS_MIN         = 3
 LEVEL_SPACING_DB   = 0.01
-SMALL_SIGNAL_DB    = 0.2
+SMALL_SIGNAL_DB    = 0.05
 COMPRESSION_DB     = 1.0
 SETTLE_DB_MAX      = 0.05
 HARMONIC           = 3
@@ -234,13 +234,17 @@ def input_p1db(levels):
                 f"{lower.path} and {upper.path} are at the same input level "
                 f"({lower.available_dbm:.4f} dBm)")
 
+    # Third-order compression grows with input power, so the drop between the
+    # two lowest levels bounds how far the lowest one is already compressed.
     small = levels[0].gain_db
     drop = small - levels[1].gain_db
-    if drop > SMALL_SIGNAL_DB:
+    power = [10 ** (level.available_dbm / 10) for level in levels[:2]]
+    residual = drop * power[0] / (power[1] - power[0])
+    if residual > SMALL_SIGNAL_DB:
         raise MeasureError(
             f"gain falls {drop:.3g} dB from {levels[0].available_dbm:.4g} to "
-            f"{levels[1].available_dbm:.4g} dBm, so the lowest level is not small-signal "
-            f"(at most {SMALL_SIGNAL_DB} dB)")
+            f"{levels[1].available_dbm:.4g} dBm, so the lowest level is itself compressed "
+            f"by about {residual:.3g} dB and is not small-signal (at most {SMALL_SIGNAL_DB} dB)")
 
     compression = [small - level.gain_db for level in levels]
     for index in range(1, len(levels)):

@@ -140,6 +140,18 @@ def test_compression_point(figures, tmp_path):
     assert backwards["ip1db_dbm"] == pytest.approx(result["ip1db_dbm"], abs=1e-9)
 
 
+def test_soft_compression_below_the_reference(figures, tmp_path):
+    # a cubic that loses about 0.23 dB between -40 and -28 dBm, as an amplifier
+    # whose first stage compresses softly, still has -40 dBm as its reference
+    cubic = 2.0 * 10 ** (20.6 / 10)
+    expected = cubic_p1db(cubic)
+    levels = [-40, -28, expected - 1, expected - 0.2, expected + 0.4, expected + 2]
+    files = compression_files(tmp_path, levels, cubic)
+    result = figures("compression", *files, "--freq", "24e9")
+    assert expected == pytest.approx(-22.0, abs=0.1)
+    assert result["ip1db_dbm"] == pytest.approx(expected, abs=0.1)
+
+
 def test_compression_refusals(refused, tmp_path):
     expected = cubic_p1db(2.0)
     low = compression_files(tmp_path, [-40, -35, -30])
