@@ -39,6 +39,7 @@ set num_threads=1
 save i(vcc1) i(vcc2) i(vcc3) i(vccb) v(vcc1) v(iref) v(celsius) v(pd)
 save v(xdut.col1_p) v(xdut.col1_n) v(xdut.xchain.xinput.ep) v(xdut.xchain.xinput.en)
 save v(xdut.col2_p) v(xdut.col2_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n)
+save v(xdut.xchain.xgain.emit_p) v(xdut.xchain.xgain.emit_n) v(xdut.xchain.xoutput.emit_p) v(xdut.xchain.xoutput.emit_n)
 save v(xdut.col3_p) v(xdut.col3_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
 save v(xdut.xchain.tap1) v(xdut.xchain.tap2) v(xdut.xchain.tap3) v(xdut.xchain.casc2) v(xdut.xchain.casc3)
 save v(xdut.xchain.fed) v(xdut.xchain.xinput.fed_sw) v(xdut.xchain.feed_gate) v(xdut.xchain.pdh)
@@ -94,12 +95,12 @@ meas tran ipd_end avg iall from=1200n to=1220n
 * ------------------------------------------------------------------------------
 let vce_in_p  = v(xdut.col1_p) - v(xdut.xchain.xinput.ep)
 let vce_in_n  = v(xdut.col1_n) - v(xdut.xchain.xinput.en)
-let vce_ce2_p = v(xdut.xchain.xgain.mid_p)
-let vce_ce2_n = v(xdut.xchain.xgain.mid_n)
+let vce_ce2_p = v(xdut.xchain.xgain.mid_p) - v(xdut.xchain.xgain.emit_p)
+let vce_ce2_n = v(xdut.xchain.xgain.mid_n) - v(xdut.xchain.xgain.emit_n)
 let vce_cc2_p = v(xdut.col2_p) - v(xdut.xchain.xgain.mid_p)
 let vce_cc2_n = v(xdut.col2_n) - v(xdut.xchain.xgain.mid_n)
-let vce_ce3_p = v(xdut.xchain.xoutput.mid_p)
-let vce_ce3_n = v(xdut.xchain.xoutput.mid_n)
+let vce_ce3_p = v(xdut.xchain.xoutput.mid_p) - v(xdut.xchain.xoutput.emit_p)
+let vce_ce3_n = v(xdut.xchain.xoutput.mid_n) - v(xdut.xchain.xoutput.emit_n)
 let vce_cc3_p = v(xdut.col3_p) - v(xdut.xchain.xoutput.mid_p)
 let vce_cc3_n = v(xdut.col3_n) - v(xdut.xchain.xoutput.mid_n)
 let vce_ref   = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit1)
@@ -165,7 +166,7 @@ echo t_settle_ns_2 = $&t_settle_2
 echo t_settle_ns_3 = $&t_settle_3
 
 let ratio1 = iset1 / (6.0 * iref_t)
-let ratio2 = iset2 / (3.5 * iref_t)
+let ratio2 = iset2 / (6.0 * iref_t)
 let ratio3 = iset3 / (7.5 * iref_t)
 echo i_ratio_1 = $&ratio1
 echo i_ratio_2 = $&ratio2

@@ -8,10 +8,9 @@
 * Reference, eight Nx=1 devices at 0.125 mA
 * ------------------------------------------------------------------------------
 * The iref pin is the mirror node. Its current reaches the collectors through
-* Rcol, so refcol sits about 6.5 mV under iref. Stage 1 is fed from iref,
-* because its emitters return through the winding and degeneration, and
-* stages 2 and 3 from refcol, because their emitters are grounded. Both offsets are IR drops of
-* the PTAT reference, so each ratio holds over temperature.
+* a resistor string, whose taps feed the stage base lines. Each tap sits
+* under iref by the IR drop that makes up for its stage's smaller emitter
+* resistance a unit, so every ratio holds over temperature.
 XQr1 refcol refbase emit1 gnd npn13G2 Nx=1
 XQr2 refcol refbase emit2 gnd npn13G2 Nx=1
 XQr3 refcol refbase emit3 gnd npn13G2 Nx=1
@@ -24,20 +23,23 @@ XQr8 refcol refbase emit8 gnd npn13G2 Nx=1
 * base copy, sized so the reference base current also makes up for the stage
 * base currents drawn from iref (18 VT / Iref over the scaled base resistors)
 XRbase iref   refbase gnd rppd w=2u   l=26.4u
-XRcol  iref   refcol  gnd rppd w=31u  l=0.5u
 
-* emitter copies, about 54 ohm with the switch against 60 ohm for the winding
-* and the 1.8 ohm degeneration scaled to one unit. The shortfall offsets the
-* 2.5% that the pair gains from its higher VCE, and Rcol is set to match for
-* stages 2 and 3.
-XRe1   emit1  sw1     gnd rppd w=4u   l=0.51u
-XRe2   emit2  sw2     gnd rppd w=4u   l=0.51u
-XRe3   emit3  sw3     gnd rppd w=4u   l=0.51u
-XRe4   emit4  sw4     gnd rppd w=4u   l=0.51u
-XRe5   emit5  sw5     gnd rppd w=4u   l=0.51u
-XRe6   emit6  sw6     gnd rppd w=4u   l=0.51u
-XRe7   emit7  sw7     gnd rppd w=4u   l=0.51u
-XRe8   emit8  sw8     gnd rppd w=4u   l=0.51u
+* tap string, 7.5 ohm to the stage-3 tap and 45.8 ohm more to refcol, the
+* stage-1 tap. Stage 2 (480 ohm a unit) takes iref itself.
+XRs3   iref   tap3ref gnd rppd w=100u l=2.62u
+XRs1   tap3ref refcol gnd rppd w=31u  l=5.19u
+
+* emitter copies, 477 ohm with the 3 ohm switch, the gain stage's 20 ohm a
+* side over its 24 units. Stage 3 (14 ohm a side, 30 units) and stage 1
+* (winding and 1.8 ohm, about 54 ohm a unit) sit lower on the string.
+XRe1   emit1  sw1     gnd rppd w=4u   l=7.08u
+XRe2   emit2  sw2     gnd rppd w=4u   l=7.08u
+XRe3   emit3  sw3     gnd rppd w=4u   l=7.08u
+XRe4   emit4  sw4     gnd rppd w=4u   l=7.08u
+XRe5   emit5  sw5     gnd rppd w=4u   l=7.08u
+XRe6   emit6  sw6     gnd rppd w=4u   l=7.08u
+XRe7   emit7  sw7     gnd rppd w=4u   l=7.08u
+XRe8   emit8  sw8     gnd rppd w=4u   l=7.08u
 
 * emitter switches, about 3 ohm each so the drop stays under 1 mV
 XMe1 sw1 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
@@ -61,19 +63,21 @@ XMe8 sw8 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
 * Base lines
 * ------------------------------------------------------------------------------
 * N x Rb is the same for the three stages, less half the base winding
-XRb1 iref   tap1 gnd rppd w=2u l=3.58u
-XRb2 refcol tap2 gnd rppd w=2u l=6.32u
-XRb3 refcol tap3 gnd rppd w=2u l=2.80u
+XRb1 refcol  tap1 gnd rppd w=2u l=3.58u
+XRb2 iref    tap2 gnd rppd w=2u l=3.69u
+XRb3 tap3ref tap3 gnd rppd w=2u l=2.80u
 
 * ------------------------------------------------------------------------------
 * Cascode dividers
 * ------------------------------------------------------------------------------
-XRu2 vccb  casc2 gnd rppd w=2u l=4.9u
+* The upper legs are short, so each cascode base sits within 25 mV of vccb
+* and the degenerated pair below keeps 0.45 V at ss_cold.
+XRu2 vccb  casc2 gnd rppd w=2u l=1.5u
 XRl2 casc2 low2  gnd rppd w=2u l=109.7u
 XMl2 low2  en    gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4
 + as=12p ad=12p ps=48u pd=48u
 
-XRu3 vccb  casc3 gnd rppd w=2u l=4.9u
+XRu3 vccb  casc3 gnd rppd w=2u l=1.5u
 XRl3 casc3 low3  gnd rppd w=2u l=109.7u
 XMl3 low3  en    gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4
 + as=12p ad=12p ps=48u pd=48u
@@ -147,6 +151,7 @@ XMfd feed_gate engate gnd gnd sg13_hv_nmos w=1.2u l=0.9u ng=1
 * ------------------------------------------------------------------------------
 Cw_iref    iref    gnd 5f
 Cw_refcol  refcol  gnd 5f
+Cw_tap3ref tap3ref gnd 5f
 Cw_refbase refbase gnd 5f
 Cw_en      en      gnd 5f
 Cw_engate  engate  gnd 10f

@@ -5,23 +5,35 @@
 .subckt rodex_gain base_p base_n tap col_p col_n casc pdh vcc gnd
 
 * ------------------------------------------------------------------------------
-* Common-emitter pair, 7 Nx=2 instances a side
+* Common-emitter pair, 12 Nx=2 instances a side
 * ------------------------------------------------------------------------------
-* 1.75 mA a side at 0.125 mA a unit of the mirror
-XQp1 mid_p base_p gnd gnd npn13G2 Nx=2
-XQp2 mid_p base_p gnd gnd npn13G2 Nx=2
-XQp3 mid_p base_p gnd gnd npn13G2 Nx=2
-XQp4 mid_p base_p gnd gnd npn13G2 Nx=2
-XQp5 mid_p base_p gnd gnd npn13G2 Nx=2
-XQp6 mid_p base_p gnd gnd npn13G2 Nx=2
-XQp7 mid_p base_p gnd gnd npn13G2 Nx=2
-XQn1 mid_n base_n gnd gnd npn13G2 Nx=2
-XQn2 mid_n base_n gnd gnd npn13G2 Nx=2
-XQn3 mid_n base_n gnd gnd npn13G2 Nx=2
-XQn4 mid_n base_n gnd gnd npn13G2 Nx=2
-XQn5 mid_n base_n gnd gnd npn13G2 Nx=2
-XQn6 mid_n base_n gnd gnd npn13G2 Nx=2
-XQn7 mid_n base_n gnd gnd npn13G2 Nx=2
+* 3 mA a side at 0.125 mA a unit of the mirror. The current is above the
+* first plan's 3.5 mA so that the degenerated pair stays linear at ss_cold
+* with a noise share that the ss_hot noise figure can carry.
+XQp1 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp2 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp3 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp4 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp5 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp6 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp7 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp8 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp9 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp10 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp11 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQp12 mid_p base_p emit_p gnd npn13G2 Nx=2
+XQn1 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn2 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn3 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn4 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn5 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn6 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn7 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn8 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn9 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn10 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn11 mid_n base_n emit_n gnd npn13G2 Nx=2
+XQn12 mid_n base_n emit_n gnd npn13G2 Nx=2
 
 * ------------------------------------------------------------------------------
 * Cascode pair
@@ -34,6 +46,11 @@ XQcp4 col_p casc mid_p gnd npn13G2 Nx=2
 XQcp5 col_p casc mid_p gnd npn13G2 Nx=2
 XQcp6 col_p casc mid_p gnd npn13G2 Nx=2
 XQcp7 col_p casc mid_p gnd npn13G2 Nx=2
+XQcp8 col_p casc mid_p gnd npn13G2 Nx=2
+XQcp9 col_p casc mid_p gnd npn13G2 Nx=2
+XQcp10 col_p casc mid_p gnd npn13G2 Nx=2
+XQcp11 col_p casc mid_p gnd npn13G2 Nx=2
+XQcp12 col_p casc mid_p gnd npn13G2 Nx=2
 XQcn1 col_n casc mid_n gnd npn13G2 Nx=2
 XQcn2 col_n casc mid_n gnd npn13G2 Nx=2
 XQcn3 col_n casc mid_n gnd npn13G2 Nx=2
@@ -41,6 +58,28 @@ XQcn4 col_n casc mid_n gnd npn13G2 Nx=2
 XQcn5 col_n casc mid_n gnd npn13G2 Nx=2
 XQcn6 col_n casc mid_n gnd npn13G2 Nx=2
 XQcn7 col_n casc mid_n gnd npn13G2 Nx=2
+XQcn8 col_n casc mid_n gnd npn13G2 Nx=2
+XQcn9 col_n casc mid_n gnd npn13G2 Nx=2
+XQcn10 col_n casc mid_n gnd npn13G2 Nx=2
+XQcn11 col_n casc mid_n gnd npn13G2 Nx=2
+XQcn12 col_n casc mid_n gnd npn13G2 Nx=2
+
+* ------------------------------------------------------------------------------
+* Emitter degeneration
+* ------------------------------------------------------------------------------
+* 20 ohm a side keeps the pair linear for the stage-1 swing at -22 dBm and
+* sets the stage gain. 24 units at 20 ohm is the reference copy's 480 ohm a
+* unit, so the stage-2 base line is taken from iref itself.
+XRdp emit_p gnd gnd rppd w=20u l=1.27u
+XRdn emit_n gnd gnd rppd w=20u l=1.27u
+
+* ------------------------------------------------------------------------------
+* Collector damping
+* ------------------------------------------------------------------------------
+* 90 ohm across the collectors lowers the gain and the Q of interstage B,
+* so the gain at 24 GHz moves less over the capacitor corners. Its noise
+* is about 7% of the output noise at tt, less than the gain it removes.
+XRsh col_p col_n gnd rppd w=4u l=1.12u
 
 * ------------------------------------------------------------------------------
 * Midpoint bleeders
@@ -67,6 +106,8 @@ Cw_base_p base_p gnd 3f
 Cw_base_n base_n gnd 3f
 Cw_mid_p  mid_p  gnd 3f
 Cw_mid_n  mid_n  gnd 3f
+Cw_emit_p emit_p gnd 3f
+Cw_emit_n emit_n gnd 3f
 Cw_col_p  col_p  gnd 3f
 Cw_col_n  col_n  gnd 3f
 .ends rodex_gain

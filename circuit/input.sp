@@ -4,7 +4,7 @@
 
 .subckt rodex_input base_p base_n emit_p emit_n col_p col_n tap fed vcc1
 + feed_gate gnd
-+ wneut=4.0u
++ wneut=4.26u
 
 * ------------------------------------------------------------------------------
 * Input pair, six Nx=4 instances a side
@@ -30,12 +30,13 @@ XQn6 col_n base_n en gnd npn13G2 Nx=4
 * Cross-coupled caps cancel the pair's base-collector capacitance. Without
 * them the inductive collector load gives a negative input resistance near
 * 33 GHz.
-* The 20 ohm in series damps the over-compensation near 60 GHz that the wcs
-* capacitors bring at ff_cold (S11 above 0 dB without it).
+* 91 ohm in series damps the over-compensation near 65 GHz that the wcs
+* capacitors and the drawn collector wiring bring at ff_cold (chain |S11|
+* above 1 with 20 ohm) and the stage's reverse transmission near 130 GHz.
 XCnp col_p neut_p cap_cmim w={wneut} l={wneut}
-XRnp neut_p base_n gnd rppd w=10u l=0.5u
+XRnp neut_p base_n gnd rppd w=2.2u l=0.5u
 XCnn col_n neut_n cap_cmim w={wneut} l={wneut}
-XRnn neut_n base_p gnd rppd w=10u l=0.5u
+XRnn neut_n base_p gnd rppd w=2.2u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Collector load
@@ -49,8 +50,8 @@ XRload col_p col_n gnd rppd w=2u l=10u
 * ------------------------------------------------------------------------------
 * 1.8 ohm a side lifts the real part of the input impedance, so the input
 * match holds at ss_hot and the resonance near 30 GHz stays damped
-XRemp ep emit_p gnd rppd w=110u l=0.5u
-XRemn en emit_n gnd rppd w=110u l=0.5u
+XRemp ep emit_p gnd rppd w=2.2u l=0.5u
+XRemn en emit_n gnd rppd w=2.2u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Switched supply feed
@@ -73,9 +74,9 @@ XMshunt fed feed_gate gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
 * 20 ohm in series with the tap and fed decoupling damps the common-mode
 * resonance of the half windings with these capacitors (K fell to 0.6 near
 * 3 GHz without it). Differential current does not flow in a centre tap.
-XRtapd tap  tapd gnd rppd w=10u l=0.5u
+XRtapd tap  tapd gnd rppd w=2.2u l=0.5u
 XCtap  tapd gnd  cap_cmim w=36.5u l=36.5u
-XRfedd fed  fedd gnd rppd w=10u l=0.5u
+XRfedd fed  fedd gnd rppd w=2.2u l=0.5u
 XCfed  fedd gnd  cap_cmim w=36.5u l=36.5u
 XCvcc  vcc1 gnd cap_cmim w=36.5u l=36.5u
 

@@ -8,18 +8,18 @@
 * Common-emitter pair, 6 Nx=5 instances a side
 * ------------------------------------------------------------------------------
 * 3.75 mA a side at 0.125 mA a unit, for output compression at -40 C
-XQp1 mid_p base_p gnd gnd npn13G2 Nx=5
-XQp2 mid_p base_p gnd gnd npn13G2 Nx=5
-XQp3 mid_p base_p gnd gnd npn13G2 Nx=5
-XQp4 mid_p base_p gnd gnd npn13G2 Nx=5
-XQp5 mid_p base_p gnd gnd npn13G2 Nx=5
-XQp6 mid_p base_p gnd gnd npn13G2 Nx=5
-XQn1 mid_n base_n gnd gnd npn13G2 Nx=5
-XQn2 mid_n base_n gnd gnd npn13G2 Nx=5
-XQn3 mid_n base_n gnd gnd npn13G2 Nx=5
-XQn4 mid_n base_n gnd gnd npn13G2 Nx=5
-XQn5 mid_n base_n gnd gnd npn13G2 Nx=5
-XQn6 mid_n base_n gnd gnd npn13G2 Nx=5
+XQp1 mid_p base_p emit_p gnd npn13G2 Nx=5
+XQp2 mid_p base_p emit_p gnd npn13G2 Nx=5
+XQp3 mid_p base_p emit_p gnd npn13G2 Nx=5
+XQp4 mid_p base_p emit_p gnd npn13G2 Nx=5
+XQp5 mid_p base_p emit_p gnd npn13G2 Nx=5
+XQp6 mid_p base_p emit_p gnd npn13G2 Nx=5
+XQn1 mid_n base_n emit_n gnd npn13G2 Nx=5
+XQn2 mid_n base_n emit_n gnd npn13G2 Nx=5
+XQn3 mid_n base_n emit_n gnd npn13G2 Nx=5
+XQn4 mid_n base_n emit_n gnd npn13G2 Nx=5
+XQn5 mid_n base_n emit_n gnd npn13G2 Nx=5
+XQn6 mid_n base_n emit_n gnd npn13G2 Nx=5
 
 * ------------------------------------------------------------------------------
 * Cascode pair
@@ -37,6 +37,22 @@ XQcn3 col_n casc mid_n gnd npn13G2 Nx=5
 XQcn4 col_n casc mid_n gnd npn13G2 Nx=5
 XQcn5 col_n casc mid_n gnd npn13G2 Nx=5
 XQcn6 col_n casc mid_n gnd npn13G2 Nx=5
+
+* ------------------------------------------------------------------------------
+* Emitter degeneration
+* ------------------------------------------------------------------------------
+* 14 ohm a side linearises the stage and removes gain where it costs no
+* noise. 30 units at 14 ohm is 420 ohm a unit, so the stage-3 base line
+* is taken 7.5 mV under iref, at the first tap of the reference string.
+XRdp emit_p gnd gnd rppd w=20u l=0.81u
+XRdn emit_n gnd gnd rppd w=20u l=0.81u
+
+* ------------------------------------------------------------------------------
+* Collector tuning
+* ------------------------------------------------------------------------------
+* resonates the output balun's primary with the collector capacitance at
+* 24 GHz, so the collectors see about 350 ohm across the pair
+XCt col_p col_n cap_cmim w=5.15u l=5.15u
 
 * ------------------------------------------------------------------------------
 * Midpoint bleeders
@@ -63,6 +79,8 @@ Cw_base_p base_p gnd 4f
 Cw_base_n base_n gnd 4f
 Cw_mid_p  mid_p  gnd 4f
 Cw_mid_n  mid_n  gnd 4f
+Cw_emit_p emit_p gnd 4f
+Cw_emit_n emit_n gnd 4f
 Cw_col_p  col_p  gnd 4f
 Cw_col_n  col_n  gnd 4f
 .ends rodex_output

@@ -324,14 +324,19 @@ def pair_half(half):
     half.label(1, -7.5, REM_Y + 0.78, f"emit_{half.emit}")
 
     # neutralisation, collector of the emitter-bus side to the other base
-    rppd_placed(half, 10, 0.5, 102.5, 3.3)
-    half.via(1, 3, 103.0, 2.87, 110.0, 3.17)
-    half.via(1, 5, 103.0, 3.93, 110.0, 4.23)
-    half.metal(5, 105.9, 3.93, 110.0, 4.4)
-    half.place("cmim", {"w": "4u", "l": "4u"}, 106.5, 4.4)
+    right = 102.5 + NEUT_W - 0.5
+    rppd_placed(half, NEUT_W, 0.5, 102.5, 3.3)
+    half.via(1, 3, 103.0, 2.87, right, 3.17)
+    half.via(1, 5, 103.0, 3.93, right, 4.23)
+    half.metal(5, 103.0, 3.93, 110.0, 4.4)
+    half.place("cmim", {"w": f"{NEUT_C}u", "l": f"{NEUT_C}u"}, 106.5, 4.4)
     spine = SPINE[half.emit]
     half.metal(6, 110.0, 5.6, spine[1] + 0.4, 7.24)
     half.via(4, 6, spine[0] - 0.4, 5.6, spine[1] + 0.4, 7.24)
+
+
+NEUT_W = 2.2             # rppd of the neutralisation damping, 91 ohm
+NEUT_C = 4.26            # neutralisation cap_cmim side
 
 
 def rppd_placed(half, w, l, x, y):
