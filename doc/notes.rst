@@ -518,6 +518,18 @@ from 2.29 on the schematic to 0.37 on the extraction at tt, and to -0.15 at
 ff_cold. With 16 samples at tt the extraction gave S11 from -12.8 to -7.0 dB
 and NF from 3.16 to 3.49 dB.
 
+The other benches were run the same way with rodex_input extracted. The
+24 GHz gain after enable (function) was 23.6 dB at tt, 20.4 dB at ss_hot,
+22.2 dB at ss_cold, 27.4 dB at ff_cold and 25.4 dB at ff_hot. The input
+P1dB (compression) was -19.1 dBm at tt against -15.8 dBm on the schematic,
+-20.1 dBm at ss_cold and -18.5 dBm at ff_cold. At ss_hot the compression
+measurement refuses the run on the schematic as well, because the gain
+already falls 0.44 dB (0.63 dB extracted) from -40 to -28 dBm. At ff_hot
+ngspice stopped the extracted run with a time step too small in the output
+stage, while the schematic gave -16.8 dBm. The stages' K from 1 to 60 GHz stayed above 1 (least 1.92
+differential at ff_cold, 1.39 common mode over 16 samples at tt), and the
+wake-up rows were met at tt and ff_cold.
+
 To see which capacitance matters, the extracted netlist was given to a copy
 of ``signoff/rodex.toml`` through ``extracted`` with the capacitors of one
 group of nets removed. Without those on the collectors, S11 at ss_hot came
