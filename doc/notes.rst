@@ -444,9 +444,10 @@ extracted layout (6.01 mA against 1.00 mA at tt). The planted fault
 ``tests/faults/miswired_emitter.patch`` wires one p emitter to the en bus and
 is caught by LVS.
 
-The extraction adds the following capacitance to each side of the pair
-(``build/extracted/rodex_input.spice``, p side, the n side differs by at most
-1.7 fF). The schematic had estimated 4 fF on each port.
+The extraction (``signoff extract signoff/rodex_input.toml rodex_input``)
+adds the following capacitance to each side of the pair. The figures are
+those of the p side, and the n side differs by at most 1.7 fF. The
+schematic had estimated 4 fF on each port.
 
 .. list-table::
    :header-rows: 1
