@@ -500,17 +500,17 @@ identical copy of ``signoff/rodex.toml``, so that two could run at once.
      - 17.45, 19.73 dB
      - -12.34, -7.30 dB
      - 739, 739
-     - not run
+     - not run, 2.90 dB
    * - ff_cold
      - 21.74, 23.67 dB
      - -10.32, -12.11 dB
      - 640, -844
-     - not run
+     - not run, 2.61 dB
    * - ff_hot
      - 21.41, 23.41 dB
      - -10.84, -12.92 dB
      - 692, -160
-     - not run
+     - not run, 3.86 dB
 
 The extracted input pair raises the gain by about 2 dB, spoils the input
 match at the slow corners and makes the chain unstable at the fast ones.
@@ -527,9 +527,11 @@ P1dB (compression) was -19.1 dBm at tt against -15.8 dBm on the schematic,
 measurement refuses the run on the schematic as well, because the gain
 already falls 0.44 dB (0.63 dB extracted) from -40 to -28 dBm. At ff_hot
 ngspice stopped the extracted run with a time step too small in the output
-stage, while the schematic gave -16.8 dBm. The stages' K from 1 to 60 GHz stayed above 1 (least 1.92
-differential at ff_cold, 1.39 common mode over 16 samples at tt), and the
-wake-up rows were met at tt and ff_cold.
+stage, while the schematic gave -16.8 dBm. The stages' K from 1 to 60 GHz
+stayed above 1 (least 1.92 differential at ff_cold, 1.39 common mode over
+16 samples at tt). The wake-up settling and power-down current rows were
+met at all five corners, and the VCE through power-down and enable at tt,
+ff_cold and ff_hot (1.45 V at ff_hot).
 
 To see which capacitance matters, the extracted netlist was given to a copy
 of ``signoff/rodex.toml`` through ``extracted`` with the capacitors of one
