@@ -444,9 +444,10 @@ extracted layout (6.01 mA against 1.00 mA at tt). The planted fault
 ``tests/faults/miswired_emitter.patch`` wires one p emitter to the en bus and
 is caught by LVS.
 
-The extraction adds the following capacitance to each side of the pair
-(``build/extracted/rodex_input.spice``, p side, the n side differs by at most
-1.7 fF). The schematic had estimated 4 fF on each port.
+The extraction (``signoff extract signoff/rodex_input.toml rodex_input``)
+adds the following capacitance to each side of the pair. The figures are
+those of the p side, and the n side differs by at most 1.7 fF. The
+schematic had estimated 4 fF on each port.
 
 .. list-table::
    :header-rows: 1
@@ -499,17 +500,17 @@ identical copy of ``signoff/rodex.toml``, so that two could run at once.
      - 17.45, 19.73 dB
      - -12.34, -7.30 dB
      - 739, 739
-     - not run
+     - not run, 2.90 dB
    * - ff_cold
      - 21.74, 23.67 dB
      - -10.32, -12.11 dB
      - 640, -844
-     - not run
+     - not run, 2.61 dB
    * - ff_hot
      - 21.41, 23.41 dB
      - -10.84, -12.92 dB
      - 692, -160
-     - not run
+     - not run, 3.86 dB
 
 The extracted input pair raises the gain by about 2 dB, spoils the input
 match at the slow corners and makes the chain unstable at the fast ones.
@@ -517,6 +518,20 @@ The input stage's own differential K above 60 GHz (stability bench) fell
 from 2.29 on the schematic to 0.37 on the extraction at tt, and to -0.15 at
 ff_cold. With 16 samples at tt the extraction gave S11 from -12.8 to -7.0 dB
 and NF from 3.16 to 3.49 dB.
+
+The other benches were run the same way with rodex_input extracted. The
+24 GHz gain after enable (function) was 23.6 dB at tt, 20.4 dB at ss_hot,
+22.2 dB at ss_cold, 27.4 dB at ff_cold and 25.4 dB at ff_hot. The input
+P1dB (compression) was -19.1 dBm at tt against -15.8 dBm on the schematic,
+-20.1 dBm at ss_cold and -18.5 dBm at ff_cold. At ss_hot the compression
+measurement refuses the run on the schematic as well, because the gain
+already falls 0.44 dB (0.63 dB extracted) from -40 to -28 dBm. At ff_hot
+ngspice stopped the extracted run with a time step too small in the output
+stage, while the schematic gave -16.8 dBm. The stages' K from 1 to 60 GHz
+stayed above 1 (least 1.92 differential at ff_cold, 1.39 common mode over
+16 samples at tt). The wake-up settling and power-down current rows were
+met at all five corners, and the VCE through power-down and enable at tt,
+ff_cold and ff_hot (1.45 V at ff_hot).
 
 To see which capacitance matters, the extracted netlist was given to a copy
 of ``signoff/rodex.toml`` through ``extracted`` with the capacitors of one
