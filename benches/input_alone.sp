@@ -13,9 +13,9 @@ Xdut base_p base_n emit_p emit_n col_p col_n tap fed vcc1 feed_gate 0 rodex_inpu
 * The balun and interstage A as in circuit/rodex.sp, so the base line, the
 * emitter returns and the collector feed carry their own winding resistance
 Xbal rfin base_p tap base_n emit_n 0 emit_p 0 rodex_balun_in
-+ lp=372p lg=379p ls=110p
++ lp=414p lg=353p ls=135p
 Rs   rfin 0 50
-Xxa  col_p fed col_n sec_p sec_ct sec_n rodex_xfmr l1=267p l2=259p k=0.80
+Xxa  col_p fed col_n sec_p sec_ct sec_n rodex_xfmr l1=270p l2=245p k=0.80
 Rsec sec_ct 0 1k
 
 * ------------------------------------------------------------------------------
@@ -33,15 +33,16 @@ XQr6 refcol refbase emit6 0 npn13G2 Nx=1
 XQr7 refcol refbase emit7 0 npn13G2 Nx=1
 XQr8 refcol refbase emit8 0 npn13G2 Nx=1
 XRbase ref refbase 0 rppd w=2u  l=26.4u
-XRcol  ref refcol  0 rppd w=31u l=0.5u
-XRe1 emit1 sw1 0 rppd w=4u l=0.51u
-XRe2 emit2 sw2 0 rppd w=4u l=0.51u
-XRe3 emit3 sw3 0 rppd w=4u l=0.51u
-XRe4 emit4 sw4 0 rppd w=4u l=0.51u
-XRe5 emit5 sw5 0 rppd w=4u l=0.51u
-XRe6 emit6 sw6 0 rppd w=4u l=0.51u
-XRe7 emit7 sw7 0 rppd w=4u l=0.51u
-XRe8 emit8 sw8 0 rppd w=4u l=0.51u
+XRs3   ref tap3ref 0 rppd w=100u l=2.62u
+XRs1   tap3ref refcol 0 rppd w=31u l=5.19u
+XRe1 emit1 sw1 0 rppd w=4u l=7.08u
+XRe2 emit2 sw2 0 rppd w=4u l=7.08u
+XRe3 emit3 sw3 0 rppd w=4u l=7.08u
+XRe4 emit4 sw4 0 rppd w=4u l=7.08u
+XRe5 emit5 sw5 0 rppd w=4u l=7.08u
+XRe6 emit6 sw6 0 rppd w=4u l=7.08u
+XRe7 emit7 sw7 0 rppd w=4u l=7.08u
+XRe8 emit8 sw8 0 rppd w=4u l=7.08u
 XMe1 sw1 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe2 sw2 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe3 sw3 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
@@ -50,7 +51,7 @@ XMe5 sw5 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u p
 XMe6 sw6 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe7 sw7 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe8 sw8 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
-XRb1 ref tap 0 rppd w=2u l=3.58u
+XRb1 refcol tap 0 rppd w=2u l=3.58u
 
 * feed switch on, as after enable
 Vgate feed_gate 0 0

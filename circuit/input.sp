@@ -50,8 +50,8 @@ XRload col_p col_n gnd rppd w=2u l=10u
 * ------------------------------------------------------------------------------
 * 1.8 ohm a side lifts the real part of the input impedance, so the input
 * match holds at ss_hot and the resonance near 30 GHz stays damped
-XRemp ep emit_p gnd rppd w=2.2u l=0.5u
-XRemn en emit_n gnd rppd w=2.2u l=0.5u
+XRemp ep emit_p gnd rppd w=110u l=0.5u
+XRemn en emit_n gnd rppd w=110u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Switched supply feed
@@ -74,9 +74,9 @@ XMshunt fed feed_gate gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2
 * 20 ohm in series with the tap and fed decoupling damps the common-mode
 * resonance of the half windings with these capacitors (K fell to 0.6 near
 * 3 GHz without it). Differential current does not flow in a centre tap.
-XRtapd tap  tapd gnd rppd w=2.2u l=0.5u
+XRtapd tap  tapd gnd rppd w=10u l=0.5u
 XCtap  tapd gnd  cap_cmim w=36.5u l=36.5u
-XRfedd fed  fedd gnd rppd w=2.2u l=0.5u
+XRfedd fed  fedd gnd rppd w=10u l=0.5u
 XCfed  fedd gnd  cap_cmim w=36.5u l=36.5u
 XCvcc  vcc1 gnd cap_cmim w=36.5u l=36.5u
 

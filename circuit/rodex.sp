@@ -38,7 +38,7 @@ Xgain base2_p base2_n tap2 col2_p col2_n casc2 pdh vcc2 gnd rodex_gain
 * ------------------------------------------------------------------------------
 * Interstage B and output stage
 * ------------------------------------------------------------------------------
-Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=354p l2=434p k=0.80
+Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=354p l2=400p k=0.80
 Xoutput base3_p base3_n tap3 col3_p col3_n casc3 pdh vcc3 gnd rodex_output
 
 * ------------------------------------------------------------------------------
