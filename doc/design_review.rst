@@ -142,3 +142,99 @@ power-down at ff_hot and peaks at 1.45 V on enable with the bleeders in place
        driven by the power-down level pdh, which draws tens of nA.
      - Row ``vce_modes`` at ff_hot, with ``vce_peak_output_ce_v`` and
        ``vce_peak_gain_ce_v`` printed.
+
+3 Review of the first cut
+=========================
+
+The first circuit was reviewed on its own benches and on wider runs of them
+(a 16 ns tone transient, AC runs of the chain, and the sparam and stability
+decks swept to 150 GHz). Each case below was seen in such a run of the first
+cut. The fixes were checked with ``signoff sim signoff/rodex.toml BENCH
+--corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0`` with rodex_input
+extracted and the other blocks on their schematics. The figures quoted come
+from those runs, and section 2 of ``doc/notes.rst`` gives the re-plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The output stage worked into a few ohm, so its base swing was about
+       its output swing. At ff_cold the third harmonic at -40 dBm was 6 dB
+       under the fundamental, at -16 dBm at tt the output stage drew 68 mA
+       against 7.45 mA, and the swing at -22 dBm reached 2.81 V.
+     - high
+     - The output balun (698 pH to 333 pH, k 0.8, 5.15 um tuning capacitor)
+       loads the collectors with about 350 ohm, and the gain is removed by
+       degenerating the later stages (20 ohm a side in stage 2, 14 ohm in
+       stage 3) with the reference copy rescaled through a tap string. The
+       swing at -22 dBm is now 1.21 to 1.40 V, the third harmonic at -40 dBm
+       82 to 105 dB under the fundamental, and the supply current at -22 dBm
+       within 6.2% of its quiescent value.
+     - Row ``vce_swing`` at every corner. The compression bench prints
+       ``h3_dbc``, ``supply_ratio`` and every stage's current at each level.
+   * - 13
+     - The passband was centred near 29 GHz (peak 26.0 dB at 28.9 GHz at
+       tt), and S21 was still 15.5 dB at 60 GHz and 10.3 dB at 72 GHz at
+       ff_cold.
+     - medium
+     - Interstage A and the input balun were re-centred on the extracted
+       input pair, and the output tank sits at 24 GHz. The gain peak is now
+       at 26.3 GHz (ss_hot) to 29.8 GHz (ff_cold), not yet at 24 GHz, with
+       S21 at 48 GHz between -11.7 and -0.9 dB and at 72 GHz at most
+       -24 dB, more than 15 dB under the least S21 in band.
+     - The sparam bench prints ``peak_ghz``, ``s21_48g_db`` and
+       ``s21_72g_db``. The peak frequency is not a row.
+   * - 14
+     - The chain's |S11| reached 1.01 at 68 GHz at ff_cold (K -264), just
+       above the 60 GHz edge of every K sweep.
+     - high
+     - The neutralisation capacitors are damped by 91 ohm in series, sized
+       for the mode, and the sparam and stability benches sweep 1 to
+       150 GHz. The chain's |S11| above 60 GHz is now at most 0.92 and its
+       K above 60 GHz at least 1300.
+     - Project rows ``k_differential_hf``, ``delta_differential_hf`` and the
+       stage rows in both modes from 60 to 150 GHz, at every corner and in
+       16 samples.
+   * - 15
+     - The compression bench kept its window 1.5 ns after the tone started.
+       At -16 dBm at tt the fundamental fell 0.45 dB between the windows
+       ending at 2 and 4 ns.
+     - medium
+     - Each level runs 7 ns and keeps two windows of 24 periods from 5 ns.
+       The measurement refuses a level whose fundamental moves more than
+       0.05 dB between them. The largest move is now under 0.01 dB.
+     - ``tests/test_measure_tone.py`` (settled, stepped and garbled
+       records). The bench prints ``settle_db`` at each level.
+   * - 16
+     - The K measurement refused a chain that transmits forward but whose
+       |S12 x S21| is under -100 dB everywhere.
+     - medium
+     - Only a two-port with no forward transmission is refused. Where a
+       transmitting two-port falls under the floor, the product is held at
+       the floor, which only understates K.
+     - ``tests/test_measure_sparam.py`` and ``tests/test_measure_tone.py``:
+       a unilateral amplifier with passive reflections passes with a finite
+       K, the same with |S22| above 1 gives K under 1, the ideal balun's
+       common mode is refused.
+   * - 17
+     - The output imbalance of 4e-6 dB is set by the balun's grounded centre
+       tap and says nothing about the devices.
+     - low
+     - The sparam bench also prints the imbalance at the output-stage
+       collectors.
+     - ``collector_imbalance_db`` beside the ``imbalance`` stretch row, in
+       the 16-sample run.
+   * - 18
+     - The planted emitter fault said that S21 falls below its limit, which
+       is false: S11 and K catch it.
+     - low
+     - The patch now says that S11 and the chain's K fail, and claims
+       nothing of S21. With the re-planned gain S21 falls below its limit
+       as well (13.1 dB at tt, ``signoff sim`` on a patched copy).
+     - Faults ``uncrossed_emitter_s11`` and ``uncrossed_emitter_k``.

@@ -79,7 +79,9 @@ Connecting the emitter secondary uncrossed does not turn the boost into a
 plain loss. The emitter-current feedback through the balun then gives a
 negative input resistance, so S11 rises to +8 dB and K falls below 0, while
 the linear S21 stays above 21 dB. The planted fault is therefore aimed at
-the s11 and k_differential rows.
+the s11 and k_differential rows. With the re-planned gain of section 2 the
+fault also takes S21 under its limit (13.1 dB at tt, ``signoff sim
+signoff/rodex.toml sparam`` on a patched copy).
 
 1.8 Over-compensation at a corner crossing
 ------------------------------------------
@@ -121,22 +123,19 @@ the new bench gives an input P1dB of -16.16 dBm and a peak
 collector-emitter voltage of 1.75 V at tt, against -15.52 dBm and 1.81 V
 with the old window.
 
-2 Open rows
-===========
+2 Gain re-plan
+==============
 
 2.1 Collector-emitter voltage with the swing (vce_swing)
 --------------------------------------------------------
 
-At -22 dBm input the output cascode devices see 1.80 V at tt and 2.81 V at
-ff_cold from collector to emitter (``signoff run``, schematic). The input
-1 dB compression point is still -15.5 dBm at tt, so the stage is not
-compressed there. The cause is the load line of the output stage. The
-output balun presents only a few ohm at the collectors at 24 GHz, so the
-output stage needs a base swing about as large as the output itself (base
-over output 1.1 at tt, from an AC run), runs far into its exponential, and
-its third harmonic reaches the fundamental at the collectors. Attempts 1 to 3
-were single-corner schematic runs of the compression bench deck with the
-same bias, outside CI.
+In the first cut the output cascode devices saw 1.80 V at tt and 2.81 V at
+ff_cold from collector to emitter at -22 dBm input (``signoff run``,
+schematic). The output balun presented only a few ohm at the collectors at
+24 GHz, so the output stage needed a base swing about as large as its output
+and ran far into its exponential. Attempts 1 to 3 were single-corner
+schematic runs of the compression deck, attempt 4 ran at the five corners,
+and attempt 5 is the circuit now in place.
 
 .. list-table::
    :header-rows: 1
@@ -179,29 +178,95 @@ same bias, outside CI.
        |S12 x S21| stays below -100 dB from 1 to 60 GHz (at most -107.8 dB),
        so the sparam measurement refuses the chain and the s21, s11,
        k_differential and delta_differential rows give no figure.
+   * - 5
+     - Gain re-plan, adopted. Output balun 698 pH to 333 pH (k 0.8) with a
+       5.15 um tuning capacitor, about 350 ohm across the collectors, and
+       14 ohm degeneration a side. Gain stage at 6 mA (12 Nx=2 a side) with
+       20 ohm degeneration and 90 ohm across its collectors. The reference
+       copy carries 477 ohm a unit and a two-resistor tap string sets the
+       stage-1 and stage-3 base lines under iref. Input balun 414, 353 and
+       135 pH, interstage A 270 pH to 245 pH, interstage B 354 pH to
+       400 pH, neutralisation 4.26 um with 91 ohm in series, cascode
+       dividers with a 1.5 um upper leg.
+     - ``signoff sim signoff/rodex.toml compression --corner ...
+       --samples 0`` with rodex_input extracted and the other blocks on
+       their schematics: VCE 1.21 V (ss_cold) to 1.40 V (ff_cold), input
+       P1dB -21.87 dBm at ss_cold, -20.2 dBm at ff_cold, -18.8 dBm at tt.
 
-Attempt 4 meets the row on the schematic. It was not adopted, because its
-two cascodes isolate the chain so well that the measurement's -100 dB
-floor, which keeps a two-port without transmission from passing as stable,
-refuses it, and the k_differential row that is met now would then give no
-figure. Taking it needs a rule for a chain that transmits forward but not
-back (judged unilateral, as for points of a stage under the floor), and
-that rule is a change to the plan's measurement, so the row stays open
-until it is settled.
+Attempt 4 met the row on the schematic but was refused by the K measurement
+of that time, which refused every two-port whose |S12 x S21| stayed under
+-100 dB. The measurement now refuses only a two-port with no forward
+transmission. Attempt 5 follows the plan's gain rule: the output balun loads
+the collectors for the swing, the output stage has voltage gain, and the
+excess gain is removed by degenerating the later stages, with the reference
+copy rescaled. The 90 ohm across the gain-stage collectors lowers the Q of
+interstage B so that the gain at 24 GHz moves less over the capacitor
+corners. Its noise is a few percent of the output noise.
 
-2.2 Chain stability above 60 GHz (k_differential_hf)
------------------------------------------------------
+The re-plan had to trade three rows against one another. The following was
+found in exploration runs of a copy of the chain deck outside CI (schematic
+cascodes, extracted input pair).
 
-With the sparam bench swept to 150 GHz, ``signoff sim signoff/rodex.toml
-sparam --corner ff_cold`` on the schematic gives the chain's differential
-K as -264 at 68.5 GHz, and all 16 mismatch samples of that run lie between
--385 and -78. The chain's input reflection exceeds 1 from 64.5 to 72.5 GHz
-(1.014 at 68 GHz), so the input shows a negative resistance there. The
-stability bench at the same corner keeps every stage's K at 1.33 or more
-from 60 to 150 GHz in both modes, nominal and sampled, so the stage rows
-do not see it. The same row is met at tt (K 896) and, in single runs with
-``--samples 0``, at ss_hot, ss_cold and ff_hot. The cause has not been
-examined yet.
+* Every dB of gain ahead of the gain stage costs input P1dB at ss_cold,
+  where the PTAT bias gives the stages 0.78 of their typical current. With
+  the gain stage at 6 mA and 16 ohm, its own transfer fell 0.7 dB at
+  -22 dBm at ss_cold (24 GHz tone transient, 6 ns). It now has 20 ohm.
+* Every ohm of degeneration in the gain stage costs noise at ss_hot. With
+  the gain stage at 5 mA the noise figure at ss_hot rose from 5.0 dB with
+  6 ohm to 5.7 dB with 15 ohm, so interstage A was re-centred for stage-1
+  gain before the degeneration was raised.
+* The S21 limit at ss_hot and the P1dB limit at ss_cold leave about 3 dB
+  for the band tilt and the corner spread together. The passband still
+  peaks at 26 to 30 GHz, so S21 at 22 GHz sets the least in-band gain.
+
+The figures of attempt 5 at the five corners are those of the results table
+in the README, and the rows are met with the margins given there. The input
+P1dB at ss_cold is the tightest (0.13 dB above its limit).
+
+2.2 Chain stability above 60 GHz
+--------------------------------
+
+With the sparam bench swept to 150 GHz, the first cut's chain gave a
+differential K of -264 at 68.5 GHz at ff_cold on the schematic, and with
+the drawn input pair -724. The chain's input reflection exceeded 1 from
+64.5 to 72.5 GHz. The 20 ohm in series with each neutralisation capacitor
+was about 0.2 of the capacitor's reactance there. With 91 ohm the chain's
+|S11| above 60 GHz is at most 0.92 and its K at least 1300 at every corner
+(``signoff sim signoff/rodex.toml sparam``, rodex_input extracted).
+
+2.3 Input stage stability above 60 GHz (k_stage_differential_hf)
+---------------------------------------------------------------
+
+The stability bench gives the drawn input pair a differential K under 1 near
+130 GHz at four corners, with both reflections under 1 there (|S11| 0.93,
+|S22| 0.76 at ff_cold), so the stage is conditionally stable at that
+frequency. On the schematic the same stage gave 2.2 at tt. The extracted
+wiring adds capacitance from each collector to the opposite base through the
+neutralisation path and from base to emitter. Three values of the
+neutralisation damping were tried on the extraction
+(``signoff sim signoff/rodex.toml stability --corner tt,ff_cold --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Damping in series with each neutralisation capacitor
+     - Least stage K, 60 to 150 GHz, tt and ff_cold
+   * - 1
+     - 59 ohm (rppd 3.4 um by 0.5 um)
+     - 0.47 and 0.05
+   * - 2
+     - 91 ohm (2.2 um by 0.5 um), adopted
+     - 0.53 and 0.16
+   * - 3
+     - 125 ohm (1.6 um by 0.5 um)
+     - 0.56 and 0.21
+
+The damping moves K only a little, so the cause lies in the drawn wiring of
+the pair rather than in the neutralisation. The coupled-inductor windings
+have no interwinding capacitance and a Q that rises above 24 GHz, so figures
+above about 50 GHz are only as good as that model. The row stays open with
+its best figure.
 
 3 Bench CPU time
 ================
