@@ -439,6 +439,313 @@ def supply(drawing):
     drawing.metal(4, x, top - 1.0, x + 6.0, source.top + 1.5)
 
 
+# ------------------------------------------------------------------------------
+# rodex_gain and rodex_output
+# ------------------------------------------------------------------------------
+# Both cascode stages share one floor plan. Each half holds a common-emitter
+# row near the differential axis and its cascode row outside it, with p and n
+# columns alternating, and the lower half is the upper one flipped with p and
+# n exchanged. A cascode sits over the common-emitter device of its own side,
+# so each midpoint is one short Metal2 stub. Bases, emitters, midpoints and
+# casc leave on spines at the left edge (interstage side), the collectors on
+# two spines at the right edge with the collector element between them, and
+# the bleeders and decoupling sit below.
+EMIT_NEAR = (0.6, 1.8)     # Metal5
+EMIT_FAR  = (2.6, 3.8)     # Metal5
+BASE_NEAR = (4.4, 5.2)     # Metal3
+BASE_FAR  = (5.8, 6.6)     # Metal3
+ROW_CE    = 10.33          # common-emitter device origin, pSD from 7.0
+TIE       = (14.6, 15.6)   # ptap strip between the rows
+MID_NEAR  = (14.5, 15.3)   # Metal3
+MID_FAR   = (15.9, 16.7)   # Metal3
+ROW_CC    = 20.43          # cascode device origin, pSD from 17.1
+CASC_BUS  = (18.98, 19.58) # Metal3
+COL_NEAR  = (25.0, 26.2)   # Metal3
+COL_FAR   = (27.0, 28.2)   # Metal3
+
+# spine centres on Metal4, left edge
+LEFT_SPINES = {"mid_p": -2.2, "mid_n": -4.2, "emit_p": -6.2, "emit_n": -8.2,
+               "casc": -10.2, "base_p": -12.2, "base_n": -14.2}
+SPINE_W   = 1.2
+GND_SPINE = (-25.4, -23.4)
+DEGEN_X   = -22.7          # degeneration rppd origin
+DEGEN_Y   = 1.2            # its body starts here, gnd head toward the axis
+BLEED_X   = -0.5
+BLEED_Y   = (-31.0, -33.6) # bleeder active bottom, p then n
+CAP_X     = (-22.0, 18.1, 58.2)
+CAP_Y     = -77.1
+CAP_SIDE  = 36.5
+EDGE_Y    = -81.2          # bottom edge of the straps
+
+
+def spine(name, width=SPINE_W):
+    centre = LEFT_SPINES[name]
+    return (centre - width / 2, centre + width / 2)
+
+
+def side_bus(letter, upper_near, lower_near):
+    """Bus rails of one side in block coordinates, upper half then lower half.
+
+    The side that owns the near rail in the upper half (p) owns the far
+    rail in the lower one.
+    """
+    upper = upper_near if letter == "p" else lower_near
+    lower = lower_near if letter == "p" else upper_near
+    return upper, flipped(lower)
+
+
+class Cascode:
+    def __init__(self, nx, units):
+        self.nx = nx
+        self.columns = 2 * units + 2
+        self.pitch = 4.85 + 1.85 * nx          # pSD width, rows abut on pSD
+        self.end = self.columns * self.pitch
+
+    def origin(self, column):
+        return 3.35 + column * self.pitch
+
+    def strip(self, column):
+        """Left and right edge of the base strip."""
+        x = self.origin(column)
+        return x - 0.975, x + 1.85 * self.nx - 0.875
+
+    def right(self, column):
+        """Stub lane at the right end of a device."""
+        x = self.origin(column) + 1.85 * self.nx
+        return x - 2.25, x - 1.05
+
+    def left(self, column):
+        x = self.origin(column)
+        return x - 0.7, x + 0.1
+
+
+def dummy(half, stage, column, y, tie_y):
+    left, right = stage.strip(column)
+    half.via(1, 2, left, y - 1.26, right, y - 1.04)
+    half.via(1, 2, left + 0.05, y + 1.02, right - 0.05, y + 1.46)
+    half.metal(2, left, y - 1.26, right, y + 1.46)
+    centre = (left + right) / 2
+    if tie_y > y:
+        half.metal(1, centre - 0.5, y + 1.46, centre + 0.5, tie_y + 0.5)
+    else:
+        half.metal(1, centre - 0.5, tie_y - 0.5, centre + 0.5, y - 1.26)
+
+
+def cascode_half(half, stage):
+    own = half.base
+    first = stage.origin(1) - 1.0
+    last = stage.origin(stage.columns - 2) + 1.85 * stage.nx
+
+    for column in range(stage.columns):
+        x = stage.origin(column)
+        half.place("npn13G2", {"Nx": stage.nx}, x, ROW_CE)
+        half.place("npn13G2", {"Nx": stage.nx}, x, ROW_CC)
+        if column in (0, stage.columns - 1):
+            dummy(half, stage, column, ROW_CE, TIE[0])
+            dummy(half, stage, column, ROW_CC, TIE[1])
+            continue
+
+        near = column % 2 == 1
+        left, right = stage.strip(column)
+        lane = stage.right(column)
+        stub = stage.left(column)
+
+        # base, full strip to a stub on the left lane
+        bus = BASE_NEAR if near else BASE_FAR
+        half.via(1, 2, left, ROW_CE - 1.26, right, ROW_CE - 1.04)
+        half.metal(2, stub[0], bus[0], stub[1], ROW_CE - 1.04)
+        half.via(2, 3, stub[0], bus[0] + 0.1, stub[1], bus[1] - 0.1)
+
+        # emitter stack and stub on the right lane
+        bus = EMIT_NEAR if near else EMIT_FAR
+        half.via(2, 4, lane[0], ROW_CE - 0.6, lane[1], ROW_CE + 0.6)
+        half.metal(4, lane[0], bus[0], lane[1], ROW_CE + 0.6)
+        half.via(4, 5, lane[0], bus[0] + 0.1, lane[1], bus[1] - 0.1)
+
+        # midpoint, collector strip straight up into the cascode emitter
+        bus = MID_NEAR if near else MID_FAR
+        half.via(1, 2, left + 0.05, ROW_CE + 1.02, right - 0.05, ROW_CE + 1.46)
+        half.metal(2, lane[0], ROW_CE + 1.02, lane[1], ROW_CC - 0.6)
+        half.via(2, 3, lane[0], bus[0] + 0.1, lane[1], bus[1] - 0.1)
+
+        # cascode base, stopped short of the midpoint stub
+        half.via(1, 3, left, ROW_CC - 1.26, lane[0] - 0.4, ROW_CC - 1.04)
+
+        # collector
+        bus = COL_NEAR if near else COL_FAR
+        half.via(1, 2, left + 0.05, ROW_CC + 1.02, right - 0.05, ROW_CC + 1.46)
+        half.metal(2, lane[0], ROW_CC + 1.02, lane[1], bus[1])
+        half.via(2, 3, lane[0], bus[0] + 0.1, lane[1], bus[1] - 0.1)
+
+    # rails along the rows
+    for near, far, level, start in ((BASE_NEAR, BASE_FAR, 3, "base"), (EMIT_NEAR, EMIT_FAR, 5, "emit"),
+                                    (MID_NEAR, MID_FAR, 3, "mid")):
+        for bus, letter in ((near, own), (far, other(own))):
+            x = LEFT_SPINES[f"{start}_{letter}"] - SPINE_W / 2
+            half.metal(level, x, bus[0], last, bus[1])
+    half.metal(3, spine("casc")[0], CASC_BUS[0], last, CASC_BUS[1])
+    for bus in (COL_NEAR, COL_FAR):
+        half.metal(3, first, bus[0], stage.end + 12.1, bus[1])
+
+    # substrate tie between the rows
+    half.place("ptap1", {"w": f"{snap(stage.end - GND_SPINE[0])}u", "l": "1u"}, GND_SPINE[0], TIE[0])
+
+    # degeneration, gnd head toward the axis
+    low, high = rppd_placed(half, 20, stage.degeneration, DEGEN_X, DEGEN_Y)
+    half.metal(1, GND_SPINE[1] - 0.1, 0, low.right, max(abs(low.top), abs(low.bottom)))
+    x = LEFT_SPINES[f"emit_{own}"]
+    half.via(1, 4, x - SPINE_W / 2, abs(high.bottom), x + SPINE_W / 2, abs(high.top))
+
+
+def cascode_spines(drawing, stage):
+    """Join the two halves on the spines and bring the ports out."""
+    for name, centre in LEFT_SPINES.items():
+        x1, x2 = centre - SPINE_W / 2, centre + SPINE_W / 2
+        start, letter = (name.split("_") + [""])[:2]
+        if name == "casc":
+            rails = [CASC_BUS, flipped(CASC_BUS)]
+            low, high = 3, 4
+        else:
+            near, far, low = {"base": (BASE_NEAR, BASE_FAR, 3), "emit": (EMIT_NEAR, EMIT_FAR, 5),
+                              "mid": (MID_NEAR, MID_FAR, 3)}[start]
+            rails = list(side_bus(letter, near, far))
+            low, high = (4, 5) if start == "emit" else (3, 4)
+        for rail in rails:
+            drawing.via(low, high, x1, rail[0], x2, rail[1])
+        top = max(rail[1] for rail in rails)
+        bottom = min(rail[0] for rail in rails)
+        if start == "emit":
+            top, bottom = max(top, DEGEN_Y + 1.7), min(bottom, -DEGEN_Y - 1.7)
+        drawing.metal(4, x1, bottom, x2, top)
+        drawing.label(4, centre, (top + bottom) / 2 if start != "base" else top - 0.5, name)
+
+    # collector spines and the element across them
+    spines = {"p": (stage.end + 7.5, stage.end + 9.1), "n": (stage.end + 10.5, stage.end + 12.1)}
+    for letter, (x1, x2) in spines.items():
+        rails = side_bus(letter, COL_NEAR, COL_FAR)
+        for rail in rails:
+            drawing.via(3, 4, x1, rail[0], x2, rail[1])
+        top = max(rail[1] for rail in rails)
+        bottom = min(rail[0] for rail in rails)
+        drawing.metal(4, x1, bottom, x2, top)
+        drawing.label(4, (x1 + x2) / 2, 0, f"col_{letter}")
+    stage.load(drawing, stage.end + 0.8, spines)
+
+
+def shunt_load(drawing, x, spines, width, length):
+    low, high = rppd(drawing, width, length, x, -length / 2)
+    for head, letter in ((high, "p"), (low, "n")):
+        x1, x2 = spines[letter]
+        drawing.via(1, 2, head.left + 0.1, head.bottom, head.right - 0.1, head.top)
+        drawing.metal(2, head.left + 0.1, head.bottom, x2, head.top)
+        drawing.via(2, 4, x1, head.bottom, x2, head.top)
+
+
+def tuning_load(drawing, x, spines, side):
+    plate, top = cmim(drawing, side, x, -side / 2)
+    # top plate on TopMetal1 to col_p, bottom plate on Metal5 to col_n
+    y = top.top - 2.0
+    drawing.metal(6, top.left + 1.0, y, spines["p"][1], top.top)
+    drawing.via(4, 6, spines["p"][0], y, spines["p"][1], top.top)
+    drawing.metal(5, plate.left, plate.bottom, spines["n"][1], plate.bottom + 2.0)
+    drawing.via(4, 5, spines["n"][0], plate.bottom, spines["n"][1], plate.bottom + 2.0)
+
+
+def cascode_supply(drawing, stage):
+    """Bleeders, decoupling, ties and the ports of the lower edge."""
+    # bleeders, left strip on the midpoint, right strip on gnd
+    bars = []
+    for letter, y in zip("pn", BLEED_Y):
+        active, strips, gate = mos(drawing, "n", 0.3, 20, 1, BLEED_X, y)
+        x1, x2 = spine(f"mid_{letter}")
+        drawing.metal(1, x1, active.bottom, strips[0].right, active.top)
+        drawing.via(1, 4, x1, active.bottom, x2, active.top)
+        drawing.metal(4, x1, active.bottom, x2, MID_NEAR[0] * -1)
+        drawing.metal(1, strips[-1].left, active.bottom, BLEED_X + 22.0, active.top)
+        bars.append(gate)
+    ptap(drawing, BLEED_X + 21.5, BLEED_Y[1] - 1.0, BLEED_X + 23.5, BLEED_Y[0] + 1.3)
+    drawing.via(1, 2, BLEED_X + 21.5, BLEED_Y[0] + 1.6, BLEED_X + 23.5, BLEED_Y[0] + 2.2)
+    drawing.metal(2, GND_SPINE[0], BLEED_Y[0] + 1.6, BLEED_X + 23.5, BLEED_Y[0] + 2.2)
+    drawing.metal(1, BLEED_X + 21.5, BLEED_Y[0] + 0.8, BLEED_X + 23.5, BLEED_Y[0] + 2.2)
+
+    # pdh joins the gate bars and runs down the first gap
+    gap = (CAP_X[0] + CAP_SIDE + 1.2, CAP_X[0] + CAP_SIDE + 2.4)
+    for gate in bars:
+        drawing.via(1, 3, gap[0], gate.bottom, gap[1], gate.top)
+    drawing.metal(3, gap[0], EDGE_Y, gap[1], bars[0].top)
+    drawing.label(3, sum(gap) / 2, EDGE_Y + 0.4, "pdh")
+
+    # decoupling, top plates on islands over the upper edge
+    islands = []
+    plates = []
+    for x in CAP_X:
+        plate, top = cmim(drawing, CAP_SIDE, x, CAP_Y)
+        plates.append(plate)
+        y = plate.top + 0.6
+        island = x + 2.0 if x == CAP_X[0] else x + CAP_SIDE - 4.0
+        drawing.metal(6, island, plate.top - 2.0, island + 3.0, y + 2.8)
+        drawing.via(3, 6, island, y, island + 3.0, y + 2.8)
+        islands.append((island, y))
+
+    # tap at the interstage edge
+    x, y = islands[0]
+    drawing.label(4, x + 1.5, y + 1.4, "tap")
+
+    # casc from its spine over to its island, then down the second gap
+    x, y = islands[1]
+    x1, x2 = spine("casc")
+    drawing.metal(4, x1, y, x + 3.0, y + 2.8)
+    drawing.metal(4, x1, y, x2, -CASC_BUS[0])
+    gap = (CAP_X[1] + CAP_SIDE + 1.2, CAP_X[1] + CAP_SIDE + 2.4)
+    drawing.metal(3, x, y, gap[1], y + 2.8)
+    drawing.metal(3, gap[0], EDGE_Y, gap[1], y + 2.8)
+    drawing.label(3, sum(gap) / 2, EDGE_Y + 0.4, "casc")
+
+    # vcc down the right side
+    x, y = islands[2]
+    right = (CAP_X[2] + CAP_SIDE + 1.2, CAP_X[2] + CAP_SIDE + 2.4)
+    drawing.metal(3, x, y, right[1], y + 2.8)
+    drawing.metal(3, right[0], EDGE_Y, right[1], y + 2.8)
+    drawing.label(3, sum(right) / 2, EDGE_Y + 0.4, "vcc")
+
+    # bottom plates to the tie strip under the capacitors
+    bottom = CAP_Y - 3.1
+    drawing.metal(5, plates[0].left, plates[0].bottom, plates[-1].right, plates[0].bottom + 0.7)
+    ptap(drawing, GND_SPINE[0], bottom, plates[-1].right, bottom + 1.4)
+    for plate in plates:
+        for x in range(1, 36, 12):
+            drawing.via(1, 5, plate.left + x, bottom + 0.2, plate.left + x + 3.0, plate.bottom + 0.5)
+    drawing.label(1, GND_SPINE[0] + 1.0, bottom + 0.7, "gnd")
+
+    # gnd spine joins every tie and the degeneration
+    drawing.via(1, 2, GND_SPINE[0], bottom + 0.2, GND_SPINE[1], TIE[1])
+
+
+def cascode_block(name, stage):
+    drawing = Drawing(name)
+    for sign in (1, -1):
+        cascode_half(Half(drawing, sign), stage)
+    cascode_spines(drawing, stage)
+    cascode_supply(drawing, stage)
+    return drawing
+
+
+@block
+def rodex_gain():
+    stage = Cascode(nx=2, units=6)
+    stage.degeneration = 1.27
+    stage.load = lambda drawing, x, spines: shunt_load(drawing, x, spines, 4, 1.12)
+    return cascode_block("rodex_gain", stage)
+
+
+@block
+def rodex_output():
+    stage = Cascode(nx=5, units=3)
+    stage.degeneration = 0.81
+    stage.load = lambda drawing, x, spines: tuning_load(drawing, x, spines, 5.15)
+    return cascode_block("rodex_output", stage)
+
+
 def main():
     if len(sys.argv) < 2 or sys.argv[1] not in BLOCKS:
         sys.exit(f"usage: rodex_layout.py BLOCK [OUT.gds], with BLOCK one of {', '.join(BLOCKS)}")
