@@ -451,9 +451,9 @@ def supply(drawing):
 # two spines at the right edge with the collector element between them, and
 # the bleeders and decoupling sit below.
 EMIT_NEAR = (0.6, 1.8)     # Metal5
-EMIT_FAR  = (2.6, 3.8)     # Metal5
-BASE_NEAR = (4.4, 5.2)     # Metal3
-BASE_FAR  = (5.8, 6.6)     # Metal3
+EMIT_FAR  = (3.2, 4.4)     # Metal5
+BASE_NEAR = (5.4, 6.2)     # Metal3
+BASE_FAR  = (7.8, 8.6)     # Metal3, under the row
 ROW_CE    = 10.33          # common-emitter device origin, pSD from 7.0
 TIE       = (14.6, 15.6)   # ptap strip between the rows
 MID_NEAR  = (14.5, 15.3)   # Metal3
@@ -461,7 +461,7 @@ MID_FAR   = (15.9, 16.7)   # Metal3
 ROW_CC    = 20.43          # cascode device origin, pSD from 17.1
 CASC_BUS  = (18.98, 19.58) # Metal3
 COL_NEAR  = (25.0, 26.2)   # Metal3
-COL_FAR   = (27.0, 28.2)   # Metal3
+COL_FAR   = (28.6, 29.8)   # Metal3
 
 # spine centres on Metal4, left edge
 LEFT_SPINES = {"mid_p": -2.2, "mid_n": -4.2, "emit_p": -6.2, "emit_n": -8.2,
@@ -471,11 +471,12 @@ GND_SPINE = (-25.4, -23.4)
 DEGEN_X   = -22.7          # degeneration rppd origin
 DEGEN_Y   = 1.2            # its body starts here, gnd head toward the axis
 BLEED_X   = -0.5
-BLEED_Y   = (-31.0, -33.6) # bleeder active bottom, p then n
+BLEED_Y   = (-32.6, -35.2) # bleeder active bottom, p then n
 CAP_X     = (-22.0, 18.1, 58.2)
 CAP_Y     = -77.1
 CAP_SIDE  = 36.5
 EDGE_Y    = -81.2          # bottom edge of the straps
+COL_SPINES = {"p": (7.5, 9.1), "n": (12.5, 14.1)}  # Metal4, from the row end
 
 
 def spine(name, width=SPINE_W):
@@ -585,7 +586,7 @@ def cascode_half(half, stage):
             half.metal(level, x, bus[0], last, bus[1])
     half.metal(3, spine("casc")[0], CASC_BUS[0], last, CASC_BUS[1])
     for bus in (COL_NEAR, COL_FAR):
-        half.metal(3, first, bus[0], stage.end + 12.1, bus[1])
+        half.metal(3, first, bus[0], stage.end + COL_SPINES["n"][1], bus[1])
 
     # substrate tie between the rows
     half.place("ptap1", {"w": f"{snap(stage.end - GND_SPINE[0])}u", "l": "1u"}, GND_SPINE[0], TIE[0])
@@ -620,7 +621,7 @@ def cascode_spines(drawing, stage):
         drawing.label(4, centre, (top + bottom) / 2 if start != "base" else top - 0.5, name)
 
     # collector spines and the element across them
-    spines = {"p": (stage.end + 7.5, stage.end + 9.1), "n": (stage.end + 10.5, stage.end + 12.1)}
+    spines = {letter: (stage.end + x1, stage.end + x2) for letter, (x1, x2) in COL_SPINES.items()}
     for letter, (x1, x2) in spines.items():
         rails = side_bus(letter, COL_NEAR, COL_FAR)
         for rail in rails:
