@@ -72,15 +72,4 @@ XCtap  tap  gnd cap_cmim w=36.5u l=36.5u
 XCcasc casc gnd cap_cmim w=36.5u l=36.5u
 XCvcc  vcc  gnd cap_cmim w=36.5u l=36.5u
 
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-Cw_base_p base_p gnd 4f
-Cw_base_n base_n gnd 4f
-Cw_mid_p  mid_p  gnd 4f
-Cw_mid_n  mid_n  gnd 4f
-Cw_emit_p emit_p gnd 4f
-Cw_emit_n emit_n gnd 4f
-Cw_col_p  col_p  gnd 4f
-Cw_col_n  col_n  gnd 4f
 .ends rodex_output
