@@ -542,3 +542,173 @@ devices alone hold more than half of the emitter capacitance, so the stage
 has to be tuned again with the drawn loads (the windings and the
 neutralisation). Until then the rows that fail on the extraction are listed
 in ``signoff/pending``.
+
+8 Drawn cascode stages
+======================
+
+``layout/rodex_layout.py`` draws rodex_gain and rodex_output from one floor
+plan (``make layout`` writes ``build/gds/rodex_gain.gds`` and
+``build/gds/rodex_output.gds``). Each half of a block holds a
+common-emitter row next to the horizontal differential axis and a cascode
+row outside it, with a grounded dummy at each row end and a ptap1 strip
+between the rows. The columns alternate p and n, and the lower half is the
+upper one flipped with p and n exchanged, so each side has its common
+centroid on the axis. Every cascode sits over the common-emitter device of
+its own side, and the midpoint is a single Metal2 stub between them. The
+base, emitter, midpoint and casc rails leave on Metal4 spines at the
+interstage edge (left), where the degeneration resistors sit under the
+spines. The collector rails run outside the cascode rows to two spines at
+the next winding's edge (right), with the 90 ohm rppd (gain) or the 5.15 um
+cap_cmim (output) between them. The bleeders, the three 36.5 um decoupling
+capacitors and the casc, pdh, vcc and gnd labels are placed below. The rows
+hold twelve Nx=2 columns (gain) or six Nx=5 columns (output), and both
+blocks are 111 um high, 159 um (gain) and 152 um (output) wide.
+
+The first gain drawing put the rails of the two sides 0.6 to 0.8 um apart.
+Its extraction gave 19 fF between the collectors and 20 fF between the
+bases. The collector rails and spines, the base rails and the emitter rails
+now sit 1.4 to 3.4 um apart, which halved both figures.
+
+The device forms of these blocks (npn13G2 Nx=2 and Nx=5, rppd 20 um and
+4 um wide, the 5.15 um cap_cmim and the 0.3 by 20 um sg13_hv_nmos) were
+not run alone as in section 6. They were checked only within the blocks.
+
+8.1 Sign-off of the blocks alone
+--------------------------------
+
+``signoff run signoff/rodex_gain.toml`` and ``signoff run
+signoff/rodex_output.toml`` pass with zero DRC errors. LVS matches 56
+devices (gain) and 32 devices (output) with their 9 ports, the dummies
+included. Each configuration holds one row, the collector current of the
+stage against the reference current times the unit ratio (6 for the gain
+stage, 7.5 for the output stage). Its bench (``benches/gain_alone.sp``,
+``benches/output_alone.sp``) holds the stage with its windings at DC, a
+bench copy of the reference with its tap string and the base line of that
+stage, and the cascode divider. The results on the extracted layouts are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain stage error
+     - Output stage error
+   * - tt
+     - 0.74 %
+     - 0.85 %
+   * - ss_hot
+     - 0.10 %
+     - 0.64 %
+   * - ss_cold
+     - 0.83 %
+     - 0.89 %
+   * - ff_cold
+     - 2.17 %
+     - 3.05 %
+   * - ff_hot
+     - 0.01 %
+     - 0.06 %
+
+At tt the gain stage drew 5.95 mA and the output stage 7.43 mA against
+1.00 mA of reference.
+
+8.2 Extracted capacitance
+-------------------------
+
+The extraction (``signoff extract signoff/rodex_gain.toml rodex_gain`` and
+the same for rodex_output) adds the capacitance in the following table to
+each side. The figures are those of the p side, and the n side differs by
+at most 0.9 fF. The schematics had estimated 3 fF (gain) and 4 fF (output)
+on each base, midpoint, emitter and collector, and these estimates were
+removed from ``circuit/gain.sp`` and ``circuit/output.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net pair
+     - Gain stage
+     - Output stage
+   * - col_p to gnd
+     - 26.8 fF
+     - 23.9 fF
+   * - col_p to col_n
+     - 10.0 fF
+     - 8.3 fF
+   * - col_p to mid_p
+     - 11.2 fF
+     - 14.0 fF
+   * - base_p to gnd
+     - 15.9 fF
+     - 14.7 fF
+   * - base_p to base_n
+     - 9.7 fF
+     - 8.4 fF
+   * - base_p to emit_p
+     - 15.4 fF
+     - 16.5 fF
+   * - mid_p to gnd
+     - 24.9 fF
+     - 21.2 fF
+   * - mid_p to mid_n
+     - 24.7 fF
+     - 19.5 fF
+   * - mid_p to casc
+     - 14.2 fF
+     - 18.0 fF
+   * - emit_p to emit_n
+     - 20.4 fF
+     - 15.4 fF
+
+In all, col_p carries 49.8 fF (gain) and 47.7 fF (output), base_p 48.8 and
+46.1 fF, and mid_p 90.2 and 90.3 fF.
+
+8.3 Chain with the drawn cascodes
+---------------------------------
+
+The chain was simulated with ``signoff sim signoff/rodex.toml sparam noise
+--corner tt,ss_hot,ff_cold --samples 0 -j 2 --out build/signoff/chk_NAME``
+in three states: rodex_input extracted and both cascodes from their
+schematics with the wire-load estimates (before this work, chk_head),
+rodex_gain extracted as well (chk_rodex_gain), and rodex_output extracted
+as well (chk_rodex_output). The results are given in the following table,
+in that order. K is the least differential K of the chain from 1 to 60 GHz
+(k_dm_min) and above 60 GHz (k_dm_min_hf).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (s21_min_db)
+     - S11
+     - K to 60 GHz
+     - K above 60 GHz
+     - NF at 24 GHz
+   * - tt
+     - 16.40, 19.34, 17.47 dB
+     - -11.47, -10.75, -10.91 dB
+     - 1721, 628, 445
+     - 1318, 1317, 1272
+     - 4.60, 3.86, 3.86 dB
+   * - ss_hot
+     - 15.95, 19.08, 16.18 dB
+     - -11.07, -5.92, -5.95 dB
+     - 2061, 833, 714
+     - 1323, 1322, 1279
+     - 5.37, 4.67, 4.68 dB
+   * - ff_cold
+     - 16.16, 18.92, 18.41 dB
+     - -10.53, -10.63, -10.63 dB
+     - 1541, 413, 322
+     - 1328, 303, 264
+     - 4.01, 3.30, 3.29 dB
+
+The drawn gain stage raises the gain by about 3 dB and lowers the noise
+figure by about 0.7 dB. Its added capacitance also moves the gain peak down,
+from 28.25 to 26.25 GHz at tt and from 26.25 to 24.75 GHz at ss_hot. The input match at ss_hot falls from
+-11.1 to -5.9 dB, which misses the -8 dB row. The drawn output stage takes
+back 1.9 dB at tt and 2.9 dB at ss_hot, and the chain's collector imbalance
+rises from about 1e-6 to 0.013 dB. Every K stays far above 1. Both stages
+are to be tuned again with these loads. The same runs with ``--schematic``
+(every block from its schematic, chk_schematic) gave a stage-1 current of
+1.2 mA at tt against 5.8 mA with rodex_input extracted, S21 of -1.7 dB and
+NF of 19.0 dB, so that state is not a reference for these figures.
