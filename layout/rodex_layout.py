@@ -463,6 +463,10 @@ CASC_BUS  = (18.98, 19.58) # Metal3
 COL_NEAR  = (25.0, 26.2)   # Metal3
 COL_FAR   = (28.6, 29.8)   # Metal3
 
+# The rails of the two sides sit 1.4 um or more apart, because their
+# coupling loads the interstage windings (0.6 um gave 19 fF across the
+# gain stage's collectors).
+
 # spine centres on Metal4, left edge
 LEFT_SPINES = {"mid_p": -2.2, "mid_n": -4.2, "emit_p": -6.2, "emit_n": -8.2,
                "casc": -10.2, "base_p": -12.2, "base_n": -14.2}
@@ -484,20 +488,21 @@ def spine(name, width=SPINE_W):
     return (centre - width / 2, centre + width / 2)
 
 
-def side_bus(letter, upper_near, lower_near):
-    """Bus rails of one side in block coordinates, upper half then lower half.
+def side_bus(letter, near, far):
+    """Rails of one side in block coordinates, upper half then lower half.
 
-    The side that owns the near rail in the upper half (p) owns the far
-    rail in the lower one.
+    p owns the near rail in the upper half and the far one in the lower.
     """
-    upper = upper_near if letter == "p" else lower_near
-    lower = lower_near if letter == "p" else upper_near
+    upper = near if letter == "p" else far
+    lower = far if letter == "p" else near
     return upper, flipped(lower)
 
 
 class Cascode:
-    def __init__(self, nx, units):
+    def __init__(self, nx, units, degeneration, load):
         self.nx = nx
+        self.degeneration = degeneration
+        self.load = load
         self.columns = 2 * units + 2
         self.pitch = 4.85 + 1.85 * nx          # pSD width, rows abut on pSD
         self.end = self.columns * self.pitch
@@ -510,17 +515,17 @@ class Cascode:
         x = self.origin(column)
         return x - 0.975, x + 1.85 * self.nx - 0.875
 
-    def right(self, column):
-        """Stub lane at the right end of a device."""
+    def right_lane(self, column):
         x = self.origin(column) + 1.85 * self.nx
         return x - 2.25, x - 1.05
 
-    def left(self, column):
+    def left_lane(self, column):
         x = self.origin(column)
         return x - 0.7, x + 0.1
 
 
 def dummy(half, stage, column, y, tie_y):
+    """A dummy with every terminal on the tie strip."""
     left, right = stage.strip(column)
     half.via(1, 2, left, y - 1.26, right, y - 1.04)
     half.via(1, 2, left + 0.05, y + 1.02, right - 0.05, y + 1.46)
@@ -548,8 +553,8 @@ def cascode_half(half, stage):
 
         near = column % 2 == 1
         left, right = stage.strip(column)
-        lane = stage.right(column)
-        stub = stage.left(column)
+        lane = stage.right_lane(column)
+        stub = stage.left_lane(column)
 
         # base, full strip to a stub on the left lane
         bus = BASE_NEAR if near else BASE_FAR
@@ -661,7 +666,7 @@ def cascode_supply(drawing, stage):
         x1, x2 = spine(f"mid_{letter}")
         drawing.metal(1, x1, active.bottom, strips[0].right, active.top)
         drawing.via(1, 4, x1, active.bottom, x2, active.top)
-        drawing.metal(4, x1, active.bottom, x2, MID_NEAR[0] * -1)
+        drawing.metal(4, x1, active.bottom, x2, -MID_NEAR[0])
         drawing.metal(1, strips[-1].left, active.bottom, BLEED_X + 22.0, active.top)
         bars.append(gate)
     ptap(drawing, BLEED_X + 21.5, BLEED_Y[1] - 1.0, BLEED_X + 23.5, BLEED_Y[0] + 1.3)
@@ -733,17 +738,15 @@ def cascode_block(name, stage):
 
 @block
 def rodex_gain():
-    stage = Cascode(nx=2, units=6)
-    stage.degeneration = 1.27
-    stage.load = lambda drawing, x, spines: shunt_load(drawing, x, spines, 4, 1.12)
+    stage = Cascode(nx=2, units=6, degeneration=1.27,
+                    load=lambda drawing, x, spines: shunt_load(drawing, x, spines, 4, 1.12))
     return cascode_block("rodex_gain", stage)
 
 
 @block
 def rodex_output():
-    stage = Cascode(nx=5, units=3)
-    stage.degeneration = 0.81
-    stage.load = lambda drawing, x, spines: tuning_load(drawing, x, spines, 5.15)
+    stage = Cascode(nx=5, units=3, degeneration=0.81,
+                    load=lambda drawing, x, spines: tuning_load(drawing, x, spines, 5.15))
     return cascode_block("rodex_output", stage)
 
 
