@@ -465,7 +465,9 @@ COL_FAR   = (28.6, 29.8)   # Metal3
 
 # The rails of the two sides sit 1.4 um or more apart, because their
 # coupling loads the interstage windings (0.6 um gave 19 fF across the
-# gain stage's collectors).
+# gain stage's collectors). Metal2 pads cover only the stubs, because a
+# pad along a whole strip lies 0.25 um from the emitter plate and couples
+# the collector back to the midpoint.
 
 # spine centres on Metal4, left edge
 LEFT_SPINES = {"mid_p": -2.2, "mid_n": -4.2, "emit_p": -6.2, "emit_n": -8.2,
@@ -556,9 +558,9 @@ def cascode_half(half, stage):
         lane = stage.right_lane(column)
         stub = stage.left_lane(column)
 
-        # base, full strip to a stub on the left lane
+        # base
         bus = BASE_NEAR if near else BASE_FAR
-        half.via(1, 2, left, ROW_CE - 1.26, right, ROW_CE - 1.04)
+        half.via(1, 2, stub[0] - 0.3, ROW_CE - 1.26, stub[1] + 0.3, ROW_CE - 1.04)
         half.metal(2, stub[0], bus[0], stub[1], ROW_CE - 1.04)
         half.via(2, 3, stub[0], bus[0] + 0.1, stub[1], bus[1] - 0.1)
 
@@ -570,16 +572,16 @@ def cascode_half(half, stage):
 
         # midpoint, collector strip straight up into the cascode emitter
         bus = MID_NEAR if near else MID_FAR
-        half.via(1, 2, left + 0.05, ROW_CE + 1.02, right - 0.05, ROW_CE + 1.46)
+        half.via(1, 2, lane[0], ROW_CE + 1.02, lane[1], ROW_CE + 1.46)
         half.metal(2, lane[0], ROW_CE + 1.02, lane[1], ROW_CC - 0.6)
         half.via(2, 3, lane[0], bus[0] + 0.1, lane[1], bus[1] - 0.1)
 
-        # cascode base, stopped short of the midpoint stub
-        half.via(1, 3, left, ROW_CC - 1.26, lane[0] - 0.4, ROW_CC - 1.04)
+        # cascode base
+        half.via(1, 3, stub[0] - 0.3, ROW_CC - 1.26, stub[1] + 0.3, ROW_CC - 1.04)
 
         # collector
         bus = COL_NEAR if near else COL_FAR
-        half.via(1, 2, left + 0.05, ROW_CC + 1.02, right - 0.05, ROW_CC + 1.46)
+        half.via(1, 2, lane[0], ROW_CC + 1.02, lane[1], ROW_CC + 1.46)
         half.metal(2, lane[0], ROW_CC + 1.02, lane[1], bus[1])
         half.via(2, 3, lane[0], bus[0] + 0.1, lane[1], bus[1] - 0.1)
 
