@@ -564,10 +564,13 @@ capacitors and the casc, pdh, vcc and gnd labels are placed below. The rows
 hold twelve Nx=2 columns (gain) or six Nx=5 columns (output), and both
 blocks are 111 um high, 159 um (gain) and 152 um (output) wide.
 
-The first gain drawing put the rails of the two sides 0.6 to 0.8 um apart.
-Its extraction gave 19 fF between the collectors and 20 fF between the
-bases. The collector rails and spines, the base rails and the emitter rails
-now sit 1.4 to 3.4 um apart, which halved both figures.
+The first gain drawing put the rails of the two sides 0.6 to 0.8 um apart
+and ran Metal2 pads along the whole base and collector strips, 0.25 um from
+the emitter plates. Its extraction gave 19 fF between the collectors, 20 fF
+between the bases and 11 fF from each collector to its midpoint. The rails
+now sit 1.4 to 3.4 um apart and the pads cover only the stubs. With the
+long pads the drawn output stage's own common-mode K above 60 GHz fell to
+0.93 at ff_cold (stability bench), against 1.97 with the short pads.
 
 The device forms of these blocks (npn13G2 Nx=2 and Nx=5, rppd 20 um and
 4 um wide, the 5.15 um cap_cmim and the 0.3 by 20 um sg13_hv_nmos) were
@@ -629,50 +632,52 @@ removed from ``circuit/gain.sp`` and ``circuit/output.sp``.
      - Gain stage
      - Output stage
    * - col_p to gnd
-     - 26.8 fF
-     - 23.9 fF
+     - 25.6 fF
+     - 22.1 fF
    * - col_p to col_n
-     - 10.0 fF
-     - 8.3 fF
+     - 9.9 fF
+     - 8.2 fF
    * - col_p to mid_p
-     - 11.2 fF
-     - 14.0 fF
+     - 6.1 fF
+     - 5.7 fF
    * - base_p to gnd
-     - 15.9 fF
-     - 14.7 fF
+     - 15.1 fF
+     - 13.3 fF
    * - base_p to base_n
-     - 9.7 fF
-     - 8.4 fF
+     - 9.3 fF
+     - 7.6 fF
    * - base_p to emit_p
-     - 15.4 fF
-     - 16.5 fF
+     - 10.2 fF
+     - 8.2 fF
    * - mid_p to gnd
-     - 24.9 fF
-     - 21.2 fF
+     - 25.1 fF
+     - 22.4 fF
    * - mid_p to mid_n
-     - 24.7 fF
-     - 19.5 fF
+     - 24.6 fF
+     - 19.4 fF
    * - mid_p to casc
-     - 14.2 fF
-     - 18.0 fF
+     - 12.7 fF
+     - 11.4 fF
    * - emit_p to emit_n
      - 20.4 fF
      - 15.4 fF
 
-In all, col_p carries 49.8 fF (gain) and 47.7 fF (output), base_p 48.8 and
-46.1 fF, and mid_p 90.2 and 90.3 fF.
+In all, col_p carries 43.4 fF (gain) and 37.6 fF (output), base_p 42.4 and
+35.7 fF, and mid_p 78.6 and 68.4 fF.
 
 8.3 Chain with the drawn cascodes
 ---------------------------------
 
-The chain was simulated with ``signoff sim signoff/rodex.toml sparam noise
---corner tt,ss_hot,ff_cold --samples 0 -j 2 --out build/signoff/chk_NAME``
-in three states: rodex_input extracted and both cascodes from their
-schematics with the wire-load estimates (before this work, chk_head),
-rodex_gain extracted as well (chk_rodex_gain), and rodex_output extracted
-as well (chk_rodex_output). The results are given in the following table,
-in that order. K is the least differential K of the chain from 1 to 60 GHz
-(k_dm_min) and above 60 GHz (k_dm_min_hf).
+The chain was simulated with ``signoff sim CONFIG sparam noise --corner
+tt,ss_hot,ff_cold --samples 0 -j 2 --out build/signoff/chk_NAME`` in three
+states. In the first (chk_head) rodex_input was extracted and both cascodes
+came from their schematics with the wire-load estimates, before this work.
+In the second (chk_rodex_gain) rodex_gain was extracted as well, and in the
+third (chk_rodex_output) rodex_output too. The second state ran on a copy
+of ``signoff/rodex.toml`` without the output stage's layout key, and the
+others on ``signoff/rodex.toml`` itself. The results are given in the
+following table, in the order of the states. K is the least differential K
+of the chain from 1 to 60 GHz (k_dm_min) and above 60 GHz (k_dm_min_hf).
 
 .. list-table::
    :header-rows: 1
@@ -684,31 +689,71 @@ in that order. K is the least differential K of the chain from 1 to 60 GHz
      - K above 60 GHz
      - NF at 24 GHz
    * - tt
-     - 16.40, 19.34, 17.47 dB
-     - -11.47, -10.75, -10.91 dB
-     - 1721, 628, 445
-     - 1318, 1317, 1272
-     - 4.60, 3.86, 3.86 dB
+     - 16.40, 19.11, 17.23 dB
+     - -11.47, -11.68, -11.68 dB
+     - 1721, 838, 999
+     - 1318, 1321, 1282
+     - 4.60, 3.91, 3.91 dB
    * - ss_hot
-     - 15.95, 19.08, 16.18 dB
-     - -11.07, -5.92, -5.95 dB
-     - 2061, 833, 714
-     - 1323, 1322, 1279
-     - 5.37, 4.67, 4.68 dB
+     - 15.95, 18.95, 16.09 dB
+     - -11.07, -5.89, -5.92 dB
+     - 2061, 1062, 1392
+     - 1323, 1326, 1288
+     - 5.37, 4.71, 4.73 dB
    * - ff_cold
-     - 16.16, 18.92, 18.41 dB
-     - -10.53, -10.63, -10.63 dB
-     - 1541, 413, 322
-     - 1328, 303, 264
-     - 4.01, 3.30, 3.29 dB
+     - 16.16, 18.55, 18.00 dB
+     - -10.53, -10.62, -10.62 dB
+     - 1541, 553, 507
+     - 1328, 421, 384
+     - 4.01, 3.36, 3.34 dB
 
-The drawn gain stage raises the gain by about 3 dB and lowers the noise
+The drawn gain stage raises the gain by 2.4 to 3.0 dB and lowers the noise
 figure by about 0.7 dB. Its added capacitance also moves the gain peak down,
-from 28.25 to 26.25 GHz at tt and from 26.25 to 24.75 GHz at ss_hot. The input match at ss_hot falls from
--11.1 to -5.9 dB, which misses the -8 dB row. The drawn output stage takes
-back 1.9 dB at tt and 2.9 dB at ss_hot, and the chain's collector imbalance
-rises from about 1e-6 to 0.013 dB. Every K stays far above 1. Both stages
-are to be tuned again with these loads. The same runs with ``--schematic``
-(every block from its schematic, chk_schematic) gave a stage-1 current of
-1.2 mA at tt against 5.8 mA with rodex_input extracted, S21 of -1.7 dB and
-NF of 19.0 dB, so that state is not a reference for these figures.
+from 28.25 to 26.5 GHz at tt and from 26.25 to 25.0 GHz at ss_hot. The input
+match at ss_hot falls from -11.1 to -5.9 dB, which misses the -8 dB row.
+The drawn output stage takes back 1.9 dB at tt, 2.9 dB at ss_hot and 0.5 dB
+at ff_cold, and the chain's collector imbalance rises from about 1e-6 to
+0.011 to 0.014 dB. Both stages are to be tuned again with these loads.
+
+The stability bench was run the same way (``signoff sim CONFIG stability
+--corner tt,ff_cold --samples 0 -j 2``) in the three states, as chk_stability_head,
+chk_stability_gain and chk_stability. Each drawn stage keeps its own K above
+1 in both modes, as given in the following table (tt, then ff_cold). The
+input stage's differential K above 60 GHz stays at 0.52 (tt) and 0.17
+(ff_cold) in every state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage K
+     - Schematic with estimates
+     - Extracted
+   * - gain, differential to 60 GHz
+     - 138, 160
+     - 62, 58
+   * - gain, common mode to 60 GHz
+     - 10.6, 9.6
+     - 6.8, 6.2
+   * - gain, differential above 60 GHz
+     - 42.6, 48.6
+     - 27.0, 21.5
+   * - gain, common mode above 60 GHz
+     - 6.9, 5.2
+     - 3.8, 2.6
+   * - output, differential to 60 GHz
+     - 21.7, 26.7
+     - 15.2, 16.3
+   * - output, common mode to 60 GHz
+     - 3.9, 3.2
+     - 2.8, 2.3
+   * - output, differential above 60 GHz
+     - 10.1, 8.9
+     - 5.2, 3.6
+   * - output, common mode above 60 GHz
+     - 3.8, 2.9
+     - 2.6, 2.0
+
+The same sparam and noise runs with ``--schematic`` (every block from its
+schematic, chk_schematic) gave a stage-1 current of 1.2 mA at tt against
+5.8 mA with rodex_input extracted, S21 of -1.7 dB and NF of 19.0 dB, so that
+state is not a reference for these figures.
