@@ -711,7 +711,7 @@ The drawn gain stage raises the gain by 2.4 to 3.0 dB and lowers the noise
 figure by about 0.7 dB. Its added capacitance also moves the gain peak down,
 from 28.25 to 26.5 GHz at tt and from 26.25 to 25.0 GHz at ss_hot. The input
 match at ss_hot falls from -11.1 to -5.9 dB, which misses the -8 dB row.
-The drawn output stage takes back 1.9 dB at tt, 2.9 dB at ss_hot and 0.5 dB
+The drawn output stage takes back 1.9 dB at tt, 2.9 dB at ss_hot and 0.55 dB
 at ff_cold, and the chain's collector imbalance rises from about 1e-6 to
 0.011 to 0.014 dB. Both stages are to be tuned again with these loads.
 
@@ -719,8 +719,8 @@ The stability bench was run the same way (``signoff sim CONFIG stability
 --corner tt,ff_cold --samples 0 -j 2``) in the three states, as chk_stability_head,
 chk_stability_gain and chk_stability. Each drawn stage keeps its own K above
 1 in both modes, as given in the following table (tt, then ff_cold). The
-input stage's differential K above 60 GHz stays at 0.52 (tt) and 0.17
-(ff_cold) in every state.
+input stage's differential K above 60 GHz stays between 0.52 and 0.53 at tt
+and between 0.15 and 0.17 at ff_cold in every state.
 
 .. list-table::
    :header-rows: 1
