@@ -554,7 +554,6 @@ def cascode_half(half, stage):
             continue
 
         near = column % 2 == 1
-        left, right = stage.strip(column)
         lane = stage.right_lane(column)
         stub = stage.left_lane(column)
 
@@ -612,12 +611,11 @@ def cascode_spines(drawing, stage):
         start, letter = (name.split("_") + [""])[:2]
         if name == "casc":
             rails = [CASC_BUS, flipped(CASC_BUS)]
-            low, high = 3, 4
         else:
-            near, far, low = {"base": (BASE_NEAR, BASE_FAR, 3), "emit": (EMIT_NEAR, EMIT_FAR, 5),
-                              "mid": (MID_NEAR, MID_FAR, 3)}[start]
-            rails = list(side_bus(letter, near, far))
-            low, high = (4, 5) if start == "emit" else (3, 4)
+            near, far = {"base": (BASE_NEAR, BASE_FAR), "emit": (EMIT_NEAR, EMIT_FAR),
+                         "mid": (MID_NEAR, MID_FAR)}[start]
+            rails = side_bus(letter, near, far)
+        low, high = (4, 5) if start == "emit" else (3, 4)
         for rail in rails:
             drawing.via(low, high, x1, rail[0], x2, rail[1])
         top = max(rail[1] for rail in rails)
