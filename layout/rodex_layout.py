@@ -685,7 +685,7 @@ def cascode_supply(drawing, stage):
     islands = []
     plates = []
     for x in CAP_X:
-        plate, top = cmim(drawing, CAP_SIDE, x, CAP_Y)
+        plate, _ = cmim(drawing, CAP_SIDE, x, CAP_Y)
         plates.append(plate)
         y = plate.top + 0.6
         island = x + 2.0 if x == CAP_X[0] else x + CAP_SIDE - 4.0
