@@ -767,4 +767,12 @@ to 20.15 dB. The cause was not isolated further.
 The same sparam and noise runs with ``--schematic`` (every block from its
 schematic, chk_schematic) gave a stage-1 current of 1.2 mA at tt against
 5.8 mA with rodex_input extracted, S21 of -1.7 dB and NF of 19.0 dB, so that
-state is not a reference for these figures.
+state is not a reference for these figures. Note that the drawn input pair
+no longer matches ``circuit/input.sp``. ``signoff run
+signoff/rodex_input.toml`` fails LVS because XRemp and XRemn are drawn 110 um
+wide against 2.2 um in the schematic, and XRtapd and XRfedd 10 um against
+2.2 um. Every extracted state above therefore carries the input stage as
+drawn, with the 1.8 ohm emitter resistors and 20 ohm decoupling resistors
+that the comments of ``circuit/input.sp`` give. The schematic's 2.2 by
+0.5 um rppd is about 91 ohm (the neutralisation damping), which explains the
+low stage-1 current of the schematic state.
