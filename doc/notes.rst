@@ -774,5 +774,7 @@ wide against 2.2 um in the schematic, and XRtapd and XRfedd 10 um against
 2.2 um. Every extracted state above therefore carries the input stage as
 drawn, with the 1.8 ohm emitter resistors and 20 ohm decoupling resistors
 that the comments of ``circuit/input.sp`` give. The schematic's 2.2 by
-0.5 um rppd is about 91 ohm (the neutralisation damping), which explains the
-low stage-1 current of the schematic state.
+0.5 um rppd is about 91 ohm (the neutralisation damping). ``signoff sim
+signoff/rodex_input.toml input_alone --corner tt --schematic`` gave a pair
+current of 1.22 mA (79.7 % error), and the same run on a copy of the
+schematic with XRemp and XRemn 110 um wide gave 6.01 mA (0.22 %).
