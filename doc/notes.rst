@@ -755,14 +755,18 @@ and between 0.15 and 0.17 at ff_cold in every state.
 
 The compression and function benches were run at tt only (``signoff sim
 CONFIG compression --corner tt --samples 0`` and the same for function), in
-the first and third states. The input P1dB fell from -18.7 to -25.3 dBm,
+the first and third states, and compression also in the second. The input P1dB fell from -18.7 to -25.3 dBm,
 which misses the -22 dBm row, while the small-signal gain of that bench
 rose only from 19.5 to 19.9 dB. The third harmonic rose from -91.9 to
 -73.8 dBc and the peak collector-emitter voltage from 1.19 to 1.22 V. At
 -15 dBm the stage-2 supply current rose to 7.81 mA (6.63 mA before) and the
 stage-3 current to 10.16 mA (8.83 mA), so the later stages are driven
-harder than before. The 24 GHz gain after enable (function) went from 19.65
-to 20.15 dB. The cause was not isolated further.
+harder than before. With only rodex_gain extracted (second state) the
+same bench gave a P1dB of -23.5 dBm, a small-signal gain of 23.4 dB, a third
+harmonic of -81.8 dBc and a peak collector-emitter voltage of 1.36 V, with
+the same rise of the stage-2 current. The 24 GHz gain after enable
+(function) went from 19.65 to 20.15 dB between the first and third states.
+The cause was not isolated further.
 
 The same sparam and noise runs with ``--schematic`` (every block from its
 schematic, chk_schematic) gave a stage-1 current of 1.2 mA at tt against
