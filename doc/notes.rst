@@ -673,9 +673,11 @@ tt,ss_hot,ff_cold --samples 0 -j 2 --out build/signoff/chk_NAME`` in three
 states. In the first (chk_head) rodex_input was extracted and both cascodes
 came from their schematics with the wire-load estimates, before this work.
 In the second (chk_rodex_gain) rodex_gain was extracted as well, and in the
-third (chk_rodex_output) rodex_output too. The second state ran on a copy
-of ``signoff/rodex.toml`` without the output stage's layout key, and the
-others on ``signoff/rodex.toml`` itself. The results are given in the
+third (chk_rodex_output) rodex_output too. The sparam and noise runs of
+the first state were made before the layout keys were added, and those of
+the third state on ``signoff/rodex.toml``. Every other run in this section
+used a copy of ``signoff/rodex.toml`` without the layout keys of the stages
+that stay on their schematics in that state. The results are given in the
 following table, in the order of the states. K is the least differential K
 of the chain from 1 to 60 GHz (k_dm_min) and above 60 GHz (k_dm_min_hf).
 
@@ -716,8 +718,8 @@ at ff_cold, and the chain's collector imbalance rises from about 1e-6 to
 0.011 to 0.014 dB. Both stages are to be tuned again with these loads.
 
 The stability bench was run the same way (``signoff sim CONFIG stability
---corner tt,ff_cold --samples 0 -j 2``) in the three states, as chk_stability_head,
-chk_stability_gain and chk_stability. Each drawn stage keeps its own K above
+--corner tt,ff_cold --samples 0 -j 2``) in the three states, as
+chk_stability_head, chk_stability_gain and chk_stability. Each drawn stage keeps its own K above
 1 in both modes, as given in the following table (tt, then ff_cold). The
 input stage's differential K above 60 GHz stays between 0.52 and 0.53 at tt
 and between 0.15 and 0.17 at ff_cold in every state.
