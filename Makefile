@@ -8,7 +8,7 @@ PYTHON        := $(VENV)/bin/python
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES       := sparam stability noise compression wakeup function
 KLAYOUT_PY    ?= $(or $(PYTHON_EXE),python3)
-BLOCKS        := rodex_input
+BLOCKS        := rodex_input rodex_bias
 GDS           := $(BLOCKS:%=build/gds/%.gds)
 
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache

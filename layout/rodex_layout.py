@@ -439,6 +439,304 @@ def supply(drawing):
     drawing.metal(4, x, top - 1.0, x + 6.0, source.top + 1.5)
 
 
+# ------------------------------------------------------------------------------
+# rodex_bias
+# ------------------------------------------------------------------------------
+# Eight reference columns sit in a row between two dummy columns. Each column
+# holds its emitter switch at the bottom, as four rows of 25 fingers, the
+# emitter copy above it and the npn13G2 on top. The control devices lie in
+# one row above the reference, and the resistors and the kick capacitor in a
+# row above a channel of Metal3 tracks, one a net. Terminals below the
+# channel reach their track by a Metal4 drop, those above it on Metal5, so
+# the two sets may cross. Pad pins leave at the west edge, stage lines at the
+# north edge.
+BIAS_PITCH  = 25.5       # column pitch
+BIAS_ROWS   = 4          # switch rows a column
+BIAS_ROW    = 11.8       # switch row pitch
+BIAS_SW_Y   = 0.0        # lowest switch row, active bottom
+BIAS_RE_Y   = BIAS_SW_Y + (BIAS_ROWS - 1) * BIAS_ROW + 12.0
+BIAS_NPN_Y  = BIAS_RE_Y + 12.1
+BIAS_DEV_Y  = BIAS_NPN_Y + 8.0
+BIAS_WEST   = -3.0
+BIAS_TRACKS = ["gnd", "vccb", "iref", "pd", "en", "pdf", "engate", "hold", "pdh",
+               "feed_gate", "tap1", "tap2", "tap3", "tap3ref", "refcol", "refbase",
+               "casc2", "casc3", "low2", "low3"]
+BIAS_NORTH  = ["tap1", "tap2", "tap3", "casc2", "casc3", "feed_gate", "pdh"]
+BIAS_PADS   = ["iref", "pd", "vccb"]
+NORTH_X     = 240.0      # first north riser
+DROP        = 0.4        # drop width
+
+
+class Channel:
+    """Metal3 tracks, one a net, reached by drops kept apart from other nets."""
+
+    def __init__(self, drawing, bottom):
+        self.drawing = drawing
+        self.y = {net: bottom + index * 1.3 for index, net in enumerate(BIAS_TRACKS)}
+        self.top = bottom + len(BIAS_TRACKS) * 1.3
+        self.span = {}
+        self.drops = []
+
+    def reach(self, net, x, y, width=DROP, level=4):
+        """A drop on Metal(level) from a pad at (x, y) to the net's track."""
+        track = self.y[net]
+        low, high = sorted((y, track + 0.6))
+        box = pya.DBox(x - width / 2, low, x + width / 2, high)
+        landing = pya.DBox(x - width / 2, track, x + width / 2, track + 0.6)
+        self.claim(net, (box if level == 4 else landing), 4)
+        if level > 4:
+            self.claim(net, box, level)
+        self.drawing.metal(level, box.left, box.bottom, box.right, box.top)
+        self.drawing.via(3, level, box.left, track, box.right, track + 0.6)
+        left, right = self.span.get(net, (x, x))
+        self.span[net] = (min(left, x - width / 2 - 0.3), max(right, x + width / 2 + 0.3))
+
+    def clash(self, net, box, level):
+        for other, taken, used in self.drops:
+            near = used == level and box.enlarged(pya.DVector(0.25, 0.25)).overlaps(taken)
+            if near and (other != net or not box.touches(taken)):
+                return other, taken
+        return None
+
+    def claim(self, net, box, level):
+        found = self.clash(net, box, level)
+        if found and found[0] == net:
+            # two landings of one net closer than the Metal4 space are bridged
+            track = self.y[net]
+            self.drawing.metal(level, min(box.left, found[1].left), track,
+                               max(box.right, found[1].right), track + 0.6)
+        elif found:
+            raise ValueError(f"{net} drop at x={box.center().x} meets {found[0]} at {found[1]}")
+        self.drops.append((net, box, level))
+
+    def pad_on(self, net, x1, x2, y1, y2, up=5):
+        """A pad on a Metal1 head from x1 toward x2, at the first place whose drop is clear."""
+        step = 0.1 if x2 > x1 else -0.1
+        for index in range(int(abs(x2 - x1) / 0.1) + 1):
+            x = x1 + index * step
+            track = self.y[net]
+            landing = pya.DBox(x - DROP / 2, track, x + DROP / 2, track + 0.6)
+            if not self.clash(net, landing, 4):
+                self.pad(net, 1, x, y1, y2, up=up)
+                return
+        raise ValueError(f"no clear place for {net} between {x1} and {x2}")
+
+    def pad(self, net, level, x, y1, y2, up=4):
+        """A via stack between Metal(level) and Metal(up) over a pad, then its drop."""
+        self.drawing.via(min(level, up), max(level, up), x - DROP / 2, y1, x + DROP / 2, y2)
+        self.reach(net, x, (y1 + y2) / 2, level=up)
+
+    def finish(self, north_top):
+        """North risers, then every track over the span of its drops."""
+        for index, net in enumerate(BIAS_NORTH):
+            x = NORTH_X + index * 2.0
+            self.reach(net, x, north_top, width=0.6)
+            self.drawing.label(4, x, north_top - 0.3, net)
+        for net, (left, right) in self.span.items():
+            y = self.y[net]
+            if net in BIAS_PADS:
+                left = BIAS_WEST
+                self.drawing.label(3, BIAS_WEST + 0.3, y + 0.3, net)
+            self.drawing.metal(3, left, y, right, y + 0.6)
+
+
+
+def bias_device(drawing, channel, kind, w, l, ng, x, nets):
+    """A control MOS at active left x, its gate and drain dropped to the channel.
+
+    nets gives gate, drain and source; a gnd or vccb source joins the tie strip
+    above. Returns the right edge of the active area.
+    """
+    gate_net, drain_net, source_net = nets
+    tie_y = BIAS_DEV_Y + 11.14
+    if w / ng >= 4.0 and ng > 1:
+        source, drain, gate = mos_wired(drawing, kind, w, l, ng, x, BIAS_DEV_Y)
+        active = pya.DBox(source.left - 0.07, BIAS_DEV_Y, source.right + 0.07, BIAS_DEV_Y + w / ng)
+        channel.pad(drain_net, 2, drain.center().x, drain.bottom, drain.top)
+        drawing.metal(1, source.left, source.bottom, source.right, tie_y + 0.5)
+        first = gate.left
+    else:
+        active, strips, gate = mos(drawing, kind, w, l, ng, x, BIAS_DEV_Y)
+        source, drain = strips[0], strips[1]
+        top = active.top + 0.3
+        channel.pad(drain_net, 1, drain.center().x, top, top + 0.6)
+        drawing.metal(1, drain.left, drain.top, drain.right, top + 0.3)
+        if source_net in ("gnd", "vccb"):
+            drawing.metal(1, source.left, source.top, source.right, tie_y + 0.5)
+        else:
+            channel.pad(source_net, 1, source.center().x, top, top + 0.6)
+            drawing.metal(1, source.left, source.top, source.right, top + 0.3)
+        first = gate.left
+
+    # gate pad to the left of the device
+    pad = active.left - 0.9
+    drawing.metal(1, pad - 0.2, gate.bottom, first, gate.top)
+    channel.pad(gate_net, 1, pad, active.bottom - 0.9, active.bottom - 0.24)
+    return active.right
+
+
+def bias_column(drawing, column):
+    """One reference column: switch rows, emitter copy, npn13G2 and tie strip."""
+    x = column * BIAS_PITCH
+    centre = x + 12.525
+    dummy = column in (0, 9)
+    ptap(drawing, x, BIAS_SW_Y - 3.8, x + 1.0, BIAS_NPN_Y + 3.8)
+    drawing.place("npn13G2", {"Nx": 1}, centre, BIAS_NPN_Y)
+    y = BIAS_NPN_Y
+
+    # dummies, every terminal on gnd
+    if dummy:
+        drawing.via(1, 2, centre - 0.975, y - 1.26, centre + 0.975, y - 1.02)
+        drawing.via(1, 2, centre - 0.925, y + 1.02, centre + 0.925, y + 1.46)
+        drawing.metal(2, centre - 0.975, y - 1.26, centre + 0.975, y + 1.46)
+        drawing.metal(1, x + 0.5, y - 1.26, centre - 0.975, y - 1.02)
+        return
+
+    # collector up to refcol, base down to refbase
+    drawing.via(1, 2, centre - 0.925, y + 1.02, centre + 0.925, y + 1.46)
+    drawing.metal(2, centre - 0.4, y + 1.02, centre + 0.4, y + 5.1)
+    drawing.via(2, 3, centre - 0.4, y + 4.5, centre + 0.4, y + 5.1)
+    drawing.metal(1, centre + 0.975, y - 1.26, centre + 2.6, y - 1.02)
+    drawing.via(1, 2, centre + 1.7, y - 1.5, centre + 2.6, y - 0.8)
+    drawing.metal(2, centre + 1.7, y - 4.6, centre + 2.6, y - 0.8)
+    drawing.via(2, 3, centre + 1.7, y - 4.6, centre + 2.6, y - 4.0)
+
+    # emitter copy, emitter on its upper head
+    low, high = rppd(drawing, 4, 7.08, centre - 2.0, BIAS_RE_Y)
+    drawing.via(1, 2, centre - 0.4, high.bottom, centre + 0.4, high.top)
+    drawing.metal(2, centre - 0.3, high.bottom, centre + 0.3, y)
+    drawing.via(1, 3, centre - 0.5, low.bottom, centre + 0.5, low.top)
+
+    # emitter switch rows, drains on one Metal3 strap to the copy
+    active_left = x + 2.0
+    spine = active_left + 21.05 + 0.5
+    for row in range(BIAS_ROWS):
+        row_y = BIAS_SW_Y + row * BIAS_ROW
+        source, drain, gate = mos_wired(drawing, "n", 250, 0.45, 25, active_left, row_y)
+        drawing.via(2, 3, centre - 0.5, drain.bottom, centre + 0.5, drain.top)
+        drawing.metal(1, x + 0.5, source.bottom, source.left, source.top)
+        drawing.metal(1, gate.left, gate.bottom, spine + 0.6, gate.top)
+        drawing.via(1, 2, spine, gate.bottom - 0.03, spine + 0.6, gate.top + 0.03)
+    drawing.metal(3, centre - 0.5, BIAS_SW_Y + 4.0, centre + 0.5, low.top)
+    drawing.metal(2, spine, BIAS_SW_Y - 2.6, spine + 0.6, gate.top + 0.03)
+    drawing.via(2, 3, spine, BIAS_SW_Y - 2.6, spine + 0.6, BIAS_SW_Y - 2.0)
+    drawing.box(TGO, active_left - 0.34, BIAS_SW_Y - 0.88, active_left + 21.39,
+                BIAS_SW_Y + (BIAS_ROWS - 1) * BIAS_ROW + 10.52)
+
+
+@block
+def rodex_bias():
+    drawing = Drawing("rodex_bias")
+    for column in range(10):
+        bias_column(drawing, column)
+    east = 9 * BIAS_PITCH + 1.0
+    y = BIAS_NPN_Y
+
+    # gnd rail under the columns, engate bus above it
+    drawing.metal(1, BIAS_WEST, BIAS_SW_Y - 4.0, east, BIAS_SW_Y - 3.0)
+    drawing.label(1, BIAS_WEST + 0.3, BIAS_SW_Y - 3.5, "gnd")
+    drawing.metal(3, 2.5, BIAS_SW_Y - 2.6, 8 * BIAS_PITCH + 24.15, BIAS_SW_Y - 2.0)
+
+    # reference buses
+    drawing.metal(3, BIAS_PITCH + 12.0, y + 4.5, 228.8, y + 5.1)
+    drawing.metal(3, BIAS_PITCH + 13.0, y - 4.6, 229.8, y - 4.0)
+
+    channel = Channel(drawing, BIAS_DEV_Y + 13.2)
+    channel.pad("refcol", 3, 228.6, y + 4.5, y + 5.1)
+    channel.pad("refbase", 3, 229.6, y - 4.6, y - 4.0)
+    channel.reach("engate", 3.0, BIAS_SW_Y - 2.3)
+    drawing.via(3, 4, 2.8, BIAS_SW_Y - 2.6, 3.2, BIAS_SW_Y - 2.0)
+
+    # cascode divider low legs, hung in the east dummy column
+    for x, (upper, lower) in ((232.0, ("casc2", "low2")), (236.0, ("casc3", "low3"))):
+        bottom = y - 5.0 - 109.7
+        low, high = rppd(drawing, 2, 109.7, x, bottom)
+        channel.pad(upper, 1, x + 0.2, high.bottom, high.top + 0.2)
+        drawing.metal(1, low.left, low.bottom, x + 2.7, low.top)
+        channel.pad(lower, 1, x + 2.5, low.bottom - 0.2, low.top)
+
+    # control row, NMOS then PMOS
+    devices_n = [(40, 0.45, 4, ("en", "low2", "gnd")),
+                 (40, 0.45, 4, ("en", "low3", "gnd")),
+                 (40, 0.45, 4, ("pd", "en", "gnd")),
+                 (20, 0.45, 2, ("en", "pdf", "gnd")),
+                 (80, 0.45, 8, ("pdf", "engate", "gnd")),
+                 (100, 0.45, 10, ("pdf", "iref", "gnd")),
+                 (10, 0.45, 2, ("pdf", "tap1", "gnd")),
+                 (10, 0.45, 2, ("pdf", "tap2", "gnd")),
+                 (10, 0.45, 2, ("pdf", "tap3", "gnd")),
+                 (4, 0.45, 1, ("engate", "pdh", "gnd")),
+                 (1.2, 0.9, 1, ("engate", "feed_gate", "gnd"))]
+    devices_p = [(80, 0.45, 8, ("pd", "en", "vccb")),
+                 (40, 0.45, 4, ("en", "pdf", "vccb")),
+                 (160, 0.45, 16, ("pdf", "engate", "vccb")),
+                 (160, 0.45, 16, ("en", "feed_gate", "vccb")),
+                 (0.5, 0.45, 1, ("en", "hold", "vccb")),
+                 (0.3, 80, 1, ("gnd", "pdh", "hold"))]
+    tie_y = BIAS_DEV_Y + 11.14
+    x = 5.0
+    for w, l, ng, nets in devices_n:
+        x = bias_device(drawing, channel, "n", w, l, ng, x, nets) + 3.0
+    ptap(drawing, 0.0, tie_y, x - 1.0, tie_y + 1.0)
+    drawing.metal(1, 0.07, y + 3.5, 0.93, tie_y + 0.5)
+    channel.pad("gnd", 1, x - 1.5, tie_y + 0.2, tie_y + 0.8)
+    well = x
+    x += 2.0
+    for w, l, ng, nets in devices_p:
+        x = bias_device(drawing, channel, "p", w, l, ng, x, nets) + 3.0
+    drawing.place("ntap1", {"w": f"{snap(x - well - 1.0)}u", "l": "1u"}, well + 0.5, tie_y)
+    drawing.box(NWELL, well, BIAS_DEV_Y - 1.6, x - 0.5, tie_y + 1.3)
+    channel.pad("vccb", 1, x - 43.0, tie_y + 0.2, tie_y + 0.8)
+
+    # resistor row above the channel
+    row_y = channel.top + 3.0
+    resistors = [(100, 2.62, "iref", "tap3ref"),
+                 (31, 5.19, "tap3ref", "refcol"),
+                 (2, 26.4, "iref", "refbase"),
+                 (2, 3.58, "refcol", "tap1"),
+                 (2, 3.69, "iref", "tap2"),
+                 (2, 2.80, "tap3ref", "tap3"),
+                 (2, 1.5, "vccb", "casc2"),
+                 (2, 1.5, "vccb", "casc3")]
+    x = 6.0
+    top = row_y
+    for w, l, lower, upper in resistors:
+        low, high = rppd(drawing, w, l, x, row_y)
+        channel.pad_on(lower, x + 0.2, x + w / 2 - 0.5, low.bottom - 0.2, low.top)
+        channel.pad_on(upper, x + w - 0.2, x + w / 2 + 0.5, high.bottom, high.top + 0.2)
+        top = max(top, high.top + 0.8)
+        x += w + 3.0
+
+    # kick capacitor, pdf on the top plate
+    plate, top_plate = cmim(drawing, 11.5, x + 0.6, row_y + 2.6)
+    drawing.metal(5, plate.left + 1.0, row_y, plate.left + 2.0, plate.bottom)
+    channel.reach("pdh", plate.left + 1.5, row_y + 0.5, level=5)
+    pad_x = plate.right + 1.7
+    drawing.metal(6, top_plate.right - 1.0, row_y + 3.4, pad_x + 1.0, row_y + 5.4)
+    drawing.via(5, 6, pad_x - 1.0, row_y + 3.4, pad_x + 1.0, row_y + 5.4)
+    channel.reach("pdf", pad_x, row_y + 4.4, level=5)
+    x = pad_x + 4.0
+
+    # pdh diodes beside it, one above the other, each with a tie strip above
+    row = row_y + 1.0
+    for index in range(2):
+        active, strips, gate = mos(drawing, "n", 0.3, 20, 1, x, row)
+        source, drain = strips
+        pad_top = active.top + 0.3
+        channel.pad("pdh", 1, drain.center().x, pad_top, pad_top + 0.6, up=5)
+        drawing.metal(1, drain.left, drain.top, drain.right, pad_top + 0.3)
+        drawing.metal(1, source.left, source.top, source.right, active.top + 1.64)
+        drawing.metal(1, x - 1.1, gate.bottom, gate.left, gate.top)
+        channel.pad("pdh", 1, x - 0.9, active.bottom - 0.9, active.bottom - 0.24, up=5)
+        ptap(drawing, x - 1.5, active.top + 1.14, active.right + 1.5, active.top + 2.14)
+        row = active.top + 3.8
+    drawing.metal(1, active.right + 0.6, active.top + 1.4 - 3.5, active.right + 1.4, active.top + 1.64)
+    channel.pad("gnd", 1, active.right + 1.0, active.top - 2.2, active.top - 1.6, up=5)
+
+    channel.finish(top)
+    return drawing
+
+
 def main():
     if len(sys.argv) < 2 or sys.argv[1] not in BLOCKS:
         sys.exit(f"usage: rodex_layout.py BLOCK [OUT.gds], with BLOCK one of {', '.join(BLOCKS)}")
