@@ -146,19 +146,4 @@ XMfu feed_gate en vccb vccb sg13_hv_pmos w=160u l=0.45u ng=16
 XMfd feed_gate engate gnd gnd sg13_hv_nmos w=1.2u l=0.9u ng=1
 + as=0.4p ad=0.4p ps=3u pd=3u
 
-* ------------------------------------------------------------------------------
-* Wire load estimates
-* ------------------------------------------------------------------------------
-Cw_iref    iref    gnd 5f
-Cw_refcol  refcol  gnd 5f
-Cw_tap3ref tap3ref gnd 5f
-Cw_refbase refbase gnd 5f
-Cw_en      en      gnd 5f
-Cw_engate  engate  gnd 10f
-Cw_hold    hold    gnd 1f
-Cw_pdh     pdh     gnd 5f
-Cw_feed    feed_gate gnd 5f
-Cw_pdf     pdf     gnd 5f
-Cw_low2    low2    gnd 2f
-Cw_low3    low3    gnd 2f
 .ends rodex_bias
