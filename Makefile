@@ -32,10 +32,16 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------------------
 # Layout of the drawn blocks
 # ------------------------------------------------------------------------------
-layout: $(GDS)
+layout: $(GDS) build/extracted/rodex_bias.named.spice
 
 build/gds/%.gds: layout/rodex_layout.py
 	$(KLAYOUT_PY) layout/rodex_layout.py $* $@
+
+# The bias generator's eight units are interchangeable, so LVS leaves their
+# nets unnamed. The benches probe them, and read this netlist instead.
+build/extracted/rodex_bias.named.spice: build/gds/rodex_bias.gds tools/name_bias_nets.py
+	signoff extract signoff/rodex_bias.toml rodex_bias
+	$(PYTHON_SYSTEM) tools/name_bias_nets.py build/extracted/rodex_bias.spice $@
 
 # Picture for the documents, committed
 layout-png: build/gds/rodex_input.gds
