@@ -542,3 +542,137 @@ devices alone hold more than half of the emitter capacitance, so the stage
 has to be tuned again with the drawn loads (the windings and the
 neutralisation). Until then the rows that fail on the extraction are listed
 in ``signoff/pending``.
+
+8 Drawn bias generator
+======================
+
+``layout/rodex_layout.py`` draws rodex_bias (``make layout`` writes
+``build/gds/rodex_bias.gds``), 256 um by 193 um. The eight reference units
+stand in a row of columns at a 25.5 um pitch, with a grounded dummy npn13G2
+in a column at each end. Each column holds its npn13G2 Nx=1 at the top, its
+4 um by 7.08 um emitter copy below it and its emitter switch at the bottom,
+drawn as four rows of 25 fingers of the schematic's device, with a ptap1
+strip along its west side. The control devices lie in one row above the
+reference, with a ptap1 strip over the NMOS and an ntap1 strip over the
+PMOS well. The resistors, the kick capacitor and the two pdh diodes lie in a
+row above a channel of Metal3 tracks, one for each net. The two 109.7 um
+divider legs hang in the east dummy column. The pad pins (iref, pd, vccb,
+gnd) leave at the west edge and the stage lines (tap1, tap2, tap3, casc2,
+casc3, feed_gate, pdh) at the north edge.
+
+``signoff run signoff/rodex_bias.toml`` gives zero DRC errors and an LVS
+match with 64 devices after parallel fingers merge. The extraction adds
+2.1 pF in all, of which 0.92 pF is on engate (the switch gates) and 92 fF on
+each sw node. The schematic had estimated 5 fF on most inner nets, and
+those estimates were removed from ``circuit/bias.sp``.
+
+The eight units are interchangeable, so LVS cannot tell which column is
+XQr1 and leaves their emitter and switch nets with Magic's names. The
+wake-up bench probes emit1 to emit8 and sw1 to sw8, so ``make layout`` also
+writes ``build/extracted/rodex_bias.named.spice`` with
+``tools/name_bias_nets.py``, which names each column's nets after its place
+from the west. ``signoff/rodex.toml`` and ``benches/crossings.toml`` read
+it through ``extracted``.
+
+8.1 Unit current
+----------------
+
+The row unit_current of ``signoff/rodex_bias.toml`` runs
+``benches/bias_alone.sp``: the block alone with the PTAT reference of
+``benches/supplies.inc``, each tap loaded by a copy of its stage's units,
+emitter resistors, base windings and cascodes, and stage 1 fed through a
+copy of its feed switch. The extracted layout gives the stage currents and the worst
+stage's error against Iref / 8 in the following table. The schematic gives
+the same figures to four digits at ss_hot and ss_cold (``signoff sim
+signoff/rodex_bias.toml bias_alone --corner CORNER --schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage 1, 2, 3 (mA)
+     - Worst error
+   * - tt
+     - 5.79, 5.85, 7.32
+     - 3.36 %
+   * - ss_hot
+     - 7.46, 7.57, 9.56
+     - 6.27 %
+   * - ss_cold
+     - 4.50, 4.55, 5.68
+     - 3.37 %
+   * - ff_cold
+     - 4.54, 4.54, 5.62
+     - 3.42 %
+   * - ff_hot
+     - 7.75, 7.84, 9.81
+     - 2.53 %
+
+The row misses by 0.27 % at ss_hot, where stage 1 runs low, and the
+schematic misses by the same amount, so the drawing does not cause it. The
+circuit was not retuned, and the row is listed in ``signoff/pending``. At tt
+the bench's stage currents equal those of the whole chain's wake-up bench
+to four digits.
+
+8.2 Wake-up with the drawn block
+--------------------------------
+
+The wake-up bench was run as ``signoff sim signoff/rodex.toml wakeup
+--corner tt,ss_cold,ff_cold,ff_hot --samples 0 -j 2``, once with rodex_bias
+and rodex_input extracted, once from a copy of ``signoff/rodex.toml``
+without the layout key of rodex_bias (rodex_input extracted), and once with
+``--schematic``. The results are given in the following table, with the
+three figures of each cell in that order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_error_pct
+     - pd_current_ua
+     - power_mw
+     - vce_peak_v
+     - i_ratio_1, 2, 3 (bias extracted)
+   * - tt
+     - 0.0093, 0.027, 0.0025
+     - 0.130, 0.130, 0.130
+     - 29.6, 29.6, 22.9
+     - 1.205, 1.205, 1.402
+     - 0.966, 0.976, 0.976
+   * - ss_cold
+     - no value, 0.033, 0.0065
+     - no value, 0.098, 0.098
+     - no value, 21.6, 16.6
+     - no value, 1.085, 1.322
+     - no value
+   * - ff_cold
+     - 0.0099, 0.0025, 0.0030
+     - 0.226, 0.226, 0.226
+     - 24.6, 24.6, 18.8
+     - 1.354, 1.359, 1.574
+     - 0.974, 0.973, 0.965
+   * - ff_hot
+     - 0.0010, 0.0009, 0.037
+     - 0.256, 0.256, 0.256
+     - 42.1, 42.1, 32.6
+     - 1.462, 1.463, 1.463
+     - 0.974, 0.985, 0.986
+
+The extracted bias moves the stage currents by less than 0.1 % and the
+peak VCE by at most 5 mV. The i_ratio figures of the copy with rodex_bias
+on its schematic are the same to three digits. The schematic column differs
+for another reason: ``circuit/input.sp`` gives the input pair's emitter
+resistors as w=2.2u while the drawn pair has w=110u, so on the schematic
+stage 1 runs at 0.19 to 0.21 of its current (i_ratio_1) and the power is
+lower. The same difference makes ``signoff extract signoff/rodex_input.toml``
+report a mismatch.
+
+At ss_cold the run with rodex_bias extracted gave no value. The operating
+point at the start (in power-down) does not converge, HICUM's temperature
+function receives NaN and ngspice is stopped after 5 minutes. An operating
+point alone of the same deck converges in 0.6 s with rodex_bias on its
+schematic, and with the extracted block it converges once every node has
+1e13 ohm to ground (``.option rshunt=1e13``, a diagnostic run only). The
+extraction leaves no node without a DC path, and the cause is not found
+yet. The active power of 42.1 mW at ff_hot exceeds the 32 mW row whether
+rodex_bias is extracted or not. Both are listed in ``signoff/pending``.
