@@ -554,7 +554,6 @@ def bias_device(drawing, channel, kind, w, l, ng, x, nets):
         active = pya.DBox(source.left - 0.07, BIAS_DEV_Y, source.right + 0.07, BIAS_DEV_Y + w / ng)
         channel.pad(drain_net, 2, drain.center().x, drain.bottom, drain.top)
         drawing.metal(1, source.left, source.bottom, source.right, tie_y + 0.5)
-        first = gate.left
     else:
         active, strips, gate = mos(drawing, kind, w, l, ng, x, BIAS_DEV_Y)
         source, drain = strips[0], strips[1]
@@ -566,11 +565,10 @@ def bias_device(drawing, channel, kind, w, l, ng, x, nets):
         else:
             channel.pad(source_net, 1, source.center().x, top, top + 0.6)
             drawing.metal(1, source.left, source.top, source.right, top + 0.3)
-        first = gate.left
 
     # gate pad to the left of the device
     pad = active.left - 0.9
-    drawing.metal(1, pad - 0.2, gate.bottom, first, gate.top)
+    drawing.metal(1, pad - 0.2, gate.bottom, gate.left, gate.top)
     channel.pad(gate_net, 1, pad, active.bottom - 0.9, active.bottom - 0.24)
     return active.right
 
