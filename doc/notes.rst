@@ -561,7 +561,7 @@ gnd) leave at the west edge and the stage lines (tap1, tap2, tap3, casc2,
 casc3, feed_gate, pdh) at the north edge.
 
 ``signoff run signoff/rodex_bias.toml`` gives zero DRC errors and an LVS
-match with 64 devices after parallel fingers merge. The extraction adds
+match after the parallel fingers merge. The extraction adds
 2.1 pF in all, of which 0.92 pF is on engate (the switch gates) and 92 fF on
 each sw node. The schematic had estimated 5 fF on most inner nets, and
 those estimates were removed from ``circuit/bias.sp``.
@@ -619,7 +619,8 @@ to four digits.
 
 The wake-up bench was run as ``signoff sim signoff/rodex.toml wakeup
 --corner tt,ss_cold,ff_cold,ff_hot --samples 0 -j 2``, once with rodex_bias
-and rodex_input extracted, once from a copy of ``signoff/rodex.toml``
+and rodex_input extracted (rodex_gain and rodex_output on their
+schematics), once from a copy of ``signoff/rodex.toml``
 without the layout key of rodex_bias (rodex_input extracted), and once with
 ``--schematic``. The results are given in the following table, with the
 three figures of each cell in that order.
@@ -640,11 +641,11 @@ three figures of each cell in that order.
      - 1.205, 1.205, 1.402
      - 0.966, 0.976, 0.976
    * - ss_cold
-     - no value, 0.033, 0.0065
-     - no value, 0.098, 0.098
-     - no value, 21.6, 16.6
-     - no value, 1.085, 1.322
-     - no value
+     - 0.0058, 0.033, 0.0065
+     - 0.098, 0.098, 0.098
+     - 21.6, 21.6, 16.6
+     - 1.084, 1.085, 1.322
+     - 0.965, 0.975, 0.976
    * - ff_cold
      - 0.0099, 0.0025, 0.0030
      - 0.226, 0.226, 0.226
@@ -664,15 +665,21 @@ on its schematic are the same to three digits. The schematic column differs
 for another reason: ``circuit/input.sp`` gives the input pair's emitter
 resistors as w=2.2u while the drawn pair has w=110u, so on the schematic
 stage 1 runs at 0.19 to 0.21 of its current (i_ratio_1) and the power is
-lower. The same difference makes ``signoff extract signoff/rodex_input.toml``
+lower. The same difference, with the tap and fed damping resistors (w=2.2u
+against w=10u drawn), makes ``signoff extract signoff/rodex_input.toml``
 report a mismatch.
 
-At ss_cold the run with rodex_bias extracted gave no value. The operating
-point at the start (in power-down) does not converge, HICUM's temperature
-function receives NaN and ngspice is stopped after 5 minutes. An operating
-point alone of the same deck converges in 0.6 s with rodex_bias on its
-schematic, and with the extracted block it converges once every node has
-1e13 ohm to ground (``.option rshunt=1e13``, a diagnostic run only). The
-extraction leaves no node without a DC path, and the cause is not found
-yet. The active power of 42.1 mW at ff_hot exceeds the 32 mW row whether
-rodex_bias is extracted or not. Both are listed in ``signoff/pending``.
+Without a shunt resistance, the run with rodex_bias extracted gave no value
+at ss_cold. The operating point at the start (in power-down) did not
+converge, HICUM's temperature function received NaN and ngspice was stopped
+after 5 minutes. An operating point alone of the same deck converged in
+0.6 s with rodex_bias on its schematic, and with the extracted block once
+every node had 1e17 ohm to ground. The extraction leaves no node without a
+DC path, and the exact cause was not found. ``signoff/rodex.toml`` and
+``benches/crossings.toml`` now give ngspice ``rshunt=1e17``, and with it
+the wake-up figures at tt were the same to six digits. The first column of
+the table comes from the run with that option, the other two from runs
+without it.
+
+The active power of 42.1 mW at ff_hot exceeds the 32 mW row whether
+rodex_bias is extracted or not, and is listed in ``signoff/pending``.
