@@ -561,10 +561,11 @@ gnd) leave at the west edge and the stage lines (tap1, tap2, tap3, casc2,
 casc3, feed_gate, pdh) at the north edge.
 
 ``signoff run signoff/rodex_bias.toml`` gives zero DRC errors and an LVS
-match after the parallel fingers merge. The extraction adds
-2.1 pF in all, of which 0.92 pF is on engate (the switch gates) and 92 fF on
-each sw node. The schematic had estimated 5 fF on most inner nets, and
-those estimates were removed from ``circuit/bias.sp``.
+match after the parallel fingers merge. The extraction (``signoff extract
+signoff/rodex_bias.toml rodex_bias``) adds 2.1 pF in all, of which 0.92 pF
+is on engate (the switch gates) and 92 fF on each sw node. The schematic
+had estimated 5 fF on most inner nets, and those estimates were removed
+from ``circuit/bias.sp``.
 
 The eight units are interchangeable, so LVS cannot tell which column is
 XQr1 and leaves their emitter and switch nets with Magic's names. The
@@ -581,10 +582,11 @@ The row unit_current of ``signoff/rodex_bias.toml`` runs
 ``benches/bias_alone.sp``: the block alone with the PTAT reference of
 ``benches/supplies.inc``, each tap loaded by a copy of its stage's units,
 emitter resistors, base windings and cascodes, and stage 1 fed through a
-copy of its feed switch. The extracted layout gives the stage currents and the worst
-stage's error against Iref / 8 in the following table. The schematic gives
-the same figures to four digits at ss_hot and ss_cold (``signoff sim
-signoff/rodex_bias.toml bias_alone --corner CORNER --schematic``).
+copy of its feed switch. The extracted layout gives the stage currents and
+the worst stage's error against Iref / 8 in the following table. The
+schematic gives the same figures to four digits at ss_hot and ss_cold
+(``signoff sim signoff/rodex_bias.toml bias_alone --corner CORNER
+--schematic``).
 
 .. list-table::
    :header-rows: 1
