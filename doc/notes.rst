@@ -317,9 +317,14 @@ noise, five corners and both planted faults took 67 s of spec checks and
 
 ``make crossings`` runs every bench once at the three crossings that the
 five sign-off corners leave out (``benches/crossings.toml``, outside CI).
-The figures below are from that run on the schematic, after the fix of
-section 1.8. Every row is met there except the swing row, which misses as
-it does at the sign-off corners (section 2.1).
+The figures below are from that run after the gain re-plan of section 2,
+with rodex_input extracted and the other blocks on their schematics. The
+compression and wakeup benches at ff_hot_low and ss_hot_fast_passives were
+run again with ``signoff sim benches/crossings.toml compression wakeup
+--corner ff_hot_low,ss_hot_fast_passives --samples 0``, because ``make
+crossings`` keeps only the last corner's run folder. Every row is met there
+except S21 at ff_cold_slow_passives, which is listed in ``signoff/pending``,
+and the input stage's K above 60 GHz (section 2.3).
 
 .. list-table::
    :header-rows: 1
@@ -329,61 +334,67 @@ it does at the sign-off corners (section 2.1).
      - ss_hot_fast_passives (ss, wcs HBT, bcs R and C, 1.4 V, 125 C)
      - ff_cold_slow_passives (ff, bcs HBT, wcs R and C, 1.6 V, -40 C)
    * - S21 least, 22 to 26 GHz
-     - 21.5 dB
-     - 15.8 dB
-     - 21.8 dB
+     - 16.2 dB
+     - 17.2 dB
+     - 13.9 dB (under the 14 dB limit)
    * - S11 greatest, 22 to 26 GHz
      - -11.2 dB
-     - -9.4 dB
-     - -10.2 dB
+     - -9.7 dB
+     - -10.0 dB
    * - NF at 24 GHz
-     - 4.31 dB
-     - 4.65 dB
-     - 3.04 dB
-   * - K chain, differential
-     - 722
-     - 739
-     - 625
-   * - K least over stages, differential and common mode
-     - 2.06, 1.40
-     - 2.43, 1.25
-     - 2.27, 1.82
+     - 5.42 dB
+     - 5.27 dB
+     - 4.29 dB
+   * - K chain, differential, 1 to 60 GHz and 60 to 150 GHz
+     - 1632, 1314
+     - 2359, 1319
+     - 110, 1334
+   * - K least over stages, differential and common mode, 1 to 60 GHz
+     - 1.84, 1.29
+     - 2.41, 1.17
+     - 1.47, 1.70
+   * - K least over stages, differential, 60 to 150 GHz
+     - 0.37
+     - 0.97
+     - 0.18
    * - Input P1dB
-     - -18.6 dBm
-     - -17.8 dBm
-     - -15.4 dBm
+     - -16.8 dBm
+     - -20.3 dBm
+     - -19.3 dBm
    * - VCE with the swing at -22 dBm
-     - 1.75 V
-     - 1.15 V
-     - 2.75 V
+     - 1.04 V
+     - 1.07 V
+     - 1.36 V
    * - VCE through power-down and both edges
+     - 1.28 V
      - 1.27 V
-     - 1.25 V
      - 1.32 V
    * - Stage current error 100 ns after enable
-     - 0.04 %
-     - 0.14 %
+     - 0.007 %
+     - 0.03 %
      - 0.01 %
    * - Power-down current
      - 0.20 uA
      - 0.10 uA
      - 0.23 uA
    * - 24 GHz gain after enable
-     - 22.3 dB
-     - 17.6 dB
-     - 24.4 dB
+     - 20.0 dB
+     - 20.4 dB
+     - 17.0 dB
+
+At ff_cold_slow_passives the wcs capacitors move every tank down and the
+passband edge at 22 GHz falls 0.1 dB under the limit. The first cut's
+crossing run had 21.8 dB there, with the passband centred higher and 6 dB
+more gain.
 
 5 Long mismatch run
 ===================
 
-``signoff sim signoff/rodex.toml BENCH --corner tt --samples 300`` was run
-once outside CI for sparam, stability and noise, on the schematic. In the
-first sparam run one draw of 300 (sample 90) failed its operating point,
-because ngspice's transient fallback stalled on nodes without capacitance.
-``cshunt=1e-18`` in the project's ngspice options gives every node 1 aF and
-the sparam rerun then converged in all 300 draws. Stability and noise
-converged in every draw of the first run, without the option. The figures
-below are from those converged runs.
+``signoff sim signoff/rodex.toml BENCH --corner tt --samples 300 -j 3`` was
+run once outside CI for sparam, stability and noise after the gain re-plan,
+with rodex_input extracted and the other blocks on their schematics. Every
+draw converged. It took 627 s, 1052 s and 353 s of CPU for the three
+benches. The figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -393,29 +404,41 @@ below are from those converged runs.
      - Greatest
      - Sigma
    * - S21, least from 22 to 26 GHz
-     - 17.8 dB
-     - 22.6 dB
-     - 0.78 dB
+     - 14.66 dB
+     - 16.83 dB
+     - 0.40 dB
    * - S11, greatest from 22 to 26 GHz
-     - -13.2 dB
-     - -10.8 dB
-     - 0.41 dB
+     - -12.4 dB
+     - -10.7 dB
+     - 0.33 dB
    * - Stage currents, input, gain, output
-     - 5.41, 3.10, 6.76 mA
-     - 6.55, 3.97, 8.25 mA
-     - 0.19, 0.13, 0.28 mA
-   * - K, differential, whole chain
-     - 693
-     - 740
-     -
-   * - K, least over stages, differential and common mode
-     - 1.99, 1.35
-     - 2.65, 1.73
-     - 0.12, 0.06
+     - 5.36, 5.60, 7.00 mA
+     - 6.37, 6.04, 7.63 mA
+     - 0.20, 0.08, 0.11 mA
+   * - K, differential, whole chain, 1 to 60 GHz
+     - 1249
+     - 2204
+     - 192
+   * - K, least over stages, differential and common mode, 1 to 60 GHz
+     - 1.78, 1.30
+     - 2.02, 1.61
+     - 0.05, 0.06
+   * - K, input stage, differential, 60 to 150 GHz
+     - 0.47
+     - 0.60
+     - 0.03
    * - NF at 24 GHz
-     - 3.44 dB
-     - 4.07 dB
-     - 0.10 dB
+     - 4.24 dB
+     - 5.02 dB
+     - 0.16 dB
+   * - Imbalance at the output-stage collectors
+     - 0.003 dB
+     - 0.57 dB
+     - 0.11 dB
+
+The first cut's 300-sample run, before the re-plan, gave S21 from 17.8 to
+22.6 dB and NF from 3.44 to 4.07 dB. In that run one draw (sample 90)
+failed its operating point until ``cshunt=1e-18`` gave every node 1 aF.
 
 6 Device forms
 ==============
