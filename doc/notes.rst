@@ -630,3 +630,245 @@ devices alone hold more than half of the emitter capacitance, so the stage
 has to be tuned again with the drawn loads (the windings and the
 neutralisation). Until then the rows that fail on the extraction are listed
 in ``signoff/pending``.
+
+8 Drawn cascode stages
+======================
+
+``layout/rodex_layout.py`` draws rodex_gain and rodex_output from one floor
+plan (``make layout`` writes ``build/gds/rodex_gain.gds`` and
+``build/gds/rodex_output.gds``). Each half of a block holds a
+common-emitter row next to the horizontal differential axis and a cascode
+row outside it, with a grounded dummy at each row end and a ptap1 strip
+between the rows. The columns alternate p and n, and the lower half is the
+upper one flipped with p and n exchanged, so each side has its common
+centroid on the axis. Every cascode sits over the common-emitter device of
+its own side, and the midpoint is a single Metal2 stub between them. The
+base, emitter, midpoint and casc rails leave on Metal4 spines at the
+interstage edge (left), where the degeneration resistors sit under the
+spines. The collector rails run outside the cascode rows to two spines at
+the next winding's edge (right), with the 90 ohm rppd (gain) or the 5.15 um
+cap_cmim (output) between them. The bleeders, the three 36.5 um decoupling
+capacitors and the casc, pdh, vcc and gnd labels are placed below. The rows
+hold twelve Nx=2 columns (gain) or six Nx=5 columns (output), and both
+blocks are 111 um high, 159 um (gain) and 152 um (output) wide.
+
+The first gain drawing put the rails of the two sides 0.6 to 0.8 um apart
+and ran Metal2 pads along the whole base and collector strips, 0.25 um from
+the emitter plates. Its extraction gave 19 fF between the collectors, 20 fF
+between the bases and 11 fF from each collector to its midpoint. The rails
+now sit 1.4 to 3.4 um apart and the pads cover only the stubs. With the
+long pads the drawn output stage's own common-mode K above 60 GHz fell to
+0.93 at ff_cold (stability bench), against 1.97 with the short pads.
+
+The device forms of these blocks (npn13G2 Nx=2 and Nx=5, rppd 20 um and
+4 um wide, the 5.15 um cap_cmim and the 0.3 by 20 um sg13_hv_nmos) were
+not run alone as in section 6. They were checked only within the blocks.
+
+8.1 Sign-off of the blocks alone
+--------------------------------
+
+``signoff run signoff/rodex_gain.toml`` and ``signoff run
+signoff/rodex_output.toml`` pass with zero DRC errors. LVS matches 56
+devices (gain) and 32 devices (output) with their 9 ports, the dummies
+included. Each configuration holds one row, the collector current of the
+stage against the reference current times the unit ratio (6 for the gain
+stage, 7.5 for the output stage). Its bench (``benches/gain_alone.sp``,
+``benches/output_alone.sp``) holds the stage with its windings at DC, a
+bench copy of the reference with its tap string and the base line of that
+stage, and the cascode divider. The results on the extracted layouts are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain stage error
+     - Output stage error
+   * - tt
+     - 0.74 %
+     - 0.85 %
+   * - ss_hot
+     - 0.10 %
+     - 0.64 %
+   * - ss_cold
+     - 0.83 %
+     - 0.89 %
+   * - ff_cold
+     - 2.17 %
+     - 3.05 %
+   * - ff_hot
+     - 0.01 %
+     - 0.06 %
+
+At tt the gain stage drew 5.95 mA and the output stage 7.43 mA against
+1.00 mA of reference.
+
+8.2 Extracted capacitance
+-------------------------
+
+The extraction (``signoff extract signoff/rodex_gain.toml rodex_gain`` and
+the same for rodex_output) adds the capacitance in the following table to
+each side. The figures are those of the p side, and the n side differs by
+at most 0.9 fF. The schematics had estimated 3 fF (gain) and 4 fF (output)
+on each base, midpoint, emitter and collector, and these estimates were
+removed from ``circuit/gain.sp`` and ``circuit/output.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net pair
+     - Gain stage
+     - Output stage
+   * - col_p to gnd
+     - 25.6 fF
+     - 22.1 fF
+   * - col_p to col_n
+     - 9.9 fF
+     - 8.2 fF
+   * - col_p to mid_p
+     - 6.1 fF
+     - 5.7 fF
+   * - base_p to gnd
+     - 15.1 fF
+     - 13.3 fF
+   * - base_p to base_n
+     - 9.3 fF
+     - 7.6 fF
+   * - base_p to emit_p
+     - 10.2 fF
+     - 8.2 fF
+   * - mid_p to gnd
+     - 25.1 fF
+     - 22.4 fF
+   * - mid_p to mid_n
+     - 24.6 fF
+     - 19.4 fF
+   * - mid_p to casc
+     - 12.7 fF
+     - 11.4 fF
+   * - emit_p to emit_n
+     - 20.4 fF
+     - 15.4 fF
+
+In all, col_p carries 43.4 fF (gain) and 37.6 fF (output), base_p 42.4 and
+35.7 fF, and mid_p 78.6 and 68.4 fF.
+
+8.3 Chain with the drawn cascodes
+---------------------------------
+
+The chain was simulated with ``signoff sim CONFIG sparam noise --corner
+tt,ss_hot,ff_cold --samples 0 -j 2 --out build/signoff/chk_NAME`` in three
+states. In the first (chk_head) rodex_input was extracted and both cascodes
+came from their schematics with the wire-load estimates, before this work.
+In the second (chk_rodex_gain) rodex_gain was extracted as well, and in the
+third (chk_rodex_output) rodex_output too. The sparam and noise runs of
+the first state were made before the layout keys were added, and those of
+the third state on ``signoff/rodex.toml``. Every other run in this section
+used a copy of ``signoff/rodex.toml`` without the layout keys of the stages
+that stay on their schematics in that state. The results are given in the
+following table, in the order of the states. K is the least differential K
+of the chain from 1 to 60 GHz (k_dm_min) and above 60 GHz (k_dm_min_hf).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (s21_min_db)
+     - S11
+     - K to 60 GHz
+     - K above 60 GHz
+     - NF at 24 GHz
+   * - tt
+     - 16.40, 19.11, 17.23 dB
+     - -11.47, -11.68, -11.68 dB
+     - 1721, 838, 999
+     - 1318, 1321, 1282
+     - 4.60, 3.91, 3.91 dB
+   * - ss_hot
+     - 15.95, 18.95, 16.09 dB
+     - -11.07, -5.89, -5.92 dB
+     - 2061, 1062, 1392
+     - 1323, 1326, 1288
+     - 5.37, 4.71, 4.73 dB
+   * - ff_cold
+     - 16.16, 18.55, 18.00 dB
+     - -10.53, -10.62, -10.62 dB
+     - 1541, 553, 507
+     - 1328, 421, 384
+     - 4.01, 3.36, 3.34 dB
+
+The drawn gain stage raises the gain by 2.4 to 3.0 dB and lowers the noise
+figure by about 0.7 dB. Its added capacitance also moves the gain peak down,
+from 28.25 to 26.5 GHz at tt and from 26.25 to 25.0 GHz at ss_hot. The input
+match at ss_hot falls from -11.1 to -5.9 dB, which misses the -8 dB row.
+The drawn output stage takes back 1.9 dB at tt, 2.9 dB at ss_hot and 0.55 dB
+at ff_cold, and the chain's collector imbalance rises from about 1e-6 to
+0.011 to 0.014 dB. Both stages are to be tuned again with these loads.
+
+The stability bench was run the same way (``signoff sim CONFIG stability
+--corner tt,ff_cold --samples 0 -j 2``) in the three states, as
+chk_stability_head, chk_stability_gain and chk_stability. Each drawn stage keeps its own K above
+1 in both modes, as given in the following table (tt, then ff_cold). The
+input stage's differential K above 60 GHz stays between 0.52 and 0.53 at tt
+and between 0.15 and 0.17 at ff_cold in every state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage K
+     - Schematic with estimates
+     - Extracted
+   * - gain, differential to 60 GHz
+     - 138, 160
+     - 62, 58
+   * - gain, common mode to 60 GHz
+     - 10.6, 9.6
+     - 6.8, 6.2
+   * - gain, differential above 60 GHz
+     - 42.6, 48.6
+     - 27.0, 21.5
+   * - gain, common mode above 60 GHz
+     - 6.9, 5.2
+     - 3.8, 2.6
+   * - output, differential to 60 GHz
+     - 21.7, 26.7
+     - 15.2, 16.3
+   * - output, common mode to 60 GHz
+     - 3.9, 3.2
+     - 2.8, 2.3
+   * - output, differential above 60 GHz
+     - 10.1, 8.9
+     - 5.2, 3.6
+   * - output, common mode above 60 GHz
+     - 3.8, 2.9
+     - 2.6, 2.0
+
+The compression and function benches were run at tt only (``signoff sim
+CONFIG compression --corner tt --samples 0`` and the same for function), in
+the first and third states, and compression also in the second. The input P1dB fell from -18.7 to -25.3 dBm,
+which misses the -22 dBm row, while the small-signal gain of that bench
+rose only from 19.5 to 19.9 dB. The third harmonic rose from -91.9 to
+-73.8 dBc and the peak collector-emitter voltage from 1.19 to 1.22 V. At
+-15 dBm the stage-2 supply current rose to 7.81 mA (6.63 mA before) and the
+stage-3 current to 10.16 mA (8.83 mA), so the later stages are driven
+harder than before. With only rodex_gain extracted (second state) the
+same bench gave a P1dB of -23.5 dBm, a small-signal gain of 23.4 dB, a third
+harmonic of -81.8 dBc and a peak collector-emitter voltage of 1.36 V, with
+the same rise of the stage-2 current. The 24 GHz gain after enable
+(function) went from 19.65 to 20.15 dB between the first and third states.
+The cause was not isolated further.
+
+The same sparam and noise runs with ``--schematic`` (every block from its
+schematic, chk_schematic) gave a stage-1 current of 1.2 mA at tt against
+5.8 mA with rodex_input extracted, S21 of -1.7 dB and NF of 19.0 dB, so that
+state is not a reference for these figures. Note that the drawn input pair
+no longer matches ``circuit/input.sp``. ``signoff run
+signoff/rodex_input.toml`` fails LVS because XRemp and XRemn are drawn 110 um
+wide against 2.2 um in the schematic, and XRtapd and XRfedd 10 um against
+2.2 um. Every extracted state above therefore carries the input stage as
+drawn, with the 1.8 ohm emitter resistors and 20 ohm decoupling resistors
+that the comments of ``circuit/input.sp`` give. The schematic's 2.2 by
+0.5 um rppd is about 91 ohm (the neutralisation damping). ``signoff sim
+signoff/rodex_input.toml input_alone --corner tt --schematic`` gave a pair
+current of 1.22 mA (79.7 % error), and the same run on a copy of the
+schematic with XRemp and XRemn 110 um wide gave 6.01 mA (0.22 %).
