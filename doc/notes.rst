@@ -858,20 +858,25 @@ the same rise of the stage-2 current. The 24 GHz gain after enable
 (function) went from 19.65 to 20.15 dB between the first and third states.
 The cause was not isolated further.
 
-The same sparam and noise runs with ``--schematic`` (every block from its
-schematic, chk_schematic) gave a stage-1 current of 1.2 mA at tt against
-5.8 mA with rodex_input extracted, S21 of -1.7 dB and NF of 19.0 dB, so that
-state is not a reference for these figures. Note that the drawn input pair
-no longer matches ``circuit/input.sp``. ``signoff run
-signoff/rodex_input.toml`` fails LVS because XRemp and XRemn are drawn 110 um
-wide against 2.2 um in the schematic, and XRtapd and XRfedd 10 um against
-2.2 um. Every extracted state above therefore carries the input stage as
-drawn, with the 1.8 ohm emitter resistors and 20 ohm decoupling resistors
-that the comments of ``circuit/input.sp`` give. The schematic's 2.2 by
-0.5 um rppd is about 91 ohm (the neutralisation damping). ``signoff sim
-signoff/rodex_input.toml input_alone --corner tt --schematic`` gave a pair
-current of 1.22 mA (79.7 % error), and the same run on a copy of the
-schematic with XRemp and XRemn 110 um wide gave 6.01 mA (0.22 %).
+The same sparam and noise runs with ``--schematic`` were made while
+``circuit/input.sp`` still carried a slip of the re-plan (its emitter and
+decoupling rppd at 2.2 um instead of 110 um and 10 um), so that state is
+not a reference. The schematic has since been mended and
+``signoff run signoff/rodex_input.toml`` passes again. The extracted states
+above took the input stage as drawn and are not affected.
+
+Two extracted states with interstage A, the input balun, interstage B and
+the output balun retuned were also run with ``signoff sim`` on copies of the
+project (sparam and noise at the five corners, compression at ss_cold, tt
+and ff_cold). The four that kept S11 and S21 met gave an input P1dB of
+-25.9 to -27.1 dBm at ss_cold. A transient of the compression deck at tt at
+-40 and -22 dBm, with the voltage across every winding recorded, put the
+loss at -22 dBm in the gain stage (0.8 dB) and the output stage (0.75 dB).
+The same split on an exploration deck of the chain with the cascode
+schematics, before the drawing, gave 0.27 and 0.19 dB. The extraction couples the two sides' midpoints by
+24.6 fF and their emitters by 20.4 fF in the gain stage. The chain rows
+therefore take the cascode schematics, and ``signoff/pending`` lists the
+layout as open.
 
 9 Drawn bias generator
 ======================

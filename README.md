@@ -19,19 +19,23 @@ The core holds the four leaf blocks.
 rfin ─ input balun ─┬─ bases ─────┐
  50 Ω   P : G, S    └─ emitters ──┴─ input pair ─ interstage A ─ gain stage ─ interstage B ─ output stage ─ output balun ─ outp/outn
                        (crossed)     (CE, neutralised)           (cascode)                  (cascode)                     100 Ω diff
-iref, pd ─ bias generator ─ base lines, cascode bases, stage-1 feed gate
+                                     [extracted]                 [schematic]                [schematic]
+iref, pd ─ bias generator [schematic] ─ base lines, cascode bases, stage-1 feed gate
 ```
+
+The brackets give the netlist that the sign-off simulates for each drawn
+block.
 
 The blocks and their files are listed below.
 
-| Block | File | Contents |
-|---|---|---|
-| rodex, rodex_chain | circuit/rodex.sp | top level, transformers, wire estimates, crossed emitter secondary |
-| rodex_balun_in, rodex_xfmr | circuit/transformers.sp | input balun, interstages A and B, output balun |
-| rodex_input | circuit/input.sp | gm-boosted CE pair, neutralisation, switched stage-1 feed |
-| rodex_gain | circuit/gain.sp | cascode gain stage, midpoint bleeders, decoupling |
-| rodex_output | circuit/output.sp | cascode output stage, midpoint bleeders, decoupling |
-| rodex_bias | circuit/bias.sp | reference, mirrors, cascode dividers, power-down control |
+| Block | File | Contents | Layout, and netlist in the chain |
+|---|---|---|---|
+| rodex, rodex_chain | circuit/rodex.sp | top level, transformers, wire estimates, crossed emitter secondary | not drawn |
+| rodex_balun_in, rodex_xfmr | circuit/transformers.sp | input balun, interstages A and B, output balun | coupled-inductor models, not drawn |
+| rodex_input | circuit/input.sp | gm-boosted CE pair, neutralisation, switched stage-1 feed | drawn, extracted |
+| rodex_gain | circuit/gain.sp | degenerated cascode gain stage, collector damping, midpoint bleeders, decoupling | drawn, schematic |
+| rodex_output | circuit/output.sp | degenerated cascode output stage, collector tuning, midpoint bleeders, decoupling | drawn, schematic |
+| rodex_bias | circuit/bias.sp | reference, mirrors, cascode dividers, power-down control | drawn, schematic |
 
 ## 2 Ports
 
@@ -42,52 +46,62 @@ Every supply pin takes the same rail.
 | rfin | input | 0 V DC | single-ended RF input, 50 ohm |
 | outp, outn | output | 0 V DC | differential RF output into 100 ohm |
 | pd | input | 0 or vccb | power-down, high powers the amplifier down |
-| iref | input | about 0.8 V | PTAT reference sunk by the macro, 1 mA at 27 C |
+| iref | input | about 0.86 V | PTAT reference sunk by the macro, 1 mA at 27 C |
 | vcc1, vcc2, vcc3 | supply | 1.4 to 1.6 V | input pair, gain stage, output stage |
 | vccb | supply | 1.4 to 1.6 V | bias generator and power-down control |
 | gnd | ground | 0 V | common return |
 
 ## 3 Results
 
-Every figure below comes from `signoff run signoff/rodex.toml` on the
-schematic (transistors with estimated wire loads, no layout yet), five
-corners and 16 fixed-seed mismatch samples at tt. "Worst" is the worst
-corner or sample. The model row has no figure yet. Since then rodex_input
-has been drawn, and the sign-off simulates the chain with its extracted
-netlist. Section 7 of `doc/notes.rst` compares the two at the five corners,
-and the rows that the extraction opens stand in `signoff/pending`.
+Every figure below comes from `signoff sim signoff/rodex.toml` with all
+benches at the five corners and 16 fixed-seed mismatch samples at tt, with
+rodex_input simulated from its extracted layout and rodex_gain, rodex_output
+and rodex_bias from their schematics. All four blocks are drawn and pass DRC,
+LVS and their own row alone, but the chain takes the three later blocks from
+their schematics (section 8.3 of `doc/notes.rst` gives the reason), so the
+column "From" says which netlists each figure used. "Worst" is the worst
+corner or sample. The model row has no figure yet.
 
-| Row | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| S21, 22 to 26 GHz (least) | at least 14 dB | 20.0 dB | 15.8 dB (ss_hot) | met |
-| Noise figure at 24 GHz | at most 6 dB | 3.72 dB | 4.67 dB (ss_hot) | met |
-| S11, 22 to 26 GHz (greatest) | at most -8 dB | -11.8 dB | -10.5 dB (ff_cold) | met |
-| Input P1dB at 24 GHz | at least -22 dBm | -15.5 dBm | -17.8 dBm (ss_hot) | met |
-| Stage current error 100 ns after enable | at most 2 % | 0.004 % | 0.19 % (ss_hot) | met |
-| Power-down current, reference excluded | at most 2 uA | 0.13 uA | 0.25 uA (ff_hot) | met |
-| Active power | at most 32 mW | 26.4 mW | (tt only) | met |
-| HBT VCE with the swing at -22 dBm | at most 1.5 V | 1.80 V | 2.81 V (ff_cold) | missed, pending |
-| HBT VCE through power-down and both edges | at most 1.5 V | 1.19 V | 1.45 V (ff_hot) | met |
-| K, differential, whole chain | above 1 | 739 | 645 (ff_cold) | met |
-| Determinant, differential, whole chain | at most 1 | 0.807 | 0.807 (ss_hot) | met |
-| K, common mode, least over stages | above 1 | 1.55 | 1.44 (mismatch) | met |
-| Determinant, common mode, over stages | at most 1 | 0.881 | 0.882 (ss_cold) | met |
-| K, differential, least over stages (project row) | above 1 | 2.29 | 1.92 (ff_cold) | met |
-| Determinant, differential, over stages (project row) | at most 1 | 0.863 | 0.863 (ff_hot) | met |
-| 24 GHz gain after enable, transient | at least 14 dB | 20.7 dB | 17.6 dB (ss_hot) | met |
-| S21 under mismatch | at least 14 dB | | 18.7 dB | met |
-| S11 under mismatch | at most -8 dB | | -11.2 dB | met |
-| NF under mismatch | at most 6 dB | | 3.85 dB | met |
-| Model against circuit, S21 at 24 GHz | at most 1 dB | | | not built, pending |
-| Stretch: NF at typical | at most 4.5 dB | 3.72 dB | | met |
-| Stretch: output imbalance under mismatch | at most 0.5 dB | | 4e-6 dB | met, see note |
+| Row | Limit | tt | Worst | From | Status |
+|---|---|---|---|---|---|
+| S21, 22 to 26 GHz (least) | at least 14 dB | 15.6 dB | 15.2 dB (ff_cold) | input extracted | met |
+| Noise figure at 24 GHz | at most 6 dB | 4.69 dB | 5.62 dB (ff_hot) | input extracted | met |
+| S11, 22 to 26 GHz (greatest) | at most -8 dB | -11.5 dB | -10.5 dB (ff_cold) | input extracted | met |
+| Input P1dB at 24 GHz | at least -22 dBm | -18.5 dBm | -21.6 dBm (ss_cold) | input extracted | met |
+| Stage current error 100 ns after enable | at most 2 % | 0.023 % | 0.051 % (ss_cold) | input extracted | met |
+| Power-down current, reference excluded | at most 2 uA | 0.13 uA | 0.26 uA (ff_hot) | input extracted | met |
+| Active power | at most 32 mW | 29.6 mW | (tt only) | input extracted | met |
+| HBT VCE with the swing at -22 dBm | at most 1.5 V | 1.19 V | 1.40 V (ff_cold) | input extracted | met |
+| HBT VCE through power-down and both edges | at most 1.5 V | 1.21 V | 1.47 V (ff_hot) | input extracted | met |
+| K, differential, whole chain, 1 to 60 GHz | above 1 | 1646 | 1455 (ff_cold) | input extracted | met |
+| Determinant, differential, whole chain | at most 1 | 0.753 | 0.782 (ff_cold) | input extracted | met |
+| K, common mode, least over stages | above 1 | 1.45 | 1.33 (mismatch) | input extracted | met |
+| Determinant, common mode, over stages | at most 1 | 0.858 | 0.859 (ss_cold) | input extracted | met |
+| 24 GHz gain after enable, transient | at least 14 dB | 19.1 dB | 18.6 dB (ss_cold) | input extracted | met |
+| S21 under mismatch | at least 14 dB | | 15.1 dB | input extracted | met |
+| S11 under mismatch | at most -8 dB | | -10.8 dB | input extracted | met |
+| NF under mismatch | at most 6 dB | | 5.00 dB | input extracted | met |
+| Project: K and determinant over stages, differential, 1 to 60 GHz | above 1, at most 1 | 1.90, 0.863 | 1.64 (ff_cold), 0.863 | input extracted | met |
+| Project: chain K, 60 to 150 GHz | above 1 | 1323 | 1307 (mismatch) | input extracted | met |
+| Project: stage K, differential, 60 to 150 GHz | above 1 | 0.53 | 0.15 (ff_cold) | input extracted | missed, pending |
+| Project: stage K, common mode, 60 to 150 GHz | above 1 | 1.37 | 1.34 (mismatch) | input extracted | met |
+| Model against circuit, S21 at 24 GHz | at most 1 dB | | | | not built, pending |
+| Stretch: NF at typical | at most 4.5 dB | 4.69 dB | | input extracted | missed (gates nothing) |
+| Stretch: output imbalance under mismatch | at most 0.5 dB | | 1.2e-5 dB | input extracted | met, see note |
+
+The sparam bench also prints figures that are not rows. At tt the gain peaks
+at 28 GHz, S21 is -5.4 dB at 48 GHz and -26.7 dB at 72 GHz, and the imbalance
+at the output-stage collectors under mismatch reaches 0.57 dB in 300
+samples. The compression bench gives the output's third harmonic at
+-40 dBm as 86 to 98 dB under the fundamental, and the supply current at
+-22 dBm within 6% of its quiescent value.
 
 The curves below are written by `make plots` (tools/plot_curves.py) from the
 tt runs of the sparam and noise benches on the schematic.
 
 ![S21, S11 and noise figure at tt](doc/curves.png)
 
-The output imbalance is a few millionths of a dB because the coupled-inductor balun has
+The output imbalance is about 1e-5 dB because the coupled-inductor balun has
 no interwinding capacitance, so its grounded centre tap splits the secondary
 voltage evenly whatever the collectors do. The figure says nothing about a
 drawn balun. Open items and their reasons are in `signoff/pending`, and the
