@@ -271,10 +271,13 @@ its best figure.
 3 Bench CPU time
 ================
 
-Each bench was run alone with ``signoff sim signoff/rodex.toml BENCH --corner
-CORNER --samples 0`` on one thread. The times below are user CPU and include
-about 1 s of model loading, and each bench's ``minutes`` in
-``signoff/rodex.toml`` is set with a wide margin over them.
+Each bench was run alone with ``/usr/bin/time signoff sim
+signoff/rodex.toml BENCH --corner CORNER --samples 0`` on one thread, after
+the gain re-plan, with rodex_input extracted and the other blocks on their
+schematics (the netlists the sign-off uses). The times below are user CPU
+and include the model load and the extraction of rodex_input. Each bench's
+``minutes`` in ``signoff/rodex.toml`` is its time-out, set with a wide margin
+over these times.
 
 .. list-table::
    :header-rows: 1
@@ -284,33 +287,38 @@ about 1 s of model loading, and each bench's ``minutes`` in
      - ss_hot
      - minutes
    * - sparam
-     - 2.6 s
-     - 3.0 s
+     - 6.1 s
+     - 4.9 s
      - 3
    * - stability
-     - 2.9 s
-     - 4.4 s
+     - 8.9 s
+     - 6.3 s
      - 3
    * - noise
-     - 2.3 s
+     - 3.7 s
      - 3.1 s
      - 3
    * - compression
-     - 49 s
-     - 30 s
-     - 10
+     - 339 s
+     - 171 s
+     - 20
    * - wakeup
-     - 6.0 s
-     - 5.3 s
+     - 14.9 s
+     - 11.5 s
      - 5
    * - function
-     - 18 s
-     - 14 s
+     - 34.6 s
+     - 31.2 s
      - 5
 
-A whole ``signoff run`` with 16 mismatch samples on sparam, stability and
-noise, five corners and both planted faults took 67 s of spec checks and
-10 s of fault checks on eight cores, well inside the 30 minute aim.
+The compression bench is the longest. Its levels run 7 ns each so that the
+bias settles under the tone (section 1.10), and the re-planned gain stage
+holds 24 more HBTs. With the drawn bias generator extracted (888 MOS
+fingers) one compression run at tt had done 3 of its 6 levels after
+10 minutes, which is one reason the chain takes that block's schematic
+(section 8.3). A whole ``signoff run signoff/rodex.toml`` with 16 mismatch samples on
+sparam, stability and noise is limited by the five compression runs, which
+run side by side on eight cores.
 
 4 Corner crossings
 ==================
