@@ -15,22 +15,23 @@ def tie(drawing, x, y):
     drawing.label(1, x + 1, y + 1, "gnd")
 
 
-def nmos(name, w, ng):
+def labelled_mos(name, kind, w, ng):
     drawing = rl.Drawing(name)
-    source, drain, gate = rl.mos_wired(drawing, "n", w, 0.45, ng, 0, 0)
+    source, drain, gate = rl.mos_wired(drawing, kind, w, 0.45, ng, 0, 0)
     drawing.label(1, source.center().x, source.center().y, "s")
     drawing.label(2, drain.center().x, drain.center().y, "d")
     drawing.label(1, gate.center().x, gate.center().y, "g")
+    return drawing, source
+
+
+def nmos(name, w, ng):
+    drawing, source = labelled_mos(name, "n", w, ng)
     tie(drawing, source.right + 3, 0)
     return drawing
 
 
 def pmos(name, w, ng):
-    drawing = rl.Drawing(name)
-    source, drain, gate = rl.mos_wired(drawing, "p", w, 0.45, ng, 0, 0)
-    drawing.label(1, source.center().x, source.center().y, "s")
-    drawing.label(2, drain.center().x, drain.center().y, "d")
-    drawing.label(1, gate.center().x, gate.center().y, "g")
+    drawing, source = labelled_mos(name, "p", w, ng)
     bottom = source.top + 0.6
     drawing.place("ntap1", {"w": f"{rl.snap(source.width())}u", "l": "1u"}, source.left, bottom)
     drawing.box(rl.NWELL, source.left - 0.7, 0, source.right + 0.7, bottom + 1.3)
