@@ -166,7 +166,8 @@ def measure_level(path, frequency, source_resistance, load_resistance,
         raise MeasureError(
             f"{path}: {source_column} holds no clean tone at {frequency / 1e9:.6g} GHz "
             f"(tone carries {100 * share:.3g} % of its AC power)")
-    output_amplitude, _ = tone(time, record.output, frequency, last)
+    offset, samples = resample(time, record.output, frequency, last)
+    output_amplitude = float(np.abs(phasor(offset, samples, frequency)))
     if output_amplitude == 0:
         raise MeasureError(f"{path}: output holds nothing at {frequency / 1e9:.6g} GHz")
 
@@ -185,15 +186,14 @@ def measure_level(path, frequency, source_resistance, load_resistance,
     level.windows_ns = tuple(round(moment * 1e9, 4)
                              for moment in (kept[0].start, last.start, last.start + span))
 
-    offset, samples = resample(time, record.output, frequency, last)
     third = float(np.abs(phasor(offset, samples, HARMONIC * frequency)))
     if third == 0:
         raise MeasureError(f"{path}: output holds exactly nothing at harmonic {HARMONIC}")
     level.h3_dbc = 20 * math.log10(third / output_amplitude)
 
     for name, current in record.supplies.items():
-        _, samples = resample(time, current, frequency, last)
-        level.supplies_ma[supply_name(name)] = -1e3 * float(np.mean(samples))
+        _, drawn = resample(time, current, frequency, last)
+        level.supplies_ma[supply_name(name)] = -1e3 * float(np.mean(drawn))
     return level
 
 
@@ -296,8 +296,8 @@ def compression_figures(paths, frequency, source_resistance, load_resistance,
         name = level_name(level.path)
         if name in names:
             raise MeasureError(f"{level.path}: a second record for level '{name}' "
-                               f"(first {names[name]})")
-        names[name] = level.path
+                               f"(first {names[name].path})")
+        names[name] = level
     check_settled(levels)
 
     point, small = input_p1db(levels)
@@ -312,8 +312,7 @@ def compression_figures(paths, frequency, source_resistance, load_resistance,
                                f"no ratio can be taken")
         figures.append(("supply_ratio", sum(loaded.supplies_ma.values()) / total))
 
-    for level in sorted(levels, key=lambda level: level.available_dbm):
-        name = level_name(level.path)
+    for name, level in sorted(names.items(), key=lambda item: item[1].available_dbm):
         figures.append((f"settle_db_{name}", level.settle_db))
         figures += [(f"i_{supply}_ma_{name}", current)
                     for supply, current in level.supplies_ma.items()]
