@@ -15,7 +15,7 @@ Xdut base_p base_n tap col_p col_n casc pdh vcc2 0 rodex_gain
 * winding resistance
 Xxa  pri_p pri_ct pri_n base_p tap base_n rodex_xfmr l1=270p l2=245p k=0.80
 Rpri pri_ct 0 1k
-Xxb  col_p vcc2 col_n sec_p sec_ct sec_n rodex_xfmr l1=354p l2=434p k=0.80
+Xxb  col_p vcc2 col_n sec_p sec_ct sec_n rodex_xfmr l1=354p l2=400p k=0.80
 Rsec sec_ct 0 1k
 
 * ------------------------------------------------------------------------------

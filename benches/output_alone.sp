@@ -13,7 +13,7 @@ Xdut base_p base_n tap col_p col_n casc pdh vcc3 0 rodex_output
 * Interstage B feeds the bases and the output balun the collectors, as in
 * circuit/rodex.sp, so the base line and the collector feed carry their own
 * winding resistance
-Xxb  pri_p pri_ct pri_n base_p tap base_n rodex_xfmr l1=354p l2=434p k=0.80
+Xxb  pri_p pri_ct pri_n base_p tap base_n rodex_xfmr l1=354p l2=400p k=0.80
 Rpri pri_ct 0 1k
 Xxo  col_p vcc3 col_n outp 0 outn rodex_xfmr l1=698p l2=333p k=0.80
 
