@@ -14,7 +14,7 @@ GDS           := $(BLOCKS:%=build/gds/%.gds)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv layout layout-png typical plots crossings test pytest signoff clean
+.PHONY: all venv layout bias-named layout-png typical plots crossings test pytest signoff clean
 
 all: typical
 
@@ -32,13 +32,16 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------------------
 # Layout of the drawn blocks
 # ------------------------------------------------------------------------------
-layout: $(GDS) build/extracted/rodex_bias.named.spice
+layout: $(GDS)
 
 build/gds/%.gds: layout/rodex_layout.py
 	$(KLAYOUT_PY) layout/rodex_layout.py $* $@
 
 # The bias generator's eight units are interchangeable, so LVS leaves their
-# nets unnamed. The benches probe them, and read this netlist instead.
+# nets unnamed. A chain run on the extracted bias reads this netlist, because
+# the benches probe those nets (make bias-named).
+bias-named: build/extracted/rodex_bias.named.spice
+
 build/extracted/rodex_bias.named.spice: build/gds/rodex_bias.gds tools/name_bias_nets.py
 	signoff extract signoff/rodex_bias.toml rodex_bias
 	$(PYTHON_SYSTEM) tools/name_bias_nets.py build/extracted/rodex_bias.spice $@

@@ -912,11 +912,12 @@ from ``circuit/bias.sp``.
 
 The eight units are interchangeable, so LVS cannot tell which column is
 XQr1 and leaves their emitter and switch nets with Magic's names. The
-wake-up bench probes emit1 to emit8 and sw1 to sw8, so ``make layout`` also
+wake-up bench probes emit1 to emit8 and sw1 to sw8, so ``make bias-named``
 writes ``build/extracted/rodex_bias.named.spice`` with
 ``tools/name_bias_nets.py``, which names each column's nets after its place
-from the west. ``signoff/rodex.toml`` and ``benches/crossings.toml`` read
-it through ``extracted``.
+from the west. The runs of section 9.2 read it through the ``extracted``
+key of the bias cell. The chain now takes the bias schematic (section 8.3),
+so neither ``make layout`` nor the sign-off makes this netlist.
 
 9.1 Unit current
 ----------------
