@@ -886,6 +886,99 @@ schematics, before the drawing, gave 0.27 and 0.19 dB. The extraction couples th
 therefore take the cascode schematics, and ``signoff/pending`` lists the
 layout as open.
 
+8.4 Compression with the drawn cascodes
+---------------------------------------
+
+The loss of input P1dB on the drawn cascodes was traced with a two- or
+three-level copy of the compression deck, taken from the run folders of
+``signoff sim CONFIG compression --corner tt`` and ``--corner ss_cold`` on a
+copy of ``signoff/rodex.toml`` with layout keys for rodex_gain and
+rodex_output. The copy ran the levels -40, -28 and -22 dBm and saved the
+differential voltage at every stage boundary. The split of the 24 GHz
+gain at tt, referred to the EMF of the source, is given in the following
+table for the chain with the cascode schematics and with both cascodes
+extracted. An AC run of the same decks gave the same split to 0.1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Schematic cascodes, gain and loss at -22 dBm
+     - Drawn cascodes, gain and loss at -22 dBm
+   * - source to input bases
+     - -4.50 dB, 0 dB
+     - -3.37 dB, 0 dB
+   * - input stage
+     - 12.74 dB, 0.04 dB
+     - 15.00 dB, 0.09 dB
+   * - interstage A
+     - -1.55 dB, 0 dB
+     - -1.06 dB, 0 dB
+   * - gain stage
+     - 1.16 dB, 0.24 dB
+     - 1.02 dB, 0.80 dB
+   * - interstage B
+     - 0.41 dB, 0 dB
+     - 1.12 dB, 0.02 dB
+   * - output stage
+     - 13.53 dB, 0.20 dB
+     - 9.90 dB, 0.75 dB
+   * - output balun
+     - -5.88 dB, 0 dB
+     - -5.88 dB, 0 dB
+   * - chain
+     - 15.91 dB, 0.45 dB
+     - 16.73 dB, 1.63 dB
+
+The drawn gain stage's base capacitance (42 fF a side) pulls interstage A
+down from 29.8 to 27.8 GHz, so the input stage gives 2.2 dB more gain at
+24 GHz and the gain stage is driven 3.5 dB harder. The drawn output stage's
+collector capacitance (about 19 fF across the pair) pulls its tank from 21.2
+to 19.0 GHz and takes 3.6 dB from that stage. With every extracted
+capacitor of rodex_gain removed from the netlist, the loss at -22 dBm fell
+from 1.63 to 0.71 dB. At ss_cold the drawn chain loses 3.05 dB at -22 dBm
+(gain stage 1.52 dB, output stage 1.25 dB) and already 0.97 dB between -40
+and -28 dBm.
+
+Three attempts were made on the extracted netlists. The noise figure was
+taken from the noise bench's run folders with the same edits. B and C edit
+the devices in the extracted netlist and were not redrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Loss at -22 dBm, ss_cold (gain stage, output stage)
+     - Other rows
+   * - A
+     - output tuning cap_cmim 5.15 to 3.7 um, interstage A 240/215 pH,
+       interstage B 320/360 pH
+     - 1.39 dB (0.67, 0.64), 0.74 dB at tt
+     - S21 15.65 dB (ss_hot), S11 -10.46 dB (ff_cold), NF 5.74 dB (ss_hot)
+       and 5.85 dB (ff_hot), all met
+   * - B
+     - A, then 1 mA moved from the gain stage (10 Nx=2 a side, 24 ohm) to the
+       output stage (Nx=6, 11.7 ohm), base lines rescaled, tuning cap 2.8 um,
+       gain-stage shunt about 120 ohm, interstage B 340/300 pH
+     - 1.13 dB (0.60, 0.46), 0.63 dB at tt
+     - NF 5.45 dB (tt), 6.28 dB (ss_hot), 6.38 dB (ff_hot), missed
+   * - C
+     - B with interstage A 225/200 pH and a gain-stage shunt of about 160 ohm
+     - 1.02 dB (0.50, 0.46)
+     - NF 5.94 dB (tt), 6.89 dB (ss_hot), 6.86 dB (ff_hot), missed
+
+Attempt A restores the schematic's split at tt but not at ss_cold, where
+the reference current, and with it every stage current, is 23 % under its
+value at tt (4.5 mA in the gain stage against 5.85 mA). In B and C the loss
+of the gain stage does not follow its drive: with 1.7 dB less drive it fell
+only from 0.60 to 0.50 dB, because the stage also has to drive the larger
+input capacitance of the output stage. Less gain ahead of the gain stage
+costs noise figure at 125 C, and more current in both later stages does not
+fit the 32 mW of active power (29.6 mW now). The chain rows therefore keep
+the cascode schematics, on which the P1dB row is met, and
+``signoff/pending`` keeps the layout item open.
+
 9 Drawn bias generator
 ======================
 
