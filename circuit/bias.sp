@@ -20,14 +20,17 @@ XQr6 refcol refbase emit6 gnd npn13G2 Nx=1
 XQr7 refcol refbase emit7 gnd npn13G2 Nx=1
 XQr8 refcol refbase emit8 gnd npn13G2 Nx=1
 
-* base copy, sized so the reference base current also makes up for the stage
-* base currents drawn from iref (18 VT / Iref over the scaled base resistors)
-XRbase iref   refbase gnd rppd w=2u   l=26.4u
+* The base currents leave iref ahead of the collectors, so the reference runs
+* short by about 20 base currents a unit. The reference base current across
+* XRbase lifts iref, and every tap with it, above the reference base and makes
+* this up for any beta. Its length covers the 60 mV of emitter drop in a unit
+* as well as VT.
+XRbase iref   refbase gnd rppd w=2u   l=42.25u
 
-* tap string, 7.5 ohm to the stage-3 tap and 45.8 ohm more to refcol, the
+* tap string, 6.6 ohm to the stage-3 tap and 47.0 ohm more to refcol, the
 * stage-1 tap. Stage 2 (480 ohm a unit) takes iref itself.
-XRs3   iref   tap3ref gnd rppd w=100u l=2.62u
-XRs1   tap3ref refcol gnd rppd w=31u  l=5.19u
+XRs3   iref   tap3ref gnd rppd w=100u l=2.26u
+XRs1   tap3ref refcol gnd rppd w=31u  l=5.34u
 
 * emitter copies, 477 ohm with the 3 ohm switch, the gain stage's 20 ohm a
 * side over its 24 units. Stage 3 (14 ohm a side, 30 units) and stage 1
@@ -62,10 +65,14 @@ XMe8 sw8 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
 * ------------------------------------------------------------------------------
 * Base lines
 * ------------------------------------------------------------------------------
-* N x Rb is the same for the three stages, less half the base winding
-XRb1 refcol  tap1 gnd rppd w=2u l=3.58u
+* Each line takes back the part of the XRbase lift that its stage does not
+* need. Stage 1, with the least degeneration, moves about twice as far per mV
+* as stage 2, so its line is the longest. The three lengths, XRbase and the
+* tap string were trimmed together on benches/bias_alone.sp at the five
+* corners (doc/notes.rst, section 9.1).
+XRb1 refcol  tap1 gnd rppd w=2u l=4.49u
 XRb2 iref    tap2 gnd rppd w=2u l=3.69u
-XRb3 tap3ref tap3 gnd rppd w=2u l=2.80u
+XRb3 tap3ref tap3 gnd rppd w=2u l=3.46u
 
 * ------------------------------------------------------------------------------
 * Cascode dividers

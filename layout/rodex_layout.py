@@ -999,12 +999,12 @@ def rodex_bias():
 
     # resistor row above the channel
     row_y = channel.top + 3.0
-    resistors = [(100, 2.62, "iref", "tap3ref"),
-                 (31, 5.19, "tap3ref", "refcol"),
-                 (2, 26.4, "iref", "refbase"),
-                 (2, 3.58, "refcol", "tap1"),
+    resistors = [(100, 2.26, "iref", "tap3ref"),
+                 (31, 5.34, "tap3ref", "refcol"),
+                 (2, 42.25, "iref", "refbase"),
+                 (2, 4.49, "refcol", "tap1"),
                  (2, 3.69, "iref", "tap2"),
-                 (2, 2.80, "tap3ref", "tap3"),
+                 (2, 3.46, "tap3ref", "tap3"),
                  (2, 1.5, "vccb", "casc2"),
                  (2, 1.5, "vccb", "casc3")]
     x = 6.0
