@@ -890,7 +890,7 @@ layout as open.
 ======================
 
 ``layout/rodex_layout.py`` draws rodex_bias (``make layout`` writes
-``build/gds/rodex_bias.gds``), 256 um by 193 um. The eight reference units
+``build/gds/rodex_bias.gds``), 256 um by 209 um. The eight reference units
 stand in a row of columns at a 25.5 um pitch, with a grounded dummy npn13G2
 in a column at each end. Each column holds its npn13G2 Nx=1 at the top, its
 4 um by 7.08 um emitter copy below it and its emitter switch at the bottom,
@@ -912,12 +912,18 @@ from ``circuit/bias.sp``.
 
 The eight units are interchangeable, so LVS cannot tell which column is
 XQr1 and leaves their emitter and switch nets with Magic's names. The
-wake-up bench probes emit1 to emit8 and sw1 to sw8, so ``make bias-named``
-writes ``build/extracted/rodex_bias.named.spice`` with
+wake-up bench probes emit1 to emit8 and sw1 to sw8, and the compression
+bench emit1 to emit8. A chain run on the drawn block therefore reads
+``build/extracted/rodex_bias.named.spice`` through the ``extracted`` key of
+the bias cell. ``make bias-named`` writes it with
 ``tools/name_bias_nets.py``, which names each column's nets after its place
-from the west. The runs of section 9.2 read it through the ``extracted``
-key of the bias cell. The chain now takes the bias schematic (section 8.3),
-so neither ``make layout`` nor the sign-off makes this netlist.
+from the west and writes the fingers of each device back as one device
+(section 9.3). From a copy of ``signoff/rodex.toml`` with only the
+``layout`` key added to the bias cell, ``signoff sim COPY wakeup --corner
+tt --samples 0`` gave no value, because ngspice found no vector
+xdut.xchain.xbias.sw1. The chain
+now takes the bias schematic (section 8.3), so neither ``make layout`` nor
+the sign-off makes this netlist.
 
 9.1 Unit current
 ----------------
@@ -926,11 +932,11 @@ The row unit_current of ``signoff/rodex_bias.toml`` runs
 ``benches/bias_alone.sp``: the block alone with the PTAT reference of
 ``benches/supplies.inc``, each tap loaded by a copy of its stage's units,
 emitter resistors, base windings and cascodes, and stage 1 fed through a
-copy of its feed switch. The extracted layout gives the stage currents and
-the worst stage's error against Iref / 8 in the following table. The
-schematic gives the same figures to four digits at ss_hot and ss_cold
-(``signoff sim signoff/rodex_bias.toml bias_alone --corner CORNER
---schematic``).
+copy of its feed switch. Before the retrim below, ``signoff run
+signoff/rodex_bias.toml`` on the extracted layout gave the stage currents
+and the worst stage's error against Iref / 8 in the following table. The
+schematic gave the same figures to four digits (``signoff sim
+signoff/rodex_bias.toml bias_alone --corner CORNER --schematic``).
 
 .. list-table::
    :header-rows: 1
@@ -954,22 +960,113 @@ schematic gives the same figures to four digits at ss_hot and ss_cold
      - 7.75, 7.84, 9.81
      - 2.53 %
 
-The row misses by 0.27 % at ss_hot, where stage 1 runs low, and the
-schematic misses by the same amount, so the drawing does not cause it. The
-circuit was not retuned, and the row is listed in ``signoff/pending``. At tt
-the bench's stage currents equal those of the whole chain's wake-up bench
-to four digits.
+Every stage ran 1.3 to 6.3 % low at every corner, and most at ss_hot, where
+the wcs HBT has the least beta. The cause is the base-current make-up. The
+base currents of the reference and of the three stages leave iref ahead of
+the reference collectors, about 20 base currents for each reference unit.
+The reference base current across XRbase lifts iref, and every tap with
+it, above the reference base. That lift had been sized for VT alone, but a
+unit of stages 2 and 3 also drops 60 mV in its emitter resistors, so the
+lift fell short at every corner in proportion to the base current. The
+rule that N x Rb is the same for the three base lines also gave stage 1 the
+same lift as stage 2, although stage 1, with about 54 ohm a unit, moves
+about twice as far per mV.
+
+The attempts are listed in the following table. Each was run with ngspice
+on the deck that ``signoff sim signoff/rodex_bias.toml bias_alone --corner
+CORNER --schematic`` writes, with only the bias cell edited, and gives the
+worst stage's error on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - none (XRbase l=26.4u)
+     - 3.36 %
+     - 6.27 %
+     - 3.37 %
+     - 3.42 %
+     - 2.53 %
+   * - XRbase l=32u
+     - 1.47 %
+     - 2.52 %
+     - 1.50 %
+     - 3.14 %
+     - 0.81 %
+   * - XRbase l=36u
+     - 0.83 %
+     - 1.94 %
+     - 0.88 %
+     - 2.93 %
+     - 0.43 %
+   * - XRbase l=40u
+     - 1.53 %
+     - 5.42 %
+     - 1.54 %
+     - 2.73 %
+     - 1.68 %
+   * - XRbase l=42.25u, XRb1 l=4.49u, XRb3 l=3.46u, XRs1 l=5.34u, XRs3 l=2.26u
+     - 0.57 %
+     - 1.84 %
+     - 0.59 %
+     - 1.94 %
+     - 1.39 %
+
+A longer XRbase alone lifts stage 1 most, and at 40 um stage 1 ran 5.4 %
+high at ss_hot. The last set was found from the 36 um point by steps of
+2 um in XRbase and 1 um in each of XRb1, XRb3, XRs1 and XRs3, one at a time
+at all five corners, and a linear fit that minimises the worst error. The
+longer XRb1 and XRb3 take back the lift that stages 1 and 3 do not need, and
+the tap string moves stages 1 and 3 against stage 2 independently of beta.
+The fit predicted 1.82 % and the simulation gave 1.94 %.
+
+``signoff run signoff/rodex_bias.toml`` with the last set ends SIGNOFF PASS
+with zero DRC errors and an LVS match, and gives the stage currents in the
+following table on the extracted layout. The schematic gives the same
+figures to four digits at every corner (``signoff sim
+signoff/rodex_bias.toml bias_alone --corner CORNER --schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage 1, 2, 3 (mA)
+     - Worst error
+   * - tt
+     - 5.97, 6.01, 7.54
+     - 0.57 %
+   * - ss_hot
+     - 8.07, 8.10, 10.11
+     - 1.84 %
+   * - ss_cold
+     - 4.63, 4.66, 5.85
+     - 0.59 %
+   * - ff_cold
+     - 4.57, 4.57, 5.71
+     - 1.94 %
+   * - ff_hot
+     - 7.95, 8.02, 10.08
+     - 1.39 %
+
+What remains is mostly the spread of every stage between ss_hot (high) and
+ff_cold (low). XRbase cannot close it, because it lifts the low-beta corner
+most. The longer XRbase makes the resistor row, and the block, 16 um taller.
 
 9.2 Wake-up with the drawn block
 --------------------------------
 
-The wake-up bench was run as ``signoff sim signoff/rodex.toml wakeup
---corner tt,ss_cold,ff_cold,ff_hot --samples 0 -j 2``, once with rodex_bias
-and rodex_input extracted (rodex_gain and rodex_output on their
-schematics), once from a copy of ``signoff/rodex.toml``
-without the layout key of rodex_bias (rodex_input extracted), and once with
-``--schematic``. The results are given in the following table, with the
-three figures of each cell in that order.
+Before the retrim of section 9.1, the wake-up bench was run as ``signoff
+sim signoff/rodex.toml wakeup --corner tt,ss_cold,ff_cold,ff_hot --samples
+0 -j 2``, once with rodex_bias and rodex_input extracted (rodex_gain and
+rodex_output on their schematics), once from a copy of
+``signoff/rodex.toml`` without the layout key of rodex_bias (rodex_input
+extracted), and once with ``--schematic``. The results are given in the
+following table, with the three figures of each cell in that order.
 
 .. list-table::
    :header-rows: 1
@@ -1026,3 +1123,171 @@ DC path, and the exact cause was not found. ``signoff/rodex.toml`` and
 the wake-up figures at tt were the same to six digits. The first column of
 the table comes from the run with that option, the other two from runs
 without it.
+
+After the retrim, the wake-up bench was run at tt and ss_cold with
+``signoff sim signoff/rodex.toml wakeup --corner CORNER --samples 0``
+(rodex_bias on its schematic, rodex_input extracted), and the same from a
+copy of ``signoff/rodex.toml`` whose bias cell reads the named netlist of
+section 9.3. The results are given in the following table, with the two
+figures of each cell in that order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_error_pct
+     - pd_current_ua
+     - power_mw
+     - vce_peak_v
+     - i_ratio_1, 2, 3 (both)
+   * - tt
+     - 0.0066, 0.0010
+     - 0.130, 0.130
+     - 30.47, 30.47
+     - 1.212, 1.211
+     - 0.995, 1.001, 1.005
+   * - ss_cold
+     - 0.069, 0.026
+     - 0.098, 0.098
+     - 22.18, 22.18
+     - 1.075, 1.074
+     - 0.994, 1.000, 1.005
+
+The stages now run within 0.6 % of N x Iref(T), against 2.4 to 3.5 % low
+before, and the active power at tt rose from 29.6 to 30.5 mW. On the
+schematic at tt the times to 2 % (t_settle_ns) went from 35.4, 27.8 and
+28.3 ns to 37.2, 14.3 and 28.0 ns, the first longer with the longer XRb1.
+
+The higher stage currents also move the chain. The benches were run with
+``signoff sim CONFIG BENCH --corner CORNER --samples 0``, rodex_bias on its
+schematic and rodex_input extracted, once from a copy of
+``signoff/rodex.toml`` with the bias before the retrim and once from
+``signoff/rodex.toml``. The results are given in the following table, with
+the figure before and after the retrim in each cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - s21_min_db
+     - s11_max_db
+     - nf_24g_db
+     - ip1db_dbm
+     - vce_peak_v (compression)
+   * - tt
+     - 15.63, 15.87
+     - -11.46, -11.45
+     - 4.69, 4.64
+     - -18.52, -18.52
+     - 1.193, 1.183
+   * - ss_hot
+     - 15.39, 16.11
+     - -11.61, -10.31
+     - 5.45, 5.28
+     - not run
+     - not run
+   * - ss_cold
+     - 15.26, 15.50
+     - -12.04, -12.03
+     - not run
+     - -21.59, -21.57
+     - 1.208, 1.219
+   * - ff_cold
+     - 15.22, 15.30
+     - -10.52, -10.52
+     - not run
+     - -20.11, -20.09
+     - 1.402, 1.401
+   * - ff_hot
+     - 15.65, 15.88
+     - -10.99, -10.99
+     - not run
+     - not run
+     - not run
+
+Every figure stays within its limit. S11 at ss_hot, where stage 1 gained
+8 %, came 1.3 dB closer to its -8 dB limit.
+
+9.3 Extracted netlist for the chain
+-----------------------------------
+
+Magic writes every MOS finger of the drawn block as a device of its own,
+888 in all, and 800 of them are the fingers of the eight emitter switches
+(w=1000u, ng=100 each). The extraction holds capacitance only, so the
+fingers of one device share their four nets and are exactly in parallel.
+``tools/name_bias_nets.py`` writes each such group back as one device with
+the summed width, junction areas and perimeters, and ng set to its number
+of fingers. Every capacitor is kept. The named netlist then holds 26 MOS
+devices against the schematic's 27, because the two pdh diodes share all
+four nets and become one device of ng=2. In a mismatch run they therefore
+take one draw instead of two.
+
+A copy of ``signoff/rodex_bias.toml`` with ``extracted`` set to this
+netlist ends SIGNOFF PASS (``signoff run COPY``). LVS reports 54 devices
+and 11 ports matched, pex reports 2109 fF, and unit_current is the same as
+in section 9.1 to four digits at every corner.
+
+The following ways of drawing a cheaper block were weighed first and not
+taken.
+
+* Fewer, longer switch fingers. The 8,000 um of switch gate keeps each
+  switch's drop under 1 mV. In the present 21 um by 46 um of each column it
+  could be drawn as 22 fingers of about 46 um, which still leaves 176
+  switch fingers beside the 88 control fingers.
+* One shared switch after the joined emitter copies. It carries all eight
+  unit currents, so it needs the same 8,000 um of gate for the same drop a
+  unit.
+* A smaller switch folded into the emitter copies. The switch does not
+  track the rppd copy over the corners. An operating point of one
+  sg13_hv_nmos (w=10u, l=0.45u, gate at the corner's supply) and of one
+  4 um by 7.08 um rppd, each at 0.125 mA, gave a switch-to-copy resistance
+  ratio of 0.645 at tt, 1.07 at ss_hot, 0.60 at ss_cold, 0.44 at ff_cold
+  and 0.81 at ff_hot. Any share of the 480 ohm given to the switch
+  therefore moves by -32 to +66 % of itself against tt.
+* No emitter switch. Power-down would rest on the reference and base-line
+  shunts, but the sw1 to sw8 nets would vanish, and ``benches/wakeup.sp``
+  averages sw1 and sw8 for vds_emitter_mv. This was not tried.
+
+The CPU times of one bench run, with the netlist the bias cell was given,
+are listed in the following table. Each is the user time of
+``/usr/bin/time signoff sim CONFIG BENCH --corner tt --samples 0``, and
+includes the extraction of rodex_input, and of rodex_bias where it is
+extracted. The bias cell of each copy of ``signoff/rodex.toml`` had ``layout`` and ``extracted`` keys
+added. The wake-up runs were made one after another in three sets, given
+in that order. The compression runs were made in pairs, the two netlists
+side by side, and the times vary by up to 16 % from pair to pair on the
+shared machine. The run with 888 devices had other compression runs beside
+it and ended 2.6 minutes short of the bench's 20 minute time-out. A first
+compression run of the schematic, with the bias before the retrim and other
+runs beside it, took 330 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias netlist
+     - MOS devices
+     - wakeup (s)
+     - compression (s)
+   * - schematic (``signoff/rodex.toml``)
+     - 27
+     - 15.5, 11.9, 11.6
+     - 165.7, 153.3
+   * - named extraction, fingers merged
+     - 26
+     - 16.5, 12.8, 13.5
+     - 192.7, 165.5
+   * - named extraction, switch fingers only merged
+     - 96
+     - not run, 17.5, 18.6
+     - not run
+   * - named extraction, as Magic writes it
+     - 888
+     - 72.0, not run, 64.6
+     - 1046.4
+
+The merged netlist gives the figures of the unmerged one and of the
+schematic. At tt the compression bench gave an input P1dB of -18.514 dBm
+with either extraction against -18.520 dBm on the schematic, and a swing
+VCE of 1.1827 V against 1.1826 V. The wake-up figures are those of section
+9.2. With the merged netlist a chain transient costs about 10 % more CPU
+than with the schematic, against four to seven times as much before.
