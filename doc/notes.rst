@@ -1124,7 +1124,7 @@ the wake-up figures at tt were the same to six digits. The first column of
 the table comes from the run with that option, the other two from runs
 without it.
 
-After the retrim, the wake-up bench was run at tt and ss_cold with
+After the retrim, the wake-up bench was run at every corner with
 ``signoff sim signoff/rodex.toml wakeup --corner CORNER --samples 0``
 (rodex_bias on its schematic, rodex_input extracted), and the same from a
 copy of ``signoff/rodex.toml`` whose bias cell reads the named netlist of
@@ -1146,15 +1146,36 @@ figures of each cell in that order.
      - 30.47, 30.47
      - 1.212, 1.211
      - 0.995, 1.001, 1.005
+   * - ss_hot
+     - 0.061, 0.056
+     - 0.104, 0.104
+     - 38.22, 38.22
+     - 1.269, 1.269
+     - 1.014, 1.018, 1.016
    * - ss_cold
      - 0.069, 0.026
      - 0.098, 0.098
      - 22.18, 22.18
      - 1.075, 1.074
      - 0.994, 1.000, 1.005
+   * - ff_cold
+     - 0.0011, 0.0082
+     - 0.226, 0.226
+     - 24.85, 24.85
+     - 1.357, 1.353
+     - 0.980, 0.981, 0.981
+   * - ff_hot
+     - 0.0023, 0.0016
+     - 0.256, 0.256
+     - 43.13, 43.13
+     - 1.467, 1.464
+     - 0.999, 1.007, 1.013
 
-The stages now run within 0.6 % of N x Iref(T), against 2.4 to 3.5 % low
-before, and the active power at tt rose from 29.6 to 30.5 mW. On the
+The stages now run within 2.1 % of N x Iref(T), against 1.4 to 3.5 % low
+before at tt, ss_cold, ff_cold and ff_hot, and the active power at tt rose
+from 29.6 to 30.5 mW. The peak VCE at ff_hot rose from 1.463 to 1.467 V
+with the bias on its schematic, and from 1.462 to 1.464 V with it
+extracted, against the 1.5 V limit. On the
 schematic at tt the times to 2 % (t_settle_ns) went from 35.4, 27.8 and
 28.3 ns to 37.2, 14.3 and 28.0 ns, the first longer with the longer XRb1.
 
