@@ -38,8 +38,9 @@ build/gds/%.gds: layout/rodex_layout.py
 	$(KLAYOUT_PY) layout/rodex_layout.py $* $@
 
 # The bias generator's eight units are interchangeable, so LVS leaves their
-# nets unnamed. A chain run on the extracted bias reads this netlist, because
-# the benches probe those nets (make bias-named).
+# nets unnamed. The chain reads this netlist, because the benches probe those
+# nets and Magic's 888 switch fingers would make a compression run 6 times
+# slower.
 bias-named: build/extracted/rodex_bias.named.spice
 
 build/extracted/rodex_bias.named.spice: build/gds/rodex_bias.gds tools/name_bias_nets.py
@@ -54,14 +55,14 @@ layout-png: build/gds/rodex_input.gds
 # Typical corner, every bench
 # ------------------------------------------------------------------------------
 # Every bench runs even after a missed row, and make fails at the end.
-typical: venv layout
+typical: venv layout bias-named
 	@missed=""; for bench in $(BENCHES); do \
 		signoff sim signoff/rodex.toml $$bench --corner tt || missed="$$missed $$bench"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "rows missed or failed at tt in:$$missed"; exit 1; fi
 
 # Datasheet curves from the typical runs
-plots: venv layout
+plots: venv layout bias-named
 	signoff sim signoff/rodex.toml sparam --corner tt --samples 0
 	signoff sim signoff/rodex.toml noise --corner tt --samples 0
 	$(PYTHON) tools/plot_curves.py
@@ -69,7 +70,7 @@ plots: venv layout
 # Corner crossings, once outside CI
 CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives
 
-crossings: venv layout
+crossings: venv layout bias-named
 	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
@@ -82,7 +83,7 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv layout
+signoff: venv layout bias-named
 	@set -e; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config; \
