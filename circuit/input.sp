@@ -49,9 +49,11 @@ XRload col_p col_n gnd rppd w=2u l=10u
 * Emitter degeneration
 * ------------------------------------------------------------------------------
 * 1.8 ohm a side lifts the real part of the input impedance, so the input
-* match holds at ss_hot and the resonance near 30 GHz stays damped
-XRemp ep emit_p gnd rppd w=110u l=0.5u
-XRemn en emit_n gnd rppd w=110u l=0.5u
+* match holds at ss_hot and the resonance near 30 GHz stays damped.
+* rsil rather than rppd, because an rppd of this value is 110 um wide and its
+* capacitance on the emitter nodes made the stage unstable near 130 GHz.
+XRemp ep emit_p gnd rsil w=7u l=0.5u
+XRemn en emit_n gnd rsil w=7u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Switched supply feed

@@ -220,7 +220,9 @@ EMIT_BUS = (1.0, 1.8)    # Metal5
 NEAR_BUS = (11.6, 12.4)  # Metal3 collector bus of the even columns
 FAR_BUS  = (14.4, 15.2)  # Metal3 collector bus of the odd columns
 TIE_Y    = 9.5           # ptap strip
-REM_Y    = 17.8          # emitter resistor body
+REM_X    = -9.0          # emitter resistor body, left of the first dummy
+REM_Y    = 6.0
+REM_W    = 7.0           # rsil, 1.8 ohm at 27 C
 SPINE    = {"p": (112.0, 113.2), "n": (116.4, 117.6)}
 GND_X    = (120.0, 122.0)
 LEFT     = -10.0
@@ -309,18 +311,21 @@ def pair_half(half):
     # buses
     half.metal(3, LEFT, BASE_BUS[0], 110.0, BASE_BUS[1])
     half.label(3, LEFT + 0.5, sum(BASE_BUS) / 2, f"base_{half.base}")
-    half.metal(5, -7.0, EMIT_BUS[0], right - PITCH, EMIT_BUS[1])
+    half.metal(5, REM_X + 1.0, EMIT_BUS[0], right - PITCH, EMIT_BUS[1])
     for bus, letter in ((NEAR_BUS, half.emit), (FAR_BUS, half.base)):
         spine = SPINE[letter]
         half.metal(3, first, bus[0], spine[1], bus[1])
         half.via(3, 4, spine[0], bus[0], spine[1], bus[1])
 
-    # emitter resistor, inner head to the emitter bus at its left end
-    inner, outer = rppd_placed(half, 110, 0.5, -8.0, REM_Y)
-    half.via(1, 2, inner.left + 0.2, REM_Y - 0.43, inner.right - 0.2, REM_Y - 0.13)
-    half.via(2, 5, -7.0, REM_Y - 0.43, -5.0, REM_Y - 0.13)
-    half.metal(5, -7.0, EMIT_BUS[0], -5.0, REM_Y - 0.13)
-    half.label(1, -7.5, REM_Y + 0.78, f"emit_{half.emit}")
+    # emitter resistor between the base bus and the tie, inner head down to
+    # the emitter bus. An rppd of 1.8 ohm is 110 um wide, and its heads put
+    # about 20 fF on each emitter node, which with the emitter winding gave
+    # the stage a differential K under 1 near 130 GHz.
+    inner, outer = resistor_placed(half, "rsil", REM_W, 0.5, REM_X, REM_Y)
+    low, high = sorted((half.sign * inner.bottom, half.sign * inner.top))
+    half.via(1, 5, REM_X + 1.0, low, REM_X + 2.0, high)
+    half.metal(5, REM_X + 1.0, EMIT_BUS[0], REM_X + 2.0, high)
+    half.label(1, REM_X + 0.5, half.sign * outer.center().y, f"emit_{half.emit}")
 
     # neutralisation, collector of the emitter-bus side to the other base
     right = 102.5 + NEUT_W - 0.5
@@ -339,7 +344,11 @@ NEUT_C = 4.26            # neutralisation cap_cmim side
 
 
 def rppd_placed(half, w, l, x, y):
-    device = half.place("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y)
+    return resistor_placed(half, "rppd", w, l, x, y)
+
+
+def resistor_placed(half, name, w, l, x, y):
+    device = half.place(name, {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y)
     heads = device.boxes(METALS[1])
     heads.sort(key=lambda box: abs(box.center().y))
     return heads[0], heads[-1]
