@@ -52,8 +52,8 @@ XRload col_p col_n gnd rppd w=2u l=10u
 * match holds at ss_hot and the resonance near 30 GHz stays damped.
 * rsil rather than rppd, because an rppd of this value is 110 um wide and its
 * capacitance on the emitter nodes made the stage unstable near 130 GHz.
-XRemp ep emit_p gnd rsil w=7u l=0.5u
-XRemn en emit_n gnd rsil w=7u l=0.5u
+XRemp ep emit_p gnd rsil w=8u l=0.5u
+XRemn en emit_n gnd rsil w=8u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Switched supply feed
