@@ -237,36 +237,119 @@ was about 0.2 of the capacitor's reactance there. With 91 ohm the chain's
 2.3 Input stage stability above 60 GHz (k_stage_differential_hf)
 ---------------------------------------------------------------
 
-The stability bench gives the drawn input pair a differential K under 1 near
-130 GHz at four corners, with both reflections under 1 there (|S11| 0.93,
-|S22| 0.76 at ff_cold), so the stage is conditionally stable at that
-frequency. On the schematic the same stage gave 2.2 at tt. The extracted
-wiring adds capacitance from each collector to the opposite base through the
-neutralisation path and from base to emitter. Three values of the
-neutralisation damping were tried on the extraction
-(``signoff sim signoff/rodex.toml stability --corner tt,ff_cold --samples 0``).
+The stability bench gave the drawn input pair a differential K under 1 near
+130 GHz at four corners, with both reflections under 1 there (|S11| 0.92,
+|S22| 0.72 at ff_cold), so the stage was conditionally stable at that
+frequency. On the schematic the same stage gave 2.2 at tt and 1.42 at
+ff_cold. Three values of the neutralisation damping were tried first on the
+extraction (``signoff sim signoff/rodex.toml stability --corner tt,ff_cold
+--samples 0``), attempts 1 to 3 in the table at the end of this section.
+The damping moved K only a little, so the cause had to be in the drawn
+wiring.
+
+To find the parasitic, the run folder of ``signoff sim signoff/rodex.toml
+stability --corner ff_cold --samples 0`` (rodex_input extracted) was run
+again by hand (``ngspice -b run.sp`` with the kit's ``.spiceinit``, input
+pair only, 60 to 150 GHz) with groups of extracted capacitors deleted from
+its ``cells.spice``. These exploration runs gave the following least stage K
+at ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted capacitors removed
+     - Least stage K, 60 to 150 GHz, ff_cold
+   * - none
+     - 0.15
+   * - all of them
+     - 1.42
+   * - every one to gnd
+     - 0.94
+   * - every one on ep, en, emit_p and emit_n
+     - 1.12
+   * - ep and en to gnd only
+     - 0.64
+   * - collectors to gnd
+     - 0.15
+   * - collector or neutralisation node to either base
+     - 0.13
+   * - base to emitter, both sides
+     - 0.22
+
+The mode lives on the emitter nodes. At 128 GHz the stage's differential
+input impedance was 4.8 - 28.7j ohm against 35.2 - 28.6j ohm with no
+extracted capacitance. A capacitive emitter load turns into a negative
+resistance at the base, and here the emitter capacitance resonates with the
+half windings of the emitter secondary. Most of what the drawing added on
+ep and en came from the 110 um rppd of the degeneration, whose heads held
+13.4 fF of the 30.2 fF from ep to gnd and whose outer heads held most of the
+12.8 fF from emit_p to gnd, and from its Metal5 strap, 16 um long, to the
+emitter bus.
+
+The degeneration is now an rsil, 8 um by 0.5 um (1.56 ohm at 27 C), placed
+between the base bus and the first dummy with a 5 um strap to the emitter
+bus. ep to gnd fell to 10.6 fF, emit_p to gnd to 1.0 fF, and the resistor
+body nets are gone. The rsil value rises with temperature (tc1 3100 ppm/K
+against 170 ppm/K for rppd). At 7 um (1.78 ohm at 27 C) the pair current
+was 4.8 % under six times the mirror reference at ff_hot, and 8 um centres
+it (section 7). The whole chain was run for each attempt with rodex_input
+extracted (``signoff sim signoff/rodex.toml sparam`` and ``noise``,
+``--corner tt,ss_hot,ff_cold --samples 0``). The figures of attempt 2 come
+from runs made again on that design before the change. The attempts are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - Damping in series with each neutralisation capacitor
+     - Change
      - Least stage K, 60 to 150 GHz, tt and ff_cold
+     - Chain S21, S11 and NF at tt, ss_hot and ff_cold
    * - 1
-     - 59 ohm (rppd 3.4 um by 0.5 um)
+     - 59 ohm in series with each neutralisation capacitor (rppd 3.4 um by
+       0.5 um)
      - 0.47 and 0.05
+     - not recorded
    * - 2
-     - 91 ohm (2.2 um by 0.5 um), adopted
-     - 0.53 and 0.16
+     - 91 ohm (2.2 um by 0.5 um)
+     - 0.53 and 0.15
+     - 15.63, 15.39 and 15.22 dB; -11.46, -11.61 and -10.52 dB; 4.69, 5.45
+       and 4.12 dB
    * - 3
      - 125 ohm (1.6 um by 0.5 um)
      - 0.56 and 0.21
+     - not recorded
+   * - 4
+     - 91 ohm, emitter resistors rsil 7 um by 0.5 um
+     - 1.18 and 1.09
+     - 15.78, 15.21 and 15.59 dB; -11.31, -12.32 and -10.51 dB; 4.64, 5.57
+       and 3.96 dB
+   * - 5
+     - 91 ohm, emitter resistors rsil 8 um by 0.5 um, adopted
+     - 1.18 and 1.08
+     - 15.92, 15.40 and 15.70 dB; -11.43, -11.65 and -10.56 dB; 4.57, 5.48
+       and 3.90 dB
 
-The damping moves K only a little, so the cause lies in the drawn wiring of
-the pair rather than in the neutralisation. The coupled-inductor windings
-have no interwinding capacitance and a Q that rises above 24 GHz, so figures
-above about 50 GHz are only as good as that model. The row stays open with
-its best figure.
+With attempt 5 the least stage K from 60 to 150 GHz is 1.18 at tt, 1.32 at
+ss_hot, 1.21 at ss_cold, 1.08 at ff_cold and 1.14 at ff_hot, and the
+greatest |det S| is 0.70 (ff_cold), from ``signoff sim signoff/rodex.toml
+stability --corner CORNER --samples 0`` on the extraction. With 16 mismatch
+samples at tt (``--samples 16``) K lies from 1.170 to 1.185. The least K
+now sits at 150 GHz at every corner, as on the schematic. The same runs
+leave the gain and output stages within 3 % of their figures before the
+change, raise the input stage's common-mode K from 60 to 150 GHz at ff_cold
+from 1.37 to 1.57, and move its differential K from 1 to 60 GHz from 1.64
+to 1.58 at ff_cold. The chain's K from 60 to 150 GHz is above 1700 at the
+three corners.
+
+The margin at ff_cold is small. In exploration runs on the extraction of
+attempt 4, deleting ep and en to gnd raised it to 1.25 and deleting ep to en
+to 1.22. On that of attempt 5, moving the emitter buses 0.4 um further from
+the axis gave 1.10, and an ideal 200 ohm and 10 fF in series across the
+bases gave 1.31, at the cost of a shunt across the input at 24 GHz. Neither
+was adopted. The coupled-inductor
+windings have no interwinding capacitance and a Q that rises above 24 GHz, so
+figures above about 50 GHz are only as good as that model.
 
 3 Bench CPU time
 ================
@@ -515,9 +598,10 @@ row end. The upper row holds p, n, p, n, p, n between its dummies and the
 lower row n, p, n, p, n, p, so each side has its common centroid on the axis.
 Each half of the block is drawn once and flipped onto the other with p and n
 exchanged, so every wire has its mirror image on the other side. The base
-and emitter buses run along the axis to the balun edge (left), the collector
-buses outside the rows to two spines at the interstage edge (right), where
-the load, the neutralisation and the port labels sit. The feed switch,
+and emitter buses run along the axis to the balun edge (left), where the two
+emitter resistors sit between the base bus and the first dummy of each row.
+The collector buses run outside the rows to two spines at the interstage
+edge (right), where the load, the neutralisation and the port labels sit. The feed switch,
 shunt and the three 36.5 um decoupling capacitors are placed below. The
 picture ``doc/layout.png`` is written by ``make layout-png``
 (``tools/layout_png.py``).
@@ -526,47 +610,59 @@ The first drawing ran the buses 0.6 um apart along 110 um and put via stacks
 on the whole length of the pads and the emitter resistor heads. Its
 extraction gave 19 fF between the collectors and 12 fF between each base
 and its own emitter, and ``signoff sim signoff/rodex.toml sparam --corner
-tt`` gave S11 of -4.6 dB. The buses now sit 2 to 5.6 um apart, the pads
-cover only the stubs, and the emitter resistor heads are strapped on Metal2
-with a stack at one end.
+tt`` gave S11 of -4.6 dB. The buses now sit 2 to 5.6 um apart and the pads
+cover only the stubs. The emitter resistors were first 110 um rppd above
+the collector buses, and are now 8 um rsil, each with one stack to a 5 um
+Metal5 strap down to its emitter bus (section 2.3).
 
 ``signoff run signoff/rodex_input.toml`` passes: DRC with zero errors, LVS
 with 27 devices and 11 ports, and the pair_current row. That row compares the
 pair's collector current (``benches/input_alone.sp``, the pair with its
 windings at DC and a bench copy of the stage-1 part of the mirror reference)
-with 6 times the reference current. The run gave 0.22 % at tt, 0.61 % at
-ss_hot, 0.04 % at ss_cold, 0.81 % at ff_cold and 0.68 % at ff_hot on the
-extracted layout (6.01 mA against 1.00 mA at tt). The planted fault
+with 6 times the reference current. With the rsil emitter resistors the
+run gave 0.16 % at tt, 2.20 % at ss_hot, 3.03 % at ss_cold, 2.44 % at
+ff_cold and 2.99 % at ff_hot on the extracted layout (6.00 mA against
+1.00 mA at tt). The pair runs high when cold and low when hot, because the
+rsil value follows temperature and the mirror's rppd does not. Before the
+change the same run gave 1.62 % at tt and 0.95 % at ff_hot. The planted fault
 ``tests/faults/miswired_emitter.patch`` wires one p emitter to the en bus and
 is caught by LVS.
 
 The extraction (``signoff extract signoff/rodex_input.toml rodex_input``)
-adds the following capacitance to each side of the pair. The figures are
-those of the p side, and the n side differs by at most 1.7 fF. The
-schematic had estimated 4 fF on each port.
+adds the following capacitance to each side of the pair, given for the
+drawing with the rsil emitter resistors. The figures are those of the p
+side, and the n side differs by at most 1.6 fF. The schematic had estimated
+4 fF on each port. With the rppd emitter resistors ep to gnd was 30.2 fF
+(13.4 fF of it the inner resistor head) and emit_p to gnd 12.8 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - Net pair
      - Capacitance
-   * - ep to gnd (13.4 fF of it is the emitter resistor head)
-     - 30.2 fF
    * - col_p to gnd
-     - 20.3 fF
+     - 21.0 fF
    * - base_p to gnd
-     - 11.8 fF
+     - 10.9 fF
+   * - ep to gnd
+     - 10.6 fF
    * - base_p to ep
      - 6.3 fF
    * - col_p to col_n
      - 5.8 fF
    * - col_p to ep
-     - 5.3 fF
+     - 5.2 fF
    * - ep to en
-     - 4.2 fF
+     - 4.3 fF
+   * - base_p to en
+     - 2.3 fF
+   * - emit_p to gnd
+     - 1.0 fF
 
 The chain was then simulated with rodex_input from its extraction and the
-other blocks from their schematics. The table below gives ``signoff sim
+other blocks from their schematics. The runs in the rest of this section
+were made before the gain re-plan of section 2, with the 110 um rppd
+emitter resistors. The table below gives ``signoff sim
 signoff/rodex.toml sparam --corner CORNER --samples 0``, with and without
 ``--schematic``, and the same for ``noise``. The schematic column no longer
 has the 4 fF estimates of the input pair, which were removed from
