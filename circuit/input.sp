@@ -48,14 +48,16 @@ XRload col_p col_n gnd rppd w=2u l=10u
 * ------------------------------------------------------------------------------
 * Emitter degeneration
 * ------------------------------------------------------------------------------
-* 1.56 ohm a side at 27 C lifts the real part of the input impedance, so the
+* 1.78 ohm a side at 27 C lifts the real part of the input impedance, so the
 * input match holds at ss_hot and the resonance near 30 GHz stays damped.
 * rsil rather than rppd, because an rppd of this value is 110 um wide and its
 * capacitance on the emitter nodes made the stage unstable near 130 GHz. The
-* rsil value rises with temperature (2.0 ohm at 125 C), and at 8 um the
-* pair current stays within 3.1% of the mirror at every corner.
-XRemp ep emit_p gnd rsil w=8u l=0.5u
-XRemn en emit_n gnd rsil w=8u l=0.5u
+* rsil value follows temperature (2.3 ohm at 125 C) and the mirror's rppd
+* does not, so the pair runs 4.8% under the mirror at ff_hot. A wider rsil
+* centres the current but raises the cold gain, and 8 um took the chain's
+* input P1dB at ss_cold under its limit.
+XRemp ep emit_p gnd rsil w=7u l=0.5u
+XRemn en emit_n gnd rsil w=7u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Switched supply feed

@@ -235,7 +235,7 @@ was about 0.2 of the capacitor's reactance there. With 91 ohm the chain's
 (``signoff sim signoff/rodex.toml sparam``, rodex_input extracted).
 
 2.3 Input stage stability above 60 GHz (k_stage_differential_hf)
----------------------------------------------------------------
+----------------------------------------------------------------
 
 The stability bench gave the drawn input pair a differential K under 1 near
 130 GHz at four corners, with both reflections under 1 there (|S11| 0.92,
@@ -243,7 +243,7 @@ The stability bench gave the drawn input pair a differential K under 1 near
 frequency. On the schematic the same stage gave 2.2 at tt and 1.42 at
 ff_cold. Three values of the neutralisation damping were tried first on the
 extraction (``signoff sim signoff/rodex.toml stability --corner tt,ff_cold
---samples 0``), attempts 1 to 3 in the table at the end of this section.
+--samples 0``), attempts 1 to 3 in the table of attempts below.
 The damping moved K only a little, so the cause had to be in the drawn
 wiring.
 
@@ -286,13 +286,12 @@ ep and en came from the 110 um rppd of the degeneration, whose heads held
 12.8 fF from emit_p to gnd, and from its Metal5 strap, 16 um long, to the
 emitter bus.
 
-The degeneration is now an rsil, 8 um by 0.5 um (1.56 ohm at 27 C), placed
-between the base bus and the first dummy with a 5 um strap to the emitter
-bus. ep to gnd fell to 10.6 fF, emit_p to gnd to 1.0 fF, and the resistor
-body nets are gone. The rsil value rises with temperature (tc1 3100 ppm/K
-against 170 ppm/K for rppd). At 7 um (1.78 ohm at 27 C) the pair current
-was 4.8 % under six times the mirror reference at ff_hot, and 8 um centres
-it (section 7). The whole chain was run for each attempt with rodex_input
+The degeneration is now an rsil, 7 um by 0.5 um (1.78 ohm at 27 C against
+1.82 ohm for the rppd), placed between the base bus and the first dummy
+with a 5 um strap to the emitter bus. ep to gnd fell to 10.5 fF, emit_p to
+gnd to 0.9 fF, and the resistor body nets are gone. The kit's rppd model of
+the old size also carries 6.8 fF from each terminal to its body, and the
+rsil about 0.4 fF. The whole chain was run for each attempt with rodex_input
 extracted (``signoff sim signoff/rodex.toml sparam`` and ``noise``,
 ``--corner tt,ss_hot,ff_cold --samples 0``). The figures of attempt 2 come
 from runs made again on that design before the change. The attempts are
@@ -320,34 +319,81 @@ given in the following table.
      - 0.56 and 0.21
      - not recorded
    * - 4
-     - 91 ohm, emitter resistors rsil 7 um by 0.5 um
+     - 91 ohm, emitter resistors rsil 7 um by 0.5 um, adopted
      - 1.18 and 1.09
      - 15.78, 15.21 and 15.59 dB; -11.31, -12.32 and -10.51 dB; 4.64, 5.57
        and 3.96 dB
    * - 5
-     - 91 ohm, emitter resistors rsil 8 um by 0.5 um, adopted
+     - 91 ohm, emitter resistors rsil 8 um by 0.5 um
      - 1.18 and 1.08
      - 15.92, 15.40 and 15.70 dB; -11.43, -11.65 and -10.56 dB; 4.57, 5.48
        and 3.90 dB
 
-With attempt 5 the least stage K from 60 to 150 GHz is 1.18 at tt, 1.32 at
-ss_hot, 1.21 at ss_cold, 1.08 at ff_cold and 1.14 at ff_hot, and the
+With attempt 4 the least stage K from 60 to 150 GHz is 1.18 at tt, 1.33 at
+ss_hot, 1.22 at ss_cold, 1.09 at ff_cold and 1.15 at ff_hot, and the
 greatest |det S| is 0.70 (ff_cold), from ``signoff sim signoff/rodex.toml
 stability --corner CORNER --samples 0`` on the extraction. With 16 mismatch
-samples at tt (``--samples 16``) K lies from 1.170 to 1.185. The least K
-now sits at 150 GHz at every corner, as on the schematic. The same runs
-leave the gain and output stages within 3 % of their figures before the
-change, raise the input stage's common-mode K from 60 to 150 GHz at ff_cold
-from 1.37 to 1.57, and move its differential K from 1 to 60 GHz from 1.64
-to 1.58 at ff_cold. The chain's K from 60 to 150 GHz is above 1700 at the
-three corners.
+samples (``--samples 16``) K lies from 1.175 to 1.192 at tt and from 1.086
+to 1.094 at ff_cold. The least K now sits at 150 GHz at every corner, as on
+the schematic. The same runs leave the gain and output stages within 3 % of
+their figures before the change, raise the input stage's common-mode K from
+60 to 150 GHz at ff_cold from 1.37 to 1.57, and move its differential K from
+1 to 60 GHz from 1.64 to 1.58 at ff_cold. The chain's K from 60 to 150 GHz
+is above 1700 at tt, ss_hot and ff_cold.
 
-The margin at ff_cold is small. In exploration runs on the extraction of
-attempt 4, deleting ep and en to gnd raised it to 1.25 and deleting ep to en
-to 1.22. On that of attempt 5, moving the emitter buses 0.4 um further from
-the axis gave 1.10, and an ideal 200 ohm and 10 fF in series across the
-bases gave 1.31, at the cost of a shunt across the input at 24 GHz. Neither
-was adopted. The coupled-inductor
+The rsil value follows temperature (tc1 3100 ppm/K against 170 ppm/K for
+rppd), while the stage-1 mirror reference keeps rppd emitter resistors. The
+pair current therefore runs high when cold and low when hot (section 7),
+4.8 % under the mirror at ff_hot with 7 um. Attempt 5 centred the current
+(3.0 % at worst), but the rsil's lower resistance and the higher pair
+current when cold raise the cold gain, and its input P1dB at ss_cold missed
+the limit.
+The input P1dB from ``signoff sim signoff/rodex.toml compression --corner
+CORNER --samples 0`` (rodex_input extracted) is given in the following
+table. The figures before the change come from a copy of the design of
+attempt 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input P1dB before the change
+     - Attempt 4
+     - Attempt 5
+   * - tt
+     - -18.52 dBm
+     - -18.80 dBm
+     - -18.97 dBm
+   * - ss_hot
+     - -18.40 dBm
+     - -18.25 dBm
+     - not run
+   * - ss_cold
+     - -21.59 dBm
+     - -21.99 dBm
+     - -22.18 dBm
+   * - ff_cold
+     - -20.11 dBm
+     - -20.50 dBm
+     - -20.59 dBm
+   * - ff_hot
+     - not run
+     - -16.36 dBm
+     - not run
+
+At ss_cold attempt 4 meets the -22 dBm limit by 0.01 dB, against 0.41 dB
+before. The small-signal gain there rose from 18.43 to 19.00 dB, and a
+6.5 um rsil still gave 18.92 dB and -21.94 dBm with the pair 5.9 % under the
+mirror at ff_hot, so the degeneration alone cannot restore the margin. It
+would come back with a mirror reference that follows the rsil, or with
+about 0.4 dB less gain at ss_cold elsewhere in the chain.
+
+The stability margin at ff_cold is small. In exploration runs on the
+extraction of attempt 4, deleting ep and en to gnd raised K to 1.25 and
+deleting ep to en to 1.22. On that of attempt 5, moving the emitter buses
+0.4 um further from the axis gave 1.10, and an ideal 200 ohm and 10 fF in
+series across the bases gave 1.31, at the cost of a shunt across the input
+at 24 GHz. Neither was adopted. The coupled-inductor
 windings have no interwinding capacitance and a Q that rises above 24 GHz, so
 figures above about 50 GHz are only as good as that model.
 
@@ -612,7 +658,7 @@ extraction gave 19 fF between the collectors and 12 fF between each base
 and its own emitter, and ``signoff sim signoff/rodex.toml sparam --corner
 tt`` gave S11 of -4.6 dB. The buses now sit 2 to 5.6 um apart and the pads
 cover only the stubs. The emitter resistors were first 110 um rppd above
-the collector buses, and are now 8 um rsil, each with one stack to a 5 um
+the collector buses, and are now 7 um rsil, each with one stack to a 5 um
 Metal5 strap down to its emitter bus (section 2.3).
 
 ``signoff run signoff/rodex_input.toml`` passes: DRC with zero errors, LVS
@@ -620,11 +666,12 @@ with 27 devices and 11 ports, and the pair_current row. That row compares the
 pair's collector current (``benches/input_alone.sp``, the pair with its
 windings at DC and a bench copy of the stage-1 part of the mirror reference)
 with 6 times the reference current. With the rsil emitter resistors the
-run gave 0.16 % at tt, 2.20 % at ss_hot, 3.03 % at ss_cold, 2.44 % at
-ff_cold and 2.99 % at ff_hot on the extracted layout (6.00 mA against
+run gave 1.39 % at tt, 3.71 % at ss_hot, 1.68 % at ss_cold, 0.99 % at
+ff_cold and 4.81 % at ff_hot on the extracted layout (5.91 mA against
 1.00 mA at tt). The pair runs high when cold and low when hot, because the
 rsil value follows temperature and the mirror's rppd does not. Before the
-change the same run gave 1.62 % at tt and 0.95 % at ff_hot. The planted fault
+change the same run gave 1.62 % at tt, 1.08 % at ss_hot, 1.72 % at ss_cold,
+1.97 % at ff_cold and 0.95 % at ff_hot. The planted fault
 ``tests/faults/miswired_emitter.patch`` wires one p emitter to the en bus and
 is caught by LVS.
 
@@ -645,7 +692,7 @@ side, and the n side differs by at most 1.6 fF. The schematic had estimated
    * - base_p to gnd
      - 10.9 fF
    * - ep to gnd
-     - 10.6 fF
+     - 10.5 fF
    * - base_p to ep
      - 6.3 fF
    * - col_p to col_n
@@ -657,7 +704,7 @@ side, and the n side differs by at most 1.6 fF. The schematic had estimated
    * - base_p to en
      - 2.3 fF
    * - emit_p to gnd
-     - 1.0 fF
+     - 0.9 fF
 
 The chain was then simulated with rodex_input from its extraction and the
 other blocks from their schematics. The runs in the rest of this section
