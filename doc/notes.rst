@@ -388,6 +388,14 @@ mirror at ff_hot, so the degeneration alone cannot restore the margin. It
 would come back with a mirror reference that follows the rsil, or with
 about 0.4 dB less gain at ss_cold elsewhere in the chain.
 
+The other corners were run the same way with attempt 4. S21 is 15.71 dB at
+ss_cold and 15.41 dB at ff_hot, S11 -12.18 and -10.51 dB, and NF 3.84 and
+5.78 dB. Before the change NF was 4.00 and 5.62 dB there, so the rsil's
+higher value when hot costs 0.16 dB of noise figure at ff_hot and 0.12 dB at
+ss_hot. The wake-up settling, power-down current and VCE rows (wakeup bench)
+are met at all five corners, with the VCE at ff_hot 1.467 V before and after
+the change.
+
 The stability margin at ff_cold is small. In exploration runs on the
 extraction of attempt 4, deleting ep and en to gnd raised K to 1.25 and
 deleting ep to en to 1.22. On that of attempt 5, moving the emitter buses
