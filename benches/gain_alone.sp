@@ -19,11 +19,19 @@ Xxb  col_p vcc2 col_n sec_p sec_ct sec_n rodex_xfmr l1=354p l2=400p k=0.80
 Rsec sec_ct 0 1k
 
 * ------------------------------------------------------------------------------
-* Mirror reference, a copy of the stage-2 part of circuit/bias.sp
+* Mirror reference, a copy of circuit/bias.sp
 * ------------------------------------------------------------------------------
 .include supplies.inc
 .include reference.inc
 XRb2 ref tap 0 rppd w=2u l=3.69u
+
+* the other two stages draw their base currents from the reference
+XRb1 refcol tap1 0 rppd w=2u l=4.49u
+XRb3 tap3ref tap3 0 rppd w=2u l=3.46u
+Vgate feed_gate 0 0
+Vcasc3 casc3 0 {vdd-0.025}
+.include units1.inc
+.include units3.inc
 
 * cascode divider, enabled
 XRu2 vccb casc 0 rppd w=2u l=1.5u

@@ -19,11 +19,19 @@ Xxa  col_p fed col_n sec_p sec_ct sec_n rodex_xfmr l1=270p l2=245p k=0.80
 Rsec sec_ct 0 1k
 
 * ------------------------------------------------------------------------------
-* Mirror reference, a copy of the stage-1 part of circuit/bias.sp
+* Mirror reference, a copy of circuit/bias.sp
 * ------------------------------------------------------------------------------
 .include supplies.inc
 .include reference.inc
-XRb1 refcol tap 0 rppd w=2u l=3.58u
+XRb1 refcol tap 0 rppd w=2u l=4.49u
+
+* the other two stages draw their base currents from the reference
+XRb2 ref tap2 0 rppd w=2u l=3.69u
+XRb3 tap3ref tap3 0 rppd w=2u l=3.46u
+Vcasc2 casc2 0 {vdd-0.025}
+Vcasc3 casc3 0 {vdd-0.025}
+.include units2.inc
+.include units3.inc
 
 * feed switch on, as after enable
 Vgate feed_gate 0 0

@@ -18,11 +18,19 @@ Rpri pri_ct 0 1k
 Xxo  col_p vcc3 col_n outp 0 outn rodex_xfmr l1=698p l2=333p k=0.80
 
 * ------------------------------------------------------------------------------
-* Mirror reference, a copy of the stage-3 part of circuit/bias.sp
+* Mirror reference, a copy of circuit/bias.sp
 * ------------------------------------------------------------------------------
 .include supplies.inc
 .include reference.inc
-XRb3 tap3ref tap 0 rppd w=2u l=2.80u
+XRb3 tap3ref tap 0 rppd w=2u l=3.46u
+
+* the other two stages draw their base currents from the reference
+XRb1 refcol tap1 0 rppd w=2u l=4.49u
+XRb2 ref tap2 0 rppd w=2u l=3.69u
+Vgate feed_gate 0 0
+Vcasc2 casc2 0 {vdd-0.025}
+.include units1.inc
+.include units2.inc
 
 * cascode divider, enabled
 XRu3 vccb casc 0 rppd w=2u l=1.5u

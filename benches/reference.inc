@@ -12,9 +12,9 @@ XQr5 refcol refbase emit5 0 npn13G2 Nx=1
 XQr6 refcol refbase emit6 0 npn13G2 Nx=1
 XQr7 refcol refbase emit7 0 npn13G2 Nx=1
 XQr8 refcol refbase emit8 0 npn13G2 Nx=1
-XRbase ref     refbase 0 rppd w=2u   l=26.4u
-XRs3   ref     tap3ref 0 rppd w=100u l=2.62u
-XRs1   tap3ref refcol  0 rppd w=31u  l=5.19u
+XRbase ref     refbase 0 rppd w=2u   l=42.25u
+XRs3   ref     tap3ref 0 rppd w=100u l=2.26u
+XRs1   tap3ref refcol  0 rppd w=31u  l=5.34u
 XRe1 emit1 sw1 0 rppd w=4u l=7.08u
 XRe2 emit2 sw2 0 rppd w=4u l=7.08u
 XRe3 emit3 sw3 0 rppd w=4u l=7.08u
