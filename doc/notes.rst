@@ -409,12 +409,14 @@ figures above about 50 GHz are only as good as that model.
 ================
 
 Each bench was run alone with ``/usr/bin/time signoff sim
-signoff/rodex.toml BENCH --corner CORNER --samples 0`` on one thread, after
-the gain re-plan, with rodex_input extracted and the other blocks on their
-schematics (the netlists the sign-off uses). The times below are user CPU
-and include the model load and the extraction of rodex_input. Each bench's
-``minutes`` in ``signoff/rodex.toml`` is its time-out, set with a wide margin
-over these times.
+signoff/rodex.toml BENCH --corner CORNER --samples 0`` on one thread, three
+at a time on the eight cores, with rodex_input and rodex_bias extracted and
+the cascode stages on their schematics (the netlists the sign-off uses).
+The times below are user CPU and include the model load and the extraction
+of rodex_input. The figures of the earlier run, with the bias generator on
+its schematic, are given in parentheses. Each bench's ``minutes`` in
+``signoff/rodex.toml`` is its time-out, set with a wide margin over these
+times.
 
 .. list-table::
    :header-rows: 1
@@ -424,38 +426,39 @@ over these times.
      - ss_hot
      - minutes
    * - sparam
-     - 6.1 s
-     - 4.9 s
+     - 7.4 s (6.1 s)
+     - 8.6 s (4.9 s)
      - 3
    * - stability
-     - 8.9 s
-     - 6.3 s
+     - 8.5 s (8.9 s)
+     - 9.7 s (6.3 s)
      - 3
    * - noise
-     - 3.7 s
-     - 3.1 s
+     - 6.4 s (3.7 s)
+     - 6.1 s (3.1 s)
      - 3
    * - compression
-     - 339 s
-     - 171 s
+     - 163 s (339 s)
+     - 188 s (171 s)
      - 20
    * - wakeup
-     - 14.9 s
-     - 11.5 s
+     - 15.2 s (14.9 s)
+     - 15.7 s (11.5 s)
      - 5
    * - function
-     - 34.6 s
-     - 31.2 s
+     - 31.0 s (34.6 s)
+     - 36.9 s (31.2 s)
      - 5
 
 The compression bench is the longest. Its levels run 7 ns each so that the
-bias settles under the tone (section 1.10), and the re-planned gain stage
-holds 24 more HBTs. With the drawn bias generator extracted (888 MOS
-fingers) one compression run at tt had done 3 of its 6 levels after
-10 minutes, which is one reason the chain takes that block's schematic
-(section 8.3). A whole ``signoff run signoff/rodex.toml`` with 16 mismatch samples on
-sparam, stability and noise is limited by the five compression runs, which
-run side by side on eight cores.
+bias settles under the tone (section 1.10). On this shared machine the same
+run varies by up to 16 % between repeats, and the 339 s of the earlier run
+at tt was not repeated. Magic's extraction of the bias generator holds 888
+MOS fingers, and with it one compression run at tt took 1046 s, so the
+chain reads the extraction with each device's parallel fingers merged into
+one (26 devices, section 9.3). A whole ``signoff run signoff/rodex.toml``
+with 16 mismatch samples on sparam, stability and noise is limited by the
+five compression runs, which run side by side on eight cores.
 
 4 Corner crossings
 ==================
