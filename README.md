@@ -20,7 +20,7 @@ rfin ─ input balun ─┬─ bases ─────┐
  50 Ω   P : G, S    └─ emitters ──┴─ input pair ─ interstage A ─ gain stage ─ interstage B ─ output stage ─ output balun ─ outp/outn
                        (crossed)     (CE, neutralised)           (cascode)                  (cascode)                     100 Ω diff
                                      [extracted]                 [schematic]                [schematic]
-iref, pd ─ bias generator [schematic] ─ base lines, cascode bases, stage-1 feed gate
+iref, pd ─ bias generator [extracted] ─ base lines, cascode bases, stage-1 feed gate
 ```
 
 The brackets give the netlist that the sign-off simulates for each drawn
@@ -35,7 +35,7 @@ The blocks and their files are listed below.
 | rodex_input | circuit/input.sp | gm-boosted CE pair, neutralisation, switched stage-1 feed | drawn, extracted |
 | rodex_gain | circuit/gain.sp | degenerated cascode gain stage, collector damping, midpoint bleeders, decoupling | drawn, schematic |
 | rodex_output | circuit/output.sp | degenerated cascode output stage, collector tuning, midpoint bleeders, decoupling | drawn, schematic |
-| rodex_bias | circuit/bias.sp | reference, mirrors, cascode dividers, power-down control | drawn, schematic |
+| rodex_bias | circuit/bias.sp | reference, mirrors, cascode dividers, power-down control | drawn, extracted with parallel fingers merged (make bias-named) |
 
 ## 2 Ports
 
