@@ -462,14 +462,19 @@ run side by side on eight cores.
 
 ``make crossings`` runs every bench once at the three crossings that the
 five sign-off corners leave out (``benches/crossings.toml``, outside CI).
-The figures below are from that run after the gain re-plan of section 2,
-with rodex_input extracted and the other blocks on their schematics. The
-compression and wakeup benches at ff_hot_low and ss_hot_fast_passives were
-run again with ``signoff sim benches/crossings.toml compression wakeup
---corner ff_hot_low,ss_hot_fast_passives --samples 0``, because ``make
-crossings`` keeps only the last corner's run folder. Every row is met there
-except S21 at ff_cold_slow_passives, which is listed in ``signoff/pending``,
-and the input stage's K above 60 GHz (section 2.3).
+The figures below come from that run on 2026-12-23, after the rsil emitter
+resistors of the input pair (section 2.3) and the bias retrim, with
+rodex_input and rodex_bias from their extracted layouts (rodex_bias from
+``make bias-named``) and rodex_gain and rodex_output from their schematics.
+``make crossings`` keeps only the last corner's run folder, so the benches
+at ss_hot_fast_passives, the compression, wakeup and function benches at
+ff_hot_low, and the sparam, stability and noise benches at
+ff_cold_slow_passives were run again with ``signoff sim
+benches/crossings.toml BENCH --corner NAME --samples 0 --out
+build/signoff/NAME_BENCH``. Every figure of the reruns equals that of
+``make crossings`` where its log prints both.
+
+The crossings give the following figures.
 
 .. list-table::
    :header-rows: 1
@@ -479,58 +484,82 @@ and the input stage's K above 60 GHz (section 2.3).
      - ss_hot_fast_passives (ss, wcs HBT, bcs R and C, 1.4 V, 125 C)
      - ff_cold_slow_passives (ff, bcs HBT, wcs R and C, 1.6 V, -40 C)
    * - S21 least, 22 to 26 GHz
-     - 16.2 dB
-     - 17.2 dB
-     - 13.9 dB (under the 14 dB limit)
+     - 15.97 dB
+     - 17.59 dB
+     - 14.28 dB
    * - S11 greatest, 22 to 26 GHz
-     - -11.2 dB
-     - -9.7 dB
-     - -10.0 dB
+     - -10.67 dB
+     - -10.21 dB
+     - -10.03 dB
    * - NF at 24 GHz
-     - 5.42 dB
-     - 5.27 dB
-     - 4.29 dB
+     - 5.59 dB
+     - 5.31 dB
+     - 4.15 dB
    * - K chain, differential, 1 to 60 GHz and 60 to 150 GHz
-     - 1632, 1314
-     - 2359, 1319
-     - 110, 1334
+     - 1253, 1875
+     - 1816, 1897
+     - -567 (under the limit of 1), 1778
    * - K least over stages, differential and common mode, 1 to 60 GHz
-     - 1.84, 1.29
-     - 2.41, 1.17
-     - 1.47, 1.70
+     - 1.81, 1.24
+     - 2.32, 1.08
+     - 1.39, 1.49
    * - K least over stages, differential, 60 to 150 GHz
-     - 0.37
-     - 0.97
-     - 0.18
+     - 1.16
+     - 1.35
+     - 1.08
    * - Input P1dB
-     - -16.8 dBm
-     - -20.3 dBm
-     - -19.3 dBm
+     - -16.76 dBm
+     - -20.23 dBm
+     - -19.53 dBm
    * - VCE with the swing at -22 dBm
-     - 1.04 V
-     - 1.07 V
-     - 1.36 V
+     - 1.03 V
+     - 1.10 V
+     - 1.35 V
    * - VCE through power-down and both edges
      - 1.28 V
      - 1.27 V
-     - 1.32 V
+     - 1.30 V
    * - Stage current error 100 ns after enable
-     - 0.007 %
-     - 0.03 %
-     - 0.01 %
+     - 0.006 %
+     - 0.035 %
+     - 0.020 %
    * - Power-down current
      - 0.20 uA
      - 0.10 uA
      - 0.23 uA
    * - 24 GHz gain after enable
      - 20.0 dB
-     - 20.4 dB
-     - 17.0 dB
+     - 21.2 dB
+     - 17.5 dB
 
-At ff_cold_slow_passives the wcs capacitors move every tank down and the
-passband edge at 22 GHz falls 0.1 dB under the limit. The first cut's
-crossing run had 21.8 dB there, with the passband centred higher and 6 dB
-more gain.
+Every determinant, of the chain and of the stages in both modes, is at most
+0.87. Every row held at all five sign-off corners is also met at the three
+crossings, except the chain's differential K at ff_cold_slow_passives.
+
+S21 at ff_cold_slow_passives was 13.9 dB in the crossing run before the
+rsil change, because the wcs capacitors move every tank down and the 22 GHz
+edge fell under the limit. With the windings unchanged the edge now meets
+the limit by 0.28 dB. The rsil's lower value when cold raises the cold gain
+(section 2.3), but no run separates its share from that of the bias retrim.
+Interstage A at 300 pH had lifted S21 there to 15.9 dB in the earlier run,
+but it took S11 at ss_hot to -6.7 dB and raised the gain ahead of the gain
+stage, which the input P1dB at ss_cold cannot take. No winding is changed
+now.
+
+The chain's differential K at ff_cold_slow_passives is -567 at 30.75 GHz,
+where the input reflection at rfin (50 ohm) is 1.13. It is 1.14 at
+30.5 GHz. The crossing run before the rsil change gave a least K of 110 at
+this crossing.
+The frequency is that of the input resonance of section 1.1, which went
+negative at ff_cold before the emitter resistors were added. At ff_cold the
+same bench (``signoff sim signoff/rodex.toml sparam --corner ff_cold
+--samples 0``) gives a least K of 908, at 30.5 GHz, with an input
+reflection of 0.85 there. Two exploration runs of the sparam bench at ff,
+1.6 V, -40 C and bcs HBTs, from a scratch copy of ``benches/crossings.toml``
+with the passives split, gave a K of -93 with wcs resistors and bcs
+capacitors (input reflection 1.02 at 30.5 GHz) and 662 with bcs resistors
+and wcs capacitors (0.89). The wcs resistors alone therefore take the
+reflection over 1. No fix has been tried yet.
 
 5 Long mismatch run
 ===================
