@@ -30,13 +30,15 @@ XQn6 col_n base_n en gnd npn13G2 Nx=4
 * Cross-coupled caps cancel the pair's base-collector capacitance. Without
 * them the inductive collector load gives a negative input resistance near
 * 33 GHz.
-* 91 ohm in series damps the over-compensation near 65 GHz that the wcs
+* 75 ohm in series damps the over-compensation near 65 GHz that the wcs
 * capacitors and the drawn collector wiring bring at ff_cold (chain |S11|
-* above 1 with 20 ohm) and the stage's reverse transmission near 130 GHz.
+* above 1 with 20 ohm). With 91 ohm the chain's input reflection rose to
+* 1.13 near 31 GHz with ff devices at -40 C and wcs resistors, a corner
+* crossing.
 XCnp col_p neut_p cap_cmim w={wneut} l={wneut}
-XRnp neut_p base_n gnd rppd w=2.2u l=0.5u
+XRnp neut_p base_n gnd rppd w=2.7u l=0.5u
 XCnn col_n neut_n cap_cmim w={wneut} l={wneut}
-XRnn neut_n base_p gnd rppd w=2.2u l=0.5u
+XRnn neut_n base_p gnd rppd w=2.7u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Collector load

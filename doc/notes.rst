@@ -123,6 +123,24 @@ the new bench gives an input P1dB of -16.16 dBm and a peak
 collector-emitter voltage of 1.75 V at tt, against -15.52 dBm and 1.81 V
 with the old window.
 
+1.11 Input reflection above 1 at a corner crossing
+--------------------------------------------------
+
+After the input pair took rsil emitter resistors (section 2.3), ``make
+crossings`` gave the chain's input reflection 1.13 near 31 GHz (K -567) at
+ff_cold_slow_passives, where the wcs resistors set the neutralisation
+damping at about 100 ohm. In a copy of that crossing's sparam run, the
+damping about 18 % lower gave K 99, the collector load 18 % lower gave -245, and
+the rsil emitter resistors 15 % lower gave -626 (their value at 27 C was
+kept, since the pair current rests on it). The damping in series with each
+neutralisation capacitor is now 75 ohm (rppd 2.7 um by 0.5 um, drawn and
+extracted). The crossing's least K is 74.5, and at the five corners the
+input stage's differential K above 60 GHz rose from 1.09 to 1.11 at
+ff_cold, S11 is -10.58 dB at ff_cold and NF 5.71 dB at ff_hot (``signoff
+sim signoff/rodex.toml sparam noise stability --corner ff_cold,ff_hot,ss_hot
+--samples 0``), and the input P1dB is -21.91 dBm at ss_cold (compression
+bench, ss_cold, tt and ff_cold).
+
 2 Gain re-plan
 ==============
 
@@ -401,7 +419,9 @@ extraction of attempt 4, deleting ep and en to gnd raised K to 1.25 and
 deleting ep to en to 1.22. On that of attempt 5, moving the emitter buses
 0.4 um further from the axis gave 1.10, and an ideal 200 ohm and 10 fF in
 series across the bases gave 1.31, at the cost of a shunt across the input
-at 24 GHz. Neither was adopted. The coupled-inductor
+at 24 GHz. Neither was adopted. The neutralisation damping was later
+lowered from 91 to 75 ohm for a corner crossing (section 1.11), which left
+this K at 1.11 at ff_cold. The coupled-inductor
 windings have no interwinding capacitance and a Q that rises above 24 GHz, so
 figures above about 50 GHz are only as good as that model.
 
@@ -537,7 +557,8 @@ The crossings give the following figures.
 
 Every determinant, of the chain and of the stages in both modes, is at most
 0.87. Every row held at all five sign-off corners is also met at the three
-crossings, except the chain's differential K at ff_cold_slow_passives.
+crossings, except the chain's differential K at ff_cold_slow_passives in
+this run, which section 1.11 mends.
 
 S21 at ff_cold_slow_passives was 13.9 dB in the crossing run before the
 rsil change, because the wcs capacitors move every tank down and the 22 GHz
@@ -549,20 +570,47 @@ but it took S11 at ss_hot to -6.7 dB and raised the gain ahead of the gain
 stage, which the input P1dB at ss_cold cannot take. No winding is changed
 now.
 
-The chain's differential K at ff_cold_slow_passives is -567 at 30.75 GHz,
-where the input reflection at rfin (50 ohm) is 1.13. It is 1.14 at
-30.5 GHz. The crossing run before the rsil change gave a least K of 110 at
-this crossing.
-The frequency is that of the input resonance of section 1.1, which went
-negative at ff_cold before the emitter resistors were added. At ff_cold the
-same bench (``signoff sim signoff/rodex.toml sparam --corner ff_cold
---samples 0``) gives a least K of 908, at 30.5 GHz, with an input
-reflection of 0.85 there. Two exploration runs of the sparam bench at ff,
-1.6 V, -40 C and bcs HBTs, from a scratch copy of ``benches/crossings.toml``
-with the passives split, gave a K of -93 with wcs resistors and bcs
-capacitors (input reflection 1.02 at 30.5 GHz) and 662 with bcs resistors
-and wcs capacitors (0.89). The wcs resistors alone therefore take the
-reflection over 1. No fix has been tried yet.
+The chain's differential K at ff_cold_slow_passives was -567 at 30.75 GHz
+in that run, where the input reflection at rfin (50 ohm) was 1.13. The
+crossing run before the rsil change gave a least K of 110 there. The
+frequency is that of the input resonance of section 1.1. Two exploration
+runs of the sparam bench at ff, 1.6 V, -40 C and bcs HBTs, from a scratch
+copy of ``benches/crossings.toml`` with the passives split, gave a K of -93
+with wcs resistors and bcs capacitors (input reflection 1.02 at 30.5 GHz)
+and 662 with bcs resistors and wcs capacitors (0.89), so the wcs resistors
+take the reflection over 1. The fix is given in section 1.11. With it the
+crossing's least K is 74.5 (``signoff sim benches/crossings.toml sparam
+stability --corner ff_hot_low,ss_hot_fast_passives,ff_cold_slow_passives
+--samples 0``), and the other figures of that run are given in the
+following table. The rest of the table above was not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 75 ohm neutralisation damping
+     - ff_hot_low
+     - ss_hot_fast_passives
+     - ff_cold_slow_passives
+   * - S21 least, 22 to 26 GHz
+     - 15.98 dB
+     - 17.59 dB
+     - 14.28 dB
+   * - S11 greatest, 22 to 26 GHz
+     - -10.77 dB
+     - -10.40 dB
+     - -10.09 dB
+   * - K chain, differential, 1 to 60 GHz
+     - 1563
+     - 1960
+     - 74.5
+   * - K least over stages, differential and common mode, 1 to 60 GHz
+     - 1.90, 1.23
+     - 2.39, 1.08
+     - 1.45, 1.49
+   * - K least over stages, differential, 60 to 150 GHz
+     - 1.19
+     - 1.41
+     - 1.10
 
 5 Long mismatch run
 ===================

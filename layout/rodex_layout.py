@@ -339,7 +339,7 @@ def pair_half(half):
     half.via(4, 6, spine[0] - 0.4, 5.6, spine[1] + 0.4, 7.24)
 
 
-NEUT_W = 2.2             # rppd of the neutralisation damping, 91 ohm
+NEUT_W = 2.7             # rppd of the neutralisation damping, 75 ohm
 NEUT_C = 4.26            # neutralisation cap_cmim side
 
 
