@@ -50,7 +50,7 @@ the fix and the bench, row or test that covers it in this project.
      - high
      - The stability bench takes each stage in both modes from DC-blocked
        ports on its base and collector pairs, windings and neighbours
-       attached. The measurement refuses a two-port whose |S12 x S21| is
+       attached. The measurement refuses a two-port whose ``|S12 x S21|`` is
        below -100 dB.
      - Rows ``k_common``, ``delta_common`` and ``k_common_mismatch``.
        ``tests/test_measure_sparam.py`` refuses an ideal symmetric balun.
@@ -191,12 +191,12 @@ from those runs, and section 2 of ``doc/notes.rst`` gives the re-plan.
      - The sparam bench prints ``peak_ghz``, ``s21_48g_db`` and
        ``s21_72g_db``. The peak frequency is not a row.
    * - 14
-     - The chain's |S11| reached 1.01 at 68 GHz at ff_cold (K -264), just
+     - The chain's ``|S11|`` reached 1.01 at 68 GHz at ff_cold (K -264), just
        above the 60 GHz edge of every K sweep.
      - high
      - The neutralisation capacitors are damped by 91 ohm in series, sized
        for the mode, and the sparam and stability benches sweep 1 to
-       150 GHz. The chain's |S11| above 60 GHz is now at most 0.92 and its
+       150 GHz. The chain's ``|S11|`` above 60 GHz is now at most 0.92 and its
        K above 60 GHz at least 1300.
      - Project rows ``k_differential_hf``, ``delta_differential_hf`` and the
        stage rows in both modes from 60 to 150 GHz, at every corner and in
@@ -213,14 +213,14 @@ from those runs, and section 2 of ``doc/notes.rst`` gives the re-plan.
        records). The bench prints ``settle_db`` at each level.
    * - 16
      - The K measurement refused a chain that transmits forward but whose
-       |S12 x S21| is under -100 dB everywhere.
+       ``|S12 x S21|`` is under -100 dB everywhere.
      - medium
      - Only a two-port with no forward transmission is refused. Where a
        transmitting two-port falls under the floor, the product is held at
        the floor, which only understates K.
      - ``tests/test_measure_sparam.py`` and ``tests/test_measure_tone.py``:
        a unilateral amplifier with passive reflections passes with a finite
-       K, the same with |S22| above 1 gives K under 1, the ideal balun's
+       K, the same with ``|S22|`` above 1 gives K under 1, the ideal balun's
        common mode is refused.
    * - 17
      - The output imbalance of 4e-6 dB is set by the balun's grounded centre

@@ -45,9 +45,9 @@ ff_cold. 4.0 um is the value used.
 1.4 Cascode stages refused by the K measurement
 -----------------------------------------------
 
-A cascode's reverse isolation puts |S12 x S21| of its two-port below
+A cascode's reverse isolation puts ``|S12 x S21|`` of its two-port below
 -100 dB up to 31 GHz in common mode, so the measurement refused every
-cascode stage. At a point under the floor |S12 x S21| is now taken at the
+cascode stage. At a point under the floor ``|S12 x S21|`` is now taken at the
 floor, which keeps K finite and leaves its sign to the two reflections, as
 for any unilateral two-port, and overstates no margin. A two-port with no
 point above the floor is still refused (the ideal balun case). The first
@@ -193,7 +193,7 @@ and attempt 5 is the circuit now in place.
      - ``signoff sim`` on the schematic at the five corners, no mismatch: VCE 1.07 to
        1.38 V, input P1dB -17.0 to -14.6 dBm, NF 3.79 dB at tt and 5.24 dB
        at ss_hot, stage K at least 1.42 in both modes, 29.2 mW. The chain's
-       |S12 x S21| stays below -100 dB from 1 to 60 GHz (at most -107.8 dB),
+       ``|S12 x S21|`` stays below -100 dB from 1 to 60 GHz (at most -107.8 dB),
        so the sparam measurement refuses the chain and the s21, s11,
        k_differential and delta_differential rows give no figure.
    * - 5
@@ -212,7 +212,7 @@ and attempt 5 is the circuit now in place.
        P1dB -21.87 dBm at ss_cold, -20.2 dBm at ff_cold, -18.8 dBm at tt.
 
 Attempt 4 met the row on the schematic but was refused by the K measurement
-of that time, which refused every two-port whose |S12 x S21| stayed under
+of that time, which refused every two-port whose ``|S12 x S21|`` stayed under
 -100 dB. The measurement now refuses only a two-port with no forward
 transmission. Attempt 5 follows the plan's gain rule: the output balun loads
 the collectors for the swing, the output stage has voltage gain, and the
@@ -249,15 +249,15 @@ differential K of -264 at 68.5 GHz at ff_cold on the schematic, and with
 the drawn input pair -724. The chain's input reflection exceeded 1 from
 64.5 to 72.5 GHz. The 20 ohm in series with each neutralisation capacitor
 was about 0.2 of the capacitor's reactance there. With 91 ohm the chain's
-|S11| above 60 GHz is at most 0.92 and its K at least 1300 at every corner
+``|S11|`` above 60 GHz is at most 0.92 and its K at least 1300 at every corner
 (``signoff sim signoff/rodex.toml sparam``, rodex_input extracted).
 
 2.3 Input stage stability above 60 GHz (k_stage_differential_hf)
 ----------------------------------------------------------------
 
 The stability bench gave the drawn input pair a differential K under 1 near
-130 GHz at four corners, with both reflections under 1 there (|S11| 0.92,
-|S22| 0.72 at ff_cold), so the stage was conditionally stable at that
+130 GHz at four corners, with both reflections under 1 there (``|S11|`` 0.92,
+``|S22|`` 0.72 at ff_cold), so the stage was conditionally stable at that
 frequency. On the schematic the same stage gave 2.2 at tt and 1.42 at
 ff_cold. Three values of the neutralisation damping were tried first on the
 extraction (``signoff sim signoff/rodex.toml stability --corner tt,ff_cold
@@ -349,7 +349,7 @@ given in the following table.
 
 With attempt 4 the least stage K from 60 to 150 GHz is 1.18 at tt, 1.33 at
 ss_hot, 1.22 at ss_cold, 1.09 at ff_cold and 1.15 at ff_hot, and the
-greatest |det S| is 0.70 (ff_cold), from ``signoff sim signoff/rodex.toml
+greatest ``|det S|`` is 0.70 (ff_cold), from ``signoff sim signoff/rodex.toml
 stability --corner CORNER --samples 0`` on the extraction. With 16 mismatch
 samples (``--samples 16``) K lies from 1.175 to 1.192 at tt and from 1.086
 to 1.094 at ff_cold. The least K now sits at 150 GHz at every corner, as on
