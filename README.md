@@ -53,51 +53,57 @@ Every supply pin takes the same rail.
 
 ## 3 Results
 
-Every figure below comes from `signoff sim signoff/rodex.toml` with all
-benches at the five corners and 16 fixed-seed mismatch samples at tt, with
-rodex_input simulated from its extracted layout and rodex_gain, rodex_output
-and rodex_bias from their schematics. All four blocks are drawn and pass DRC,
-LVS and their own row alone, but the chain takes the three later blocks from
-their schematics (section 8.3 of `doc/notes.rst` gives the reason), so the
-column "From" says which netlists each figure used. "Worst" is the worst
-corner or sample. The model row has no figure yet.
+Every figure below comes from one run on 2026-12-23, `signoff sim
+signoff/rodex.toml sparam noise stability compression wakeup function
+--samples 16` (the five corners and 16 fixed-seed mismatch samples at tt),
+with rodex_input and rodex_bias simulated from their extracted layouts and
+rodex_gain and rodex_output from their schematics. All four blocks are drawn
+and pass DRC, LVS and their own row alone, but the chain takes the two
+cascode stages from their schematics, because with them extracted the input
+P1dB misses its row at ss_cold (sections 8.3 and 8.4 of `doc/notes.rst`).
+"Worst" is the worst corner or sample. The column "All schematic" gives the
+worst figure of the same benches at the five corners with `--schematic`,
+where the drawn blocks lose the capacitance of their wiring. The model row
+has no figure yet.
 
-| Row | Limit | tt | Worst | From | Status |
+| Row | Limit | tt | Worst | All schematic | Status |
 |---|---|---|---|---|---|
-| S21, 22 to 26 GHz (least) | at least 14 dB | 15.6 dB | 15.2 dB (ff_cold) | input extracted | met |
-| Noise figure at 24 GHz | at most 6 dB | 4.69 dB | 5.62 dB (ff_hot) | input extracted | met |
-| S11, 22 to 26 GHz (greatest) | at most -8 dB | -11.5 dB | -10.5 dB (ff_cold) | input extracted | met |
-| Input P1dB at 24 GHz | at least -22 dBm | -18.5 dBm | -21.6 dBm (ss_cold) | input extracted | met |
-| Stage current error 100 ns after enable | at most 2 % | 0.023 % | 0.051 % (ss_cold) | input extracted | met |
-| Power-down current, reference excluded | at most 2 uA | 0.13 uA | 0.26 uA (ff_hot) | input extracted | met |
-| Active power | at most 32 mW | 29.6 mW | (tt only) | input extracted | met |
-| HBT VCE with the swing at -22 dBm | at most 1.5 V | 1.19 V | 1.40 V (ff_cold) | input extracted | met |
-| HBT VCE through power-down and both edges | at most 1.5 V | 1.21 V | 1.47 V (ff_hot) | input extracted | met |
-| K, differential, whole chain, 1 to 60 GHz | above 1 | 1646 | 1455 (ff_cold) | input extracted | met |
-| Determinant, differential, whole chain | at most 1 | 0.753 | 0.782 (ff_cold) | input extracted | met |
-| K, common mode, least over stages | above 1 | 1.45 | 1.33 (mismatch) | input extracted | met |
-| Determinant, common mode, over stages | at most 1 | 0.858 | 0.859 (ss_cold) | input extracted | met |
-| 24 GHz gain after enable, transient | at least 14 dB | 19.1 dB | 18.6 dB (ss_cold) | input extracted | met |
-| S21 under mismatch | at least 14 dB | | 15.1 dB | input extracted | met |
-| S11 under mismatch | at most -8 dB | | -10.8 dB | input extracted | met |
-| NF under mismatch | at most 6 dB | | 5.00 dB | input extracted | met |
-| Project: K and determinant over stages, differential, 1 to 60 GHz | above 1, at most 1 | 1.90, 0.863 | 1.64 (ff_cold), 0.863 | input extracted | met |
-| Project: chain K, 60 to 150 GHz | above 1 | 1323 | 1307 (mismatch) | input extracted | met |
-| Project: stage K, differential, 60 to 150 GHz | above 1 | 0.53 | 0.15 (ff_cold) | input extracted | missed, pending |
-| Project: stage K, common mode, 60 to 150 GHz | above 1 | 1.37 | 1.34 (mismatch) | input extracted | met |
+| S21, 22 to 26 GHz (least) | at least 14 dB | 16.0 dB | 15.6 dB (ff_hot) | 13.7 dB (ss_hot) | met |
+| Noise figure at 24 GHz | at most 6 dB | 4.59 dB | 5.71 dB (ff_hot) | 6.90 dB (ff_hot) | met |
+| S11, 22 to 26 GHz (greatest) | at most -8 dB | -11.4 dB | -10.6 dB (ff_cold) | -9.6 dB (ff_hot) | met |
+| Input P1dB at 24 GHz | at least -22 dBm | -18.8 dBm | -21.9 dBm (ss_cold) | -19.2 dBm (ss_cold) | met |
+| Stage current error 100 ns after enable | at most 2 % | 0.001 % | 0.052 % (ss_hot) | 0.27 % (ss_hot) | met |
+| Power-down current, reference excluded | at most 2 uA | 0.13 uA | 0.26 uA (ff_hot) | 0.26 uA (ff_hot) | met |
+| Active power | at most 32 mW | 30.5 mW | (tt only) | | met |
+| HBT VCE with the swing at -22 dBm | at most 1.5 V | 1.18 V | 1.40 V (ff_cold) | 1.38 V (ff_cold) | met |
+| HBT VCE through power-down and both edges | at most 1.5 V | 1.21 V | 1.46 V (ff_hot) | 1.47 V (ff_hot) | met |
+| K, differential, whole chain, 1 to 60 GHz | above 1 | 1659 | 1281 (mismatch) | 881 (ff_cold) | met |
+| Determinant, differential, whole chain | at most 1 | 0.744 | 0.761 (ff_cold) | 0.744 (ss_hot) | met |
+| K, common mode, least over stages | above 1 | 1.31 | 1.22 (mismatch) | 1.35 (ss_hot) | met |
+| Determinant, common mode, over stages | at most 1 | 0.858 | 0.858 (ss_cold) | 0.859 (ss_cold) | met |
+| 24 GHz gain after enable, transient | at least 14 dB | 19.6 dB | 19.3 dB (ss_hot) | 16.0 dB (ss_hot) | met |
+| S21 under mismatch | at least 14 dB | | 15.4 dB | | met |
+| S11 under mismatch | at most -8 dB | | -10.7 dB | | met |
+| NF under mismatch | at most 6 dB | | 4.93 dB | | met |
+| Project: K and determinant over stages, differential, 1 to 60 GHz | above 1, at most 1 | 1.92, 0.863 | 1.65 (ff_cold), 0.863 | 1.72, 0.863 | met |
+| Project: chain K, 60 to 150 GHz | above 1 | 1816 | 1775 (ff_cold) | 1454 (ff_cold) | met |
+| Project: stage K, differential, 60 to 150 GHz | above 1 | 1.22 | 1.11 (ff_cold) | 1.71 (ff_cold) | met |
+| Project: stage K, common mode, 60 to 150 GHz | above 1 | 1.63 | 1.58 (ff_cold) | 1.63 (ff_cold) | met |
 | Model against circuit, S21 at 24 GHz | at most 1 dB | | | | not built, pending |
-| Stretch: NF at typical | at most 4.5 dB | 4.69 dB | | input extracted | missed (gates nothing) |
-| Stretch: output imbalance under mismatch | at most 0.5 dB | | 1.2e-5 dB | input extracted | met, see note |
+| Stretch: NF at typical | at most 4.5 dB | 4.59 dB | | 5.66 dB | missed (gates nothing) |
+| Stretch: output imbalance under mismatch | at most 0.5 dB | | 1.2e-5 dB | | met, see note |
 
 The sparam bench also prints figures that are not rows. At tt the gain peaks
-at 28 GHz, S21 is -5.4 dB at 48 GHz and -26.7 dB at 72 GHz, and the imbalance
-at the output-stage collectors under mismatch reaches 0.57 dB in 300
-samples. The compression bench gives the output's third harmonic at
--40 dBm as 86 to 98 dB under the fundamental, and the supply current at
--22 dBm within 6% of its quiescent value.
+at 28.25 GHz (27.75 to 29 GHz over the samples), S21 is -5.1 dB at 48 GHz
+and -23.7 dB at 72 GHz, and the imbalance at the output-stage collectors
+reaches 0.33 dB over the 16 samples. The compression bench gives the
+output's third harmonic at -40 dBm as 85 to 97 dB under the fundamental, and
+the supply current at -22 dBm at most 6.1 % over its quiescent value (ss_cold). The corner
+crossings are in section 4 of `doc/notes.rst`.
 
 The curves below are written by `make plots` (tools/plot_curves.py) from the
-tt runs of the sparam and noise benches on the schematic.
+tt runs of the sparam and noise benches, with the input pair and the bias
+generator extracted and the cascode stages on their schematics.
 
 ![S21, S11 and noise figure at tt](doc/curves.png)
 
