@@ -185,19 +185,21 @@ from those runs, and section 2 of ``doc/notes.rst`` gives the re-plan.
      - medium
      - Interstage A and the input balun were re-centred on the extracted
        input pair, and the output tank sits at 24 GHz. The gain peak is now
-       at 26.3 GHz (ss_hot) to 29.8 GHz (ff_cold), not yet at 24 GHz, with
-       S21 at 48 GHz between -11.7 and -0.9 dB and at 72 GHz at most
-       -24 dB, more than 15 dB under the least S21 in band.
+       at 26.5 GHz (ss_hot) to 29.75 GHz (ff_cold), not yet at 24 GHz, with
+       S21 at 48 GHz between -10.9 and 0.1 dB and at 72 GHz at most
+       -18.9 dB, more than 15 dB under the least S21 in band (``signoff
+       sim signoff/rodex.toml sparam``, five corners, input pair and bias
+       extracted).
      - The sparam bench prints ``peak_ghz``, ``s21_48g_db`` and
        ``s21_72g_db``. The peak frequency is not a row.
    * - 14
      - The chain's ``|S11|`` reached 1.01 at 68 GHz at ff_cold (K -264), just
        above the 60 GHz edge of every K sweep.
      - high
-     - The neutralisation capacitors are damped by 91 ohm in series, sized
-       for the mode, and the sparam and stability benches sweep 1 to
-       150 GHz. The chain's ``|S11|`` above 60 GHz is now at most 0.92 and its
-       K above 60 GHz at least 1300.
+     - The neutralisation capacitors are damped in series, now by 75 ohm
+       (section 1.11 of doc/notes.rst), and the sparam and stability benches
+       sweep 1 to 150 GHz. The chain's ``|S11|`` above 60 GHz is now at most
+       0.91 and its K above 60 GHz at least 1775 (same run as row 13).
      - Project rows ``k_differential_hf``, ``delta_differential_hf`` and the
        stage rows in both modes from 60 to 150 GHz, at every corner and in
        16 samples.
