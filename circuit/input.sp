@@ -55,7 +55,7 @@ XRload col_p col_n gnd rppd w=2u l=10u
 * rsil rather than rppd, because an rppd of this value is 110 um wide and its
 * capacitance on the emitter nodes made the stage unstable near 130 GHz. The
 * rsil value follows temperature (2.3 ohm at 125 C) and the mirror's rppd
-* does not, so the pair runs 4.8% under the mirror at ff_hot. A wider rsil
+* does not, so the pair runs 3.9% under the mirror at ff_hot. A wider rsil
 * centres the current but raises the cold gain, and 8 um took the chain's
 * input P1dB at ss_cold under its limit.
 XRemp ep emit_p gnd rsil w=7u l=0.5u

@@ -362,7 +362,10 @@ is above 1700 at tt, ss_hot and ff_cold.
 The rsil value follows temperature (tc1 3100 ppm/K against 170 ppm/K for
 rppd), while the stage-1 mirror reference keeps rppd emitter resistors. The
 pair current therefore runs high when cold and low when hot (section 7),
-4.8 % under the mirror at ff_hot with 7 um. Attempt 5 centred the current
+4.8 % under the mirror at ff_hot with 7 um on the stage-alone bench of
+that time, and 3.9 % once that bench's reference also carried the other
+stages' base currents (``benches/units1.inc`` to ``units3.inc``, ``signoff
+run signoff/rodex_input.toml --only spec``). Attempt 5 centred the current
 (3.0 % at worst), but the rsil's lower resistance and the higher pair
 current when cold raise the cold gain, and its input P1dB at ss_cold missed
 the limit.
