@@ -5,7 +5,7 @@
 
 .include ../circuit/transformers.sp
 
-Xdut base_p base_n tap col_p col_n casc pdh vcc2 0 rodex_gain
+Xdut base_p base_n tap2 col_p col_n casc pdh vcc2 0 rodex_gain
 
 * ------------------------------------------------------------------------------
 * Windings at DC
@@ -13,7 +13,7 @@ Xdut base_p base_n tap col_p col_n casc pdh vcc2 0 rodex_gain
 * Interstage A feeds the bases and interstage B the collectors, as in
 * circuit/rodex.sp, so the base line and the collector feed carry their own
 * winding resistance
-Xxa  pri_p pri_ct pri_n base_p tap base_n rodex_xfmr l1=270p l2=245p k=0.80
+Xxa  pri_p pri_ct pri_n base_p tap2 base_n rodex_xfmr l1=270p l2=245p k=0.80
 Rpri pri_ct 0 1k
 Xxb  col_p vcc2 col_n sec_p sec_ct sec_n rodex_xfmr l1=354p l2=400p k=0.80
 Rsec sec_ct 0 1k
@@ -23,13 +23,8 @@ Rsec sec_ct 0 1k
 * ------------------------------------------------------------------------------
 .include supplies.inc
 .include reference.inc
-XRb2 ref tap 0 rppd w=2u l=3.69u
 
 * the other two stages draw their base currents from the reference
-XRb1 refcol tap1 0 rppd w=2u l=4.49u
-XRb3 tap3ref tap3 0 rppd w=2u l=3.46u
-Vgate feed_gate 0 0
-Vcasc3 casc3 0 {vdd-0.025}
 .include units1.inc
 .include units3.inc
 

@@ -5,14 +5,14 @@
 
 .include ../circuit/transformers.sp
 
-Xdut base_p base_n emit_p emit_n col_p col_n tap fed vcc1 feed_gate 0 rodex_input
+Xdut base_p base_n emit_p emit_n col_p col_n tap1 fed vcc1 feed_gate 0 rodex_input
 
 * ------------------------------------------------------------------------------
 * Windings at DC
 * ------------------------------------------------------------------------------
 * The balun and interstage A as in circuit/rodex.sp, so the base line, the
 * emitter returns and the collector feed carry their own winding resistance
-Xbal rfin base_p tap base_n emit_n 0 emit_p 0 rodex_balun_in
+Xbal rfin base_p tap1 base_n emit_n 0 emit_p 0 rodex_balun_in
 + lp=414p lg=353p ls=135p
 Rs   rfin 0 50
 Xxa  col_p fed col_n sec_p sec_ct sec_n rodex_xfmr l1=270p l2=245p k=0.80
@@ -23,18 +23,10 @@ Rsec sec_ct 0 1k
 * ------------------------------------------------------------------------------
 .include supplies.inc
 .include reference.inc
-XRb1 refcol tap 0 rppd w=2u l=4.49u
 
 * the other two stages draw their base currents from the reference
-XRb2 ref tap2 0 rppd w=2u l=3.69u
-XRb3 tap3ref tap3 0 rppd w=2u l=3.46u
-Vcasc2 casc2 0 {vdd-0.025}
-Vcasc3 casc3 0 {vdd-0.025}
 .include units2.inc
 .include units3.inc
-
-* feed switch on, as after enable
-Vgate feed_gate 0 0
 
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 
 .include ../circuit/transformers.sp
 
-Xdut base_p base_n tap col_p col_n casc pdh vcc3 0 rodex_output
+Xdut base_p base_n tap3 col_p col_n casc pdh vcc3 0 rodex_output
 
 * ------------------------------------------------------------------------------
 * Windings at DC
@@ -13,7 +13,7 @@ Xdut base_p base_n tap col_p col_n casc pdh vcc3 0 rodex_output
 * Interstage B feeds the bases and the output balun the collectors, as in
 * circuit/rodex.sp, so the base line and the collector feed carry their own
 * winding resistance
-Xxb  pri_p pri_ct pri_n base_p tap base_n rodex_xfmr l1=354p l2=400p k=0.80
+Xxb  pri_p pri_ct pri_n base_p tap3 base_n rodex_xfmr l1=354p l2=400p k=0.80
 Rpri pri_ct 0 1k
 Xxo  col_p vcc3 col_n outp 0 outn rodex_xfmr l1=698p l2=333p k=0.80
 
@@ -22,13 +22,8 @@ Xxo  col_p vcc3 col_n outp 0 outn rodex_xfmr l1=698p l2=333p k=0.80
 * ------------------------------------------------------------------------------
 .include supplies.inc
 .include reference.inc
-XRb3 tap3ref tap 0 rppd w=2u l=3.46u
 
 * the other two stages draw their base currents from the reference
-XRb1 refcol tap1 0 rppd w=2u l=4.49u
-XRb2 ref tap2 0 rppd w=2u l=3.69u
-Vgate feed_gate 0 0
-Vcasc2 casc2 0 {vdd-0.025}
 .include units1.inc
 .include units2.inc
 

@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
 * reference.inc  bench copy of the mirror reference of circuit/bias.sp
 * ------------------------------------------------------------------------------
-* The enabled reference with its tap string: stage 2 takes its base line from
-* ref, stage 3 from tap3ref and stage 1 from refcol. Vsense reads Iref.
+* The enabled reference with its tap string and the three base lines: stage 2
+* takes its line from ref, stage 3 from tap3ref and stage 1 from refcol.
+* Vsense reads Iref.
 Vsense iref ref 0
 XQr1 refcol refbase emit1 0 npn13G2 Nx=1
 XQr2 refcol refbase emit2 0 npn13G2 Nx=1
@@ -31,3 +32,13 @@ XMe5 sw5 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u p
 XMe6 sw6 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe7 sw7 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe8 sw8 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
+
+* base lines, as in circuit/bias.sp
+XRb1 refcol  tap1 0 rppd w=2u l=4.49u
+XRb2 ref     tap2 0 rppd w=2u l=3.69u
+XRb3 tap3ref tap3 0 rppd w=2u l=3.46u
+
+* enabled controls for the stage units that load the other base lines
+Vgate  feed_gate 0 0
+Vcasc2 casc2     0 {vdd-0.025}
+Vcasc3 casc3     0 {vdd-0.025}
