@@ -945,6 +945,18 @@ given in the following table.
 At tt the gain stage drew 5.95 mA and the output stage 7.43 mA against
 1.00 mA of reference.
 
+After the bias retrim of section 9.1 the two rows read 7.6 % (gain) and
+6.9 % (output) at ss_hot, while the chain's own wake-up bench put every
+stage within 2 % of its share. The cause was the bench, not the circuit.
+The retrimmed XRbase makes up for the base current of all three stages, and
+each stage-alone bench loaded the reference copy with its own stage only.
+``benches/reference.inc`` now holds the reference with all three base
+lines, and each stage-alone bench loads the other two with the stage units
+that ``benches/bias_alone.sp`` uses (``benches/units1.inc`` to
+``units3.inc``). With that, ``signoff run CONFIG --only spec`` gives the
+worst errors as 3.88 % (input pair, ff_hot), 1.90 % (gain, ss_hot), 1.83 %
+(output, ff_cold) and 3.87 % (bias, ff_hot), all on the extracted layouts.
+
 8.2 Extracted capacitance
 -------------------------
 
