@@ -1,0 +1,339 @@
+# ----------------------------------------------------------------------------
+# model.py: block runs, model fit and model check at one corner
+# ----------------------------------------------------------------------------
+"""Builds the card of model/rodex.va from block runs and checks it.
+
+Runs as the signoff command bench 'model' in $SIGNOFF_DIR, with the cells
+of $SIGNOFF_NETLIST, and prints its figures as 'name = number'.
+"""
+
+import argparse
+import fnmatch
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, fit, network, tone, wrdata  # noqa: E402
+
+DECKS      = ROOT / "benches" / "model"
+SOURCE     = ROOT / "model" / "rodex.va"
+TOP        = ROOT / "circuit" / "rodex.sp"
+FREQUENCY  = 24e9
+BAND       = (22e9, 26e9)
+EDGE       = 20.1e-9
+LOAD       = 100.0
+
+# Levels of the cascode-stage tone runs, dBm available from 100 ohm. The
+# lowest is small-signal, the others bracket 1 dB at every corner.
+STAGE_LEVELS = (-30, -12, -9, -6, -3)
+
+# Stage units of Iref / 8: input pair, gain stage, output stage
+UNITS = {"input": 48, "gain": 48, "output": 60}
+SUPPLIES = {"input": "vcc1", "gain": "vcc2", "output": "vcc3"}
+
+
+class BenchError(Exception):
+    """A run or a fit that gives no trustworthy figure."""
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def chain_cards(patterns):
+    """Cards of rodex_chain in circuit/rodex.sp whose names match."""
+    cards, inside = [], False
+    for line in TOP.read_text().splitlines():
+        lowered = line.lower()
+        if lowered.startswith(".subckt rodex_chain"):
+            inside = True
+        elif inside and lowered.startswith(".ends"):
+            break
+        elif inside and line.startswith("+") and cards:
+            if cards[-1] is not None:
+                cards[-1].append(line)
+        elif inside and not line.startswith("*") and line.strip():
+            name = line.split()[0].lower()
+            keep = any(fnmatch.fnmatch(name, pattern.lower()) for pattern in patterns)
+            cards.append([line] if keep else None)
+    selected = [card for card in cards if card is not None]
+    for pattern in patterns:
+        if not any(fnmatch.fnmatch(card[0].split()[0].lower(), pattern.lower())
+                   for card in selected):
+            raise BenchError(f"{TOP}: no card of rodex_chain matches {pattern}")
+    return [line for card in selected for line in card]
+
+
+def write_deck(name, run, values):
+    lines = []
+    text = (DECKS / f"{name}.sp").read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
+    for line in text.splitlines():
+        if line.startswith("*@chain"):
+            lines += chain_cards(line.split()[1:])
+        else:
+            lines.append(line)
+    leftover = re.search(r"@[A-Z]+@", "\n".join(lines))
+    if leftover:
+        raise BenchError(f"{name}.sp: {leftover[0]} is not filled in")
+    path = run / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def ngspice(deck, run):
+    """Run one deck, return the figures that it echoes."""
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    log = run / f"{deck.stem}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, env=environment,
+                                stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if line.startswith("Error") or "simulation(s) aborted" in line
+              or "Simulation interrupted" in line]
+    if result.returncode != 0 or failed:
+        detail = failed[0] if failed else f"exit status {result.returncode}"
+        raise BenchError(f"{deck.name}: {detail} (log in {log})")
+
+    figures = {}
+    for match in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        figures[match[1]] = float(match[2])
+    return figures
+
+
+def figure(figures, name, deck):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise BenchError(f"{deck}: printed no {name}")
+    return figures[name]
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def two_port(path, references):
+    table = network.read_network(str(path), len(references))
+    block = table.copy()
+    block.z0 = np.array(references, dtype=complex)
+    return block
+
+
+def block_runs(run, values):
+    currents, records = {}, {}
+    for name in ("input", "gain", "output"):
+        printed = ngspice(write_deck(name, run, values), run)
+        currents[name] = figure(printed, "stage_ma", name) * 1e-3
+        table = wrdata.read(str(run / f"{name}_wake.txt"), "time")
+        records[name] = (table.scale, table.real(f"-i({SUPPLIES[name]})"))
+
+    input_block = two_port(run / "input_sp.txt", (50, 100))
+    gain_block = two_port(run / "gain_sp.txt", (100, 100))
+    output_block = fit.differential_port(two_port(run / "output_sp.txt", (100, 50, 50)),
+                                         (1, 2), 0)
+    blocks = fit.cascade([input_block, gain_block, output_block])
+
+    printed = ngspice(write_deck("bias", run, values), run)
+    bias = figure(printed, "bias_ma", "bias") * 1e-3
+    leak = figure(printed, "leak_ua", "bias") * 1e-6
+    return blocks, currents, records, bias, leak
+
+
+def stage_tones(run, values):
+    """Output power at 1 dB compression of the cascode stages, and the
+    extra supply current against the output EMF at that drive."""
+    ngspice(write_deck("tone", run, values), run)
+    levels = [tone.measure_level(str(run / f"tone{level}"), FREQUENCY, LOAD, LOAD,
+                                 source_column="v(src_p)-v(src_n)",
+                                 output_column="v(outp)-v(outn)", settling=True)
+              for level in STAGE_LEVELS]
+    unsettled = [level for level in levels if abs(level.settle_db) > tone.SETTLE_DB_MAX]
+    if unsettled:
+        raise BenchError(f"{unsettled[0].path}: output moved {unsettled[0].settle_db:.3g} dB "
+                         f"between the kept windows, not settled")
+
+    point, small = tone.input_p1db(levels)
+    output_dbm = point + small - fit.COMPRESSION_DB
+
+    def drawn(level):
+        return sum(level.supplies_ma[name] for name in ("vcc2", "vcc3")) * 1e-3
+
+    below = [level for level in levels if level.available_dbm <= point]
+    driven = max(below, key=lambda level: level.available_dbm)
+    extra = drawn(driven) - drawn(levels[0])
+    emf = 2 * math.sqrt(2 * LOAD * 1e-3 * 10 ** (driven.output_dbm / 10))
+    return output_dbm, fit.drive_coefficient(emf, extra)
+
+
+# ----------------------------------------------------------------------------
+# Model card
+# ----------------------------------------------------------------------------
+
+def model_card(path, values):
+    lines = [".model rodex_model rodex"]
+    for key, value in values.items():
+        lines.append(f"+ {key:<7} = {value:.10g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def card_values(blocks, currents, records, bias, leak, limiter):
+    frequency = blocks.f
+    inlet = fit.fit_input(frequency, blocks.s[:, 0, 0], 50.0, BAND)
+    sections = fit.fit_transfer(frequency, blocks.s[:, 1, 0])
+    if len(sections) > fit.SECTIONS:
+        raise BenchError(f"{len(sections)} sections fitted, the model has {fit.SECTIONS}")
+
+    total = sum(currents.values())
+    weighted = 0.0
+    for name, (time, values) in records.items():
+        tau, _ = fit.time_constant(time, values, EDGE)
+        weighted += tau * currents[name]
+
+    output_dbm, drive = limiter
+    card = {"rin": inlet.resistance,
+            "lin": 0.0 if math.isinf(inlet.inductance) else inlet.inductance,
+            "cin": inlet.capacitance, "z0": 50.0}
+    for index in range(fit.SECTIONS):
+        section = sections[index] if index < len(sections) else None
+        card[f"f{index + 1}"] = section.frequency if section else FREQUENCY
+        card[f"q{index + 1}"] = section.quality if section else 1.0
+        card[f"c{index + 1}"] = section.slope if section else 0.0
+        card[f"d{index + 1}"] = section.level if section else 0.0
+    card.update({"vsat": fit.limiter_voltage(output_dbm, LOAD), "rout": LOAD,
+                 "iq": total + bias, "kdrive": drive, "ileak": leak,
+                 "tau": weighted / total})
+    return card, inlet, sections
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+def compile_model(run):
+    target = run / "rodex.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise BenchError(f"openvaf failed on {SOURCE}: {result.stderr.strip()[-400:]}")
+    return target
+
+
+def spot(two_port_network, row, column, frequency=FREQUENCY):
+    level = 20 * np.log10(np.abs(two_port_network.s[:, row, column]))
+    return network.spot_decibel(two_port_network.f, level, frequency)
+
+
+def model_tones(run, levels):
+    result = []
+    for level in levels:
+        path = str(run / f"model_tone{level:g}")
+        measured = tone.measure_level(path, FREQUENCY, 50.0, LOAD)
+        record = tone.read_record(path, "v(src)", "v(outp)-v(outn)", ("i(vcc)",))
+        window = tone.windows(path, record.time, FREQUENCY)[-1]
+        _, drawn = tone.resample(record.time, record.supplies["i(vcc)"], FREQUENCY, window)
+        measured.supplies_ma["vcc"] = -1e3 * float(np.mean(drawn))
+        result.append(measured)
+    return result
+
+
+def model_levels(predicted):
+    """Tone levels for the model around its predicted input P1dB."""
+    steps = (-30, -6, -3, -1.5, 0, 1.5, 3)
+    return [round(predicted + step, 1) for step in steps]
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {' '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def reference_current(temperature):
+    # the PTAT reference of benches/supplies.inc
+    return 1e-3 * (temperature + 273.15) / 300.15
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep", metavar="CSV",
+                        help="also sweep the model from -40 dBm to 3 dB past compression")
+    args = parser.parse_args(argv)
+
+    settings = environment()
+    run = Path(settings["SIGNOFF_DIR"])
+    vdd = float(settings["SIGNOFF_VDD"])
+    temperature = float(settings["SIGNOFF_TEMP"])
+    values = {"ROOT": str(ROOT), "HEADER": settings["SIGNOFF_HEADER"],
+              "NETLIST": settings["SIGNOFF_NETLIST"], "VDD": f"{vdd:g}",
+              "LEVELS": " ".join(str(level) for level in STAGE_LEVELS)}
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit, run / ".spiceinit")
+
+    # blocks, limiter and card
+    blocks, currents, records, bias, leak = block_runs(run, values)
+    limiter = stage_tones(run, values)
+    card, inlet, sections = card_values(blocks, currents, records, bias, leak, limiter)
+    model_card(run / "model.card", card)
+    compile_model(run)
+
+    # model runs
+    printed = ngspice(write_deck("model_sp", run, values), run)
+    supply = figure(printed, "supply_ma", "model_sp")
+    model = network.differential_output(network.read_network(str(run / "model_sp.txt"), 3))
+    model_gain = spot(model, 1, 0)
+    predicted = limiter[0] - model_gain + fit.COMPRESSION_DB
+    levels = model_levels(predicted)
+    values["LEVELS"] = " ".join(f"{level:g}" for level in levels)
+    ngspice(write_deck("model_tran", run, values), run)
+    model_p1db, _ = tone.input_p1db(model_tones(run, levels))
+    wake = wrdata.read(str(run / "model_wake"), "time")
+    model_tau, _ = fit.time_constant(wake.scale, wake.real("-i(vcc)"), EDGE)
+
+    # whole chain, used by no fit
+    ngspice(write_deck("chain", run, values), run)
+    chain = network.differential_output(network.read_network(str(run / "chain_sp.txt"), 3))
+    circuit_gain = spot(chain, 1, 0)
+
+    reference = reference_current(temperature)
+    report = {
+        "agree_db": abs(model_gain - circuit_gain),
+        "model_gain_db": model_gain,
+        "circuit_gain_db": circuit_gain,
+        "blocks_gain_db": spot(blocks, 1, 0),
+        "model_s11_db": spot(model, 0, 0),
+        "circuit_s11_db": spot(chain, 0, 0),
+        "model_ip1db_dbm": model_p1db,
+        "stage_op1db_dbm": limiter[0],
+        "model_supply_ma": supply,
+        "model_wake_tau_ns": model_tau * 1e9,
+        "card_tau_ns": card["tau"] * 1e9,
+        "transfer_fit_error": fit.fit_error(sections, blocks.f, blocks.s[:, 1, 0]),
+    }
+    for name, current in currents.items():
+        report[f"current_ratio_{name}"] = current / (UNITS[name] * reference / 8)
+    for name, value in report.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,294 @@
+# ----------------------------------------------------------------------------
+# fit.py: parameters of the behavioural model from block runs
+# ----------------------------------------------------------------------------
+"""Fits for model/rodex.va.
+
+The transfer is a sum of second-order sections, each
+
+    H_k(s) = (c_k n + d_k) / (n^2 + n / q_k + 1),   n = s / (2 pi f_k),
+
+taken from a scikit-rf vector fit of S21 with its poles paired. The input
+is a parallel R, L and C fitted to S11 over the signal band.
+"""
+
+import math
+import warnings
+from dataclasses import dataclass
+
+import numpy as np
+import skrf
+from scipy.optimize import brentq
+
+from . import MeasureError
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+SECTIONS            = 6
+FIT_ERROR_MAX       = 1e-2
+INPUT_POINTS_MIN    = 3
+INDUCTIVE_SHARE_MIN = 1e-6
+SETTLED_SHARE       = 0.005
+COMPRESSION_DB      = 1.0
+
+
+# ----------------------------------------------------------------------------
+# Checks on records
+# ----------------------------------------------------------------------------
+
+def _checked(frequency, response, name):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise MeasureError(f"{name}: {frequency.shape} frequencies against {response.shape} values")
+    if len(frequency) < INPUT_POINTS_MIN:
+        raise MeasureError(f"{name}: {len(frequency)} points, at least {INPUT_POINTS_MIN} needed")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise MeasureError(f"{name}: holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{name}: frequencies must be positive and rising")
+    return frequency, response
+
+
+# ----------------------------------------------------------------------------
+# Block cascade
+# ----------------------------------------------------------------------------
+
+def differential_port(network, pair, single):
+    """Three-port with ports pair[0], pair[1] and single to the two-port
+    single to pair[0]-pair[1], the pair referred to 100 ohm."""
+    order = [pair[0], pair[1], single]
+    mixed = skrf.Network(frequency=network.frequency,
+                         s=network.s[:, order][:, :, order], z0=network.z0[:, order])
+    mixed.se2gmm(p=1)
+    keep = [2, 0]
+    return skrf.Network(frequency=mixed.frequency, s=mixed.s[:, keep][:, :, keep],
+                        z0=mixed.z0[:, keep])
+
+
+def cascade(blocks):
+    """Two-ports in signal order, each port's reference kept as given."""
+    if len(blocks) < 2:
+        raise MeasureError(f"{len(blocks)} blocks given, a cascade needs two or more")
+    result = blocks[0]
+    for block in blocks[1:]:
+        if not np.array_equal(result.f, block.f):
+            raise MeasureError(f"{block.name}: frequencies differ from the blocks before it")
+        if not np.allclose(result.z0[:, 1], block.z0[:, 0]):
+            raise MeasureError(f"{block.name}: its input reference differs from the output "
+                               f"reference of the block before it")
+        result = result ** block
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Input network
+# ----------------------------------------------------------------------------
+
+@dataclass
+class InputNetwork:
+    resistance: float
+    inductance: float
+    capacitance: float
+
+    def admittance(self, frequency):
+        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+        inverse = 0.0 if math.isinf(self.inductance) else 1 / self.inductance
+        return 1 / self.resistance + 1j * (omega * self.capacitance - inverse / omega)
+
+    def reflection(self, frequency, z0):
+        impedance = 1 / self.admittance(frequency)
+        return (impedance - z0) / (impedance + z0)
+
+
+def fit_input(frequency, s11, z0, band):
+    """Parallel R, L and C whose S11 fits the record's over the band.
+
+    An inductive part that comes out negative within the fit's own noise
+    is dropped, so an RC input gives an infinite inductance.
+    """
+    frequency, s11 = _checked(frequency, s11, "input record")
+    low, high = band
+    mask = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(mask) < INPUT_POINTS_MIN:
+        raise MeasureError(f"input record: {np.count_nonzero(mask)} points from "
+                           f"{low / 1e9:g} to {high / 1e9:g} GHz, at least {INPUT_POINTS_MIN} needed")
+    if np.any(np.abs(s11[mask] - 1) < 1e-12):
+        raise MeasureError("input record: S11 is 1, an open input has no admittance")
+
+    admittance = (1 - s11[mask]) / (1 + s11[mask]) / z0
+    omega = 2 * np.pi * frequency[mask]
+
+    # The columns are scaled to one at the band centre, so that lstsq keeps
+    # both terms.
+    centre = np.sqrt(omega[0] * omega[-1])
+    columns = np.stack([omega / centre, -centre / omega], axis=1)
+    (capacitive, inductive), *_ = np.linalg.lstsq(columns, admittance.imag, rcond=None)
+    conductance = float(np.mean(admittance.real))
+
+    capacitance = capacitive / centre
+    inverse = inductive * centre
+    if conductance <= 0:
+        raise MeasureError(f"input record: conductance {conductance:.4g} S is not positive")
+    if capacitance <= 0:
+        raise MeasureError(f"input record: capacitance {capacitance:.4g} F is not positive")
+
+    # susceptance of the inductive part at the band centre against the largest
+    scale = float(np.max(np.abs(admittance)))
+    share = inverse / centre / scale
+    if share < -INDUCTIVE_SHARE_MIN:
+        raise MeasureError(f"input record: inductance {1 / inverse:.4g} H is negative")
+    inductance = math.inf if share <= INDUCTIVE_SHARE_MIN else 1 / inverse
+    return InputNetwork(1 / conductance, inductance, capacitance)
+
+
+# ----------------------------------------------------------------------------
+# Transfer
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Section:
+    frequency: float
+    quality: float
+    slope: float
+    level: float
+
+    def response(self, frequency):
+        n = 1j * np.asarray(frequency, dtype=float) / self.frequency
+        return (self.slope * n + self.level) / (n * n + n / self.quality + 1)
+
+
+def response(sections, frequency):
+    return sum(section.response(frequency) for section in sections)
+
+
+def _pair(poles, residues):
+    """Poles and residues of one half-plane to real second-order sections."""
+    complex_pairs = [(p, r) for p, r in zip(poles, residues) if p.imag > 0]
+    real = sorted([(p.real, r.real) for p, r in zip(poles, residues) if p.imag == 0])
+    if len(real) % 2:
+        raise MeasureError(f"vector fit left {len(real)} real poles, which do not pair")
+
+    sections = []
+    for pole, residue in complex_pairs:
+        # r/(s-p) + r*/(s-p*) = (2 Re r s - 2 Re(r p*)) / (s^2 - 2 Re p s + |p|^2)
+        sections.append((-2 * pole.real, abs(pole) ** 2,
+                         2 * residue.real, -2 * (residue * np.conj(pole)).real))
+    for (pole1, residue1), (pole2, residue2) in zip(real[::2], real[1::2]):
+        sections.append((-(pole1 + pole2), pole1 * pole2,
+                         residue1 + residue2, -(residue1 * pole2 + residue2 * pole1)))
+
+    result = []
+    for a1, a0, b1, b0 in sections:
+        if a1 <= 0 or a0 <= 0:
+            raise MeasureError(f"vector fit gave an unstable section (s^2 + {a1:.4g} s + {a0:.4g})")
+        omega = math.sqrt(a0)
+        result.append(Section(omega / (2 * np.pi), omega / a1, b1 / omega, b0 / a0))
+    return sorted(result, key=lambda section: section.frequency)
+
+
+def fit_transfer(frequency, s21, sections=SECTIONS):
+    """Second-order sections whose sum fits S21 over the whole record."""
+    frequency, s21 = _checked(frequency, s21, "transfer record")
+    if np.any(s21 == 0):
+        raise MeasureError("transfer record: S21 is exactly zero at some point")
+
+    single = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
+                          s=s21.reshape(-1, 1, 1), z0=50)
+    fitter = skrf.vectorFitting.VectorFitting(single)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        fitter.vector_fit(n_poles_real=0, n_poles_cmplx=sections,
+                          fit_constant=False, fit_proportional=False)
+    poles = np.asarray(fitter.poles)
+    residues = np.asarray(fitter.residues)[0]
+    if np.any(poles.real >= 0):
+        raise MeasureError("vector fit kept a pole in the right half-plane")
+
+    result = _pair(poles, residues)
+    error = fit_error(result, frequency, s21)
+    if error > FIT_ERROR_MAX:
+        raise MeasureError(f"transfer fit misses S21 by {error:.3g} of its peak at the worst "
+                           f"point, at most {FIT_ERROR_MAX} is allowed")
+    return result
+
+
+def fit_error(sections, frequency, s21):
+    """Largest distance from the record, over the record's peak."""
+    return float(np.max(np.abs(response(sections, frequency) - s21)) / np.max(np.abs(s21)))
+
+
+# ----------------------------------------------------------------------------
+# Limiter
+# ----------------------------------------------------------------------------
+
+def tanh_gain(amplitude):
+    """Describing-function gain of tanh for a sine of the given amplitude."""
+    if amplitude == 0:
+        return 1.0
+    phase = (np.arange(4096) + 0.5) * 2 * np.pi / 4096
+    fundamental = 2 * np.mean(np.tanh(amplitude * np.sin(phase)) * np.sin(phase))
+    return fundamental / amplitude
+
+
+def tanh_compression_amplitude(compression_db=COMPRESSION_DB):
+    """Drive of tanh, in units of its limit, at which the fundamental is compressed."""
+    target = 10 ** (-compression_db / 20)
+    return brentq(lambda amplitude: tanh_gain(amplitude) - target, 1e-3, 10, xtol=1e-12)
+
+
+def limiter_voltage(output_dbm, load_resistance):
+    """Limit of vsat tanh(e / vsat) on the Thevenin EMF e behind a matched load,
+    for an output power at 1 dB compression."""
+    compressed = math.sqrt(2 * load_resistance * 1e-3 * 10 ** (output_dbm / 10))
+    linear = 2 * compressed / 10 ** (-COMPRESSION_DB / 20)
+    return linear / tanh_compression_amplitude()
+
+
+# ----------------------------------------------------------------------------
+# Supply current and wake-up
+# ----------------------------------------------------------------------------
+
+def drive_coefficient(emf_amplitude, extra_current):
+    """k in I = k e^2, whose average over a tone of amplitude e is k e^2 / 2."""
+    if emf_amplitude <= 0:
+        raise MeasureError(f"output EMF {emf_amplitude:.4g} V is not positive")
+    return max(2 * extra_current / emf_amplitude ** 2, 0.0)
+
+
+def time_constant(time, values, start):
+    """Area time constant of a rise that starts at the given time.
+
+    For a first-order rise the area between the settled value and the
+    record, over the settled value, is its time constant.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or len(time) < INPUT_POINTS_MIN:
+        raise MeasureError("wake-up record: time and values differ in length or are too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("wake-up record: holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("wake-up record: time must rise")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"wake-up record: the edge at {start:.4g} s is outside the record")
+
+    span = time[-1] - start
+    late = time >= time[-1] - span / 10
+    settled = float(np.mean(values[late]))
+    initial = float(np.interp(start, time, values))
+    step = settled - initial
+    if step <= 0:
+        raise MeasureError(f"wake-up record: no rise ({initial:.4g} to {settled:.4g})")
+    drift = (values[late][-1] - values[late][0]) / step
+    if abs(drift) > SETTLED_SHARE:
+        raise MeasureError(f"wake-up record: still moving by {100 * drift:.3g} % of its step "
+                           f"over the last tenth, not settled")
+
+    after = time >= start
+    shortfall = (settled - values[after]) / step
+    tau = float(np.trapezoid(shortfall, time[after]))
+    if tau <= 0:
+        raise MeasureError(f"wake-up record: time constant {tau:.4g} s is not positive")
+    return tau, settled
