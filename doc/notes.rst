@@ -1651,3 +1651,123 @@ with either extraction against -18.520 dBm on the schematic, and a swing
 VCE of 1.1827 V against 1.1826 V. The wake-up figures are those of section
 9.2. With the merged netlist a chain transient costs about 10 % more CPU
 than with the schematic, against four to seven times as much before.
+
+9.4 Planted mirror-ratio fault
+------------------------------
+
+``tests/faults/mirror_ratio.patch`` takes the stage-3 base line XRb3 from
+refcol, the stage-1 tap, instead of tap3ref. It changes ``circuit/bias.sp``
+and the resistor row of ``layout/rodex_layout.py`` alike, so the redrawn
+block still matches its schematic and its extraction carries the slip. The
+stage-3 bases then sit one XRs1 drop lower than the trim intends.
+
+The expected shift was taken from the unpatched operating point. The deck
+that ``signoff sim signoff/rodex_bias.toml bias_alone --corner CORNER
+--schematic`` writes was run again with ngspice, printing refcol, tap3ref,
+tap3, the stage-3 base and emitter nodes. The stage-3 ratio then moves by
+the factor x that solves VT ln x + D (x - 1) = dV, where dV is refcol less
+tap3ref and D is the drop in stage 3's emitter resistor, base line and base
+winding. This estimate takes no account of the HBT's ideality, its
+self-heating or the cascode, and it comes out 0.015 to 0.026 below the
+extracted run, as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dV (mV)
+     - D (mV)
+     - Expected stage-3 ratio
+     - Extracted, patched
+   * - tt
+     - -46.1
+     - 57.5
+     - 0.508
+     - 0.529
+   * - ss_hot
+     - -65.5
+     - 97.0
+     - 0.551
+     - 0.577
+   * - ss_cold
+     - -39.0
+     - 48.2
+     - 0.491
+     - 0.516
+   * - ff_cold
+     - -32.7
+     - 38.4
+     - 0.496
+     - 0.511
+   * - ff_hot
+     - -56.3
+     - 70.0
+     - 0.526
+     - 0.546
+
+On a copy of the project with the patch applied, ``make -B layout
+bias-named`` and ``signoff run signoff/rodex_bias.toml`` gave zero DRC
+errors and an LVS match, and unit_current failed at all five corners (42.3 %
+at ss_hot to 48.9 % at ff_cold). The same commands on the unpatched project
+ended SIGNOFF PASS with a worst error of 3.87 % at ff_hot. The stage
+currents of the bias_alone runs, each divided by N x Iref / 8, are given in
+the following table for stages 1, 2 and 3 (extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unpatched
+     - Patched
+   * - tt
+     - 0.998, 1.002, 1.006
+     - 0.998, 1.007, 0.529
+   * - ss_hot
+     - 0.989, 1.019, 1.017
+     - 0.990, 1.033, 0.577
+   * - ss_cold
+     - 1.029, 1.001, 1.006
+     - 1.029, 1.005, 0.516
+   * - ff_cold
+     - 1.010, 0.982, 0.982
+     - 1.010, 0.983, 0.511
+   * - ff_hot
+     - 0.961, 1.008, 1.014
+     - 0.961, 1.013, 0.546
+
+Stage 3 runs at about half its share, and stages 1 and 2 move by less than
+1.5 %. The fault is therefore aimed at the stage-3 current ratio of the
+model bench, which is not built yet.
+
+``signoff sim signoff/rodex.toml sparam --corner tt --samples 0``, with
+rodex_input and rodex_bias extracted, gave the figures in the following
+table. S21 is the differential gain at 24 GHz, read from the run's
+``sparam.txt`` with ``measure.network``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unpatched
+     - Patched
+   * - i_stage1_ma, i_stage2_ma, i_stage3_ma
+     - 5.984, 6.006, 7.536
+     - 5.983, 6.034, 3.966
+   * - S21 at 24 GHz
+     - 19.30 dB
+     - 16.51 dB
+   * - s21_min_db (22 to 26 GHz)
+     - 16.02 dB
+     - 13.51 dB
+
+The s21 row (at least 14 dB) is missed at tt under the fault, while s11
+and the K rows are still met.
+
+Two other slips were run first, each on the schematic in a scratch copy
+with only ``circuit/bias.sp`` edited (``signoff sim signoff/rodex_bias.toml
+bias_alone --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic``). With
+XRb3 on iref, stage 3 rose by 6.6 to 7.6 % of its share, and unit_current
+read 5.70 % at ff_cold, where stage 3 had run 1.8 % low, so that slip would
+pass there. With XRb1 on iref, stage 1 ran 65 % (ss_hot) to 185 % (ff_cold)
+high. A reference unit left out was not tried, because
+``tools/name_bias_nets.py`` expects eight emitter copies.
