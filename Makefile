@@ -14,7 +14,7 @@ GDS           := $(BLOCKS:%=build/gds/%.gds)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv layout bias-named layout-png typical plots crossings test pytest signoff clean
+.PHONY: all venv layout bias-named layout-png typical plots curves crossings test pytest signoff clean
 
 all: typical
 
@@ -66,6 +66,32 @@ plots: venv layout bias-named
 	signoff sim signoff/rodex.toml sparam --corner tt --samples 0
 	signoff sim signoff/rodex.toml noise --corner tt --samples 0
 	$(PYTHON) tools/plot_curves.py
+
+# ------------------------------------------------------------------------------
+# Datasheet curves at the five corners
+# ------------------------------------------------------------------------------
+SHEET_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+SHEET_RUNS    := build/signoff/datasheet
+SHEET_SIM      = signoff sim signoff/rodex.toml $(1) --corner $(2) --samples 0 \
+                 --out $(SHEET_RUNS)_$(1)_$(2) > $(SHEET_RUNS)_$(1)_$(2).log 2>&1
+
+# Two simulations at a time, each corner's sparam and noise runs side by side.
+# The compression curves come from the compression sweep's own records.
+curves: venv layout bias-named
+	@for corner in $(SHEET_CORNERS); do \
+		echo "sparam and noise at $$corner"; \
+		$(call SHEET_SIM,sparam,$$corner) & sparam=$$!; \
+		$(call SHEET_SIM,noise,$$corner) & noise=$$!; \
+		failed=""; \
+		wait $$sparam || failed="$$failed sparam"; \
+		wait $$noise || failed="$$failed noise"; \
+		if [ -n "$$failed" ]; then \
+			echo "failed at $$corner:$$failed, see $(SHEET_RUNS)_*_$$corner.log"; exit 1; \
+		fi; \
+	done
+	@echo "wakeup at tt"; $(call SHEET_SIM,wakeup,tt) || { echo "see $(SHEET_RUNS)_wakeup_tt.log"; exit 1; }
+	$(PYTHON) tools/datasheet_curves.py currents
+	$(PYTHON) tools/datasheet_curves.py plots
 
 # Corner crossings, once outside CI
 CROSSINGS := ff_hot_low ss_hot_fast_passives ff_cold_slow_passives
