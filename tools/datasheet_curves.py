@@ -210,9 +210,9 @@ def plot_wakeup():
     path = bench_folder("wakeup", "tt") / CURRENT_DATA
     if not path.is_file():
         raise CurveError(f"{path.relative_to(ROOT)} is missing, run datasheet_curves.py currents")
-    # The trapezoidal steps ring point to point by about 12 uA in power-down
-    # and 2 uA when active, so 1 ns means are drawn, as the bench's own
-    # averages take them.
+    # The supply current alternates from one time point to the next, by
+    # about 12 uA in power-down and 2 uA when active, so 1 ns means are
+    # drawn, as the bench's own averages are taken over time.
     time, total = window_means(*read_currents(path), WINDOW)
     time = time * 1e9
 

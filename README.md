@@ -53,6 +53,8 @@ Every supply pin takes the same rail.
 
 ## 3 Results
 
+The datasheet, with the figures at each corner and their curves, is [doc/datasheet.rst](doc/datasheet.rst).
+
 Every figure below comes from one run on 2026-12-23, `signoff sim
 signoff/rodex.toml sparam noise stability compression wakeup function
 --samples 16` (the five corners and 16 fixed-seed mismatch samples at tt),
