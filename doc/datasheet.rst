@@ -521,8 +521,9 @@ sum                                    102402
 ======
 
 Every figure of sections 3 to 7, apart from the copied mismatch table, comes
-from the runs below, made on 2026-12-23 between 04:33 and 04:39 UTC on the
-netlist marked mixed in section 4. Each run is one bench at one corner,
+from the runs below, made on 2026-12-23 on the netlist marked mixed in
+section 4. The hand runs were made from 04:33 to 04:37 UTC and the runs of
+``make curves`` from 04:43 to 04:45 UTC. Each run is one bench at one corner,
 ``signoff sim signoff/rodex.toml BENCH --corner CORNER --samples 0 --out
 build/signoff/datasheet_BENCH_CORNER``, so no mismatch sample was drawn.
 They are listed in the following table.
