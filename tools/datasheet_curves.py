@@ -25,18 +25,17 @@ from measure import MeasureError, network, noise, wrdata  # noqa: E402
 # Runs and pictures
 # ----------------------------------------------------------------------------
 
-CORNERS  = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-COLOURS  = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
-            "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
-RUNS     = ROOT / "build" / "signoff"
-DOC      = ROOT / "doc"
-NETLISTS = "input pair and bias generator extracted, cascode stages schematic"
+CORNERS   = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+COLOURS   = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
+             "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
+RUNS      = ROOT / "build" / "signoff"
+DOC       = ROOT / "doc"
+NETLISTS  = "input pair and bias generator extracted, cascode stages schematic"
 EXTRACTED = ("rodex_input", "rodex_bias")
-SCHEMATIC = ("rodex_gain", "rodex_output")
 
-SIZE     = (6, 4.5)
-DPI      = 100
-BAND     = (22, 26)
+SIZE      = (6, 4.5)
+DPI       = 100
+BAND      = (22, 26)
 
 SUPPLIES     = ("vcc1", "vcc2", "vcc3", "vccb")
 CURRENT_DECK = "currents.sp"
