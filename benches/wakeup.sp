@@ -23,8 +23,12 @@ Rl   outp outn 100
 Btemp celsius 0 V=temper
 Rtemp celsius 0 1meg
 
-* held, enable at 20 ns, 1 us active, power-down at 1020 ns, 200 ns held
-Vpd  pd_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 1020n 0 1020.1n {vdd})
+* held, enable at 20 ns, 1 us active, power-down at 1020 ns, 200 ns held,
+* then the edge cases from 1220 ns: 1 us at vdd/2, 200 ns held, a 1 us fall
+* to enable, 200 ns active, a 1 us rise to power-down, 200 ns held
+Vpd  pd_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 1020n 0 1020.1n {vdd}
++ 1220n {vdd} 1220.1n {vdd/2} 2220.1n {vdd/2} 2220.2n {vdd}
++ 2420n {vdd} 3420n 0 3620n 0 4620n {vdd})
 Rpd  pd_drive pd 1k
 
 .control
@@ -51,8 +55,9 @@ save v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.emit8)
 save v(xdut.xchain.xbias.sw1) v(xdut.xchain.xbias.sw2) v(xdut.xchain.xbias.sw3)
 save v(xdut.xchain.xbias.sw4) v(xdut.xchain.xbias.sw5) v(xdut.xchain.xbias.sw6)
 save v(xdut.xchain.xbias.sw7) v(xdut.xchain.xbias.sw8)
+save v(xdut.xchain.xbias.en) v(xdut.xchain.xbias.pdf) v(xdut.xchain.xbias.engate)
 
-tran 0.1n 1220n 0 0.5n
+tran 0.1n 4820n 0 0.5n
 
 * ------------------------------------------------------------------------------
 * Stage currents
@@ -206,6 +211,108 @@ echo vce_peak_gain_cascode_v = $&peak_cc2
 echo vce_peak_output_ce_v = $&peak_ce3
 echo vce_peak_output_cascode_v = $&peak_cc3
 echo vce_peak_reference_v = $&peak_ref
+
+* ------------------------------------------------------------------------------
+* Power-down pin edge cases
+* ------------------------------------------------------------------------------
+* A case window holds its 1 us of pd stimulus and the 200 ns after it, so the
+* way out is judged with the case. Averages cover the 1 us alone. Both ramp
+* directions run, because enable and power-down rest on different orderings of
+* the inverter chain.
+
+* largest VCE of any HBT at each time point
+let vce_top = vce_in_p
+foreach name vce_in_n vce_ce2_p vce_ce2_n vce_cc2_p vce_cc2_n vce_ce3_p vce_ce3_n vce_cc3_p vce_cc3_n
+  let vce_top = (vce_top + $name + abs(vce_top - $name)) / 2
+end
+foreach name vce_ref vce_ref2 vce_ref3 vce_ref4 vce_ref5 vce_ref6 vce_ref7 vce_ref8
+  let vce_top = (vce_top + $name + abs(vce_top - $name)) / 2
+end
+
+let iactive = iset1 + iset2 + iset3 + isetb
+meas tran enable_imax max iall from=20n to=1020n
+
+* pd level at which en crosses half the supply, on each ramp
+let en_half = v(xdut.xchain.xbias.en) - v(vcc1) / 2
+meas tran fall_threshold find v(pd) when en_half=0 cross=1 from=2420n to=3620n
+meas tran rise_threshold find v(pd) when en_half=0 cross=1 from=3620n to=4820n
+
+* half supply, ripple over its last 500 ns
+meas tran mid_vce   max vce_top from=1220n to=2420n
+meas tran mid_imax  max iall    from=1220n to=2420n
+meas tran mid_iavg  avg iall    from=1220.1n to=2220.1n
+meas tran mid_ihigh max iall    from=1700n to=2200n
+meas tran mid_ilow  min iall    from=1700n to=2200n
+
+* slow fall to enable
+meas tran fall_vce  max vce_top from=2420n to=3620n
+meas tran fall_imax max iall    from=2420n to=3620n
+meas tran fall_iavg avg iall    from=2420n to=3420n
+
+* slow rise to power-down
+meas tran rise_vce  max vce_top from=3620n to=4820n
+meas tran rise_imax max iall    from=3620n to=4820n
+meas tran rise_iavg avg iall    from=3620n to=4620n
+
+* state of the bias generator late in the mid-supply hold
+meas tran mid_en        find v(xdut.xchain.xbias.en)     at=2200n
+meas tran mid_pdf       find v(xdut.xchain.xbias.pdf)    at=2200n
+meas tran mid_engate    find v(xdut.xchain.xbias.engate) at=2200n
+meas tran mid_feed_gate find v(xdut.xchain.feed_gate)    at=2200n
+meas tran mid_casc2     find v(xdut.xchain.casc2)        at=2200n
+meas tran mid_tap1      find v(xdut.xchain.tap1)         at=2200n
+meas tran mid_i1        find i1 at=2200n
+meas tran mid_i2        find i2 at=2200n
+meas tran mid_i3        find i3 at=2200n
+meas tran mid_ib        find ib at=2200n
+
+let active_ma = iactive * 1e3
+let enable_ratio = enable_imax / iactive
+echo active_current_ma = $&active_ma
+echo enable_current_ratio = $&enable_ratio
+echo pd_fall_threshold_v = $&fall_threshold
+echo pd_rise_threshold_v = $&rise_threshold
+
+let mid_imax_ma = mid_imax * 1e3
+let mid_iavg_ma = mid_iavg * 1e3
+let mid_ratio = mid_imax / iactive
+let mid_ripple_ua = (mid_ihigh - mid_ilow) * 1e6
+echo pd_mid_vce_peak_v = $&mid_vce
+echo pd_mid_current_max_ma = $&mid_imax_ma
+echo pd_mid_current_avg_ma = $&mid_iavg_ma
+echo pd_mid_current_ratio = $&mid_ratio
+echo pd_mid_ripple_ua = $&mid_ripple_ua
+
+let fall_imax_ma = fall_imax * 1e3
+let fall_iavg_ma = fall_iavg * 1e3
+let fall_ratio = fall_imax / iactive
+echo pd_fall_vce_peak_v = $&fall_vce
+echo pd_fall_current_max_ma = $&fall_imax_ma
+echo pd_fall_current_avg_ma = $&fall_iavg_ma
+echo pd_fall_current_ratio = $&fall_ratio
+
+let rise_imax_ma = rise_imax * 1e3
+let rise_iavg_ma = rise_iavg * 1e3
+let rise_ratio = rise_imax / iactive
+echo pd_rise_vce_peak_v = $&rise_vce
+echo pd_rise_current_max_ma = $&rise_imax_ma
+echo pd_rise_current_avg_ma = $&rise_iavg_ma
+echo pd_rise_current_ratio = $&rise_ratio
+
+let mid_stage1_ma = mid_i1 * 1e3
+let mid_stage2_ma = mid_i2 * 1e3
+let mid_stage3_ma = mid_i3 * 1e3
+let mid_vccb_ma = mid_ib * 1e3
+echo pd_mid_stage1_ma = $&mid_stage1_ma
+echo pd_mid_stage2_ma = $&mid_stage2_ma
+echo pd_mid_stage3_ma = $&mid_stage3_ma
+echo pd_mid_vccb_ma = $&mid_vccb_ma
+echo pd_mid_en_v = $&mid_en
+echo pd_mid_pdf_v = $&mid_pdf
+echo pd_mid_engate_v = $&mid_engate
+echo pd_mid_feed_gate_v = $&mid_feed_gate
+echo pd_mid_casc2_v = $&mid_casc2
+echo pd_mid_tap1_v = $&mid_tap1
 .endc
 
 .end
