@@ -10,11 +10,13 @@ BENCHES       := sparam stability noise compression wakeup function
 KLAYOUT_PY    ?= $(or $(PYTHON_EXE),python3)
 BLOCKS        := rodex_input rodex_gain rodex_output rodex_bias
 GDS           := $(BLOCKS:%=build/gds/%.gds)
+VIEW_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
+VIEWS         := $(VIEW_CORNERS:%=view-sparam-%)
 
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv layout bias-named layout-png typical plots crossings test pytest signoff clean
+.PHONY: all venv layout bias-named layout-png typical plots crossings views $(VIEWS) test pytest signoff clean
 
 all: typical
 
@@ -74,6 +76,21 @@ crossings: venv layout bias-named
 	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+# One job a view, two at a time. A run with a missed row writes no view, and
+# make goes on with the other corners and fails at the end.
+VIEW_SPARAM = signoff sim signoff/rodex.toml sparam --corner $* --samples 0 --out build/signoff/views_$*
+
+views: venv layout bias-named
+	$(MAKE) -j2 -k $(VIEWS)
+
+$(VIEWS): view-sparam-%:
+	$(VIEW_SPARAM)
+	$(PYTHON) tools/views.py build/signoff/views_$*/spec/sparam/$*/sparam.txt \
+		build/views/rodex_$*.s3p --corner $* --command "$(VIEW_SPARAM)"
 
 # ------------------------------------------------------------------------------
 # Tests, as CI runs them
