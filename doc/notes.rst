@@ -1651,3 +1651,161 @@ with either extraction against -18.520 dBm on the schematic, and a swing
 VCE of 1.1827 V against 1.1826 V. The wake-up figures are those of section
 9.2. With the merged netlist a chain transient costs about 10 % more CPU
 than with the schematic, against four to seven times as much before.
+
+9.4 Power-down pin edge cases
+-----------------------------
+
+After its power-down hold ends at 1220 ns, the wake-up bench holds pd at
+half the supply for 1 us, returns it to the supply for 200 ns, lets it fall
+to 0 over 1 us, keeps it there for 200 ns, and lets it rise back to the
+supply over 1 us, followed by another 200 ns. Both ramp directions are run,
+because enable and power-down rest on different orderings of the inverter
+chain. Each case is judged over its 1 us and the 200 ns after it, and its
+average current over the 1 us alone. The current is the sum of the four
+supplies, with the reference excluded, and the ratio divides the largest
+current of a case by the active current of the same run.
+
+The bench was run as ``signoff sim signoff/rodex.toml wakeup --corner
+CORNER --samples 0`` at each corner, with rodex_input and rodex_bias
+extracted (rodex_bias from the named netlist of section 9.3) and rodex_gain
+and rodex_output on their schematics. The results are given in the
+following table, with the peak VCE (V), the largest and the average current
+(mA) and the ratio of each case in that order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Active (mA)
+     - Half supply
+     - Slow fall to enable
+     - Slow rise to power-down
+   * - tt
+     - 19.75
+     - 1.080, 0.213, 0.080, 0.011
+     - 1.281, 22.64, 9.21, 1.146
+     - 1.120, 19.85, 9.94, 1.005
+   * - ss_hot
+     - 26.32
+     - 1.243, 27.35, 25.45, 1.039
+     - 1.284, 27.26, 12.57, 1.036
+     - 1.153, 26.38, 13.92, 1.002
+   * - ss_cold
+     - 15.49
+     - 0.828, 0.455, 0.004, 0.029
+     - 1.062, 18.25, 6.81, 1.178
+     - 1.064, 15.50, 8.34, 1.000
+   * - ff_cold
+     - 15.24
+     - 1.044, 0.208, 0.156, 0.014
+     - 1.344, 20.08, 6.97, 1.318
+     - 1.344, 15.60, 7.36, 1.024
+   * - ff_hot
+     - 26.01
+     - 1.403, 0.327, 0.326, 0.013
+     - 1.551, 28.74, 12.25, 1.105
+     - 1.382, 26.38, 12.88, 1.014
+
+The pin is read by the first inverter alone. The second and third inverters
+restore full levels, so at half the supply the shunts, emitter switches and
+feed are either fully on or fully off, and none of them sits in its linear
+region. Only the two devices of the first inverter conduct together, and
+their current from vccb is the whole draw of the held case at four corners.
+The pd level at which en crossed half the supply on each ramp, and the
+state of the block 2200 ns into the run, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Half supply (V)
+     - pd at the crossing, fall and rise (V)
+     - en (V)
+     - State at half supply
+   * - tt
+     - 0.75
+     - 0.717, 0.746
+     - 0.10
+     - power-down, 80 uA from vccb
+   * - ss_hot
+     - 0.70
+     - 0.695, 0.731
+     - 1.25
+     - enabled
+   * - ss_cold
+     - 0.70
+     - 0.642, 0.739
+     - 0.31
+     - power-down, 4 uA from vccb
+   * - ff_cold
+     - 0.80
+     - 0.743, 0.763
+     - 0.05
+     - power-down, 156 uA from vccb
+   * - ff_hot
+     - 0.80
+     - 0.765, 0.784
+     - 0.20
+     - power-down, 327 uA from vccb
+
+Half the supply lies within the band of the two crossings at ss_hot and
+ss_cold and at most 37 mV above it elsewhere, so its reading depends on
+the corner. At ss_hot the block enables fully. The stage currents equal the
+active ones to four digits (7.864, 8.105 and 10.115 mA), casc2 sits at
+1.3711 V as when active, and vccb draws 0.296 mA against 0.240 mA, the
+rest most likely in the first inverter. The cascode dividers and the feed
+pull-up take en at 1.25 V in place of 1.4 V, which moves nothing visible.
+At the other corners the stages draw under 0.1 uA. The peak-to-peak supply
+current over the last 500 ns of the hold is at most 0.56 uA (ff_cold), so
+no oscillation is seen, although the 0.5 ns time step cannot resolve one
+near the signal band. A pd driven from a source that can rest between the
+rails therefore needs its own hysteresis ahead of the macro.
+
+On a 1 us ramp en still switches within about 20 ns (tt), and the sequence
+then runs as on a clean edge. The largest current of the slow fall is
+within 2.1 % of that of the clean enable at 20 ns in the same run
+(enable_current_ratio 1.035 to 1.291, the highest at ff_cold), and that of
+the slow rise within 2.4 % of the active current. The largest current at
+half supply at ss_hot is that of its enable (27.35 mA against 27.24 mA at
+20 ns). ``signoff/rodex.toml``
+holds each case to 1.5 times the active current, and the peak VCE at half
+supply and on the slow rise to 1.5 V.
+
+The slow fall takes the common-emitter devices of the gain and output stages
+to 1.551 V at ff_hot (vce_peak_output_ce_v), over the 1.5 V limit, so it has
+no row. The cause was traced in copies of the ff_hot run folder, run again
+by hand (``ngspice -b run.sp`` with the kit's ``.spiceinit``) with their
+waveforms written out. The first copy, unchanged, gives 1.464 V over the
+first 1220 ns. The slow edge is not the cause. A copy with pd stepped to 0
+at 2946 ns, where the slow fall crosses, gave 1.546 V, and a copy of
+``signoff/rodex.toml`` with rodex_bias on its schematic gave 1.550 V over
+the whole run (``signoff sim COPY wakeup --corner ff_hot --samples 0``).
+
+The cause is the time since the last power-down. On power-down the kick
+capacitor lifts pdh, but XMhn, whose gate is engate, is still on for the
+3 ns until engate falls, and it discharges pdh (0.29 V at 1021 ns, 4 mV at
+1025 ns). pdh then rises only through the weak XMhs and XMhl branch, at
+about 0.17 mV/ns, so the midpoint bleeders stay off for several us. With
+the stages off, the midpoint between each common-emitter device and its
+cascode drifts up on leakage, from 0.87 V active to 1.40 V at 2420 ns. An
+enable then couples the rising base through the base-collector capacitance
+onto that node before the device conducts. In a 30 us copy with pd held
+from 1020 ns (time step up to 5 ns), the midpoint of the output stage peaked
+at 1.41 V near 3 us and settled by 12 us to the 1.336 V of the power-down
+operating point, from which the first enable starts.
+
+With XMhn's gate moved to en in a copy of the named netlist, the kick held
+and the ff_hot run gave 1.465 V over the whole run, with pd_current_ua
+rising from 0.256 to 0.536 uA against its 2 uA limit. This was an
+exploration only, and neither ``circuit/bias.sp`` nor the layout has been
+changed. Until the block is mended, the locked vce_modes row, whose figure
+now also covers the edge cases, reads 1.551 V at ff_hot and misses. At tt
+that figure rose from 1.211 to 1.281 V (the slow fall), while
+settle_error_pct, pd_current_ua and power_mw are unchanged to six digits.
+
+The bench now simulates 4.82 us in place of 1.22 us. Its user time, from
+``/usr/bin/time signoff sim signoff/rodex.toml wakeup --corner CORNER
+--samples 0``, went from 16.9 to 33.4 s at tt and from 19.1 to 38.0 s at
+ss_hot, well within the bench's 5 minute time-out. The two runs before the
+change were made side by side, and after it tt ran alone and ss_hot beside
+the ss_cold run.
