@@ -286,9 +286,11 @@ def time_constant(time, values, start):
         raise MeasureError(f"wake-up record: still moving by {100 * drift:.3g} % of its step "
                            f"over the last tenth, not settled")
 
-    after = time >= start
-    shortfall = (settled - values[after]) / step
-    tau = float(np.trapezoid(shortfall, time[after]))
+    # The record is read from the edge itself, at its interpolated value, so
+    # that the area up to the first point after the edge is kept.
+    after = time > start
+    shortfall = (settled - np.concatenate([[initial], values[after]])) / step
+    tau = float(np.trapezoid(shortfall, np.concatenate([[start], time[after]])))
     if tau <= 0:
         raise MeasureError(f"wake-up record: time constant {tau:.4g} s is not positive")
     return tau, settled
