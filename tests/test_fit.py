@@ -1,0 +1,268 @@
+# ----------------------------------------------------------------------------
+# test_fit.py: fits of the behavioural model card
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+import skrf
+
+from measure import MeasureError
+from measure import fit
+
+GRID = np.arange(4, 241) * 0.25e9
+BAND = (22e9, 26e9)
+Z0 = 50.0
+ROOT2 = math.sqrt(2)
+COMPRESSED = 10 ** (-1 / 20)
+
+# (frequency, Q, slope, level) of each section
+FOUR = [(18e9, 1.5, 0.3, -0.2), (24e9, 6.0, 2.0, 0.5),
+        (31e9, 9.0, -1.2, 0.8), (40e9, 3.0, 0.4, -0.6)]
+SIX = FOUR + [(12e9, 2.0, 0.1, 0.05), (50e9, 4.0, -0.3, 0.2)]
+OVERDAMPED = FOUR + [(20e9, 0.4, 0.5, 0.3)]
+
+
+def band_pass(sections, frequency):
+    total = np.zeros(len(frequency), dtype=complex)
+    for centre, quality, slope, level in sections:
+        n = 1j * frequency / centre
+        total += (slope * n + level) / (n * n + n / quality + 1)
+    return total
+
+
+def parallel_rlc(frequency, resistance, inductance, capacitance):
+    omega = 2 * np.pi * frequency
+    return 1 / resistance + 1j * (omega * capacitance - 1 / (omega * inductance))
+
+
+def s_from_abcd(abcd, z1, z2):
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+    denominator = a * z2 + b + c * z1 * z2 + d * z1
+    s = np.empty(abcd.shape, dtype=complex)
+    s[:, 0, 0] = a * z2 + b - c * z1 * z2 - d * z1
+    s[:, 0, 1] = 2 * (a * d - b * c) * math.sqrt(z1 * z2)
+    s[:, 1, 0] = 2 * math.sqrt(z1 * z2)
+    s[:, 1, 1] = -a * z2 + b - c * z1 * z2 + d * z1
+    return s / denominator[:, None, None]
+
+
+def two_port(s, references, frequency=GRID, name="block"):
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s,
+                        z0=np.array(references, dtype=float), name=name)
+
+
+def fundamental(samples):
+    return 2 * np.abs(np.fft.rfft(samples)[1]) / len(samples)
+
+
+PHASE = 2 * np.pi * np.arange(1024) / 1024
+
+
+# ----------------------------------------------------------------------------
+# Transfer
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("known, count", [(FOUR, 4), (SIX, fit.SECTIONS), (OVERDAMPED, 5)],
+                         ids=["four", "six", "overdamped"])
+def test_transfer_recovers_sections(known, count):
+    s21 = band_pass(known, GRID)
+    peak = np.max(np.abs(s21))
+    fitted = fit.fit_transfer(GRID, s21, count)
+
+    assert np.max(np.abs(fit.response(fitted, GRID) - s21)) < 1e-6 * peak
+    assert len(fitted) == len(known)
+    for section, (centre, quality, slope, level) in zip(fitted, sorted(known)):
+        assert section.frequency == pytest.approx(centre, rel=1e-4)
+        assert section.quality == pytest.approx(quality, rel=1e-4)
+        assert section.slope == pytest.approx(slope, rel=1e-4)
+        assert section.level == pytest.approx(level, rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [2.0, -1.0])
+def test_transfer_follows_scale_and_sign(scale):
+    s21 = band_pass(FOUR, GRID)
+    peak = np.max(np.abs(s21))
+    fitted = fit.response(fit.fit_transfer(GRID, scale * s21, 4), GRID)
+    assert np.max(np.abs(fitted - scale * s21)) < 1e-6 * peak
+    assert np.max(np.abs(fitted - s21)) > 0.5 * peak
+
+
+# ----------------------------------------------------------------------------
+# Input network
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("resistance, inductance, capacitance",
+                         [(30.0, math.inf, 120e-15), (30.0, 150e-12, 120e-15),
+                          (80.0, 400e-12, 90e-15)])
+def test_input_recovers_parallel_rlc(resistance, inductance, capacitance):
+    y = parallel_rlc(GRID, resistance, inductance, capacitance)
+    s11 = (1 - y * Z0) / (1 + y * Z0)
+    inlet = fit.fit_input(GRID, s11, Z0, BAND)
+
+    assert inlet.resistance == pytest.approx(resistance, rel=1e-6)
+    assert inlet.capacitance == pytest.approx(capacitance, rel=1e-6)
+    if math.isinf(inductance):
+        assert math.isinf(inlet.inductance)
+    else:
+        assert inlet.inductance == pytest.approx(inductance, rel=1e-6)
+    assert np.allclose(inlet.reflection(GRID, Z0), s11, rtol=0, atol=1e-9)
+
+    # the reflection written with its sign slipped, 1 / S11
+    with pytest.raises(MeasureError, match="conductance"):
+        fit.fit_input(GRID, (1 + y * Z0) / (1 - y * Z0), Z0, BAND)
+
+
+# ----------------------------------------------------------------------------
+# Limiter
+# ----------------------------------------------------------------------------
+
+def test_compression_amplitude():
+    amplitude = fit.tanh_compression_amplitude()
+    gain = fundamental(np.tanh(amplitude * np.sin(PHASE))) / amplitude
+    assert gain == pytest.approx(COMPRESSED, abs=1e-9)
+
+
+@pytest.mark.parametrize("output_dbm, load", [(5.0, 100.0), (-3.0, 50.0)])
+def test_limiter_voltage(output_dbm, load):
+    vsat = fit.limiter_voltage(output_dbm, load)
+
+    # The matched load takes half the EMF, which at 1 dB compression is
+    # 1 dB above the linear one.
+    power = 1e-3 * 10 ** (output_dbm / 10)
+    emf = 2 * math.sqrt(2 * load * power) / COMPRESSED
+    limited = fundamental(vsat * np.tanh(emf * np.sin(PHASE) / vsat))
+    assert limited / emf == pytest.approx(COMPRESSED, rel=1e-9)
+    assert (limited / 2) ** 2 / (2 * load) == pytest.approx(power, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Wake-up and drive current
+# ----------------------------------------------------------------------------
+
+TIME = np.linspace(0, 300e-9, 3001)
+
+
+def rise(tau, start, floor=2e-6, step=30e-3):
+    return floor + step * np.where(TIME > start, 1 - np.exp(-(TIME - start) / tau), 0.0)
+
+
+# 20.1 ns lies a rounding error after its sample on this grid
+@pytest.mark.parametrize("start", [0.0, 20e-9, 20.1e-9])
+def test_time_constant(start):
+    tau, settled = fit.time_constant(TIME, rise(4e-9, start), start)
+    assert tau == pytest.approx(4e-9, rel=1e-3)
+    assert settled == pytest.approx(2e-6 + 30e-3, rel=1e-6)
+
+
+def test_time_constant_refusals():
+    with pytest.raises(MeasureError, match="not settled"):
+        fit.time_constant(TIME, rise(100e-9, 20e-9), 20e-9)
+    with pytest.raises(MeasureError, match="no rise"):
+        fit.time_constant(TIME, rise(4e-9, 20e-9, floor=30e-3, step=-30e-3), 20e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        fit.time_constant(TIME, rise(4e-9, 20e-9), 400e-9)
+
+
+def test_drive_coefficient():
+    emf = 0.8
+    extra = np.mean(0.05 * (emf * np.sin(PHASE)) ** 2)
+    assert fit.drive_coefficient(emf, extra) == pytest.approx(0.05, rel=1e-9)
+    with pytest.raises(MeasureError, match="not positive"):
+        fit.drive_coefficient(0.0, extra)
+
+
+# ----------------------------------------------------------------------------
+# Garbled records
+# ----------------------------------------------------------------------------
+
+def test_garbled_transfer_records():
+    s21 = band_pass(FOUR, GRID)
+    garbled = s21.copy()
+    garbled[40] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        fit.fit_transfer(GRID, garbled, 4)
+    with pytest.raises(MeasureError, match="rising"):
+        fit.fit_transfer(GRID[::-1], s21[::-1], 4)
+    with pytest.raises(MeasureError, match="at least 3"):
+        fit.fit_transfer(GRID[:2], s21[:2], 4)
+    with pytest.raises(MeasureError, match="frequencies against"):
+        fit.fit_transfer(GRID, s21[:-1], 4)
+
+
+def test_garbled_input_records():
+    y = parallel_rlc(GRID, 30.0, math.inf, 120e-15)
+    s11 = (1 - y * Z0) / (1 + y * Z0)
+    opened = s11.copy()
+    opened[(GRID >= 23e9) & (GRID <= 24e9)] = 1
+    with pytest.raises(MeasureError, match="S11 is 1"):
+        fit.fit_input(GRID, opened, Z0, BAND)
+    with pytest.raises(MeasureError, match="at least 3"):
+        fit.fit_input(GRID, s11, Z0, (22e9, 22.3e9))
+
+    negative = parallel_rlc(GRID, 30.0, math.inf, -120e-15)
+    with pytest.raises(MeasureError, match="capacitance"):
+        fit.fit_input(GRID, (1 - negative * Z0) / (1 + negative * Z0), Z0, BAND)
+
+
+def test_garbled_cascades():
+    through = np.broadcast_to(np.array([[0, 1], [1, 0]], dtype=complex), (len(GRID), 2, 2))
+    first = two_port(through, (50, 100))
+    with pytest.raises(MeasureError, match="frequencies differ"):
+        fit.cascade([first, two_port(through, (100, 100), GRID * (1 + 1e-6))])
+    with pytest.raises(MeasureError, match="reference differs"):
+        fit.cascade([first, two_port(through, (50, 50))])
+    with pytest.raises(MeasureError, match="needs two"):
+        fit.cascade([first])
+
+
+# ----------------------------------------------------------------------------
+# Cascade and differential port
+# ----------------------------------------------------------------------------
+
+def test_cascade_of_pad_and_line():
+    count = len(GRID)
+    pad = np.broadcast_to(np.array([[1, 0], [1 / 150, 1]]) @ np.array([[1, 37.5], [0, 1]])
+                          @ np.array([[1, 0], [1 / 300, 1]]), (count, 2, 2))
+
+    # 70 ohm line, a quarter wave at 24 GHz
+    angle = np.pi / 2 * GRID / 24e9
+    line = np.empty((count, 2, 2), dtype=complex)
+    line[:, 0, 0] = line[:, 1, 1] = np.cos(angle)
+    line[:, 0, 1] = 1j * 70 * np.sin(angle)
+    line[:, 1, 0] = 1j * np.sin(angle) / 70
+
+    blocks = [two_port(s_from_abcd(pad, 50, 100), (50, 100)),
+              two_port(s_from_abcd(line, 100, 50), (100, 50))]
+    result = fit.cascade(blocks)
+    assert np.allclose(result.s, s_from_abcd(pad @ line, 50, 50), rtol=0, atol=1e-12)
+    assert np.allclose(result.z0, [50, 50])
+
+
+def test_differential_port_in_both_orders():
+    s = np.zeros((len(GRID), 3, 3), dtype=complex)
+    s[:, 0, 0] = 0.1 + 0.05j
+    s[:, 1, 0], s[:, 2, 0] = 0.6j, -0.4
+    s[:, 0, 1], s[:, 0, 2] = 0.03, -0.01j
+    s[:, 1, 1], s[:, 2, 2] = 0.2, -0.1
+    s[:, 1, 2], s[:, 2, 1] = 0.05, 0.07
+    expected = np.empty((len(GRID), 2, 2), dtype=complex)
+    expected[:, 0, 0] = s[:, 0, 0]
+    expected[:, 1, 0] = (s[:, 1, 0] - s[:, 2, 0]) / ROOT2
+    expected[:, 0, 1] = (s[:, 0, 1] - s[:, 0, 2]) / ROOT2
+    expected[:, 1, 1] = (s[:, 1, 1] - s[:, 1, 2] - s[:, 2, 1] + s[:, 2, 2]) / 2
+
+    single_first = two_port(s, (100, 50, 50))
+    order = [1, 2, 0]
+    single_last = two_port(s[:, order][:, :, order], (50, 50, 100))
+    for result in (fit.differential_port(single_first, (1, 2), 0),
+                   fit.differential_port(single_last, (0, 1), 2)):
+        assert np.allclose(result.s, expected, rtol=0, atol=1e-12)
+        assert np.allclose(result.z0, [100, 100])
+
+    # the pair named the other way round turns the differential port over
+    flipped = fit.differential_port(single_first, (2, 1), 0)
+    assert np.allclose(flipped.s[:, 1, 0], -expected[:, 1, 0], rtol=0, atol=1e-12)
+    assert np.allclose(flipped.s[:, 0, 1], -expected[:, 0, 1], rtol=0, atol=1e-12)
+    assert np.allclose(flipped.s[:, 1, 1], expected[:, 1, 1], rtol=0, atol=1e-12)
