@@ -11,16 +11,16 @@ import skrf
 from measure import MeasureError
 from measure import fit
 
-GRID = np.arange(4, 241) * 0.25e9
-BAND = (22e9, 26e9)
-Z0 = 50.0
-ROOT2 = math.sqrt(2)
+GRID       = np.arange(4, 241) * 0.25e9
+BAND       = (22e9, 26e9)
+Z0         = 50.0
+ROOT2      = math.sqrt(2)
 COMPRESSED = 10 ** (-1 / 20)
 
 # (frequency, Q, slope, level) of each section
-FOUR = [(18e9, 1.5, 0.3, -0.2), (24e9, 6.0, 2.0, 0.5),
-        (31e9, 9.0, -1.2, 0.8), (40e9, 3.0, 0.4, -0.6)]
-SIX = FOUR + [(12e9, 2.0, 0.1, 0.05), (50e9, 4.0, -0.3, 0.2)]
+FOUR       = [(18e9, 1.5,  0.3, -0.2), (24e9, 6.0,  2.0,  0.5),
+              (31e9, 9.0, -1.2,  0.8), (40e9, 3.0,  0.4, -0.6)]
+SIX        = FOUR + [(12e9, 2.0, 0.1, 0.05), (50e9, 4.0, -0.3, 0.2)]
 OVERDAMPED = FOUR + [(20e9, 0.4, 0.5, 0.3)]
 
 

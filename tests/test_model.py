@@ -13,17 +13,17 @@ from measure import fit
 from measure import network
 from measure import wrdata
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT   = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "rodex.va"
-ROOT2 = np.sqrt(2)
-VDD = 1.5
-EDGE = 20.1e-9
+ROOT2  = np.sqrt(2)
+VDD    = 1.5
+EDGE   = 20.1e-9
 
 # mismatched input, two sections, a limiter far above the test levels
-CARD = {"rin": 30.0, "lin": 150e-12, "cin": 120e-15, "z0": 50.0,
-        "f1": 20e9, "q1": 3.0, "c1": 1.5, "d1": 0.4,
-        "f2": 30e9, "q2": 6.0, "c2": -0.8, "d2": 0.3,
-        "vsat": 100.0, "rout": 100.0, "iq": 20e-3, "ileak": 3e-6, "tau": 5e-9}
+CARD = {"rin":  30.0,  "lin":  150e-12, "cin": 120e-15, "z0":    50.0,
+        "f1":   20e9,  "q1":   3.0,     "c1":  1.5,     "d1":    0.4,
+        "f2":   30e9,  "q2":   6.0,     "c2":  -0.8,    "d2":    0.3,
+        "vsat": 100.0, "rout": 100.0,   "iq":  20e-3,   "ileak": 3e-6, "tau": 5e-9}
 
 # Unknown model parameters are only a warning in ngspice, which then runs
 # with the default, so its warnings count as failures here.
