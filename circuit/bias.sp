@@ -129,11 +129,14 @@ XMst3 tap3 pdf gnd gnd sg13_hv_nmos w=10u  l=0.45u ng=2
 * current. The limiter's gate is grounded rather than on en, because its gate
 * capacitance would kick pdh below ground on power-down. The kick capacitor
 * from pdf lifts pdh at once, and the diodes then settle it over a few us.
+* XMhn takes en, which falls ahead of pdf. On engate it held pdh low until
+* the kick had gone, and an enable 2 us after a power-down took a midpoint
+* to 1.55 V at ff_hot (doc/notes.rst, 9.5).
 XMhs  hold  en  vccb vccb sg13_hv_pmos w=0.5u l=0.45u ng=1
 + as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XMhl  pdh   gnd hold vccb sg13_hv_pmos w=0.3u l=80u   ng=1
 + as=0.1p ad=0.1p ps=1.3u pd=1.3u
-XMhn  pdh   engate gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
+XMhn  pdh   en     gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
 + as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XMhd1 pdh   pdh gnd  gnd  sg13_hv_nmos w=0.3u l=20u   ng=1
 + as=0.1p ad=0.1p ps=1.3u pd=1.3u

@@ -240,3 +240,13 @@ from those runs, and section 2 of ``doc/notes.rst`` gives the re-plan.
        nothing of S21. With the re-planned gain S21 falls below its limit
        as well (13.1 dB at tt, ``signoff sim`` on a patched copy).
      - Faults ``uncrossed_emitter_s11`` and ``uncrossed_emitter_k``.
+   * - 19
+     - An enable 2 us after a power-down took the midpoint of the gain and
+       output stages' common-emitter devices to 1.551 V at ff_hot, because
+       XMhn on engate discharged the kick on pdh and the bleeders stayed off
+       for several us.
+     - high
+     - XMhn takes en, which falls ahead of pdf, in the schematic and the
+       drawn block. The slow fall now peaks at 1.465 V at ff_hot.
+     - Rows ``vce_pd_fall`` and ``vce_modes`` (the wake-up bench's 1 us pd
+       fall 2 us after a power-down), doc/notes.rst 9.5.

@@ -1888,13 +1888,13 @@ within 2.1 % of that of the clean enable at 20 ns in the same run
 the slow rise within 2.4 % of the active current. The largest current at
 half supply at ss_hot is that of its enable (27.35 mA against 27.24 mA at
 20 ns). ``signoff/rodex.toml``
-holds each case to 1.5 times the active current, and the peak VCE at half
-supply and on the slow rise to 1.5 V.
+holds each case to 1.5 times the active current, and the peak VCE of each
+case to 1.5 V.
 
-The slow fall takes the common-emitter devices of the gain and output stages
-to 1.551 V at ff_hot (vce_peak_output_ce_v), over the 1.5 V limit, so it has
-no row. The cause was traced in copies of the ff_hot run folder, run again
-by hand (``ngspice -b run.sp`` with the kit's ``.spiceinit``) with their
+Before the fix below, the slow fall took the common-emitter devices of the
+gain and output stages to 1.551 V at ff_hot (vce_peak_output_ce_v), over
+the 1.5 V limit. The cause was traced in copies of the ff_hot run folder,
+run again by hand (``ngspice -b run.sp`` with the kit's ``.spiceinit``) with their
 waveforms written out. The first copy, unchanged, gives 1.464 V over the
 first 1220 ns. The slow edge is not the cause. A copy with pd stepped to 0
 at 2946 ns, where the slow fall crosses, gave 1.546 V, and a copy of
@@ -1914,14 +1914,19 @@ from 1020 ns (time step up to 5 ns), the midpoint of the output stage peaked
 at 1.41 V near 3 us and settled by 12 us to the 1.336 V of the power-down
 operating point, from which the first enable starts.
 
-With XMhn's gate moved to en in a copy of the named netlist, the kick held
-and the ff_hot run gave 1.465 V over the whole run, with pd_current_ua
-rising from 0.256 to 0.536 uA against its 2 uA limit. This was an
-exploration only, and neither ``circuit/bias.sp`` nor the layout has been
-changed. Until the block is mended, the locked vce_modes row, whose figure
-now also covers the edge cases, reads 1.551 V at ff_hot and misses. At tt
-that figure rose from 1.211 to 1.281 V (the slow fall), while
-settle_error_pct, pd_current_ua and power_mw are unchanged to six digits.
+The fix is at that cause. XMhn now takes en, in ``circuit/bias.sp`` and in
+the control row of ``layout/rodex_layout.py``. On power-down en falls ahead
+of pdf, so XMhn is off when the kick arrives and pdh keeps it, and on enable
+en rises first and XMhn pulls pdh down as before. The redrawn block passes
+``signoff run signoff/rodex_bias.toml`` (DRC, LVS and unit_current). From
+``signoff sim signoff/rodex.toml wakeup --corner CORNER --samples 0`` at the
+five corners (input pair and bias generator extracted), the slow fall now
+peaks at 1.465 V at ff_hot (1.344, 1.229, 1.205 and 1.062 V at ff_cold,
+ss_hot, tt and ss_cold), and the whole-run vce_peak_v is 1.465 V at ff_hot,
+so the slow fall has its own row (vce_pd_fall) and vce_modes is met again.
+The power-down current rises from 0.256 to 0.537 uA at ff_hot, because pdh
+now sits higher during the first us of power-down and the bleeders draw
+more, against its 2 uA limit. The settle error at tt is 0.0042 %.
 
 The bench now simulates 4.82 us in place of 1.22 us. Its user time, from
 ``/usr/bin/time signoff sim signoff/rodex.toml wakeup --corner CORNER

@@ -983,7 +983,7 @@ def rodex_bias():
                  (10, 0.45, 2, ("pdf", "tap1", "gnd")),
                  (10, 0.45, 2, ("pdf", "tap2", "gnd")),
                  (10, 0.45, 2, ("pdf", "tap3", "gnd")),
-                 (4, 0.45, 1, ("engate", "pdh", "gnd")),
+                 (4, 0.45, 1, ("en", "pdh", "gnd")),
                  (1.2, 0.9, 1, ("engate", "feed_gate", "gnd"))]
     devices_p = [(80, 0.45, 8, ("pd", "en", "vccb")),
                  (40, 0.45, 4, ("en", "pdf", "vccb")),
