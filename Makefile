@@ -11,12 +11,12 @@ KLAYOUT_PY    ?= $(or $(PYTHON_EXE),python3)
 BLOCKS        := rodex_input rodex_gain rodex_output rodex_bias
 GDS           := $(BLOCKS:%=build/gds/%.gds)
 VIEW_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
-VIEWS         := $(VIEW_CORNERS:%=view-sparam-%)
+VIEWS         := $(VIEW_CORNERS:%=view-sparam-%) $(VIEW_CORNERS:%=view-model-%) build/views/rodex.osdi
 
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv layout bias-named layout-png typical plots curves crossings views $(VIEWS) test pytest signoff clean
+.PHONY: all venv layout bias-named layout-png typical plots curves crossings views $(filter view-%,$(VIEWS)) test pytest signoff clean
 
 all: typical
 
@@ -113,10 +113,23 @@ VIEW_SPARAM = signoff sim signoff/rodex.toml sparam --corner $* --samples 0 --ou
 views: venv layout bias-named
 	$(MAKE) -j2 -k $(VIEWS)
 
-$(VIEWS): view-sparam-%:
+$(VIEW_CORNERS:%=view-sparam-%): view-sparam-%:
 	$(VIEW_SPARAM)
 	$(PYTHON) tools/views.py build/signoff/views_$*/spec/sparam/$*/sparam.txt \
 		build/views/rodex_$*.s3p --corner $* --command "$(VIEW_SPARAM)"
+
+# Model cards from the model bench's block runs at each corner, and the
+# compiled model that loads them
+VIEW_MODEL = signoff sim signoff/rodex.toml model --corner $* --samples 0 --out build/signoff/views_model_$*
+
+$(VIEW_CORNERS:%=view-model-%): view-model-%:
+	$(VIEW_MODEL)
+	mkdir -p build/views
+	cp build/signoff/views_model_$*/spec/model/$*/model.card build/views/rodex_$*.card
+
+build/views/rodex.osdi: model/rodex.va
+	mkdir -p build/views
+	openvaf model/rodex.va -o $@
 
 # ------------------------------------------------------------------------------
 # Tests, as CI runs them

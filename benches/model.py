@@ -99,9 +99,10 @@ def ngspice(deck, run):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, env=environment,
                                 stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
+    # ngspice only warns of an unknown card parameter and runs on its default
     failed = [line for line in text.splitlines()
               if line.startswith("Error") or "simulation(s) aborted" in line
-              or "Simulation interrupted" in line]
+              or "Simulation interrupted" in line or "unrecognized parameter" in line]
     if result.returncode != 0 or failed:
         detail = failed[0] if failed else f"exit status {result.returncode}"
         raise BenchError(f"{deck.name}: {detail} (log in {log})")
@@ -179,8 +180,10 @@ def stage_tones(run, values):
 # Model card
 # ----------------------------------------------------------------------------
 
-def model_card(path, values):
-    lines = [".model rodex_model rodex"]
+def model_card(path, values, corner):
+    lines = [f"* Rodex model card at {corner}, written by benches/model.py from the",
+             "* block runs of that corner (signoff sim signoff/rodex.toml model)",
+             ".model rodex_model rodex"]
     for key, value in values.items():
         lines.append(f"+ {key:<7} = {value:.10g}")
     path.write_text("\n".join(lines) + "\n")
@@ -257,7 +260,8 @@ def model_levels(predicted):
 # ----------------------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {' '.join(missing)}")
@@ -289,7 +293,7 @@ def main(argv=None):
     blocks, currents, records, bias, leak = block_runs(run, values)
     limiter = stage_tones(run, values)
     card, inlet, sections = card_values(blocks, currents, records, bias, leak, limiter)
-    model_card(run / "model.card", card)
+    model_card(run / "model.card", card, settings["SIGNOFF_CORNER"])
     compile_model(run)
 
     # model runs

@@ -254,7 +254,10 @@ def drive_coefficient(emf_amplitude, extra_current):
     """k in I = k e^2, whose average over a tone of amplitude e is k e^2 / 2."""
     if emf_amplitude <= 0:
         raise MeasureError(f"output EMF {emf_amplitude:.4g} V is not positive")
-    return max(2 * extra_current / emf_amplitude ** 2, 0.0)
+    if extra_current < 0:
+        raise MeasureError(f"supply current falls by {-extra_current * 1e3:.4g} mA under drive, "
+                           f"which I = k e^2 cannot hold")
+    return 2 * extra_current / emf_amplitude ** 2
 
 
 def time_constant(time, values, start):

@@ -171,6 +171,8 @@ def test_drive_coefficient():
     assert fit.drive_coefficient(emf, extra) == pytest.approx(0.05, rel=1e-9)
     with pytest.raises(MeasureError, match="not positive"):
         fit.drive_coefficient(0.0, extra)
+    with pytest.raises(MeasureError, match="falls"):
+        fit.drive_coefficient(emf, -extra)
 
 
 # ----------------------------------------------------------------------------
