@@ -139,7 +139,7 @@ current row above is that expression at -40, 27 and 125 C. The reference
 is proportional to absolute temperature so that the transconductance of each
 stage holds over temperature. The iref pin settles at 0.861 V at tt, and
 between 0.778 V (ff_hot) and 0.914 V (ss_cold) over the corners (wakeup
-runs, section 9). The benches drive pd through 1 kohm.
+runs, section 10). The benches drive pd through 1 kohm.
 
 The five corners of the sign-off are defined in the following table.
 
@@ -163,7 +163,7 @@ from the chain with rodex_input and rodex_bias simulated from their extracted
 layouts and rodex_gain and rodex_output from their schematics, marked
 "mixed". signoff itself reports these figures as "on the schematic", because
 two of the blocks are schematics. No figure comes from the model. The last
-column gives the netlist and the bench, whose runs are listed in section 9.
+column gives the netlist and the bench, whose runs are listed in section 10.
 
 .. list-table::
    :header-rows: 1
@@ -485,14 +485,120 @@ rises above 24 GHz, so figures above about 50 GHz are only as good as that
 model. The reflections in the last two rows are magnitudes and are not rows
 of the sign-off.
 
-8 Layout
+8 Behavioural model
+===================
+
+``model/rodex.va`` is a Verilog-A model of the amplifier for OpenVAF, for
+system simulation. It is a two-port from rfin to outp-outn with a supply
+pin and the pd pin, written with ddt and algebra alone. Its equations are
+the following, with one card of parameters for each corner.
+
+* Input. A parallel R, L and C from rfin to gnd (rin, lin, cin), fitted to
+  S11 from 22 to 26 GHz. lin = 0 leaves the inductor out.
+* Transfer. The wave a1 = (v + z0 i) / (2 sqrt(z0)) incident at rfin drives
+  six second-order sections, each H_k = (c_k n + d_k) / (n^2 + n / q_k + 1)
+  with n = s / (2 pi f_k), and their sum is the outgoing wave b2. The
+  sections are a vector fit of S21 from 1 to 60 GHz, so the model's S21
+  into 50 ohm and 100 ohm is the fitted one whatever its input match.
+* Limiter. The EMF e = 2 sqrt(rout) b2 passes through w vsat tanh(e / vsat)
+  and drives outp and outn in anti-phase behind rout / 2 each. vsat puts the
+  1 dB compression of the output at that of the cascode stages.
+* Supply. The current into vcc is ileak + w iq + kdrive e_lim^2, where
+  e_lim is the limited EMF, so the current rises with drive.
+* Wake-up. The state w follows tau dw/dt + w = (1 - tanh((v_pd - v_vcc / 2)
+  / vslope)) / 2, so pd above half the supply powers the model down.
+
+The card of each corner is built by the model bench (``benches/model.py``)
+from runs of the blocks alone at that corner, with the drawn blocks
+extracted and never with the whole chain. The block runs are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Block run
+     - Ports or drive
+     - Card parameters
+   * - input balun, input pair, interstage A, bias generator
+     - rfin, gain-stage base pair
+     - S-parameters, input-pair current, its wake-up
+   * - gain stage, interstage B, bias generator
+     - gain-stage and output-stage base pairs
+     - S-parameters, gain-stage current, its wake-up
+   * - output stage, output balun, bias generator
+     - output-stage base pair, outp, outn
+     - S-parameters, output-stage current, its wake-up
+   * - interstage A to output balun, bias generator
+     - 24 GHz tone across interstage A's primary
+     - vsat, kdrive
+   * - bias generator with the stages' DC units
+     - pd high and low
+     - bias current, ileak
+
+The three S-parameter runs are cascaded into the two-port to which the input
+network and the sections are fitted. iq is the sum of the three stage
+currents and the bias current, and tau is the current-weighted mean of the
+three stages' wake-up time constants. The limiter run takes both cascode
+stages, because the output stage alone compresses at 2.7 dBm of output
+power at tt against -0.4 dBm for the whole chain. The bench then compiles
+the model, runs it, and compares its S21 at 24 GHz with a sparam run of the
+whole chain that no fit uses. The results at each corner are given in the
+following table (``signoff sim signoff/rodex.toml model --corner CORNER
+--samples 0``, 2026-12-23, input pair and bias generator extracted, cascode
+stages schematic). The circuit's input P1dB is that of the compression
+bench on the same netlist.
+
+===========================================  =======  =======  =======  =======  =======
+Figure                                       tt       ss_hot   ss_cold  ff_cold  ff_hot
+===========================================  =======  =======  =======  =======  =======
+S21 at 24 GHz, model (dB)                    19.297   19.038   19.120   19.483   19.272
+S21 at 24 GHz, whole chain (dB)              19.300   19.041   19.123   19.487   19.276
+Model against circuit (dB, at most 1)        0.0034   0.0023   0.0036   0.0036   0.0032
+S11 at 24 GHz, model (dB)                    -15.23   -28.49   -19.27   -12.71   -13.13
+S11 at 24 GHz, whole chain (dB)              -14.50   -22.02   -17.20   -12.45   -12.82
+Input P1dB, model (dBm)                      -18.49   -18.32   -21.93   -20.22   -16.40
+Input P1dB, circuit (dBm)                    -18.75            -21.91
+Supply current, model (mA)                   19.75    26.33    15.49    15.24    26.01
+Wake-up time constant, model (ns)            7.91     13.70    9.83     4.53     7.25
+===========================================  =======  =======  =======  =======  =======
+
+The bench also holds each stage's current in its block run against its share
+of the reference, N x Iref(T) / 8 with N of 48, 48 and 60, to 6 % at every
+corner. The ratios lie between 0.961 (input pair, ff_hot) and 1.028 (input
+pair, ss_cold).
+
+The model is loaded as follows. ``make views`` compiles it into
+``build/views/rodex.osdi`` and writes the card of every corner as
+``build/views/rodex_CORNER.card``, beside the Touchstone files of the
+circuit (``build/views/rodex_CORNER.s3p``, ports rfin, outp and outn at
+50 ohm).
+
+::
+
+   .include build/views/rodex_tt.card
+   Nlna rfin outp outn pd vcc gnd rodex_model
+   .control
+   pre_osdi build/views/rodex.osdi
+   .endc
+
+The model's pins are rfin, outp, outn, pd, vcc and gnd. vcc stands for the
+four supply pins together and carries the whole supply current, and the
+reference current is not a pin. The model has no noise, no reverse
+transmission and an output impedance of exactly 100 ohm differential. Its
+S11 follows the circuit's only from 22 to 26 GHz. Its gain does not follow
+the supply or the temperature within a card, so each corner takes its own
+card. The drive-dependent current is that of the cascode stages, and the
+input pair's rise under drive is not in it.
+
+9 Layout
 ========
 
 The four leaf blocks are drawn from the kit's device generators by
 ``layout/rodex_layout.py`` (``make layout``). ``README.md`` and
 ``signoff/pending`` record that each passes DRC, LVS and its own row alone. Those checks were not rerun for this
 datasheet. The chain simulates rodex_input and rodex_bias from their
-extracted layouts, and the cascode stages from their schematics (section 10,
+extracted layouts, and the cascode stages from their schematics (section 11,
 row layout). The input pair is shown below.
 
 .. figure:: layout.png
@@ -517,8 +623,8 @@ rodex_bias    255.60      209.01       53423
 sum                                    102402
 ============  ==========  ===========  ==========
 
-9 Runs
-======
+10 Runs
+=======
 
 Every figure of sections 3 to 7, apart from the copied mismatch table, comes
 from the runs below, made on 2026-12-23 on the netlist marked mixed in
@@ -564,7 +670,7 @@ ss_hot, ff_cold and ff_hot, the mismatch samples and the corner crossings of
 redraws ``doc/sparam.png``, ``doc/sparam_150g.png``, ``doc/noise.png`` and
 ``doc/wakeup.png`` from fresh runs.
 
-10 Open rows
+11 Open rows
 ============
 
 The rows below stand in ``signoff/pending``, so ``signoff run`` ends with

@@ -94,7 +94,7 @@ crossing's least K is then 625 (exploration run of the sparam deck) with the
 five corners unchanged within 0.1 dB.
 
 1.9 Fed node left charged at power-down
---------------------------------------
+---------------------------------------
 
 At ff_cold the stage-1 pair saw 1.65 V after power-down (wakeup bench). The
 fed-node shunt was driven by pdh, which sits near 0.78 V in power-down, so
