@@ -465,15 +465,23 @@ times.
      - 188 s (171 s)
      - 20
    * - wakeup
-     - 15.2 s (14.9 s)
-     - 15.7 s (11.5 s)
+     - 33.4 s (15.2 s)
+     - 38.0 s (15.7 s)
      - 5
    * - function
      - 31.0 s (34.6 s)
      - 36.9 s (31.2 s)
      - 5
+   * - model
+     - 117 s
+     - 117 s
+     - 10
 
-The compression bench is the longest. Its levels run 7 ns each so that the
+The wake-up figures are those after the power-down pin edge cases were
+added (section 9.5), against the run before them in parentheses. The model
+bench (its block runs, the model and a whole-chain sparam run) has no
+earlier figure. Its two runs were made side by side, and 80 s of each goes
+to the five tone levels of the cascode stages. The compression bench is the longest. Its levels run 7 ns each so that the
 bias settles under the tone (section 1.10). On this shared machine the same
 run varies by up to 16 % between repeats, and the 339 s of the earlier run
 at tt was not repeated. Magic's extraction of the bias generator holds 888
@@ -1260,9 +1268,9 @@ from the west and writes the fingers of each device back as one device
 (section 9.3). From a copy of ``signoff/rodex.toml`` with only the
 ``layout`` key added to the bias cell, ``signoff sim COPY wakeup --corner
 tt --samples 0`` gave no value, because ngspice found no vector
-xdut.xchain.xbias.sw1. The chain
-now takes the bias schematic (section 8.3), so neither ``make layout`` nor
-the sign-off makes this netlist.
+xdut.xchain.xbias.sw1. The Makefile's typical, plots, crossings and
+signoff targets run ``make bias-named`` first, and signoff compares the
+named netlist with its own extraction of the GDS.
 
 9.1 Unit current
 ----------------
@@ -1391,6 +1399,12 @@ signoff/rodex_bias.toml bias_alone --corner CORNER --schematic``).
    * - ff_hot
      - 7.95, 8.02, 10.08
      - 1.39 %
+
+These figures were taken before the stage units in ``benches/bias_alone.sp``
+carried every stage's base current (section 8.1). With the units as they
+are now, ``signoff run signoff/rodex_bias.toml`` gives a worst error of
+3.87 % at ff_hot (7.65, 8.02 and 10.08 mA), which also holds after XMhn was
+moved to en (section 9.5).
 
 What remains is mostly the spread of every stage between ss_hot (high) and
 ff_cold (low). XRbase cannot close it, because it lifts the low-beta corner
