@@ -480,7 +480,7 @@ times.
 The wake-up figures are those after the power-down pin edge cases were
 added (section 9.5), against the run before them in parentheses. The model
 bench (its block runs, the model and a whole-chain sparam run) has no
-earlier figure. Its two runs were made side by side, and 80 s of each goes
+earlier figure. Its two runs were made side by side, and most of each goes
 to the five tone levels of the cascode stages. The compression bench is the longest. Its levels run 7 ns each so that the
 bias settles under the tone (section 1.10). On this shared machine the same
 run varies by up to 16 % between repeats, and the 339 s of the earlier run
