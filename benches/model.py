@@ -253,6 +253,67 @@ def model_levels(predicted):
 
 
 # ----------------------------------------------------------------------------
+# Compression sweep
+# ----------------------------------------------------------------------------
+
+def compression_sweep(run, values, model_p1db, target):
+    """Tone sweep of the compiled model, written as a CSV of the sweep's columns.
+
+    The levels go from -40 dBm in 1 dB steps to 3 dB past the model's input
+    P1dB. Each level keeps 5 to 7 ns as two windows, as the circuit's sweep
+    does, and the later one gives the figures. The model has no HBT, so
+    vce_max_v is written as nan.
+    """
+    # own folder, so the fit's records stay as they were
+    folder = run / "sweep"
+    folder.mkdir(exist_ok=True)
+    for name in ("model.card", "rodex.osdi", ".spiceinit"):
+        shutil.copy(run / name, folder / name)
+
+    levels = list(range(-40, math.ceil(model_p1db + 3) + 1))
+    values = dict(values, LEVELS=" ".join(str(level) for level in levels))
+    ngspice(write_deck("model_tran", folder, values), folder)
+
+    rows = []
+    for level in levels:
+        path = str(folder / f"model_tone{level}")
+        record = tone.read_record(path, "v(src)", "v(outp)-v(outn)", ("i(vcc)",))
+        earlier, later = tone.windows(path, record.time, FREQUENCY, 2)
+        source, share = tone.tone(record.time, record.source, FREQUENCY, later)
+        if share < tone.TONE_SHARE_MIN:
+            raise BenchError(f"{path}: v(src) holds no clean tone "
+                             f"({100 * share:.3g} % of its AC power)")
+        output, _ = tone.tone(record.time, record.output, FREQUENCY, later)
+        before, _ = tone.tone(record.time, record.output, FREQUENCY, earlier)
+        if output == 0 or before == 0:
+            raise BenchError(f"{path}: output holds nothing at the tone")
+        settle = 20 * math.log10(output / before)
+        if abs(settle) > tone.SETTLE_DB_MAX:
+            raise BenchError(f"{path}: output moved {settle:.3g} dB between the kept "
+                             f"windows, not settled")
+        _, drawn = tone.resample(record.time, record.supplies["i(vcc)"], FREQUENCY, later)
+        available = tone.dbm(source ** 2 / (8 * 50.0))
+        delivered = tone.dbm(output ** 2 / (2 * LOAD))
+        supply = -1e3 * float(np.mean(drawn))
+        rows.append(tone.Level(path, available, delivered, settle_db=settle,
+                               supplies_ma={"vcc": supply}))
+
+    point, _ = tone.input_p1db(rows)
+    if rows[-1].available_dbm < point + 3:
+        raise BenchError(f"sweep ends at {rows[-1].available_dbm:.4g} dBm, short of 3 dB "
+                         f"past its input P1dB of {point:.4g} dBm")
+
+    lines = ["pin_dbm,pout_dbm,gain_db,supply_ma,vce_max_v"]
+    for row in rows:
+        lines.append(f"{row.available_dbm:.6f},{row.output_dbm:.6f},{row.gain_db:.6f},"
+                     f"{row.supplies_ma['vcc']:.6f},nan")
+    target = Path(target)
+    target = target if target.is_absolute() else run / target
+    target.write_text("\n".join(lines) + "\n")
+    return point
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -329,6 +390,10 @@ def main(argv=None):
         report[f"current_ratio_{name}"] = current / (UNITS[name] * reference / 8)
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
+
+    if args.sweep:
+        swept = compression_sweep(run, values, model_p1db, args.sweep)
+        print(f"sweep_ip1db_dbm = {swept:.6g}")
 
 
 if __name__ == "__main__":
