@@ -244,8 +244,12 @@ def plots():
 # Compression curves
 # ----------------------------------------------------------------------------
 
-def read_compression(path):
-    """Rows of a compression sweep CSV as arrays, pin_dbm increasing."""
+def read_compression(path, optional=()):
+    """Rows of a compression sweep CSV as arrays, pin_dbm increasing.
+
+    The columns in optional may be nan in every row (a model has no VCE),
+    but not in some rows only.
+    """
     path = Path(path)
     try:
         with open(path, newline="") as handle:
@@ -263,40 +267,68 @@ def read_compression(path):
                    for name in COMPRESSION_COLUMNS}
     except (TypeError, ValueError):
         raise CurveError(f"{path}: holds an entry that is not a number") from None
-    if not all(np.all(np.isfinite(values)) for values in columns.values()):
-        raise CurveError(f"{path}: holds an entry that is not finite")
+    for name, values in columns.items():
+        if name in optional and np.all(np.isnan(values)):
+            continue
+        if not np.all(np.isfinite(values)):
+            raise CurveError(f"{path}: {name} holds an entry that is not finite")
     if np.any(np.diff(columns["pin_dbm"]) <= 0):
         raise CurveError(f"{path}: pin_dbm is not strictly increasing")
     return columns
 
 
-def plot_compression(circuit_path, model_path, run, netlists, output):
-    circuit = read_compression(circuit_path)
-    model = read_compression(model_path)
+def model_corner(path):
+    """Corner of a model sweep CSV from its name, model_tt.csv giving tt."""
+    stem = Path(path).stem
+    corner = stem[len("model_"):] if stem.startswith("model_") else stem
+    if corner not in CORNERS:
+        raise CurveError(f"{path}: name gives no corner of {', '.join(CORNERS)} (model_CORNER.csv)")
+    return corner
 
-    figure, (power, supply) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    gain = power.twinx()
+
+def plot_compression(circuit_path, model_paths, run, netlists, output):
+    circuit = read_compression(circuit_path)
+    models = {}
+    for path in model_paths:
+        corner = model_corner(path)
+        if corner in models:
+            raise CurveError(f"{path}: a second model sweep at {corner}")
+        models[corner] = read_compression(path, optional=("vce_max_v",))
+
+    figure, (power, gain, supply) = plt.subplots(3, 1, figsize=(6, 7), sharex=True)
     vce = supply.twinx()
-    for columns, style, label in ((circuit, "-", "circuit"), (model, "--", "model")):
-        pin = columns["pin_dbm"]
-        power.plot(pin, columns["pout_dbm"], "k" + style, linewidth=1, label=f"Pout, {label}")
-        gain.plot(pin, columns["gain_db"], style, color="tab:red", linewidth=1,
-                  label=f"gain, {label}")
-        supply.plot(pin, columns["supply_ma"], "k" + style, linewidth=1,
-                    label=f"supply, {label}")
-        vce.plot(pin, columns["vce_max_v"], style, color="tab:blue", linewidth=1,
-                 label=f"VCE, {label}")
+
+    # circuit solid with markers, model dashed in its corner's colour
+    pin = circuit["pin_dbm"]
+    style = {"color": "black", "marker": "o", "markersize": 2.5, "linewidth": 1}
+    power.plot(pin, circuit["pout_dbm"], label="circuit, tt", **style)
+    gain.plot(pin, circuit["gain_db"], label="circuit, tt", **style)
+    supply.plot(pin, circuit["supply_ma"], label="supply, circuit, tt", **style)
+    vce.plot(pin, circuit["vce_max_v"], color="tab:blue", marker="o", markersize=2.5,
+             linewidth=1, label="VCE, circuit, tt")
+    for corner in CORNERS:
+        if corner not in models:
+            continue
+        columns = models[corner]
+        style = {"color": COLOURS[corner], "linestyle": "--", "linewidth": 1}
+        power.plot(columns["pin_dbm"], columns["pout_dbm"], label=f"model, {corner}", **style)
+        gain.plot(columns["pin_dbm"], columns["gain_db"], label=f"model, {corner}", **style)
+        supply.plot(columns["pin_dbm"], columns["supply_ma"],
+                    label=f"supply, model, {corner}", **style)
 
     power.set_ylabel("Pout into 100 ohm (dBm)", fontsize=8)
-    gain.set_ylabel("gain (dB)", fontsize=8, color="tab:red")
+    gain.set_ylabel("gain (dB)", fontsize=8)
     supply.set_ylabel("supply current (mA)", fontsize=8)
-    vce.set_ylabel("largest VCE (V)", fontsize=8, color="tab:blue")
+    vce.set_ylabel("largest VCE, circuit (V)", fontsize=8, color="tab:blue")
     vce.axhline(1.5, color="tab:blue", linewidth=0.6, linestyle=":", label="VCE limit")
-    supply.set_xlabel("input power at 24 GHz (dBm)")
-    for axes, other in ((power, gain), (supply, vce)):
+    supply.set_xlabel("available input power at 24 GHz (dBm)")
+    for axes in (power, gain, supply):
         axes.grid(True, linewidth=0.3)
-        lines = axes.get_lines() + other.get_lines()
-        axes.legend(lines, [line.get_label() for line in lines], fontsize=6, loc="upper left")
+    power.legend(fontsize=6, loc="upper left", ncol=2)
+    gain.legend(fontsize=6, loc="lower left", ncol=2)
+    lines = supply.get_lines() + vce.get_lines()
+    supply.legend(lines, [line.get_label() for line in lines], fontsize=5, loc="upper left",
+                  ncol=2)
     power.set_title(f"{run}\ncircuit: {netlists}", fontsize=8)
 
     figure.tight_layout()
@@ -316,7 +348,9 @@ def main(argv=None):
     commands.add_parser("plots")
     compression = commands.add_parser("compression")
     compression.add_argument("circuit", help="CSV of the circuit's compression sweep")
-    compression.add_argument("model", help="CSV of the model's compression sweep")
+    compression.add_argument("model", nargs="+",
+                             help="CSV of the model's compression sweep at a corner, named "
+                             "model_CORNER.csv")
     compression.add_argument("--run", required=True, help="the command and corner of the sweep")
     compression.add_argument("--netlists", default=NETLISTS,
                              help="which blocks the circuit sweep ran extracted")
