@@ -14,7 +14,7 @@ GDS           := $(BLOCKS:%=build/gds/%.gds)
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv layout bias-named layout-png typical plots curves crossings test pytest signoff clean
+.PHONY: all venv layout bias-named layout-png typical plots curves crossings sweep test pytest signoff clean
 
 all: typical
 
@@ -100,6 +100,41 @@ crossings: venv layout bias-named
 	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
+
+# ------------------------------------------------------------------------------
+# Compression sweep, once outside CI
+# ------------------------------------------------------------------------------
+SWEEP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+SWEEP_RUNS    := build/signoff/sweep
+SWEEP_TABLES  := build/sweep
+SWEEP_SIM      = signoff sim benches/sweep.toml $(1) --corner $(2) --samples 0 -j 2 \
+                 --out $(SWEEP_RUNS)_$(1)_$(2) > $(SWEEP_RUNS)_$(1)_$(2).log 2>&1
+SWEEP_RUN      = make sweep on $(shell date -u +%Y-%m-%d): sweep bench at tt (circuit), \
+                 model_sweep bench at $(words $(SWEEP_CORNERS)) corners (model)
+
+# The circuit runs at tt while the model corners run one after another
+# beside it, so two simulations at most run at a time.
+sweep: venv layout bias-named
+	@mkdir -p $(SWEEP_TABLES)
+	@rm -f $(SWEEP_TABLES)/*.csv
+	@echo "circuit sweep at tt"; $(call SWEEP_SIM,sweep,tt) & circuit=$$!; \
+	failed=""; \
+	for corner in $(SWEEP_CORNERS); do \
+		echo "model sweep at $$corner"; \
+		$(call SWEEP_SIM,model_sweep,$$corner) || failed="$$failed model_sweep/$$corner"; \
+	done; \
+	wait $$circuit || failed="$$failed sweep/tt"; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed, see $(SWEEP_RUNS)_*.log"; exit 1; fi
+	$(PYTHON) tools/sweep_table.py table $(SWEEP_RUNS)_sweep_tt/spec/sweep/tt/post.log \
+		$(SWEEP_TABLES)/circuit_tt.csv
+	@for corner in $(SWEEP_CORNERS); do \
+		cp $(SWEEP_RUNS)_model_sweep_$$corner/spec/model_sweep/$$corner/model_sweep.csv \
+			$(SWEEP_TABLES)/model_$$corner.csv || exit 1; \
+	done
+	$(PYTHON) tools/sweep_table.py summary $(SWEEP_TABLES)/circuit_tt.csv \
+		$(SWEEP_CORNERS:%=$(SWEEP_TABLES)/model_%.csv)
+	$(PYTHON) tools/datasheet_curves.py compression $(SWEEP_TABLES)/circuit_tt.csv \
+		$(SWEEP_CORNERS:%=$(SWEEP_TABLES)/model_%.csv) --run "$(SWEEP_RUN)"
 
 # ------------------------------------------------------------------------------
 # Tests, as CI runs them
