@@ -43,11 +43,11 @@ save v(xdut.xchain.xbias.refcol) v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.
 
 * Levels go in 2 dB steps while the gain is flat, in 1 dB steps from -26 to
 * -10 dBm to resolve the knee around the 1 dB point near -19 dBm, and in
-* 2 dB steps again as the output saturates. Each level starts from the
-* active operating point and runs 7 ns, of which 5 to 7 ns is kept as two
-* windows of 24 periods. Saving starts 20 ps early so that both windows are
-* whole. The post script takes the same levels.
-foreach level -40 -38 -36 -34 -32 -30 -28 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -8 -6 -4
+* 2 dB steps again up to +4 dBm, past the peak of the output power. Each
+* level starts from the active operating point and runs 7 ns, of which 5 to
+* 7 ns is kept as two windows of 24 periods. Saving starts 20 ps early so
+* that both windows are whole. The post script takes the same levels.
+foreach level -40 -38 -36 -34 -32 -30 -28 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -13 -12 -11 -10 -8 -6 -4 -2 0 2 4
   alterparam pin = $level
   reset
   tran 0.5p 7n 4.98n 1p

@@ -304,7 +304,7 @@ def plot_compression(circuit_path, model_paths, run, netlists, output):
     power.plot(pin, circuit["pout_dbm"], label="circuit, tt", **style)
     gain.plot(pin, circuit["gain_db"], label="circuit, tt", **style)
     supply.plot(pin, circuit["supply_ma"], label="supply, circuit, tt", **style)
-    vce.plot(pin, circuit["vce_max_v"], color="tab:blue", marker="o", markersize=2.5,
+    vce.plot(pin, circuit["vce_max_v"], color="tab:purple", marker="o", markersize=2.5,
              linewidth=1, label="VCE, circuit, tt")
     for corner in CORNERS:
         if corner not in models:
@@ -319,8 +319,8 @@ def plot_compression(circuit_path, model_paths, run, netlists, output):
     power.set_ylabel("Pout into 100 ohm (dBm)", fontsize=8)
     gain.set_ylabel("gain (dB)", fontsize=8)
     supply.set_ylabel("supply current (mA)", fontsize=8)
-    vce.set_ylabel("largest VCE, circuit (V)", fontsize=8, color="tab:blue")
-    vce.axhline(1.5, color="tab:blue", linewidth=0.6, linestyle=":", label="VCE limit")
+    vce.set_ylabel("largest VCE, circuit (V)", fontsize=8, color="tab:purple")
+    vce.axhline(1.5, color="tab:purple", linewidth=0.6, linestyle=":", label="VCE limit")
     supply.set_xlabel("available input power at 24 GHz (dBm)")
     for axes in (power, gain, supply):
         axes.grid(True, linewidth=0.3)

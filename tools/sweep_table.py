@@ -30,7 +30,6 @@ SOURCE      = 50.0
 LOAD        = 100.0
 COLUMNS     = ("pin_dbm", "pout_dbm", "gain_db", "supply_ma", "vce_max_v")
 PER_LEVEL   = COLUMNS + ("settle_db",)
-FLAT_SLOPE  = 0.1
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan)$")
 
@@ -136,7 +135,7 @@ def table(post_log, output):
 # ----------------------------------------------------------------------------
 
 def summary(path):
-    """Input P1dB, compression at the top level and where the output flattens."""
+    """Input P1dB, compression at the top level and the saturated output power."""
     with open(path, newline="") as handle:
         rows = [{name: float(row[name]) for name in COLUMNS} for row in csv.DictReader(handle)]
     levels = [tone.Level(path, row["pin_dbm"], row["pout_dbm"]) for row in rows]
@@ -146,8 +145,10 @@ def summary(path):
     # incremental gain between neighbouring levels, in dB per dB
     slopes = [(upper["pout_dbm"] - lower["pout_dbm"]) / (upper["pin_dbm"] - lower["pin_dbm"])
               for lower, upper in zip(rows, rows[1:])]
-    flat = next((rows[index + 1]["pin_dbm"] for index, slope in enumerate(slopes)
-                 if slope < FLAT_SLOPE), math.nan)
+
+    # The output saturates at its largest power, unless that is the top level.
+    peak = max(range(len(rows)), key=lambda index: rows[index]["pout_dbm"])
+    saturated = rows[peak] if peak < len(rows) - 1 else None
 
     print(f"{path}")
     print(f"  ip1db_dbm        = {point:.2f}")
@@ -157,7 +158,8 @@ def summary(path):
     print(f"  top_pout_dbm     = {top['pout_dbm']:.2f}")
     print(f"  top_compression  = {small - top['gain_db']:.2f}")
     print(f"  last_slope       = {slopes[-1]:.3f}")
-    print(f"  flat_pin_dbm     = {flat:.2f}")
+    print(f"  psat_dbm         = {saturated['pout_dbm'] if saturated else math.nan:.2f}")
+    print(f"  psat_pin_dbm     = {saturated['pin_dbm'] if saturated else math.nan:.2f}")
 
 
 # ----------------------------------------------------------------------------
