@@ -123,7 +123,7 @@ def table(post_log, output):
     rows.sort(key=lambda row: row[0])
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     with open(output, "w", newline="") as handle:
-        writer = csv.writer(handle)
+        writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
         for row in rows:
             writer.writerow([f"{value:.6f}" for value in row])
