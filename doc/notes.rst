@@ -1948,3 +1948,80 @@ The bench now simulates 4.82 us in place of 1.22 us. Its user time, from
 ss_hot, well within the bench's 5 minute time-out. The two runs before the
 change were made side by side, and after it tt ran alone and ss_hot beside
 the ss_cold run.
+
+10 Behavioural model
+====================
+
+10.1 Block runs and fit
+-----------------------
+
+``benches/model.py`` runs the blocks of ``benches/model/`` at the corner
+with the cells that signoff supplies, so the drawn input pair and bias
+generator run extracted. Each block deck takes its cards from rodex_chain
+in ``circuit/rodex.sp`` by name, so it cannot drift from the top level. The
+split points are the gain stage's and the output stage's base pairs, with
+floating 100 ohm ports, and where a split cuts a winding's DC path the deck
+feeds the bases from their tap through 1 uH, which is open at RF. The
+cascade of the three block two-ports gives the chain's S21 at 24 GHz within
+0.004 dB at every corner (``signoff sim signoff/rodex.toml model --corner
+CORNER --samples 0``, figures blocks_gain_db and circuit_gain_db), so the
+split loses nothing.
+
+The transfer was first fitted as a product of four unit-peak band-pass
+sections, one for each tuned winding. Over 1 to 60 GHz at tt six such fits,
+with four to six sections and up to two real poles, missed S21 at 24 GHz by
+0.7 to 3.5 dB, with 18 to 23 degrees of phase error in the band. A scikit-rf vector fit with six pole
+pairs, written as six second-order sections in parallel, fits S21 over the
+whole band within 4e-7 of its peak. The input is a parallel R, L and C
+fitted over 22 to 26 GHz. A series R, L and C cannot follow the input
+resistance, which rises from 8 ohm at 5 GHz to 51 ohm at 26 GHz, and even
+over the band left S11 out by 0.07 in magnitude. The parallel network gives S11 at 24 GHz
+within 0.7 dB at tt and 6.5 dB at ss_hot, where the match is deep
+(-28.5 dB against -22.0 dB). Because the sections are driven by the
+incident wave, the model's S21 does not depend on this fit.
+
+10.2 Limiter
+------------
+
+The limiter was first taken from the output stage alone, driven across
+interstage B's primary. At tt it compressed at 2.7 dBm of output power,
+against -0.4 dBm for the whole chain (compression bench, input P1dB
+-18.75 dBm at 19.36 dB of gain), so the model would have given an input
+P1dB about 3 dB too high. The gain stage compresses too, so the tone run
+now drives both cascode stages across interstage A's primary. It gives
+-0.13 dBm at tt and a model input P1dB of -18.49 dBm, and -21.93 dBm at
+ss_cold against the circuit's -21.91 dBm.
+
+10.3 OpenVAF
+------------
+
+OpenVAF dropped small-signal terms that were divided by a parameter and
+multiplied back. Written as (V(outn) + 0.5 limited) 2 / rout, the outn
+output had no AC response while outp had one, and an inductor state scaled
+by z0 and divided by it again went missing from the incident wave, which
+put S21 1.24 dB high at tt. Both are now written term by term, and
+``tests/test_model.py`` compiles the model and checks its S11 and S21
+against a hand-written card, so a recurrence fails pytest.
+
+10.4 Mirror-ratio fault
+-----------------------
+
+With ``tests/faults/mirror_ratio.patch`` applied to a copy and the bias
+generator redrawn (``make -B layout bias-named``), ``signoff sim
+signoff/rodex.toml model --corner tt --samples 0`` gave
+current_ratio_output 0.529 against 1.005, so stage3_current_ratio misses,
+while the other two ratios and model_agreement stayed met. In the whole
+``signoff run signoff/rodex.toml`` of 2026-12-23 (05:43 UTC) the fault was
+caught at all five corners, with the ratio between 0.511 (ff_cold) and
+0.577.
+
+10.5 Collector-emitter voltage under strong drive
+-------------------------------------------------
+
+The locked vce_swing row holds the largest VCE at -22 dBm, where it is
+1.40 V at worst (ff_cold). ``make sweep`` shows that at tt the output
+stage's cascode devices pass 1.5 V between -16 and -15 dBm of input, about
+3 dB past the input P1dB, and reach 1.88 V at -4 dBm (doc/sweep.rst). The
+datasheet gives this as the largest input level for operation within
+1.5 V. The sweep ran at tt only, so the level at the other corners is not
+known.
