@@ -119,9 +119,12 @@ each bench are in `doc/notes.rst`.
 ## 4 Building and testing
 
 The project needs `signoff`, the sign-off command of this flow, on the PATH,
-together with ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. Only a last
-line of `SIGNOFF PASS` from `signoff run` is signed off. Open items stand in
-`signoff/pending`, and with them the run ends `SIGNOFF OPEN`.
+together with ngspice 45, OpenVAF, Magic and the IHP SG13G2 kit under
+`PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off. Open items stand in `signoff/pending`. A row of a configuration there
+(NAME:CHECK:ITEM) turns its run into `SIGNOFF OPEN`, and the project's own
+items (the drawn cascodes not yet in the chain, the stretch noise figure)
+gate nothing but are printed by CI.
 
 Two commands do all the set-up:
 
@@ -130,8 +133,15 @@ make        # Python environment, then every bench at the typical corner
 make test   # what CI runs: pytest, then signoff run on each configuration
 ```
 
-`make plots` redraws `doc/curves.png`, and `make crossings` runs every bench
-once at the corner crossings of `benches/crossings.toml`, outside CI.
+`make plots` redraws `doc/curves.png` and `make curves` the datasheet's
+curves at the five corners. `make crossings` runs every bench once at the
+corner crossings of `benches/crossings.toml`, and `make sweep` the
+compression sweep of the chain at tt and of the model at the five corners
+(`benches/sweep.toml`, recorded in `doc/sweep.rst`), both outside CI.
+`make views` writes, for a user's system simulation, the Touchstone file of
+the macro at every corner (`build/views/rodex_CORNER.s3p`), the model card
+of every corner (`build/views/rodex_CORNER.card`) and the compiled model
+(`build/views/rodex.osdi`), loaded as section 8 of the datasheet shows.
 `make layout` draws the finished blocks into `build/gds` with
 `layout/rodex_layout.py` and runs before the benches and the sign-off, and
 `make layout-png` redraws `doc/layout.png`.
@@ -142,5 +152,8 @@ pytest) are pinned in `requirements.txt` and go into `build/venv`.
 The benches are plain ngspice decks in `benches/`, and the Python package
 `measure/` turns what they write into figures (S-parameters, mixed-mode
 conversion, Rollett K and the determinant, noise figure, tone gain and
-P1dB). `tests/` holds its unit tests, the transformer matrix test and the
-planted fault.
+P1dB) and fits the model's card (`measure/fit.py`). The model,
+`model/rodex.va`, is fitted and checked at each corner by the command bench
+`benches/model.py`, whose block decks are in `benches/model/`. `tests/`
+holds the unit tests, the transformer matrix test, a test of the compiled
+model and the planted faults.
