@@ -623,6 +623,32 @@ following table. The rest of the table above was not run again.
      - 1.41
      - 1.10
 
+After XMhn was moved to en (section 9.5), the wake-up bench with the power-down
+pin edge cases was run again at the three crossings, ``signoff sim
+benches/crossings.toml wakeup --corner CROSSING --samples 0`` (2026-12-23,
+input pair and bias generator extracted). The figures are given in the
+following table. Every one is within the limits of the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_hot_fast_passives
+     - ff_cold_slow_passives
+   * - Stage current error 100 ns after enable
+     - 0.0060 %
+     - 0.034 %
+     - 0.017 %
+   * - Power-down current
+     - 0.40 uA
+     - 0.26 uA
+     - 0.44 uA
+   * - Largest VCE over the whole run, edge cases included
+     - 1.285 V
+     - 1.269 V
+     - 1.301 V
+
 5 Long mismatch run
 ===================
 
