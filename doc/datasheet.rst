@@ -21,7 +21,7 @@ amplifier down and wakes it in a defined time.
 
 The block diagram is shown below. The four transformers are coupled-inductor
 models outside the drawn core, and the brackets give the netlist from which
-every figure of this datasheet was simulated.
+every circuit figure of this datasheet was simulated.
 
 ::
 
@@ -130,6 +130,7 @@ Temperature                        -40     27      125     C
 Reference current into iref        0.777   1.000   1.327   mA
 Source impedance at rfin                   50              ohm
 Load across outp and outn                  100             ohm
+Available input power, 24 GHz, tt                  -16     dBm
 =================================  ======  ======  ======  ======
 
 The testbenches feed iref from the PTAT reference of
@@ -139,7 +140,12 @@ current row above is that expression at -40, 27 and 125 C. The reference
 is proportional to absolute temperature so that the transconductance of each
 stage holds over temperature. The iref pin settles at 0.861 V at tt, and
 between 0.778 V (ff_hot) and 0.914 V (ss_cold) over the corners (wakeup
-runs, section 10). The benches drive pd through 1 kohm.
+bench of the full sign-off run, section 10). The benches drive pd through
+1 kohm.
+
+The input power limit keeps every HBT within 1.5 V from collector to
+emitter. It was found at tt only, from the compression sweep of section 5,
+and is an operating limit rather than a row of the sign-off.
 
 The five corners of the sign-off are defined in the following table.
 
@@ -158,12 +164,16 @@ ff_hot     ff       bcs                       1.6 V   125 C
 
 The characteristics at the five corners are given in the following table.
 Typ is the tt corner, and Min and Max are the least and the greatest over
-the corners that were run, with the corner in parentheses. Every figure comes
-from the chain with rodex_input and rodex_bias simulated from their extracted
-layouts and rodex_gain and rodex_output from their schematics, marked
-"mixed". signoff itself reports these figures as "on the schematic", because
-two of the blocks are schematics. No figure comes from the model. The last
-column gives the netlist and the bench, whose runs are listed in section 10.
+the five corners, with the corner in parentheses. Unless marked otherwise,
+every figure comes from the full sign-off run of section 10, with
+rodex_input and rodex_bias simulated from their extracted layouts and
+rodex_gain and rodex_output from their schematics, marked "mixed". signoff
+itself reports these figures as "on the schematic", because two of the
+blocks are schematics. The sweep rows come from ``make sweep`` on the same
+netlist at tt only. The stage current ratios come from the block runs of
+the model bench, and the model row compares the model with a whole-chain
+run on the mixed netlist (section 8). The last column gives the netlist and
+the bench.
 
 .. list-table::
    :header-rows: 1
@@ -225,27 +235,75 @@ column gives the netlist and the bench, whose runs are listed in section 10.
      - dB
      - at most 6
      - mixed, noise
+   * - Gain at 24 GHz
+     - -40 dBm
+     - 19.11 (ss_hot)
+     - 19.36
+     - 19.55 (ff_cold)
+     - dB
+     -
+     - mixed, compression
+   * - Gain at 24 GHz in a transient after enable
+     - -40 dBm, 100 ns after enable
+     - 19.30 (ss_hot)
+     - 19.57
+     - 19.78 (ff_cold)
+     - dB
+     - at least 14
+     - mixed, function
    * - Input P1dB
-     - 24 GHz, tt and ss_cold only
+     - 24 GHz, bench levels
      - -21.91 (ss_cold)
      - -18.75
-     - -18.75 (tt)
+     - -16.48 (ff_hot)
      - dBm
      - at least -22
      - mixed, compression
+   * - Input P1dB
+     - 24 GHz, 1 dB steps, tt only
+     -
+     - -18.58
+     -
+     - dBm
+     -
+     - mixed, sweep
+   * - Output P1dB
+     - 24 GHz, tt only
+     -
+     - -0.21
+     -
+     - dBm
+     -
+     - mixed, sweep
+   * - Saturated output power
+     - 24 GHz, -4 dBm in, tt only
+     -
+     - 7.50
+     -
+     - dBm
+     -
+     - mixed, sweep
+   * - Third harmonic at the output
+     - -40 dBm at 24 GHz
+     - -97.3 (ff_hot)
+     - -92.9
+     - -84.9 (ff_cold)
+     - dBc
+     -
+     - mixed, compression
    * - Supply current rise over quiescent
-     - -22 dBm at 24 GHz, tt and ss_cold only
-     - 3.3 (tt)
+     - -22 dBm at 24 GHz
+     - 1.7 (ff_hot)
      - 3.3
      - 6.1 (ss_cold)
      - %
      -
      - mixed, compression
    * - Largest HBT VCE with the swing
-     - -22 dBm at 24 GHz, tt and ss_cold only
-     - 1.18 (tt)
-     - 1.18
-     - 1.24 (ss_cold)
+     - -22 dBm at 24 GHz
+     - 1.061 (ss_hot)
+     - 1.183
+     - 1.397 (ff_cold)
      - V
      - at most 1.5
      - mixed, compression
@@ -267,17 +325,17 @@ column gives the netlist and the bench, whose runs are listed in section 10.
      - mixed, wakeup
    * - Power-down supply current, reference excluded
      - pd high
-     - 0.098 (ss_cold)
-     - 0.130
-     - 0.256 (ff_hot)
+     - 0.162 (ss_cold)
+     - 0.289
+     - 0.537 (ff_hot)
      - uA
      - at most 2
      - mixed, wakeup
    * - Stage current error, worst stage
      - 100 ns after enable
-     - 0.00097 (tt)
-     - 0.00097
-     - 0.052 (ss_hot)
+     - 0.0029 (ff_hot)
+     - 0.0042
+     - 0.048 (ss_hot)
      - %
      - at most 2
      - mixed, wakeup
@@ -289,14 +347,86 @@ column gives the netlist and the bench, whose runs are listed in section 10.
      - ns
      -
      - mixed, wakeup
-   * - Largest HBT VCE, every state
-     - power-down, enable, power-down entry
-     - 1.06 (ss_cold)
-     - 1.21
-     - 1.46 (ff_hot)
+   * - Largest HBT VCE, whole wake-up run
+     - every state and pd edge case
+     - 1.064 (ss_cold)
+     - 1.210
+     - 1.465 (ff_hot)
      - V
      - at most 1.5
      - mixed, wakeup
+   * - Largest HBT VCE, pd at half the supply
+     - 1 us hold and 200 ns after
+     - 0.787 (ss_cold)
+     - 1.020
+     - 1.328 (ff_hot)
+     - V
+     - at most 1.5
+     - mixed, wakeup
+   * - Largest HBT VCE, slow pd fall
+     - 1 us fall to enable
+     - 1.062 (ss_cold)
+     - 1.205
+     - 1.465 (ff_hot)
+     - V
+     - at most 1.5
+     - mixed, wakeup
+   * - Largest HBT VCE, slow pd rise
+     - 1 us rise to power-down
+     - 1.064 (ss_cold)
+     - 1.120
+     - 1.344 (ff_cold)
+     - V
+     - at most 1.5
+     - mixed, wakeup
+   * - Largest supply current over active, pd at half the supply
+     - 1 us hold and 200 ns after
+     - 0.011 (tt)
+     - 0.011
+     - 1.038 (ss_hot)
+     -
+     - at most 1.5
+     - mixed, wakeup
+   * - Largest supply current over active, slow pd fall
+     - 1 us fall to enable
+     - 1.036 (ss_hot)
+     - 1.146
+     - 1.321 (ff_cold)
+     -
+     - at most 1.5
+     - mixed, wakeup
+   * - Largest supply current over active, slow pd rise
+     - 1 us rise to power-down
+     - 1.000 (ss_cold)
+     - 1.005
+     - 1.024 (ff_cold)
+     -
+     - at most 1.5
+     - mixed, wakeup
+   * - Input pair current over 48 x Iref(T) / 8
+     - block run, pd low
+     - 0.961 (ff_hot)
+     - 0.997
+     - 1.028 (ss_cold)
+     -
+     - 0.94 to 1.06
+     - mixed, model
+   * - Gain stage current over 48 x Iref(T) / 8
+     - block run, pd low
+     - 0.981 (ff_cold)
+     - 1.001
+     - 1.019 (ss_hot)
+     -
+     - 0.94 to 1.06
+     - mixed, model
+   * - Output stage current over 60 x Iref(T) / 8
+     - block run, pd low
+     - 0.981 (ff_cold)
+     - 1.005
+     - 1.017 (ss_hot)
+     -
+     - 0.94 to 1.06
+     - mixed, model
    * - K, chain, differential
      - 1 to 60 GHz
      - 1487 (ff_cold)
@@ -321,41 +451,59 @@ column gives the netlist and the bench, whose runs are listed in section 10.
      -
      - above 1
      - mixed, stability
+   * - Model against circuit, S21 at 24 GHz
+     - each corner's own card
+     - 0.0023 (ss_hot)
+     - 0.0034
+     - 0.0036 (ff_cold)
+     - dB
+     - at most 1
+     - model against mixed, model
 
-The limits are those of the specification, and the stretch goal of a 4.5 dB
-noise figure at tt is missed by 0.09 dB. Active power is specified at tt
-only. At the hot corners the PTAT reference raises every stage current by
-about a third, so the power passes 32 mW there (37.95 mW at ss_hot). The
-specification holds the noise figure at 24 GHz only. At 22 GHz it is 6.15 dB
-at tt and reaches 7.41 dB at ff_hot, and at 26 GHz it lies between 2.94 and
-4.48 dB, read from the records of the noise runs with ``measure.noise``.
-Input compression was run at tt and ss_cold only, so the compression rows say
-nothing of ss_hot, ff_cold and ff_hot.
+The limits are those of the specification, apart from the pd edge cases and
+the stage current ratios, which are the project's own rows in
+``signoff/rodex.toml``. The stretch goal of a 4.5 dB noise figure at tt is
+missed by 0.09 dB. Active power is specified at tt only. At the hot corners
+the PTAT reference raises every stage current by about a third, so the
+power passes 32 mW there (37.95 mW at ss_hot). The specification holds the
+noise figure at 24 GHz only. At 22 GHz it is 6.15 dB at tt and reaches
+7.41 dB at ff_hot, and at 26 GHz it lies between 2.94 dB (ff_cold) and
+4.48 dB (ss_hot), read from the records of the full run's noise benches
+with ``measure.noise``.
 
-The 16-sample mismatch figures are copied below from the results table of
-``README.md``, with its wording. They come from one run on 2026-12-23,
-``signoff sim signoff/rodex.toml sparam noise stability compression wakeup
-function --samples 16`` (the five corners and 16 fixed-seed mismatch samples
-at tt), with rodex_input and rodex_bias simulated from their extracted
-layouts and rodex_gain and rodex_output from their schematics. They were not
-rerun for this datasheet.
+The compression bench interpolates its P1dB between its levels (-22, -18
+and -15 dBm), and the sweep between 1 dB steps. Interpolating the sweep's
+own figures between -22 and -18 dBm gives the bench's -18.75 dBm, so the
+0.17 dB between the two P1dB rows comes from the bench's coarser step.
 
-=============================================  ===============  =================
-Row                                            Limit            Worst
-=============================================  ===============  =================
-S21 under mismatch                             at least 14 dB   15.4 dB
-S11 under mismatch                             at most -8 dB    -10.7 dB
-NF under mismatch                              at most 6 dB     4.93 dB
-K, differential, whole chain, 1 to 60 GHz      above 1          1281 (mismatch)
-K, common mode, least over stages              above 1          1.22 (mismatch)
-Stretch: output imbalance under mismatch       at most 0.5 dB   1.2e-5 dB
-=============================================  ===============  =================
+The worst figures over the 16 mismatch samples at tt of the full run are
+given in the following table. Every sample meets its row.
 
-The same run gave an imbalance at the output-stage collectors of up to
-0.33 dB over the 16 samples. The output imbalance is about 1e-5 dB because
-the coupled-inductor balun has no interwinding capacitance, so its grounded
-centre tap splits the secondary voltage evenly whatever the collectors do.
-The figure says nothing about a drawn balun.
+=============================================================  ==============  =========  ======
+Row                                                            Limit           Worst      Sample
+=============================================================  ==============  =========  ======
+S21, least from 22 to 26 GHz (dB)                              at least 14     15.37      6
+S11, greatest from 22 to 26 GHz (dB)                           at most -8      -10.72     6
+Noise figure at 24 GHz (dB)                                    at most 6       4.93       6
+K, chain, differential, 1 to 60 GHz                            above 1         1281       10
+K, least over the stages, common mode, 1 to 60 GHz             above 1         1.22       9
+K, least over the stages, differential, 1 to 60 GHz            above 1         1.82       10
+Determinant, greatest over the stages, differential            at most 1       0.863      11
+K, chain, differential, 60 to 150 GHz                          above 1         1777       9
+Determinant, chain, differential, 60 to 150 GHz                at most 1       0.790      9
+K, least over the stages, differential, 60 to 150 GHz          above 1         1.21       9
+Determinant, stages, differential, 60 to 150 GHz               at most 1       0.690      3
+K, least over the stages, common mode, 60 to 150 GHz           above 1         1.59       11
+Determinant, stages, common mode, 60 to 150 GHz                at most 1       0.639      9
+Stretch: output imbalance (dB)                                 at most 0.5     1.2e-5     11
+=============================================================  ==============  =========  ======
+
+Over the same samples the S21 peak lies between 27.75 and 29 GHz, and the
+imbalance at the output-stage collectors reaches 0.33 dB (sample 5). The
+output imbalance is about 1e-5 dB because the coupled-inductor balun has no
+interwinding capacitance, so its grounded centre tap splits the secondary
+voltage evenly whatever the collectors do. The figure says nothing about a
+drawn balun.
 
 5 Typical curves
 ================
@@ -367,9 +515,9 @@ the dashed lines are the S21 and S11 limits.
 .. figure:: sparam.png
    :width: 600px
 
-   S21 and S11 from 1 to 60 GHz. sparam runs at the five corners, mixed
-   netlist (input pair and bias generator extracted, cascode stages
-   schematic).
+   S21 and S11 from 1 to 60 GHz. sparam runs of ``make curves`` at the five
+   corners, mixed netlist (input pair and bias generator extracted, cascode
+   stages schematic).
 
 .. figure:: sparam_150g.png
    :width: 600px
@@ -382,9 +530,34 @@ It falls with frequency across the band at every corner.
 .. figure:: noise.png
    :width: 600px
 
-   Noise figure with a 50 ohm source at 290 K. noise runs at the five
-   corners, mixed netlist (input pair and bias generator extracted, cascode
-   stages schematic).
+   Noise figure with a 50 ohm source at 290 K. noise runs of ``make curves``
+   at the five corners, mixed netlist (input pair and bias generator
+   extracted, cascode stages schematic).
+
+The compression curves against the available input power at 24 GHz are
+plotted below, with the circuit at tt drawn solid and the model at each
+corner dashed. The levels, the settling rule and every figure of the curves
+are tabulated in ``doc/sweep.rst``. The circuit's output power peaks at
+7.50 dBm with -4 dBm in, and its supply current rises from 19.76 mA at
+-40 dBm to 43.22 mA at -2 dBm.
+
+.. figure:: compression.png
+   :width: 600px
+
+   Output power, gain, supply current and the largest HBT VCE against the
+   available input power at 24 GHz. ``make sweep`` on 2026-12-23, 05:31 to
+   05:51 UTC. Circuit sweep at tt on the mixed netlist (input pair and bias
+   generator extracted, cascode stages schematic), and the model fitted at
+   each of the five corners from block runs on the same netlist.
+
+The largest VCE of the circuit is 1.183 V at -22 dBm, where the vce_swing row
+holds it. It rises to 1.482 V at -16 dBm and 1.545 V at -15 dBm, so it
+passes 1.5 V between -16 and -15 dBm of input at tt, at the common-base
+devices of the output stage (col3 to mid). The available input power must
+therefore stay at or below -16 dBm, as in section 3. The sweep ran at tt
+only. At ff_cold the compression bench already gives 1.397 V at -22 dBm,
+against 1.183 V at tt, so the level at which 1.5 V is passed there can lie
+below -16 dBm. It was not measured.
 
 6 Power-down and wake-up
 ========================
@@ -396,58 +569,125 @@ PMOS feed opens while its shunt closes the fed node to ground. Each cascode
 base then rests at vccb through its upper resistor. On enable the bias is
 released before the stage-1 feed closes, and on power-down the feed opens
 before the bias is removed, so no HBT sees more than 1.5 V from collector to
-emitter in any state.
+emitter in any state. XMhn, which holds the bleeder control pdh low while
+active, takes en, so it is off before the kick on power-down lifts pdh
+(``doc/notes.rst``, section 9.5).
 
 The wakeup bench starts from the power-down operating point, enables the
 amplifier at 20 ns with a 0.1 ns edge on pd, holds it active for 1 us and
-powers it down at 1020 ns for 200 ns more. Each stage's settled current is
-its mean from 990 to 1015 ns, and the wake-up error is its deviation at
-120 ns. The power-down current is the greater of the means over 5 to 19 ns
-and over 1200 to 1220 ns. The figures at each corner are given in the
-following table.
+powers it down at 1020 ns for 200 ns more. The pd edge cases follow up to
+4820 ns. Each stage's settled current is its mean from 990 to 1015 ns, and
+the wake-up error is its deviation at 120 ns. The power-down current is the
+greater of the means over 5 to 19 ns and over 1200 to 1220 ns. The largest
+VCE is taken over every HBT of the chain and the bias generator through the
+whole run. The figures of the full sign-off run at each corner are given in
+the following table.
 
 =================================================  =======  =======  =======  =======  =======
 Figure                                             tt       ss_hot   ss_cold  ff_cold  ff_hot
 =================================================  =======  =======  =======  =======  =======
 vcc1, input pair (mA)                              5.98     7.86     4.79     4.70     7.65
 vcc2, gain stage (mA)                              6.01     8.11     4.66     4.57     8.02
-vcc3, output stage (mA)                            7.54     10.12    5.85     5.71     10.08
+vcc3, output stage (mA)                            7.54     10.11    5.85     5.71     10.08
 vccb, bias generator (mA)                          0.223    0.240    0.189    0.251    0.260
+Active supply current (mA)                         19.75    26.32    15.49    15.24    26.01
+Active power, reference included (mW)              30.49    37.95    22.40    25.07    42.65
+iref pin (V)                                       0.861    0.829    0.914    0.890    0.778
+Largest current after enable, over active          1.144    1.035    1.178    1.291    1.094
 Time to 2 %, input pair (ns)                       36.7     62.7     43.2     24.6     33.6
-Time to 2 %, gain stage (ns)                       14.0     27.6     32.1     18.0     11.8
+Time to 2 %, gain stage (ns)                       14.0     27.6     32.0     18.0     11.8
 Time to 2 %, output stage (ns)                     27.7     29.4     32.7     18.3     12.0
-Stage current error 100 ns after enable (%)        0.00097  0.052    0.025    0.018    0.0017
+Stage current error 100 ns after enable (%)        0.0042   0.048    0.027    0.030    0.0029
 Power-down current before enable (uA)              0.130    0.104    0.098    0.226    0.256
-Power-down current 180 to 200 ns after entry (uA)  0.054    0.094    0.044    0.053    0.168
-Largest HBT VCE, every state (V)                   1.21     1.27     1.06     1.35     1.46
+Power-down current 180 to 200 ns after entry (uA)  0.289    0.318    0.162    0.328    0.537
+Largest HBT VCE, whole run (V)                     1.210    1.269    1.064    1.346    1.465
 =================================================  =======  =======  =======  =======  =======
 
-The total supply current through the tt run is plotted below. It overshoots
-to 22.5 mA about 25 ns after enable and then settles at 19.75 mA. After
-power-down entry it falls to 1.0 uA within 10 ns and is still falling at the
-end of the run, where it is 0.052 uA.
+The power-down current is set by the window after entry at every corner.
+Because XMhn takes en, pdh sits higher through the first microsecond of
+power-down and the midpoint bleeders draw more, so the row's figure at
+ff_hot is 0.537 uA against its 2 uA limit. The largest VCE of the run is
+that of the output stage's common-emitter devices at tt, ss_hot and ff_hot
+and of the input pair at ss_cold and ff_cold. At ff_hot it is reached in
+the slow pd fall (below), 1.465 V against 1.5 V.
+
+The total supply current through the first 1220 ns of the tt run is
+plotted below. It overshoots to 22.6 mA about 25 ns after enable and then
+settles at 19.75 mA. After power-down entry it falls under 1 uA within
+14 ns and is still falling at 1220 ns, where its 1 ns mean is 0.28 uA.
 
 .. figure:: wakeup.png
    :width: 600px
 
    Total supply current of vcc1 to vcc3 and vccb, linear and logarithmic,
-   with the enable and power-down edges dashed. wakeup run at tt, mixed
-   netlist (input pair and bias generator extracted, cascode stages
-   schematic). Each point is a 1 ns mean, because in power-down the run's
-   supply current alternates by about 12 uA from one time point to the
-   next.
+   with the enable and power-down edges dashed. wakeup run of ``make
+   curves`` at tt, mixed netlist (input pair and bias generator extracted,
+   cascode stages schematic). Each point is a 1 ns mean, because in
+   power-down the run's supply current alternates by about 12 uA from one
+   time point to the next. The step at the right edge is the start of the
+   half-supply case at 1220.1 ns.
+
+After its power-down hold ends at 1220 ns the bench holds pd at half the
+supply for 1 us and returns it to the supply for 200 ns. It then lets pd
+fall to 0 over 1 us, keeps it there for 200 ns, lets it rise back to the
+supply over 1 us and holds it for 200 ns more. Both ramp directions are run,
+because enable and power-down rest on different orderings of the inverter
+chain. Each case is judged over its 1 us and the 200 ns after it, and its
+mean current over the 1 us alone. The current is the sum of the four
+supplies with the reference excluded, and the ratio divides the largest
+current of a case by the active current of the same run. The rows hold
+every case to 1.5 V of VCE and to 1.5 times the active current. The figures
+of the full sign-off run are given in the following table, with the row of
+each judged figure in parentheses.
+
+=====================================================  =======  =======  =======  =======  =======
+Figure                                                 tt       ss_hot   ss_cold  ff_cold  ff_hot
+=====================================================  =======  =======  =======  =======  =======
+Half the supply (V)                                    0.75     0.70     0.70     0.80     0.80
+pd where en crosses half the supply, slow fall (V)     0.716    0.695    0.642    0.743    0.765
+pd where en crosses half the supply, slow rise (V)     0.746    0.732    0.740    0.763    0.784
+Half supply, largest VCE (V, vce_pd_mid)               1.020    1.210    0.787    0.983    1.328
+Half supply, largest current (mA)                      0.213    27.33    0.453    0.208    0.327
+Half supply, mean current (mA)                         0.080    25.45    0.004    0.156    0.327
+Half supply, current over active (current_pd_mid)      0.011    1.038    0.029    0.014    0.013
+Slow fall, largest VCE (V, vce_pd_fall)                1.205    1.229    1.062    1.344    1.465
+Slow fall, largest current (mA)                        22.64    27.26    18.25    20.13    28.74
+Slow fall, current over active (current_pd_fall)       1.146    1.036    1.178    1.321    1.105
+Slow rise, largest VCE (V, vce_pd_rise)                1.120    1.108    1.064    1.344    1.334
+Slow rise, largest current (mA)                        19.85    26.38    15.50    15.59    26.38
+Slow rise, current over active (current_pd_rise)       1.005    1.002    1.000    1.024    1.014
+=====================================================  =======  =======  =======  =======  =======
+
+The pin is read by the first inverter alone, and the second and third
+restore full levels, so at half the supply no shunt, emitter switch or feed
+sits in its linear region. Half the supply lies between the two crossings at
+ss_hot and ss_cold and at most 37 mV above them elsewhere, so its reading
+depends on the corner. At ss_hot the amplifier enables fully, and its
+largest current is that of the enable. At the other corners it stays
+powered down, the stages draw under 0.1 uA, and the current of the hold is
+drawn from vccb by the first inverter. A pd driven from a source that can
+rest between the rails needs its own hysteresis ahead of the macro.
+
+On either ramp the sequence runs as on a clean edge. The largest current of
+the slow fall is within 2.4 % of that of the clean enable at 20 ns in the
+same run (ff_cold), and that of the slow rise within 2.4 % of the active
+current. Before XMhn took en, the slow fall began with the midpoints of the
+cascode stages drifted up on leakage since the power-down 2 us earlier, and
+it took their common-emitter devices to 1.551 V at ff_hot
+(``doc/notes.rst``, section 9.5).
 
 7 Stability
 ===========
 
-Rollett K and the magnitude of the S determinant are given at each corner
-in the tables below. The chain figures come from the sparam bench, rfin
-against the differential output. The stage figures come from the stability
-bench, which measures each stage with its windings and neighbours attached
-through DC-blocked ports on its base pair and collector pair, in
-differential and common mode, and give the least K and the greatest
-determinant over the three stages. At every corner the least stage K is the
-input pair's, in both modes and both bands.
+Rollett K and the magnitude of the S determinant of the full sign-off run
+are given at each corner in the tables below. The chain figures come from
+the sparam bench, rfin against the differential output. The stage figures
+come from the stability bench, which measures each stage with its windings
+and neighbours attached through DC-blocked ports on its base pair and
+collector pair, in differential and common mode, and give the least K and
+the greatest determinant over the three stages. At every corner the least
+stage K is the input pair's, in both modes and both bands. The worst
+figures over the 16 mismatch samples are in section 4.
 
 The figures from 1 to 60 GHz are given in the following table.
 
@@ -626,55 +866,61 @@ sum                                    102402
 10 Runs
 =======
 
-Every figure of sections 3 to 7, apart from the copied mismatch table, comes
-from the runs below, made on 2026-12-23 on the netlist marked mixed in
-section 4. The hand runs were made from 04:33 to 04:37 UTC and the runs of
-``make curves`` from 04:43 to 04:45 UTC. Each run is one bench at one corner,
-``signoff sim signoff/rodex.toml BENCH --corner CORNER --samples 0 --out
-build/signoff/datasheet_BENCH_CORNER``, so no mismatch sample was drawn.
-They are listed in the following table.
+Every figure of this datasheet comes from the runs in the following table,
+all made on 2026-12-23. The mixed netlist is that of section 4 (rodex_input
+and rodex_bias extracted, rodex_bias with its parallel fingers merged by
+``make bias-named``, rodex_gain and rodex_output schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 30 56
+   :widths: 34 14 26 26
 
-   * - Bench
-     - Corners
-     - Made by
-   * - sparam
-     - tt, ss_hot, ss_cold, ff_cold, ff_hot
-     - ``make curves``, two simulations at a time
-   * - noise
-     - tt, ss_hot, ss_cold, ff_cold, ff_hot
-     - ``make curves``
-   * - wakeup
-     - tt
-     - ``make curves``, then ``tools/datasheet_curves.py currents``, which
-       runs a copy of the run's deck with the four supply currents written
-       out and reprints the same figures
-   * - wakeup
-     - ss_hot, ss_cold, ff_cold, ff_hot
-     - by hand
-   * - stability
-     - tt, ss_hot, ss_cold, ff_cold, ff_hot
-     - by hand
-   * - compression
-     - tt, ss_cold
-     - by hand, 179 s (tt) and 205 s (ss_cold) of wall time
+   * - Run
+     - Time (UTC)
+     - Corners and netlist
+     - Used in
+   * - ``signoff run signoff/rodex.toml``
+     - 05:43 to 05:56
+     - five corners, 16 mismatch samples at tt where rows ask, mixed
+     - sections 3, 4, 6 and 7, and the repeat of section 8's figures
+   * - ``make sweep``
+     - 05:31 to 05:51
+     - circuit at tt, mixed, and the model fitted at the five corners
+     - sweep rows of section 4, compression curve of section 5,
+       ``doc/sweep.rst``
+   * - ``make curves``
+     - 06:05 to 06:07
+     - sparam and noise at the five corners, wakeup at tt, mixed
+     - curves of sections 5 and 6
+   * - ``signoff sim signoff/rodex.toml model --corner CORNER --samples 0``
+     - before 05:35
+     - each corner alone, mixed
+     - section 8
 
-With ``--corner`` the tt-only active power row is judged at every corner
-named, so the wakeup runs at ss_hot and ff_hot report it missed and exit with
-status 1. Their figures are complete. The function bench, compression at
-ss_hot, ff_cold and ff_hot, the mismatch samples and the corner crossings of
-``benches/crossings.toml`` were not run for this datasheet. ``make curves``
-redraws ``doc/sparam.png``, ``doc/sparam_150g.png``, ``doc/noise.png`` and
-``doc/wakeup.png`` from fresh runs.
+The full run ended SIGNOFF PASS, with 46 of 46 spec items met and 3 of 3
+planted faults caught, including the mirror-ratio fault, which fails
+stage3_current_ratio. Its figures were read from the run.log and post.log
+of every bench at every corner and sample, and the noise figures at 22 and
+26 GHz were computed from its noise records with ``measure.noise``. The
+runs of ``make curves`` printed the same figures as the full run's sparam,
+noise and wakeup benches at the same corners, and the rerun of the tt wakeup
+deck by ``tools/datasheet_curves.py currents`` only writes the supply
+currents for the plot. The model runs of section 8 were made one corner at a
+time, and the full run's model bench repeats their figures to the digits
+given there. The block boxes of section 9 were read again from the GDS files
+that ``make curves`` wrote and are unchanged.
+
+Not run for this datasheet are the circuit sweep at corners other than tt,
+the compression sweep with the cascode stages extracted, and the corner
+crossings of ``benches/crossings.toml``. The mismatch samples cover the tt
+corner only.
 
 11 Open rows
 ============
 
-The rows below stand in ``signoff/pending``, so ``signoff run`` ends with
-SIGNOFF OPEN. Their reasons are given in the following table.
+The rows below stand in ``signoff/pending``. Their keys are the project's
+own and hold back no check of signoff, so the full run still ends with
+SIGNOFF PASS. Their reasons are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -682,31 +928,22 @@ SIGNOFF OPEN. Their reasons are given in the following table.
 
    * - Row
      - Reason
-   * - rodex:spec:model_agreement
-     - The Verilog-A model and the command bench that compares its 24 GHz
-       gain with the circuit are not built, so the row has no figure.
-   * - model
-     - The Verilog-A model for OpenVAF (gain and input match over frequency,
-       compression, supply current and a first-order wake-up) is not built.
-   * - mirror_ratio_fault
-     - The second planted circuit fault, a mirror ratio slip, must move a
-       figure of the model, so it waits for the model.
    * - layout
-     - All four blocks are drawn, but the chain takes the cascode stages
-       from their schematics. With them extracted the input P1dB misses
-       -22 dBm. Each of three attempts at a fix still compressed by more
-       than 1 dB at -22 dBm at ss_cold, and two of them raised the noise
-       figure above 6 dB at 125 C (sections 8.3 and 8.4 of
-       ``doc/notes.rst``).
+     - All four blocks are drawn and pass DRC, LVS and their own row alone,
+       but the chain takes the cascode stages from their schematics. With
+       them extracted the input P1dB falls to -25.2 dBm at tt. Three
+       attempts at a fix still compressed by more than 1 dB at -22 dBm at
+       ss_cold, and two of them raised the noise figure above 6 dB at 125 C
+       (sections 8.3 and 8.4 of ``doc/notes.rst``).
    * - nf_typical_stretch
      - The stretch noise figure at tt is 4.59 dB against 4.5 dB. The gain
        stage's 20 ohm emitter degeneration, which the input P1dB at ss_cold
        needs, costs it. A stretch row gates nothing.
    * - compression_sweep
-     - The full compression sweep from -40 dBm to saturation is not yet a
-       make target with recorded results, so this datasheet has no output
-       power or gain curve against input power.
+     - The list says the recorded compression sweep is not built. ``make
+       sweep`` now records it (section 5 and ``doc/sweep.rst``), so the row
+       is out of date.
    * - datasheet
-     - The list still carries this row. This datasheet has no section on the
-       model and no compression curves, because neither the model nor the
-       sweep exists yet.
+     - The list says the datasheet is not written. This datasheet now
+       covers the circuit, the model and the sweep, so the row is out of
+       date.
