@@ -55,18 +55,30 @@ Every supply pin takes the same rail.
 
 The datasheet, with the figures at each corner and their curves, is [doc/datasheet.rst](doc/datasheet.rst).
 
-Every figure below comes from one run on 2026-12-23, `signoff sim
-signoff/rodex.toml sparam noise stability compression wakeup function
---samples 16` (the five corners and 16 fixed-seed mismatch samples at tt),
-with rodex_input and rodex_bias simulated from their extracted layouts and
-rodex_gain and rodex_output from their schematics. All four blocks are drawn
-and pass DRC, LVS and their own row alone, but the chain takes the two
-cascode stages from their schematics, because with them extracted the input
-P1dB misses its row at ss_cold (sections 8.3 and 8.4 of `doc/notes.rst`).
-"Worst" is the worst corner or sample. The column "All schematic" gives the
-worst figure of the same benches at the five corners with `--schematic`,
-where the drawn blocks lose the capacitance of their wiring. The model row
-has no figure yet.
+Every figure below comes from the full sign-off run of 2026-12-23, `signoff
+run signoff/rodex.toml` from 05:43 to 05:56 UTC (the five corners, and 16
+fixed-seed mismatch samples at tt where rows ask), which ended SIGNOFF PASS
+with 46 of 46 spec items met and 3 of 3 planted faults caught. It simulated
+rodex_input and rodex_bias from their extracted layouts and rodex_gain and
+rodex_output from their schematics. All four blocks are drawn and pass DRC,
+LVS and their own row alone, but the chain takes the two cascode stages from
+their schematics, because with them extracted the input P1dB misses its row
+at ss_cold (sections 8.3 and 8.4 of `doc/notes.rst`). "Worst" is the worst
+corner or sample.
+
+The column "All schematic" gives the worst figure at the five corners with
+`--schematic`, where the drawn blocks lose the capacitance of their wiring.
+Its wakeup and model rows (from the stage current error to the model row)
+come from `signoff sim signoff/rodex.toml wakeup model --schematic --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2` on 2026-12-23 from 05:58
+to 06:05 UTC. With `--corner` the tt-only active power row is judged at
+every corner named, so that run reports it missed at ss_hot and ff_hot and
+exits with status 1, with every figure printed. The other rows keep the
+figures of the earlier run of the sparam, noise, stability, compression and
+function benches at the five corners with `--schematic`, which was made
+before the bias generator's XMhn took en and was not repeated. The change
+moved none of those rows' figures on the mixed netlist, to the digits
+given.
 
 | Row | Limit | tt | Worst | All schematic | Status |
 |---|---|---|---|---|---|
@@ -74,11 +86,7 @@ has no figure yet.
 | Noise figure at 24 GHz | at most 6 dB | 4.59 dB | 5.71 dB (ff_hot) | 6.90 dB (ff_hot) | met |
 | S11, 22 to 26 GHz (greatest) | at most -8 dB | -11.4 dB | -10.6 dB (ff_cold) | -9.6 dB (ff_hot) | met |
 | Input P1dB at 24 GHz | at least -22 dBm | -18.8 dBm | -21.9 dBm (ss_cold) | -19.2 dBm (ss_cold) | met |
-| Stage current error 100 ns after enable | at most 2 % | 0.001 % | 0.052 % (ss_hot) | 0.27 % (ss_hot) | met |
-| Power-down current, reference excluded | at most 2 uA | 0.13 uA | 0.26 uA (ff_hot) | 0.26 uA (ff_hot) | met |
-| Active power | at most 32 mW | 30.5 mW | (tt only) | | met |
 | HBT VCE with the swing at -22 dBm | at most 1.5 V | 1.18 V | 1.40 V (ff_cold) | 1.38 V (ff_cold) | met |
-| HBT VCE through power-down and both edges | at most 1.5 V | 1.21 V | 1.46 V (ff_hot) | 1.47 V (ff_hot) | met |
 | K, differential, whole chain, 1 to 60 GHz | above 1 | 1659 | 1281 (mismatch) | 881 (ff_cold) | met |
 | Determinant, differential, whole chain | at most 1 | 0.744 | 0.761 (ff_cold) | 0.744 (ss_hot) | met |
 | K, common mode, least over stages | above 1 | 1.31 | 1.22 (mismatch) | 1.35 (ss_hot) | met |
@@ -91,7 +99,20 @@ has no figure yet.
 | Project: chain K, 60 to 150 GHz | above 1 | 1816 | 1775 (ff_cold) | 1454 (ff_cold) | met |
 | Project: stage K, differential, 60 to 150 GHz | above 1 | 1.22 | 1.11 (ff_cold) | 1.71 (ff_cold) | met |
 | Project: stage K, common mode, 60 to 150 GHz | above 1 | 1.63 | 1.58 (ff_cold) | 1.63 (ff_cold) | met |
-| Model against circuit, S21 at 24 GHz | at most 1 dB | | | | not built, pending |
+| Stage current error 100 ns after enable | at most 2 % | 0.0042 % | 0.048 % (ss_hot) | 0.27 % (ss_hot) | met |
+| Power-down current, reference excluded | at most 2 uA | 0.29 uA | 0.54 uA (ff_hot) | 0.61 uA (ff_hot) | met |
+| Active power | at most 32 mW | 30.5 mW | (tt only) | 30.5 mW | met |
+| HBT VCE through power-down, both edges and the pd cases | at most 1.5 V | 1.21 V | 1.465 V (ff_hot) | 1.468 V (ff_hot) | met |
+| Project: HBT VCE, pd held at half the supply | at most 1.5 V | 1.02 V | 1.33 V (ff_hot) | 1.33 V (ff_hot) | met |
+| Project: HBT VCE, 1 us pd fall to enable | at most 1.5 V | 1.20 V | 1.465 V (ff_hot) | 1.467 V (ff_hot) | met |
+| Project: HBT VCE, 1 us pd rise to power-down | at most 1.5 V | 1.12 V | 1.34 V (ff_cold) | 1.34 V (ff_cold) | met |
+| Project: supply current over active, pd at half the supply | at most 1.5 | 0.011 | 1.04 (ss_hot) | 1.04 (ss_hot) | met |
+| Project: supply current over active, 1 us pd fall | at most 1.5 | 1.15 | 1.32 (ff_cold) | 1.29 (ff_cold) | met |
+| Project: supply current over active, 1 us pd rise | at most 1.5 | 1.005 | 1.024 (ff_cold) | 1.020 (ff_cold) | met |
+| Project: input pair current over 48 x Iref(T) / 8 | 0.94 to 1.06 | 0.997 | 0.961 (ff_hot) | 0.961 (ff_hot) | met |
+| Project: gain stage current over 48 x Iref(T) / 8 | 0.94 to 1.06 | 1.001 | 0.981 (ff_cold) | 0.981 (ff_cold) | met |
+| Project: output stage current over 60 x Iref(T) / 8 | 0.94 to 1.06 | 1.005 | 0.981 (ff_cold) | 0.981 (ff_cold) | met |
+| Model against circuit, S21 at 24 GHz | at most 1 dB | 0.0034 dB | 0.0036 dB (ff_cold) | 0.0032 dB (ff_cold) | met |
 | Stretch: NF at typical | at most 4.5 dB | 4.59 dB | | 5.66 dB | missed (gates nothing) |
 | Stretch: output imbalance under mismatch | at most 0.5 dB | | 1.2e-5 dB | | met, see note |
 
@@ -100,8 +121,25 @@ at 28.25 GHz (27.75 to 29 GHz over the samples), S21 is -5.1 dB at 48 GHz
 and -23.7 dB at 72 GHz, and the imbalance at the output-stage collectors
 reaches 0.33 dB over the 16 samples. The compression bench gives the
 output's third harmonic at -40 dBm as 85 to 97 dB under the fundamental, and
-the supply current at -22 dBm at most 6.1 % over its quiescent value (ss_cold). The corner
-crossings are in section 4 of `doc/notes.rst`.
+the supply current at -22 dBm at most 6.1 % over its quiescent value
+(ss_cold). The corner crossings are in section 4 of `doc/notes.rst`.
+
+The model bench fits the Verilog-A model `model/rodex.va` at each corner
+from runs of the blocks alone, and compares its S21 at 24 GHz with a
+whole-chain run that no fit uses. The same block runs give the stage current
+ratios, and the planted mirror-ratio fault fails stage3_current_ratio in the
+full run. The pd rows come from the wakeup bench, which after the first
+power-down holds pd at half the supply for 1 us and then ramps it down and
+up over 1 us each.
+
+`make sweep` recorded the 24 GHz compression sweep on 2026-12-23 from 05:31
+to 05:51 UTC, the circuit at tt on the netlist above and the model at the
+five corners (`doc/sweep.rst` and `doc/compression.png`). The circuit's
+input P1dB in 1 dB steps is -18.58 dBm, its output P1dB -0.21 dBm and its
+saturated output power 7.50 dBm. Its largest HBT VCE passes 1.5 V between
+-16 and -15 dBm of input, so the datasheet limits the input power to
+-16 dBm at tt. `make views` writes a Touchstone file and a model card for
+each corner and the compiled model into `build/views`.
 
 The curves below are written by `make plots` (tools/plot_curves.py) from the
 tt runs of the sparam and noise benches, with the input pair and the bias
