@@ -787,7 +787,7 @@ whole chain that no fit uses. The results at each corner are given in the
 following table (``signoff sim signoff/rodex.toml model --corner CORNER
 --samples 0``, 2026-12-23, input pair and bias generator extracted, cascode
 stages schematic). The circuit's input P1dB is that of the compression
-bench on the same netlist.
+bench on the same netlist, from the full sign-off run of section 10.
 
 ===========================================  =======  =======  =======  =======  =======
 Figure                                       tt       ss_hot   ss_cold  ff_cold  ff_hot
@@ -798,7 +798,7 @@ Model against circuit (dB, at most 1)        0.0034   0.0023   0.0036   0.0036  
 S11 at 24 GHz, model (dB)                    -15.23   -28.49   -19.27   -12.71   -13.13
 S11 at 24 GHz, whole chain (dB)              -14.50   -22.02   -17.20   -12.45   -12.82
 Input P1dB, model (dBm)                      -18.49   -18.32   -21.93   -20.22   -16.40
-Input P1dB, circuit (dBm)                    -18.75            -21.91
+Input P1dB, circuit (dBm)                    -18.75   -18.44   -21.91   -20.46   -16.48
 Supply current, model (mA)                   19.75    26.33    15.49    15.24    26.01
 Wake-up time constant, model (ns)            7.91     13.70    9.83     4.53     7.25
 ===========================================  =======  =======  =======  =======  =======
@@ -936,14 +936,8 @@ SIGNOFF PASS. Their reasons are given in the following table.
        ss_cold, and two of them raised the noise figure above 6 dB at 125 C
        (sections 8.3 and 8.4 of ``doc/notes.rst``).
    * - nf_typical_stretch
-     - The stretch noise figure at tt is 4.59 dB against 4.5 dB. The gain
-       stage's 20 ohm emitter degeneration, which the input P1dB at ss_cold
-       needs, costs it. A stretch row gates nothing.
-   * - compression_sweep
-     - The list says the recorded compression sweep is not built. ``make
-       sweep`` now records it (section 5 and ``doc/sweep.rst``), so the row
-       is out of date.
-   * - datasheet
-     - The list says the datasheet is not written. This datasheet now
-       covers the circuit, the model and the sweep, so the row is out of
-       date.
+     - The stretch noise figure at tt is 4.59 dB against 4.5 dB. Three
+       attempts on the gain stage's damping and degeneration met it (4.27 to
+       4.41 dB), but each took the input P1dB at ss_cold to about
+       -23.5 dBm, under its -22 dBm limit (section 11 of
+       ``doc/notes.rst``). A stretch row gates nothing.

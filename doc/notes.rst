@@ -2010,7 +2010,9 @@ incident wave, the model's S21 does not depend on this fit.
 ------------
 
 The limiter was first taken from the output stage alone, driven across
-interstage B's primary. At tt it compressed at 2.7 dBm of output power,
+interstage B's primary by a first version of ``benches/model/tone.sp`` with
+six levels from -30 to -4 dBm (run by hand in the model bench's tt folder,
+not kept). At tt it compressed at 2.7 dBm of output power,
 against -0.4 dBm for the whole chain (compression bench, input P1dB
 -18.75 dBm at 19.36 dB of gain), so the model would have given an input
 P1dB about 3 dB too high. The gain stage compresses too, so the tone run
@@ -2051,3 +2053,55 @@ stage's cascode devices pass 1.5 V between -16 and -15 dBm of input, about
 datasheet gives this as the largest input level for operation within
 1.5 V. The sweep ran at tt only, so the level at the other corners is not
 known.
+
+11 Stretch noise figure at typical
+==================================
+
+The stretch noise figure at tt is 4.59 dB against 4.5 dB. The noise bench's
+run folder at tt (``signoff sim signoff/rodex.toml noise --corner tt
+--samples 0``, input pair and bias generator extracted) was run again with
+one noise point at 24 GHz and each device's share printed. Of the
+amplifier's own output noise, the gain stage gives 34 % (its collector
+damping XRsh 9 %, its two degeneration resistors 14 %), the input pair 30 %,
+the input balun's winding loss 18 % and the output stage 12 %.
+
+Three attempts were made on copies of that folder and of the compression
+bench's folder at ss_cold (``signoff sim signoff/rodex.toml compression
+--corner ss_cold --samples 0``), with the schematic edited in each copy's
+cells.spice. They are given in the following table, against the design as
+it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - NF at tt
+     - Input P1dB at ss_cold, small-signal gain
+   * - none
+     - as drawn
+     - 4.59 dB
+     - -21.91 dBm, 19.19 dB
+   * - A
+     - gain-stage collector damping XRsh from l=1.12 to 1.6 um (about 90 to
+       130 ohm)
+     - 4.41 dB
+     - -23.50 dBm, 20.96 dB
+   * - B
+     - gain-stage degeneration from l=1.27 to 1.0 um (about 20 to 16 ohm a
+       side)
+     - 4.27 dB
+     - -23.46 dBm, 20.83 dB
+   * - C
+     - B, with the output-stage degeneration from l=0.81 to 1.4 um (about
+       14 to 24 ohm a side) to take the gain back
+     - 4.38 dB
+     - -23.45 dBm, 17.43 dB
+
+Every attempt meets the stretch and misses the locked input P1dB of
+-22 dBm at ss_cold by about 1.5 dB. Attempt C shows that the loss is the
+gain stage's own linearity and not the gain ahead of the output stage: with
+1.8 dB less gain than the design the P1dB is no better. The 20 ohm
+degeneration and the 90 ohm damping therefore stay, and the stretch row is
+printed as missed with 4.59 dB. More current in the gain stage would buy
+both, but the active power is 30.5 mW against 32 mW.
