@@ -822,6 +822,13 @@ circuit (``build/views/rodex_CORNER.s3p``, ports rfin, outp and outn at
    pre_osdi build/views/rodex.osdi
    .endc
 
+``make views`` was run on 2026-12-23 from 06:31 to 06:36 UTC and ended
+with status 0. Read back with scikit-rf, its Touchstone files give a
+differential S21 at 24 GHz of 19.30, 19.04, 19.12, 19.49 and 19.28 dB at
+tt, ss_hot, ss_cold, ff_cold and ff_hot (mixed netlist), and the tt card
+loaded as above into a three-port .sp run gives 19.30 dB and an S11 of
+-15.23 dB (model).
+
 The model's pins are rfin, outp, outn, pd, vcc and gnd. vcc stands for the
 four supply pins together and carries the whole supply current, and the
 reference current is not a pin. The model has no noise, no reverse
