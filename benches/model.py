@@ -140,8 +140,8 @@ def block_runs(run, values):
 
     input_block = two_port(run / "input_sp.txt", (50, 100))
     gain_block = two_port(run / "gain_sp.txt", (100, 100))
-    output_block = fit.differential_port(two_port(run / "output_sp.txt", (100, 50, 50)),
-                                         (1, 2), 0)
+    output_block = network.differential_port(two_port(run / "output_sp.txt", (100, 50, 50)),
+                                             (1, 2), 0)
     blocks = fit.cascade([input_block, gain_block, output_block])
 
     printed = ngspice(write_deck("bias", run, values), run)
@@ -164,7 +164,7 @@ def stage_tones(run, values):
                          f"between the kept windows, not settled")
 
     point, small = tone.input_p1db(levels)
-    output_dbm = point + small - fit.COMPRESSION_DB
+    output_dbm = point + small - tone.COMPRESSION_DB
 
     def drawn(level):
         return sum(level.supplies_ma[name] for name in ("vcc2", "vcc3")) * 1e-3
@@ -362,7 +362,7 @@ def main(argv=None):
     supply = figure(printed, "supply_ma", "model_sp")
     model = network.differential_output(network.read_network(str(run / "model_sp.txt"), 3))
     model_gain = spot(model, 1, 0)
-    predicted = limiter[0] - model_gain + fit.COMPRESSION_DB
+    predicted = limiter[0] - model_gain + tone.COMPRESSION_DB
     levels = model_levels(predicted)
     values["LEVELS"] = " ".join(f"{level:g}" for level in levels)
     ngspice(write_deck("model_tran", run, values), run)

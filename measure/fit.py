@@ -20,6 +20,7 @@ import skrf
 from scipy.optimize import brentq
 
 from . import MeasureError
+from .tone import COMPRESSION_DB
 
 # ----------------------------------------------------------------------------
 # Limits
@@ -30,7 +31,6 @@ FIT_ERROR_MAX       = 1e-2
 INPUT_POINTS_MIN    = 3
 INDUCTIVE_SHARE_MIN = 1e-6
 SETTLED_SHARE       = 0.005
-COMPRESSION_DB      = 1.0
 
 
 # ----------------------------------------------------------------------------
@@ -54,18 +54,6 @@ def _checked(frequency, response, name):
 # ----------------------------------------------------------------------------
 # Block cascade
 # ----------------------------------------------------------------------------
-
-def differential_port(network, pair, single):
-    """Three-port with ports pair[0], pair[1] and single to the two-port
-    single to pair[0]-pair[1], the pair referred to 100 ohm."""
-    order = [pair[0], pair[1], single]
-    mixed = skrf.Network(frequency=network.frequency,
-                         s=network.s[:, order][:, :, order], z0=network.z0[:, order])
-    mixed.se2gmm(p=1)
-    keep = [2, 0]
-    return skrf.Network(frequency=mixed.frequency, s=mixed.s[:, keep][:, :, keep],
-                        z0=mixed.z0[:, keep])
-
 
 def cascade(blocks):
     """Two-ports in signal order, each port's reference kept as given."""

@@ -95,19 +95,25 @@ def _two_port(network, ports, label):
     return skrf.Network(frequency=network.frequency, s=s, z0=z0, name=label)
 
 
+def differential_port(network, pair, single):
+    """Three-port with ports pair[0], pair[1] and single to the two-port
+    single to pair[0]-pair[1], the pair referred to 100 ohm."""
+    # se2gmm pairs ports 0 and 1 (differential = 0 minus 1) and keeps the
+    # last port single-ended, so the pair is moved to the front.
+    order = [pair[0], pair[1], single]
+    mixed = skrf.Network(frequency=network.frequency,
+                         s=network.s[:, order][:, :, order], z0=network.z0[:, order])
+    mixed.se2gmm(p=1)
+    return _two_port(mixed, [2, 0], f"{network.name} differential")
+
+
 def differential_output(network):
     """Three-port (rfin, outp, outn) to the two-port rfin to outp-outn.
 
     The common mode of the output is terminated in its own 25 ohm, which
     is the same as both output ports seeing 50 ohm to ground.
     """
-    # se2gmm pairs ports 0 and 1 (differential = 0 minus 1) and keeps the
-    # last port single-ended, so outp and outn are moved to the front.
-    order = [1, 2, 0]
-    mixed = skrf.Network(frequency=network.frequency,
-                         s=network.s[:, order][:, :, order], z0=network.z0[:, order])
-    mixed.se2gmm(p=1)
-    return _two_port(mixed, [2, 0], f"{network.name} differential")
+    return differential_port(network, (1, 2), 0)
 
 
 def stage_modes(network):

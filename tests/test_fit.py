@@ -10,6 +10,7 @@ import skrf
 
 from measure import MeasureError
 from measure import fit
+from measure import network
 
 GRID       = np.arange(4, 241) * 0.25e9
 BAND       = (22e9, 26e9)
@@ -258,13 +259,13 @@ def test_differential_port_in_both_orders():
     single_first = two_port(s, (100, 50, 50))
     order = [1, 2, 0]
     single_last = two_port(s[:, order][:, :, order], (50, 50, 100))
-    for result in (fit.differential_port(single_first, (1, 2), 0),
-                   fit.differential_port(single_last, (0, 1), 2)):
+    for result in (network.differential_port(single_first, (1, 2), 0),
+                   network.differential_port(single_last, (0, 1), 2)):
         assert np.allclose(result.s, expected, rtol=0, atol=1e-12)
         assert np.allclose(result.z0, [100, 100])
 
     # the pair named the other way round turns the differential port over
-    flipped = fit.differential_port(single_first, (2, 1), 0)
+    flipped = network.differential_port(single_first, (2, 1), 0)
     assert np.allclose(flipped.s[:, 1, 0], -expected[:, 1, 0], rtol=0, atol=1e-12)
     assert np.allclose(flipped.s[:, 0, 1], -expected[:, 0, 1], rtol=0, atol=1e-12)
     assert np.allclose(flipped.s[:, 1, 1], expected[:, 1, 1], rtol=0, atol=1e-12)
