@@ -158,10 +158,7 @@ def stage_tones(run, values):
                                  source_column="v(src_p)-v(src_n)",
                                  output_column="v(outp)-v(outn)", settling=True)
               for level in STAGE_LEVELS]
-    unsettled = [level for level in levels if abs(level.settle_db) > tone.SETTLE_DB_MAX]
-    if unsettled:
-        raise BenchError(f"{unsettled[0].path}: output moved {unsettled[0].settle_db:.3g} dB "
-                         f"between the kept windows, not settled")
+    tone.check_settled(levels)
 
     point, small = tone.input_p1db(levels)
     output_dbm = point + small - tone.COMPRESSION_DB
@@ -215,7 +212,7 @@ def card_values(blocks, currents, records, bias, leak, limiter):
     card.update({"vsat": fit.limiter_voltage(output_dbm, LOAD), "rout": LOAD,
                  "iq": total + bias, "kdrive": drive, "ileak": leak,
                  "tau": weighted / total})
-    return card, inlet, sections
+    return card, sections
 
 
 # ----------------------------------------------------------------------------
@@ -236,17 +233,10 @@ def spot(two_port_network, row, column, frequency=FREQUENCY):
     return network.spot_decibel(two_port_network.f, level, frequency)
 
 
-def model_tones(run, levels):
-    result = []
-    for level in levels:
-        path = str(run / f"model_tone{level:g}")
-        measured = tone.measure_level(path, FREQUENCY, 50.0, LOAD)
-        record = tone.read_record(path, "v(src)", "v(outp)-v(outn)", ("i(vcc)",))
-        window = tone.windows(path, record.time, FREQUENCY)[-1]
-        _, drawn = tone.resample(record.time, record.supplies["i(vcc)"], FREQUENCY, window)
-        measured.supplies_ma["vcc"] = -1e3 * float(np.mean(drawn))
-        result.append(measured)
-    return result
+def model_tones(folder, levels, settling=False):
+    return [tone.measure_level(str(folder / f"model_tone{level:g}"), FREQUENCY, 50.0, LOAD,
+                               settling=settling, supply_columns=("i(vcc)",))
+            for level in levels]
 
 
 def model_levels(predicted):
@@ -277,29 +267,8 @@ def compression_sweep(run, values, model_p1db, target):
     values = dict(values, LEVELS=" ".join(str(level) for level in levels))
     ngspice(write_deck("model_tran", folder, values), folder)
 
-    rows = []
-    for level in levels:
-        path = str(folder / f"model_tone{level}")
-        record = tone.read_record(path, "v(src)", "v(outp)-v(outn)", ("i(vcc)",))
-        earlier, later = tone.windows(path, record.time, FREQUENCY, 2)
-        source, share = tone.tone(record.time, record.source, FREQUENCY, later)
-        if share < tone.TONE_SHARE_MIN:
-            raise BenchError(f"{path}: v(src) holds no clean tone "
-                             f"({100 * share:.3g} % of its AC power)")
-        output, _ = tone.tone(record.time, record.output, FREQUENCY, later)
-        before, _ = tone.tone(record.time, record.output, FREQUENCY, earlier)
-        if output == 0 or before == 0:
-            raise BenchError(f"{path}: output holds nothing at the tone")
-        settle = 20 * math.log10(output / before)
-        if abs(settle) > tone.SETTLE_DB_MAX:
-            raise BenchError(f"{path}: output moved {settle:.3g} dB between the kept "
-                             f"windows, not settled")
-        _, drawn = tone.resample(record.time, record.supplies["i(vcc)"], FREQUENCY, later)
-        available = tone.dbm(source ** 2 / (8 * 50.0))
-        delivered = tone.dbm(output ** 2 / (2 * LOAD))
-        supply = -1e3 * float(np.mean(drawn))
-        rows.append(tone.Level(path, available, delivered, settle_db=settle,
-                               supplies_ma={"vcc": supply}))
+    rows = model_tones(folder, levels, settling=True)
+    tone.check_settled(rows)
 
     point, _ = tone.input_p1db(rows)
     if rows[-1].available_dbm < point + 3:
@@ -353,7 +322,7 @@ def main(argv=None):
     # blocks, limiter and card
     blocks, currents, records, bias, leak = block_runs(run, values)
     limiter = stage_tones(run, values)
-    card, inlet, sections = card_values(blocks, currents, records, bias, leak, limiter)
+    card, sections = card_values(blocks, currents, records, bias, leak, limiter)
     model_card(run / "model.card", card, settings["SIGNOFF_CORNER"])
     compile_model(run)
 

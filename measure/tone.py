@@ -148,14 +148,18 @@ def tone(time, values, frequency, window):
 
 
 def measure_level(path, frequency, source_resistance, load_resistance,
-                  source_column=SOURCE_COLUMN, output_column=None, settling=False):
+                  source_column=SOURCE_COLUMN, output_column=None, settling=False,
+                  supply_columns=None):
     """Available input power and output power of one record.
 
     With settling set, the record is split into two windows and the output
     tone of the later one is compared with the earlier one, and the third
-    harmonic and the supply currents of the later one are taken too.
+    harmonic of the later one is taken too. The supply currents are taken
+    over the kept window, by default the four supplies with settling set
+    and none without it.
     """
-    supply_columns = SUPPLY_COLUMNS if settling else ()
+    if supply_columns is None:
+        supply_columns = SUPPLY_COLUMNS if settling else ()
     record = read_record(path, source_column, output_column, supply_columns)
     path, time = record.path, record.time
     kept = windows(path, time, frequency, 2 if settling else 1)
@@ -174,6 +178,9 @@ def measure_level(path, frequency, source_resistance, load_resistance,
     available = source_amplitude ** 2 / (8 * source_resistance)
     delivered = output_amplitude ** 2 / (2 * load_resistance)
     level = Level(path, dbm(available), dbm(delivered))
+    for name, current in record.supplies.items():
+        _, drawn = resample(time, current, frequency, last)
+        level.supplies_ma[supply_name(name)] = -1e3 * float(np.mean(drawn))
     if not settling:
         return level
 
@@ -190,10 +197,6 @@ def measure_level(path, frequency, source_resistance, load_resistance,
     if third == 0:
         raise MeasureError(f"{path}: output holds exactly nothing at harmonic {HARMONIC}")
     level.h3_dbc = 20 * math.log10(third / output_amplitude)
-
-    for name, current in record.supplies.items():
-        _, drawn = resample(time, current, frequency, last)
-        level.supplies_ma[supply_name(name)] = -1e3 * float(np.mean(drawn))
     return level
 
 
