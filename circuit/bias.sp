@@ -5,7 +5,7 @@
 .subckt rodex_bias iref pd vccb tap1 tap2 tap3 casc2 casc3 feed_gate pdh gnd
 
 * ------------------------------------------------------------------------------
-* Reference, eight Nx=1 devices at 0.125 mA
+* Reference, four Nx=1 devices at 0.25 mA
 * ------------------------------------------------------------------------------
 * The iref pin is the mirror node. Its current reaches the collectors through
 * a resistor string, whose taps feed the stage base lines. Each tap sits
@@ -15,10 +15,6 @@ XQr1 refcol refbase emit1 gnd npn13G2 Nx=1
 XQr2 refcol refbase emit2 gnd npn13G2 Nx=1
 XQr3 refcol refbase emit3 gnd npn13G2 Nx=1
 XQr4 refcol refbase emit4 gnd npn13G2 Nx=1
-XQr5 refcol refbase emit5 gnd npn13G2 Nx=1
-XQr6 refcol refbase emit6 gnd npn13G2 Nx=1
-XQr7 refcol refbase emit7 gnd npn13G2 Nx=1
-XQr8 refcol refbase emit8 gnd npn13G2 Nx=1
 
 * The base currents leave iref ahead of the collectors, so the reference runs
 * short by about 20 base currents a unit. The reference base current across
@@ -35,14 +31,10 @@ XRs1   tap3ref refcol gnd rppd w=31u  l=5.34u
 * emitter copies, 477 ohm with the 3 ohm switch, the gain stage's 20 ohm a
 * side over its 24 units. Stage 3 (14 ohm a side, 30 units) and stage 1
 * (winding and 1.8 ohm, about 54 ohm a unit) sit lower on the string.
-XRe1   emit1  sw1     gnd rppd w=4u   l=7.08u
-XRe2   emit2  sw2     gnd rppd w=4u   l=7.08u
-XRe3   emit3  sw3     gnd rppd w=4u   l=7.08u
-XRe4   emit4  sw4     gnd rppd w=4u   l=7.08u
-XRe5   emit5  sw5     gnd rppd w=4u   l=7.08u
-XRe6   emit6  sw6     gnd rppd w=4u   l=7.08u
-XRe7   emit7  sw7     gnd rppd w=4u   l=7.08u
-XRe8   emit8  sw8     gnd rppd w=4u   l=7.08u
+XRe1   emit1  sw1     gnd rppd w=8u   l=7.08u
+XRe2   emit2  sw2     gnd rppd w=8u   l=7.08u
+XRe3   emit3  sw3     gnd rppd w=8u   l=7.08u
+XRe4   emit4  sw4     gnd rppd w=8u   l=7.08u
 
 * emitter switches, about 3 ohm each so the drop stays under 1 mV
 XMe1 sw1 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
@@ -52,14 +44,6 @@ XMe2 sw2 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
 XMe3 sw3 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
 + as=300p ad=300p ps=1200u pd=1200u
 XMe4 sw4 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
-+ as=300p ad=300p ps=1200u pd=1200u
-XMe5 sw5 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
-+ as=300p ad=300p ps=1200u pd=1200u
-XMe6 sw6 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
-+ as=300p ad=300p ps=1200u pd=1200u
-XMe7 sw7 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
-+ as=300p ad=300p ps=1200u pd=1200u
-XMe8 sw8 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
 + as=300p ad=300p ps=1200u pd=1200u
 
 * ------------------------------------------------------------------------------

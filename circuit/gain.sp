@@ -5,35 +5,22 @@
 .subckt rodex_gain base_p base_n tap col_p col_n casc pdh vcc gnd
 
 * ------------------------------------------------------------------------------
-* Common-emitter pair, 12 Nx=2 instances a side
+* Common-emitter pair, 6 Nx=2 instances a side
 * ------------------------------------------------------------------------------
-* 3 mA a side at 0.125 mA a unit of the mirror. The current is above the
-* first plan's 3.5 mA so that the degenerated pair stays linear at ss_cold
-* with a noise share that the ss_hot noise figure can carry.
+* 3 mA a side at 0.25 mA a unit, the reference's density (fT about 176 GHz
+* at tt against 113 GHz at 0.125 mA, doc/notes.rst 12.1)
 XQp1 mid_p base_p emit_p gnd npn13G2 Nx=2
 XQp2 mid_p base_p emit_p gnd npn13G2 Nx=2
 XQp3 mid_p base_p emit_p gnd npn13G2 Nx=2
 XQp4 mid_p base_p emit_p gnd npn13G2 Nx=2
 XQp5 mid_p base_p emit_p gnd npn13G2 Nx=2
 XQp6 mid_p base_p emit_p gnd npn13G2 Nx=2
-XQp7 mid_p base_p emit_p gnd npn13G2 Nx=2
-XQp8 mid_p base_p emit_p gnd npn13G2 Nx=2
-XQp9 mid_p base_p emit_p gnd npn13G2 Nx=2
-XQp10 mid_p base_p emit_p gnd npn13G2 Nx=2
-XQp11 mid_p base_p emit_p gnd npn13G2 Nx=2
-XQp12 mid_p base_p emit_p gnd npn13G2 Nx=2
 XQn1 mid_n base_n emit_n gnd npn13G2 Nx=2
 XQn2 mid_n base_n emit_n gnd npn13G2 Nx=2
 XQn3 mid_n base_n emit_n gnd npn13G2 Nx=2
 XQn4 mid_n base_n emit_n gnd npn13G2 Nx=2
 XQn5 mid_n base_n emit_n gnd npn13G2 Nx=2
 XQn6 mid_n base_n emit_n gnd npn13G2 Nx=2
-XQn7 mid_n base_n emit_n gnd npn13G2 Nx=2
-XQn8 mid_n base_n emit_n gnd npn13G2 Nx=2
-XQn9 mid_n base_n emit_n gnd npn13G2 Nx=2
-XQn10 mid_n base_n emit_n gnd npn13G2 Nx=2
-XQn11 mid_n base_n emit_n gnd npn13G2 Nx=2
-XQn12 mid_n base_n emit_n gnd npn13G2 Nx=2
 
 * ------------------------------------------------------------------------------
 * Cascode pair
@@ -45,24 +32,12 @@ XQcp3 col_p casc mid_p gnd npn13G2 Nx=2
 XQcp4 col_p casc mid_p gnd npn13G2 Nx=2
 XQcp5 col_p casc mid_p gnd npn13G2 Nx=2
 XQcp6 col_p casc mid_p gnd npn13G2 Nx=2
-XQcp7 col_p casc mid_p gnd npn13G2 Nx=2
-XQcp8 col_p casc mid_p gnd npn13G2 Nx=2
-XQcp9 col_p casc mid_p gnd npn13G2 Nx=2
-XQcp10 col_p casc mid_p gnd npn13G2 Nx=2
-XQcp11 col_p casc mid_p gnd npn13G2 Nx=2
-XQcp12 col_p casc mid_p gnd npn13G2 Nx=2
 XQcn1 col_n casc mid_n gnd npn13G2 Nx=2
 XQcn2 col_n casc mid_n gnd npn13G2 Nx=2
 XQcn3 col_n casc mid_n gnd npn13G2 Nx=2
 XQcn4 col_n casc mid_n gnd npn13G2 Nx=2
 XQcn5 col_n casc mid_n gnd npn13G2 Nx=2
 XQcn6 col_n casc mid_n gnd npn13G2 Nx=2
-XQcn7 col_n casc mid_n gnd npn13G2 Nx=2
-XQcn8 col_n casc mid_n gnd npn13G2 Nx=2
-XQcn9 col_n casc mid_n gnd npn13G2 Nx=2
-XQcn10 col_n casc mid_n gnd npn13G2 Nx=2
-XQcn11 col_n casc mid_n gnd npn13G2 Nx=2
-XQcn12 col_n casc mid_n gnd npn13G2 Nx=2
 
 * ------------------------------------------------------------------------------
 * Emitter degeneration

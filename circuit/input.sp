@@ -7,22 +7,23 @@
 + wneut=4.26u
 
 * ------------------------------------------------------------------------------
-* Input pair, six Nx=4 instances a side
+* Input pair, six Nx=2 instances a side
 * ------------------------------------------------------------------------------
-* 3 mA a side at 0.125 mA a unit of the mirror; six instances average the
-* per-instance area mismatch to about 4%
-XQp1 col_p base_p ep gnd npn13G2 Nx=4
-XQp2 col_p base_p ep gnd npn13G2 Nx=4
-XQp3 col_p base_p ep gnd npn13G2 Nx=4
-XQp4 col_p base_p ep gnd npn13G2 Nx=4
-XQp5 col_p base_p ep gnd npn13G2 Nx=4
-XQp6 col_p base_p ep gnd npn13G2 Nx=4
-XQn1 col_n base_n en gnd npn13G2 Nx=4
-XQn2 col_n base_n en gnd npn13G2 Nx=4
-XQn3 col_n base_n en gnd npn13G2 Nx=4
-XQn4 col_n base_n en gnd npn13G2 Nx=4
-XQn5 col_n base_n en gnd npn13G2 Nx=4
-XQn6 col_n base_n en gnd npn13G2 Nx=4
+* 3 mA a side at 0.25 mA a unit, where NFmin at 24 GHz is within 0.03 dB of
+* its least (doc/notes.rst 12.1); six instances average the per-instance
+* area mismatch to about 4%
+XQp1 col_p base_p ep gnd npn13G2 Nx=2
+XQp2 col_p base_p ep gnd npn13G2 Nx=2
+XQp3 col_p base_p ep gnd npn13G2 Nx=2
+XQp4 col_p base_p ep gnd npn13G2 Nx=2
+XQp5 col_p base_p ep gnd npn13G2 Nx=2
+XQp6 col_p base_p ep gnd npn13G2 Nx=2
+XQn1 col_n base_n en gnd npn13G2 Nx=2
+XQn2 col_n base_n en gnd npn13G2 Nx=2
+XQn3 col_n base_n en gnd npn13G2 Nx=2
+XQn4 col_n base_n en gnd npn13G2 Nx=2
+XQn5 col_n base_n en gnd npn13G2 Nx=2
+XQn6 col_n base_n en gnd npn13G2 Nx=2
 
 * ------------------------------------------------------------------------------
 * Neutralisation

@@ -5,38 +5,74 @@
 .subckt rodex_output base_p base_n tap col_p col_n casc pdh vcc gnd
 
 * ------------------------------------------------------------------------------
-* Common-emitter pair, 6 Nx=5 instances a side
+* Common-emitter pair, 15 Nx=1 instances a side
 * ------------------------------------------------------------------------------
-* 3.75 mA a side at 0.125 mA a unit, for output compression at -40 C
-XQp1 mid_p base_p emit_p gnd npn13G2 Nx=5
-XQp2 mid_p base_p emit_p gnd npn13G2 Nx=5
-XQp3 mid_p base_p emit_p gnd npn13G2 Nx=5
-XQp4 mid_p base_p emit_p gnd npn13G2 Nx=5
-XQp5 mid_p base_p emit_p gnd npn13G2 Nx=5
-XQp6 mid_p base_p emit_p gnd npn13G2 Nx=5
-XQn1 mid_n base_n emit_n gnd npn13G2 Nx=5
-XQn2 mid_n base_n emit_n gnd npn13G2 Nx=5
-XQn3 mid_n base_n emit_n gnd npn13G2 Nx=5
-XQn4 mid_n base_n emit_n gnd npn13G2 Nx=5
-XQn5 mid_n base_n emit_n gnd npn13G2 Nx=5
-XQn6 mid_n base_n emit_n gnd npn13G2 Nx=5
+* 3.75 mA a side at 0.25 mA a unit, the reference's density
+XQp1 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp2 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp3 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp4 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp5 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp6 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp7 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp8 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp9 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp10 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp11 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp12 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp13 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp14 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQp15 mid_p base_p emit_p gnd npn13G2 Nx=1
+XQn1 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn2 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn3 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn4 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn5 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn6 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn7 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn8 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn9 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn10 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn11 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn12 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn13 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn14 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQn15 mid_n base_n emit_n gnd npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
 * Cascode pair
 * ------------------------------------------------------------------------------
 * same devices as the pair below, so both run at one current density
-XQcp1 col_p casc mid_p gnd npn13G2 Nx=5
-XQcp2 col_p casc mid_p gnd npn13G2 Nx=5
-XQcp3 col_p casc mid_p gnd npn13G2 Nx=5
-XQcp4 col_p casc mid_p gnd npn13G2 Nx=5
-XQcp5 col_p casc mid_p gnd npn13G2 Nx=5
-XQcp6 col_p casc mid_p gnd npn13G2 Nx=5
-XQcn1 col_n casc mid_n gnd npn13G2 Nx=5
-XQcn2 col_n casc mid_n gnd npn13G2 Nx=5
-XQcn3 col_n casc mid_n gnd npn13G2 Nx=5
-XQcn4 col_n casc mid_n gnd npn13G2 Nx=5
-XQcn5 col_n casc mid_n gnd npn13G2 Nx=5
-XQcn6 col_n casc mid_n gnd npn13G2 Nx=5
+XQcp1 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp2 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp3 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp4 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp5 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp6 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp7 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp8 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp9 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp10 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp11 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp12 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp13 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp14 col_p casc mid_p gnd npn13G2 Nx=1
+XQcp15 col_p casc mid_p gnd npn13G2 Nx=1
+XQcn1 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn2 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn3 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn4 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn5 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn6 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn7 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn8 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn9 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn10 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn11 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn12 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn13 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn14 col_n casc mid_n gnd npn13G2 Nx=1
+XQcn15 col_n casc mid_n gnd npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
 * Emitter degeneration
