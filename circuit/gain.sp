@@ -45,8 +45,8 @@ XQcn6 col_n casc mid_n gnd npn13G2 Nx=2
 * 20 ohm a side keeps the pair linear for the stage-1 swing at -22 dBm and
 * sets the stage gain. 24 units at 20 ohm is the reference copy's 480 ohm a
 * unit, so the stage-2 base line is taken from iref itself.
-XRdp emit_p gnd gnd rppd w=20u l=1.27u
-XRdn emit_n gnd gnd rppd w=20u l=1.27u
+XRdp emit_p gnd gnd rppd w=20u l=0.89u
+XRdn emit_n gnd gnd rppd w=20u l=0.89u
 
 * ------------------------------------------------------------------------------
 * Collector damping

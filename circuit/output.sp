@@ -80,8 +80,8 @@ XQcn15 col_n casc mid_n gnd npn13G2 Nx=1
 * 14 ohm a side linearises the stage and removes gain where it costs no
 * noise. 30 units at 14 ohm is 420 ohm a unit, so the stage-3 base line
 * is taken 7.5 mV under iref, at the first tap of the reference string.
-XRdp emit_p gnd gnd rppd w=20u l=0.81u
-XRdn emit_n gnd gnd rppd w=20u l=0.81u
+XRdp emit_p gnd gnd rppd w=20u l=0.66u
+XRdn emit_n gnd gnd rppd w=20u l=0.66u
 
 * ------------------------------------------------------------------------------
 * Collector tuning
