@@ -200,6 +200,7 @@ def sparam_figures(path, collectors_path=None):
 
     figures = [
         ("s21_min_db",        float(np.min(gain))),
+        ("s21_spread_db",     float(np.max(gain) - np.min(gain))),
         ("s11_max_db",        float(np.max(match))),
         ("k_dm_min",          rollett),
         ("delta_dm_max",      determinant),

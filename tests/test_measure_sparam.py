@@ -186,6 +186,9 @@ def test_ngspice_amplifier(figures):
 
     result = figures("sparam", path)
     assert result["s21_min_db"] == pytest.approx(db(differential[band, 1, 0]).min(), abs=1e-4)
+    spread = db(differential[band, 1, 0]).max() - db(differential[band, 1, 0]).min()
+    assert result["s21_spread_db"] == pytest.approx(spread, abs=1e-4)
+    assert result["s21_spread_db"] > 0
     assert result["s11_max_db"] == pytest.approx(db(s[band, 0, 0]).max(), abs=1e-4)
     assert result["k_dm_min"] == pytest.approx(k[low].min(), rel=1e-4)
     assert result["delta_dm_max"] == pytest.approx(delta[low].max(), rel=1e-4)
@@ -330,7 +333,7 @@ def test_collector_imbalance(figures, tmp_path, edge, outside, ratio):
     ratios = np.select([COLLECTOR_GRID == edge, COLLECTOR_GRID == outside], [ratio, 2.0], 1.05)
     path = collectors(tmp_path / "collectors.txt", ratios)
     result = figures("sparam", s, "--collectors", path)
-    assert list(result)[4:6] == ["imbalance_db", "collector_imbalance_db"]
+    assert list(result)[5:7] == ["imbalance_db", "collector_imbalance_db"]
     assert result["collector_imbalance_db"] == pytest.approx(db(1.2), abs=1e-6)
     assert result["imbalance_db"] == pytest.approx(0, abs=1e-9)
 
@@ -623,3 +626,14 @@ def test_stage_names_and_refusals(refused, tmp_path):
 
     three = write_network(tmp_path / "three.txt", GRID, s[:, :3, :3])
     assert "no vector named S_1_4" in refused("stability", three)
+
+
+@pytest.mark.parametrize("edge", [22e9, 26e9])
+def test_in_band_spread(figures, tmp_path, edge):
+    # the out-of-band peak at 100 GHz must not count
+    gain = np.where(HIGH == edge, 4.0, 2.0)
+    gain[HIGH == 100e9] = 30.0
+    s = balanced(HIGH, gain=gain)
+    result = figures("sparam", write_network(tmp_path / "spread.txt", HIGH, s))
+    assert result["s21_spread_db"] == pytest.approx(db(2.0), abs=1e-6)
+    assert result["s21_min_db"] == pytest.approx(db(2.0), abs=1e-6)

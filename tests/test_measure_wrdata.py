@@ -156,7 +156,7 @@ def test_module_entry_point(tmp_path):
                             env=environment, capture_output=True, text=True)
     assert passed.returncode == 0, passed.stderr
     names = [line.split(" = ")[0] for line in passed.stdout.splitlines()]
-    assert names == ["s21_min_db", "s11_max_db", "k_dm_min", "delta_dm_max", "imbalance_db",
+    assert names == ["s21_min_db", "s21_spread_db", "s11_max_db", "k_dm_min", "delta_dm_max", "imbalance_db",
                      "k_dm_min_hf", "delta_dm_max_hf", "s11_mag_max_hf", "s22_dm_mag_max_hf",
                      "peak_ghz", "s21_48g_db", "s21_72g_db"]
 
