@@ -39,6 +39,7 @@ save v(xdut.col1_p) v(xdut.col1_n) v(xdut.xchain.xinput.ep) v(xdut.xchain.xinput
 save v(xdut.col2_p) v(xdut.col2_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n)
 save v(xdut.col3_p) v(xdut.col3_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
 save v(xdut.xchain.xgain.emit_p) v(xdut.xchain.xgain.emit_n) v(xdut.xchain.xoutput.emit_p) v(xdut.xchain.xoutput.emit_n)
+save v(xdut.xchain.emit1_a) v(xdut.xchain.emit1_b)
 save v(xdut.xchain.xbias.refcol) v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.emit6) v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.emit8)
 
 * Each level starts from the active operating point. The base lines and
@@ -53,6 +54,16 @@ foreach level -40 -28 -22 -18 -15 -12
   wrdata $record v(src) v(outp)-v(outn) i(vcc1) i(vcc2) i(vcc3) i(vccb)
 
   if $level = -22
+    * Each degeneration resistor carries its side's emitter current, so its
+    * voltage gives the stage's 24 GHz current over its bias.
+    let stage1_p = v(xdut.xchain.xinput.ep) - v(xdut.xchain.emit1_b)
+    let stage1_n = v(xdut.xchain.xinput.en) - v(xdut.xchain.emit1_a)
+    let stage2_p = v(xdut.xchain.xgain.emit_p)
+    let stage2_n = v(xdut.xchain.xgain.emit_n)
+    let stage3_p = v(xdut.xchain.xoutput.emit_p)
+    let stage3_n = v(xdut.xchain.xoutput.emit_n)
+    wrdata swing stage1_p stage1_n stage2_p stage2_n stage3_p stage3_n
+    wrdata vce_ce v(xdut.xchain.xgain.mid_p)-v(xdut.xchain.xgain.emit_p) v(xdut.xchain.xgain.mid_n)-v(xdut.xchain.xgain.emit_n) v(xdut.xchain.xoutput.mid_p)-v(xdut.xchain.xoutput.emit_p) v(xdut.xchain.xoutput.mid_n)-v(xdut.xchain.xoutput.emit_n)
     wrdata vce v(xdut.col1_p)-v(xdut.xchain.xinput.ep) v(xdut.col1_n)-v(xdut.xchain.xinput.en) v(xdut.col2_p)-v(xdut.xchain.xgain.mid_p) v(xdut.col2_n)-v(xdut.xchain.xgain.mid_n) v(xdut.xchain.xgain.mid_p)-v(xdut.xchain.xgain.emit_p) v(xdut.xchain.xgain.mid_n)-v(xdut.xchain.xgain.emit_n) v(xdut.col3_p)-v(xdut.xchain.xoutput.mid_p) v(xdut.col3_n)-v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xoutput.mid_p)-v(xdut.xchain.xoutput.emit_p) v(xdut.xchain.xoutput.mid_n)-v(xdut.xchain.xoutput.emit_n) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit6) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit8)
   end
 end

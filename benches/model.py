@@ -160,17 +160,7 @@ def stage_tones(run, values):
               for level in STAGE_LEVELS]
     tone.check_settled(levels)
 
-    point, small = tone.input_p1db(levels)
-    output_dbm = point + small - tone.COMPRESSION_DB
-
-    def drawn(level):
-        return sum(level.supplies_ma[name] for name in ("vcc2", "vcc3")) * 1e-3
-
-    below = [level for level in levels if level.available_dbm <= point]
-    driven = max(below, key=lambda level: level.available_dbm)
-    extra = drawn(driven) - drawn(levels[0])
-    emf = 2 * math.sqrt(2 * LOAD * 1e-3 * 10 ** (driven.output_dbm / 10))
-    return output_dbm, fit.drive_coefficient(emf, extra)
+    return fit.stage_limiter(levels, LOAD, ("vcc2", "vcc3"))
 
 
 # ----------------------------------------------------------------------------

@@ -75,9 +75,14 @@ def build_parser():
     compression.add_argument("--supply-ratio", nargs=2, metavar=("loaded", "quiescent"),
                              help="levels whose total supply currents are printed as "
                              "supply_ratio, loaded over quiescent")
+    compression.add_argument("--valley", metavar="file",
+                             help="record whose smallest value is printed as vce_ce_min_v")
+    compression.add_argument("--swing", metavar="file",
+                             help="degeneration voltages STAGE_p and STAGE_n, whose tone over "
+                             "DC is printed for the worse side as swing_ratio_STAGE")
     compression.set_defaults(run=lambda args: tone.compression_figures(
         args.files, args.freq, args.rs, args.load, args.source_column, args.output_column,
-        args.peak, args.harmonic, args.supply_ratio))
+        args.peak, args.harmonic, args.supply_ratio, args.swing, args.valley))
 
     single = commands.add_parser("tone", help="transducer gain of one record")
     single.add_argument("file")

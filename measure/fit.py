@@ -20,6 +20,7 @@ import skrf
 from scipy.optimize import brentq
 
 from . import MeasureError
+from . import tone
 from .tone import COMPRESSION_DB
 
 # ----------------------------------------------------------------------------
@@ -246,6 +247,33 @@ def drive_coefficient(emf_amplitude, extra_current):
         raise MeasureError(f"supply current falls by {-extra_current * 1e3:.4g} mA under drive, "
                            f"which I = k e^2 cannot hold")
     return 2 * extra_current / emf_amplitude ** 2
+
+
+def stage_limiter(levels, load_resistance, supplies):
+    """Output P1dB and drive coefficient of a stage from its tone levels.
+
+    The drive coefficient takes the highest level at or under the input
+    P1dB against the lowest, small-signal, one. With no such level between
+    the two it is undefined and the levels are refused.
+    """
+    point, small = tone.input_p1db(levels)
+    ordered = sorted(levels, key=lambda level: level.available_dbm)
+    below = [level for level in ordered[1:] if level.available_dbm <= point]
+    if not below:
+        raise MeasureError(
+            f"no level lies between the small-signal level at {ordered[0].available_dbm:.4g} dBm "
+            f"and the input P1dB at {point:.4g} dBm, so the drive coefficient is undefined")
+    driven = below[-1]
+
+    def drawn(level):
+        missing = [name for name in supplies if name not in level.supplies_ma]
+        if missing:
+            raise MeasureError(f"{level.path}: no supply current for {' '.join(missing)}")
+        return sum(level.supplies_ma[name] for name in supplies) * 1e-3
+
+    extra = drawn(driven) - drawn(ordered[0])
+    emf = 2 * math.sqrt(2 * load_resistance * 1e-3 * 10 ** (driven.output_dbm / 10))
+    return point + small - COMPRESSION_DB, drive_coefficient(emf, extra)
 
 
 def time_constant(time, values, start):

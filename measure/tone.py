@@ -270,6 +270,48 @@ def peak(path):
     return max(float(np.max(table.real(name))) for name in table.names)
 
 
+def valley(path):
+    """Smallest value of every vector of a transient record."""
+    table = wrdata.read(path, "time")
+    if not table.names:
+        raise MeasureError(f"{table.path}: holds no vector besides time")
+    return min(float(np.min(table.real(name))) for name in table.names)
+
+
+def current_swings(path, frequency):
+    """Tone over DC of each degeneration voltage, the worst side of each stage.
+
+    Vectors are named STAGE_p and STAGE_n. The voltage across a linear
+    resistor stands for the current through it, so the ratio needs no value
+    of the resistor.
+    """
+    table = wrdata.read(path, "time")
+    stages = {}
+    for name in table.names:
+        match = re.fullmatch(r"(\w+)_([pn])", name)
+        if not match:
+            raise MeasureError(f"{table.path}: vector '{name}' is not named STAGE_p or STAGE_n")
+        stages.setdefault(match[1], {})[match[2]] = name
+    if not stages:
+        raise MeasureError(f"{table.path}: holds no vector besides time")
+
+    window = windows(table.path, table.scale, frequency)[0]
+    figures = []
+    for stage, sides in stages.items():
+        if set(sides) != {"p", "n"}:
+            raise MeasureError(f"{table.path}: stage '{stage}' lacks a side")
+        ratios = []
+        for side in ("p", "n"):
+            offset, samples = resample(table.scale, table.real(sides[side]), frequency, window)
+            direct = float(np.mean(samples))
+            if direct <= 0:
+                raise MeasureError(f"{table.path}: {sides[side]} has a mean of {direct:.4g} V, "
+                                   f"no current ratio can be taken")
+            ratios.append(float(np.abs(phasor(offset, samples, frequency))) / direct)
+        figures.append((f"swing_ratio_{stage}", max(ratios)))
+    return figures
+
+
 def check_settled(levels):
     """Refuse every level whose output tone still moves between the windows."""
     moving = [level for level in levels if abs(level.settle_db) > SETTLE_DB_MAX]
@@ -291,7 +333,7 @@ def pick(levels, path, option):
 
 def compression_figures(paths, frequency, source_resistance, load_resistance,
                         source_column, output_column, peak_path=None, harmonic_path=None,
-                        ratio_paths=None):
+                        ratio_paths=None, swing_path=None, valley_path=None):
     levels = [measure_level(path, frequency, source_resistance, load_resistance,
                             source_column, output_column, settling=True) for path in paths]
     names = {}
@@ -321,6 +363,10 @@ def compression_figures(paths, frequency, source_resistance, load_resistance,
                     for supply, current in level.supplies_ma.items()]
     if peak_path is not None:
         figures.append(("vce_peak_v", peak(peak_path)))
+    if valley_path is not None:
+        figures.append(("vce_ce_min_v", valley(valley_path)))
+    if swing_path is not None:
+        figures += current_swings(swing_path, frequency)
     return figures
 
 

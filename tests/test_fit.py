@@ -11,6 +11,7 @@ import skrf
 from measure import MeasureError
 from measure import fit
 from measure import network
+from measure.tone import COMPRESSION_DB, Level
 
 GRID       = np.arange(4, 241) * 0.25e9
 BAND       = (22e9, 26e9)
@@ -174,6 +175,45 @@ def test_drive_coefficient():
         fit.drive_coefficient(0.0, extra)
     with pytest.raises(MeasureError, match="falls"):
         fit.drive_coefficient(emf, -extra)
+
+
+def stage_levels(levels_dbm, p1db_dbm, drive, quiescent_ma=13.5, load=100.0):
+    """Tone levels of a stage whose gain falls as 10 dB over the P1dB point and
+    whose supply draws quiescent + drive e^2 / 2 at output EMF e."""
+    result = []
+    for available in levels_dbm:
+        compression = COMPRESSION_DB * 10 ** ((available - p1db_dbm) / 10)
+        output = available + 10.0 - compression
+        emf = 2 * math.sqrt(2 * load * 1e-3 * 10 ** (output / 10))
+        total_ma = quiescent_ma + 1e3 * drive * emf ** 2 / 2
+        result.append(Level(f"tone{available:g}", available, output,
+                            supplies_ma={"vcc2": total_ma * 0.4, "vcc3": total_ma * 0.6}))
+    return result
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stage_limiter(order):
+    levels = stage_levels([-30, -12, -7.5, -6.5, -3], -7.0, 0.02)[::order]
+    output_dbm, drive = fit.stage_limiter(levels, 100.0, ("vcc2", "vcc3"))
+    assert output_dbm == pytest.approx(-7.0 + 10.0 - COMPRESSION_DB, abs=0.05)
+    # the small-signal level's own drive current, 0.7 % of the driven one's,
+    # is taken as quiescent
+    small, driven = sorted(levels, key=lambda level: level.available_dbm)[:3:2]
+    share = 10 ** ((small.output_dbm - driven.output_dbm) / 10)
+    assert drive == pytest.approx(0.02 * (1 - share), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stage_limiter_refuses_an_undefined_drive(order):
+    # only the small-signal level lies under the P1dB
+    levels = stage_levels([-30, -12, -9, -6, -3], -15.0, 0.02)[::order]
+    with pytest.raises(MeasureError, match="drive coefficient is undefined"):
+        fit.stage_limiter(levels, 100.0, ("vcc2", "vcc3"))
+
+    levels = stage_levels([-30, -12, -9], -10.0, 0.02)
+    del levels[1].supplies_ma["vcc3"]
+    with pytest.raises(MeasureError, match="no supply current for vcc3"):
+        fit.stage_limiter(levels, 100.0, ("vcc2", "vcc3"))
 
 
 # ----------------------------------------------------------------------------

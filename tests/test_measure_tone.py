@@ -262,6 +262,62 @@ def test_peak_in_both_orders(figures, tmp_path):
         assert result["vce_peak_v"] == pytest.approx(1.4)
 
 
+def test_valley_in_both_orders(figures, tmp_path):
+    expected = cubic_p1db(2.0)
+    files = compression_files(tmp_path, [-40, -20, expected + 2])
+    time = np.linspace(0, 1e-9, 11)
+    for name, first, second in (("rising", 0.45, 0.62), ("falling", 0.62, 0.45)):
+        path = tmp_path / f"{name}.txt"
+        wrdata.write(path, "time", time, {"v(a)": np.full(11, first),
+                                          "v(b)": np.linspace(1.0, second, 11)})
+        result = figures("compression", *files, "--freq", "24e9", "--valley", path)
+        assert result["vce_ce_min_v"] == pytest.approx(0.45)
+
+
+def swing_record(path, ratios, periods=48, steps=64, direct=0.045):
+    time = np.arange(periods * steps + 1) / (steps * TONE)
+    phase = 2 * np.pi * TONE * time
+    vectors = {}
+    for stage, (p_ratio, n_ratio) in ratios.items():
+        # a second harmonic, as a class-AB stage makes, must not count
+        vectors[f"{stage}_p"] = direct * (1 + p_ratio * np.sin(phase) + 0.1 * np.cos(2 * phase))
+        vectors[f"{stage}_n"] = direct * (1 - n_ratio * np.sin(phase + 0.3))
+    wrdata.write(path, "time", time, vectors)
+    return str(path)
+
+
+@pytest.mark.parametrize("p_ratio, n_ratio", [(0.35, 0.6), (0.6, 0.35)])
+def test_current_swings_take_the_worse_side(figures, tmp_path, p_ratio, n_ratio):
+    expected = cubic_p1db(2.0)
+    files = compression_files(tmp_path, [-40, -20, expected + 2])
+    path = swing_record(tmp_path / "swing.txt",
+                        {"stage2": (p_ratio, n_ratio), "stage3": (0.2, 0.1)})
+    result = figures("compression", *files, "--freq", "24e9", "--swing", path)
+    assert result["swing_ratio_stage2"] == pytest.approx(0.6, rel=1e-3)
+    assert result["swing_ratio_stage3"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_current_swing_refusals(refused, tmp_path):
+    expected = cubic_p1db(2.0)
+    files = compression_files(tmp_path, [-40, -20, expected + 2])
+    time = np.arange(48 * 64 + 1) / (64 * TONE)
+
+    lone = tmp_path / "lone.txt"
+    wrdata.write(lone, "time", time, {"stage2_p": np.full(len(time), 0.04)})
+    assert "lacks a side" in refused("compression", *files, "--freq", "24e9", "--swing", lone)
+
+    stray = tmp_path / "stray.txt"
+    wrdata.write(stray, "time", time, {"v(emit)": np.full(len(time), 0.04)})
+    assert "is not named" in refused("compression", *files, "--freq", "24e9", "--swing", stray)
+
+    dead = swing_record(tmp_path / "dead.txt", {"stage2": (0.3, 0.3)}, direct=0.0)
+    assert "no current ratio" in refused("compression", *files, "--freq", "24e9",
+                                         "--swing", dead)
+
+    assert "cannot read" in refused("compression", *files, "--freq", "24e9",
+                                    "--swing", tmp_path / "absent.txt")
+
+
 # ----------------------------------------------------------------------------
 # Unilateral points of a stage
 # ----------------------------------------------------------------------------
