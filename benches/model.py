@@ -40,6 +40,13 @@ STAGE_LEVELS = (-30, -12, -9, -6, -3)
 UNITS = {"input": 48, "gain": 48, "output": 60}
 SUPPLIES = {"input": "vcc1", "gain": "vcc2", "output": "vcc3"}
 
+# Cards that every cascade block carries: the bias generator and the
+# estimates on its lines
+SHARED_CARDS = ("xbias", "cw_t*", "cw_k*", "cw_fed")
+
+# Whole-chain tone levels of the compression check, dBm available
+CHECK_LEVELS = (-40, -22)
+
 
 class BenchError(Exception):
     """A run or a fit that gives no trustworthy figure."""
@@ -48,6 +55,52 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
+
+def chain_card_lines(text):
+    """Cards of rodex_chain, each with its continuation lines."""
+    cards, inside = [], False
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith(".subckt rodex_chain"):
+            inside = True
+        elif inside and lowered.startswith(".ends"):
+            break
+        elif inside and line.startswith("+"):
+            # the subcircuit's own port list continues before the first card
+            if cards:
+                cards[-1].append(line)
+        elif inside and not line.startswith("*") and line.strip():
+            cards.append([line])
+    return cards
+
+
+def deck_patterns(text):
+    return [pattern for line in text.splitlines() if line.startswith("*@chain")
+            for pattern in line.split()[1:]]
+
+
+def card_coverage(top_text, block_patterns):
+    """Refuse a card of rodex_chain that lands in no cascade block or in two.
+
+    The bias generator and its line estimates feed every block, so each of
+    them must land in every block instead.
+    """
+    names = [card[0].split()[0].lower() for card in chain_card_lines(top_text)]
+    if not names:
+        raise BenchError("no card of rodex_chain found")
+    faults = []
+    for name in names:
+        blocks = [block for block, patterns in block_patterns.items()
+                  if any(fnmatch.fnmatch(name, pattern.lower()) for pattern in patterns)]
+        shared = any(fnmatch.fnmatch(name, pattern) for pattern in SHARED_CARDS)
+        if shared and len(blocks) != len(block_patterns):
+            faults.append(f"{name} feeds every block but lands in {', '.join(blocks) or 'none'}")
+        elif not shared and len(blocks) != 1:
+            faults.append(f"{name} lands in {', '.join(blocks) or 'no block'}")
+    if faults:
+        raise BenchError("cards of rodex_chain and the cascade blocks disagree: "
+                         + "; ".join(faults))
+
 
 def chain_cards(patterns):
     """Cards of rodex_chain in circuit/rodex.sp whose names match."""
@@ -229,6 +282,30 @@ def model_tones(folder, levels, settling=False):
             for level in levels]
 
 
+def model_folder(run, name):
+    """Own folder for a model run, so the fit's records stay as they were."""
+    folder = run / name
+    folder.mkdir(exist_ok=True)
+    for item in ("model.card", "rodex.osdi", ".spiceinit"):
+        shutil.copy(run / item, folder / item)
+    return folder
+
+
+def s11_difference(model, chain, band=BAND):
+    """Greatest difference of the two S11 in dB over the band."""
+    if model.f.shape != chain.f.shape or np.any(np.abs(model.f - chain.f) > 1.0):
+        raise BenchError("the model and the chain were swept on different frequencies")
+    mask = network.band_mask(model, band)
+    level = [20 * np.log10(np.abs(item.s[mask, 0, 0])) for item in (model, chain)]
+    return float(np.max(np.abs(level[0] - level[1])))
+
+
+def compression_db(levels):
+    """Gain at the lowest level less the gain at the highest."""
+    ordered = sorted(levels, key=lambda level: level.available_dbm)
+    return ordered[0].gain_db - ordered[-1].gain_db
+
+
 def model_levels(predicted):
     """Tone levels for the model around its predicted input P1dB."""
     steps = (-30, -6, -3, -1.5, 0, 1.5, 3)
@@ -247,12 +324,7 @@ def compression_sweep(run, values, model_p1db, target):
     does, and the later one gives the figures. The model has no HBT, so
     vce_max_v is written as nan.
     """
-    # own folder, so the fit's records stay as they were
-    folder = run / "sweep"
-    folder.mkdir(exist_ok=True)
-    for name in ("model.card", "rodex.osdi", ".spiceinit"):
-        shutil.copy(run / name, folder / name)
-
+    folder = model_folder(run, "sweep")
     levels = list(range(-40, math.ceil(model_p1db + 3) + 1))
     values = dict(values, LEVELS=" ".join(str(level) for level in levels))
     ngspice(write_deck("model_tran", folder, values), folder)
@@ -308,6 +380,8 @@ def main(argv=None):
               "LEVELS": " ".join(str(level) for level in STAGE_LEVELS)}
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(kit, run / ".spiceinit")
+    card_coverage(TOP.read_text(), {name: deck_patterns((DECKS / f"{name}.sp").read_text())
+                                    for name in ("input", "gain", "output")})
 
     # blocks, limiter and card
     blocks, currents, records, bias, leak = block_runs(run, values)
@@ -334,6 +408,16 @@ def main(argv=None):
     chain = network.differential_output(network.read_network(str(run / "chain_sp.txt"), 3))
     circuit_gain = spot(chain, 1, 0)
 
+    # gain compression of the model and of whole-chain tones, used by no fit
+    check = dict(values, LEVELS=" ".join(str(level) for level in CHECK_LEVELS))
+    ngspice(write_deck("chain_tone", run, check), run)
+    chain_tones = [tone.measure_level(str(run / f"chain_tone{level}"), FREQUENCY, 50.0, LOAD)
+                   for level in CHECK_LEVELS]
+    folder = model_folder(run, "check")
+    ngspice(write_deck("model_tran", folder, check), folder)
+    model_compression = compression_db(model_tones(folder, CHECK_LEVELS))
+    circuit_compression = compression_db(chain_tones)
+
     reference = reference_current(temperature)
     report = {
         "agree_db": abs(model_gain - circuit_gain),
@@ -342,6 +426,10 @@ def main(argv=None):
         "blocks_gain_db": spot(blocks, 1, 0),
         "model_s11_db": spot(model, 0, 0),
         "circuit_s11_db": spot(chain, 0, 0),
+        "s11_agree_db": s11_difference(model, chain),
+        "compression_agree_db": abs(model_compression - circuit_compression),
+        "model_compression_db": model_compression,
+        "circuit_compression_db": circuit_compression,
         "model_ip1db_dbm": model_p1db,
         "stage_op1db_dbm": limiter[0],
         "model_supply_ma": supply,
