@@ -16,7 +16,7 @@ VIEWS         := $(VIEW_CORNERS:%=view-sparam-%) $(VIEW_CORNERS:%=view-model-%) 
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 export MPLCONFIGDIR  := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv layout bias-named layout-png typical plots curves crossings sweep views $(filter view-%,$(VIEWS)) test pytest signoff clean
+.PHONY: all venv layout bias-named layout-png typical plots curves crossings sweep device-sweep views $(filter view-%,$(VIEWS)) test pytest signoff clean
 
 all: typical
 
@@ -102,6 +102,16 @@ crossings: venv layout bias-named
 	@for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	done; done
+
+# One npn13G2 at tt and ss_cold, once outside CI, for the current densities
+# of doc/notes.rst 12.1
+device-sweep: venv
+	signoff sim benches/device.toml device --corner tt,ss_cold --samples 0 -j 2 \
+		--out build/signoff/device
+	@for corner in tt ss_cold; do \
+		echo "npn13G2 Nx=1 at VCE 1 V, $$corner"; \
+		SIGNOFF_DIR=build/signoff/device/spec/device/$$corner $(PYTHON) tools/device_table.py || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Views

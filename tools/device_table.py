@@ -76,12 +76,21 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     devices, noise = read((folder / "run.log").read_text())
     print(f"{'ic_ma':>7} {'ft_ghz':>7} {'nfmin_db':>9} {'rn_ohm':>7} {'ropt_ohm':>9} {'xopt_ohm':>9}")
+    rows = []
     for key in sorted(devices, key=si):
         ic, ft = devices[key]
         fmin, rn, yopt = noise_parameters(noise[key])
         zopt = 1 / yopt
+        rows.append((ic, ft, 10 * math.log10(fmin)))
         print(f"{ic:7.3f} {ft:7.1f} {10 * math.log10(fmin):9.3f} {rn:7.1f} "
               f"{zopt.real:9.1f} {zopt.imag:9.1f}")
+
+    peak = max(rows, key=lambda row: row[1])
+    quiet = min(rows, key=lambda row: row[2])
+    print(f"ft_peak_ghz = {peak[1]:.6g}")
+    print(f"ft_peak_ma = {peak[0]:.6g}")
+    print(f"nfmin_least_db = {quiet[2]:.6g}")
+    print(f"nfmin_least_ma = {quiet[0]:.6g}")
 
 
 if __name__ == "__main__":
