@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
 # rodex_layout.py  leaf block layouts from the SG13G2 generators
 # ------------------------------------------------------------------------------
+import math
 import os
+import re
 import sys
 
 import pya
@@ -35,6 +37,15 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def via_grid(level, width, height):
+    """Columns and rows of cuts that a box of this size holds."""
+    size, space, enclosure = VIA_RULES[level]
+    pitch = size + space
+    columns = max(1, int((width - 2 * enclosure - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((height - 2 * enclosure - size) / pitch + 1e-6) + 1)
+    return columns, rows
+
+
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
@@ -60,16 +71,14 @@ class Drawing:
         for level in range(low, high + 1):
             self.metal(level, x1, y1, x2, y2)
         for level in range(low, high):
-            size, space, enclosure = VIA_RULES[level]
-            pitch = size + space
-            columns = max(1, int((x2 - x1 - 2 * enclosure - size) / pitch + 1e-6) + 1)
-            rows = max(1, int((y2 - y1 - 2 * enclosure - size) / pitch + 1e-6) + 1)
-            left = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
-            bottom = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+            size, space, _ = VIA_RULES[level]
+            columns, rows = via_grid(level, x2 - x1, y2 - y1)
+            left = snap((x1 + x2 - (columns - 1) * (size + space) - size) / 2)
+            bottom = snap((y1 + y2 - (rows - 1) * (size + space) - size) / 2)
             for column in range(columns):
                 for row in range(rows):
-                    x = left + column * pitch
-                    y = bottom + row * pitch
+                    x = left + column * (size + space)
+                    y = bottom + row * (size + space)
                     self.box(VIAS[level], x, y, x + size, y + size)
 
     def label(self, level, x, y, text):
@@ -451,72 +460,196 @@ def supply(drawing):
 # ------------------------------------------------------------------------------
 # rodex_gain and rodex_output
 # ------------------------------------------------------------------------------
-# Both cascode stages share one floor plan. Each half holds a common-emitter
-# row near the differential axis and its cascode row outside it, with p and n
+# Both cascode stages share one floor plan, sized from their schematics. Each
+# half holds a common-emitter row and its cascode row outside it, with p and n
 # columns alternating, and the lower half is the upper one flipped with p and
-# n exchanged. A cascode sits over the common-emitter device of its own side,
-# so each midpoint is one short Metal2 stub. Bases, emitters, midpoints and
-# casc leave on spines at the left edge (interstage side), the collectors on
-# two spines at the right edge with the collector element between them, and
-# the bleeders and decoupling sit below.
-EMIT_NEAR = (0.6, 1.8)     # Metal5
-EMIT_FAR  = (3.2, 4.4)     # Metal5
-BASE_NEAR = (5.4, 6.2)     # Metal3
-BASE_FAR  = (7.8, 8.6)     # Metal3, under the row
-ROW_CE    = 10.33          # common-emitter device origin, pSD from 7.0
-TIE       = (14.6, 15.6)   # ptap strip between the rows
-MID_NEAR  = (14.5, 15.3)   # Metal3
-MID_FAR   = (15.9, 16.7)   # Metal3
-ROW_CC    = 20.43          # cascode device origin, pSD from 17.1
-CASC_BUS  = (18.98, 19.58) # Metal3
-COL_NEAR  = (25.0, 26.2)   # Metal3
-COL_FAR   = (28.6, 29.8)   # Metal3
+# n exchanged, so every column holds one device of each side. A cascode sits
+# over the common-emitter device of its own side.
+#
+# The emitter current of a side meets its rppd on the axis at the middle of
+# the rows, through wide Metal2 to Metal5 stacks with via arrays over their
+# whole area. A device's own-side emitters run down to rail A next to the
+# axis, the other side's up to rail B over the row, and rail B reaches the
+# other half's rail A by a TopMetal1 bridge at the middle. The gnd port is
+# labelled between the two rppd heads, where the stage current leaves. Bases
+# take two stacked rails under the row, joined across the axis by TopMetal1
+# spines left of the middle that carry the ports out to the interstage edge.
+# Collectors take two stacked rails over the cascode row, joined by TopMetal1
+# spines right of the middle whose feeds run to the next winding's edge.
+#
+# Rails and spines of opposite sides are drawn 1.4 um apart or more: 1.7 um
+# between base rails, collector rails and TopMetal1 spines, 1.4 um between
+# rail A and the other side's base rail, rail B and the midpoint rail over
+# it, the two midpoint rails and the two left spines, and 3 um between the
+# emitter bridges. Their coupling loads the interstage windings, and 0.6 um
+# gave 24.6 fF between the gain stage's midpoints.
+CIRCUIT      = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuit")
+EXTRACTION   = KIT + "/libs.tech/magic/ihp-sg13g2-extract.tech"
+UNIT_CURRENT = 0.25e-3     # A an emitter unit
+VT           = 0.02585     # V at 27 C
+RPPD_SHEET   = 260.0       # ohm/sq, typical (ngspice/models/cornerRES.lib)
+RPPD_HEAD    = 35.0        # ohm um a head (rzspec, ngspice/models/resistors_mod.lib)
 
-# The rails of the two sides sit 1.4 um or more apart, because their
-# coupling loads the interstage windings (0.6 um gave 19 fF across the
-# gain stage's collectors). Metal2 pads cover only the stubs, because a
-# pad along a whole strip lies 0.25 um from the emitter plate and couples
-# the collector back to the midpoint.
-
-# spine centres on Metal4, left edge
-LEFT_SPINES = {"mid_p": -2.2, "mid_n": -4.2, "emit_p": -6.2, "emit_n": -8.2,
-               "casc": -10.2, "base_p": -12.2, "base_n": -14.2}
-SPINE_W   = 1.2
-GND_SPINE = (-25.4, -23.4)
-DEGEN_X   = -22.7          # degeneration rppd origin
-DEGEN_Y   = 1.2            # its body starts here, gnd head toward the axis
-BLEED_X   = -0.5
-BLEED_Y   = (-32.6, -35.2) # bleeder active bottom, p then n
-CAP_X     = (-22.0, 18.1, 58.2)
-CAP_Y     = -77.1
-CAP_SIDE  = 36.5
-EDGE_Y    = -81.2          # bottom edge of the straps
-COL_SPINES = {"p": (7.5, 9.1), "n": (12.5, 14.1)}  # Metal4, from the row end
+RESISTOR_Y = 1.3           # rppd origin, gnd head toward the axis
+RAIL_A_H   = 6.0           # emitter rail next to the axis, also the rppd head stack
+RAIL_B_H   = 4.0           # emitter rail over the common-emitter row
+BASE_H     = 2.1
+COLLECT_H  = 3.0
+BRIDGE     = (1.5, 11.5)   # emitter bridge, from the middle toward the half's own side
+FOOT       = (-25.0, 11.5) # its takeoff over rail B, from the middle
+BASE_X     = {"p": (-22.9, -18.9), "n": (-17.2, -13.2)}  # base spines from the middle
+BASE_FOOT  = 10.0
+COLLECT_X  = {"p": (14.0, 17.0), "n": (18.7, 21.7)}  # collector spines from the middle
+COLLECT_FOOT = 20.0
+LEFT_SPINES = {"mid_p": -2.2, "mid_n": -4.8, "casc": -7.4}
+SPINE_W    = 1.2
+GND_SPINE  = (-25.4, -23.4)
+BLEED_X    = -0.5
+CAP_SIDE_X = (1.2, 2.4)    # gap beside each decoupling capacitor
 
 
-def spine(name, width=SPINE_W):
-    centre = LEFT_SPINES[name]
-    return (centre - width / 2, centre + width / 2)
+# ------------------------------------------------------------------------------
+# Schematic and wiring data
+# ------------------------------------------------------------------------------
+def instances(path):
+    """Each instance line of a SPICE file: nodes, model and parameters."""
+    with open(path) as deck:
+        text = re.sub(r"\n\+", " ", deck.read())
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        found[words[0]] = (plain[:-1], plain[-1], values)
+    return found
 
 
-def side_bus(letter, near, far):
-    """Rails of one side in block coordinates, upper half then lower half.
+def microns(value):
+    return float(value.rstrip("u"))
 
-    p owns the near rail in the upper half and the far one in the lower.
+
+def wiring():
+    """Sheet resistance by metal and cut resistance by via level, in ohms.
+
+    Read from the kit's Magic extraction rules, whose first set is typical:
+    Metal1 110, Metal2 to Metal5 88, TopMetal1 18 mohm/sq; 9 ohm a cut from
+    Via1 to Via4 and 2.2 ohm a TopVia1.
     """
-    upper = near if letter == "p" else far
-    lower = far if letter == "p" else near
-    return upper, flipped(lower)
+    sheet, cut = {}, {}
+    with open(EXTRACTION) as rules:
+        for line in rules:
+            words = line.split()
+            if len(words) < 3:
+                continue
+            metal = re.fullmatch(r"\(allm(\d)\)/metal\d", words[1])
+            via = re.fullmatch(r"via(\d)", words[1])
+            if words[0] == "resist" and metal:
+                sheet.setdefault(int(metal.group(1)), float(words[2]) / 1000)
+            elif words[0] == "contact" and via:
+                cut.setdefault(int(via.group(1)), float(words[2]) / 1000)
+    return sheet, cut
 
 
-class Cascode:
-    def __init__(self, nx, units, degeneration, load):
-        self.nx = nx
-        self.degeneration = degeneration
-        self.load = load
-        self.columns = 2 * units + 2
-        self.pitch = 4.85 + 1.85 * nx          # pSD width, rows abut on pSD
-        self.end = self.columns * self.pitch
+SHEET, CUT = wiring()
+
+
+# ------------------------------------------------------------------------------
+# Feed resistance
+# ------------------------------------------------------------------------------
+# A path is a list of pieces (ohms, devices carried). Its figure is the drop
+# per unit of the device's own current at equal device currents, so a piece
+# counts once for every device whose current it carries.
+def through(low, high, x1, y1, x2, y2):
+    """Series resistance of the via arrays from metal low to metal high over a box."""
+    return sum(CUT[level] / math.prod(via_grid(level, abs(x2 - x1), abs(y2 - y1)))
+               for level in range(low, high))
+
+
+def along(low, high, length, width):
+    """Resistance of a strip of metals low to high stacked in parallel."""
+    return abs(length) / width / sum(1 / SHEET[level] for level in range(low, high + 1))
+
+
+def rail_shares(places, start, end, low, high, width):
+    """Each place's share of a rail fed over the span start to end."""
+    shares = {}
+    for sign, beyond in ((1, [x for x in places if x > end]), (-1, [x for x in places if x < start])):
+        edge = end if sign > 0 else start
+        ordered = sorted(beyond, key=lambda x: abs(x - edge))
+        total, last = 0.0, edge
+        for index, x in enumerate(ordered):
+            total += along(low, high, x - last, width) * (len(ordered) - index)
+            shares[x], last = total, x
+    return {x: shares.get(x, 0.0) for x in places}
+
+
+def effective(path):
+    return sum(ohms * carried for ohms, carried in path)
+
+
+def report(name, paths, bound):
+    """Print one line a device and stop before writing when a path is over its bound."""
+    over = False
+    for device, kinds in paths:
+        figures = "  ".join(f"{kind} {effective(path):6.2f}" for kind, path in kinds.items())
+        worst = max(effective(path) for path in kinds.values())
+        over |= worst > bound
+        print(f"{name}  {device:18s}  {figures} ohm  bound {bound:.1f}{'  OVER' if worst > bound else ''}")
+    if over:
+        sys.exit(f"{name}: a feed is over its bound of {bound:.1f} ohm")
+
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+class Stage:
+    """Devices and heights of one cascode stage, read from its schematic."""
+
+    def __init__(self, name, deck):
+        self.name = name
+        parts = instances(os.path.join(CIRCUIT, deck))
+        rows = [[values for key, (_, _, values) in parts.items() if re.fullmatch(prefix + r"\d+", key)]
+                for prefix in ("XQp", "XQn", "XQcp", "XQcn")]
+        forms = {(len(row), *{values["Nx"] for values in row}) for row in rows}
+        if len(forms) != 1 or len(next(iter(forms))) != 2:
+            sys.exit(f"{deck}: the four npn13G2 rows must hold one count of one Nx")
+        self.count, nx = forms.pop()
+        self.nx = int(nx)
+        size = {key: (microns(values["w"]), microns(values["l"])) for key, (_, _, values) in parts.items()
+                if {"w", "l"} <= set(values)}
+        self.degeneration = size["XRdp"]
+        self.load = next(((model, size[key]) for key, (nodes, model, _) in parts.items()
+                          if sorted(nodes[:2]) == ["col_n", "col_p"]), None)
+        self.decoupling = [size[key] for key in ("XCtap", "XCcasc", "XCvcc")]
+
+        self.pitch = 4.85 + 1.85 * self.nx     # pSD width, rows abut on pSD
+        self.columns = self.count + 2
+        self.span = (self.origin(1) - 2.65, self.origin(self.count) + 1.85 * self.nx + 0.8)
+        self.mid = snap((self.origin(1) + self.origin(self.count) + 1.85 * self.nx - 1.85) / 2)
+        self.right = self.origin(self.columns - 1) + 1.85 * self.nx + 3.5
+
+        # heights in the upper half
+        w, l = self.degeneration
+        self.rail_a = (math.ceil((RESISTOR_Y + l + 0.5) * 10) / 10, 0)
+        self.rail_a = (self.rail_a[0], self.rail_a[0] + RAIL_A_H)
+        self.base_far = (self.rail_a[1] + 1.4, self.rail_a[1] + 1.4 + BASE_H)
+        self.base_near = (self.base_far[1] + 1.7, self.base_far[1] + 1.7 + BASE_H)
+        self.row_ce = self.base_near[1] + 1.8
+        self.rail_b = (self.row_ce + 1.9, self.row_ce + 1.9 + RAIL_B_H)
+        top = self.rail_b[1]
+        self.tie = (top + 1.35, top + 2.35)
+        self.mid_near = (top + 1.4, top + 2.2)
+        self.mid_far = (top + 3.6, top + 4.4)
+        self.row_cc = top + 6.65
+        self.casc = (self.row_cc - 1.45, self.row_cc - 0.85)
+        self.col_near = (self.row_cc + 2.4, self.row_cc + 2.4 + COLLECT_H)
+        self.col_far = (self.col_near[1] + 1.7, self.col_near[1] + 1.7 + COLLECT_H)
+        self.top = self.col_far[1]
+
+        self.current = UNIT_CURRENT * self.nx
+        self.bound = 0.1 * (VT / self.current + self.count * (RPPD_SHEET * l / w + 2 * RPPD_HEAD / w))
 
     def origin(self, column):
         return 3.35 + column * self.pitch
@@ -526,13 +659,24 @@ class Cascode:
         x = self.origin(column)
         return x - 0.975, x + 1.85 * self.nx - 0.875
 
-    def right_lane(self, column):
-        x = self.origin(column) + 1.85 * self.nx
-        return x - 2.25, x - 1.05
-
-    def left_lane(self, column):
+    def lanes(self, column):
+        """Core, emitter plate, base pad, cascode base pad and midpoint stub of a column."""
         x = self.origin(column)
-        return x - 0.7, x + 0.1
+        core = (x - 0.925, x + 1.85 * self.nx - 0.925)
+        plate = (x - 2.65, x + 1.85 * self.nx + 0.8)
+        return core, plate, (x - 0.975, x + 0.5), (x - 0.975, x - 0.175), (x + 0.125, core[1])
+
+
+def spine(name, width=SPINE_W):
+    centre = LEFT_SPINES[name]
+    return (centre - width / 2, centre + width / 2)
+
+
+def side_bus(letter, near, far):
+    """Rails of one side in block coordinates, upper half then lower half."""
+    upper = near if letter == "p" else far
+    lower = far if letter == "p" else near
+    return upper, flipped(lower)
 
 
 def dummy(half, stage, column, y, tie_y):
@@ -548,156 +692,277 @@ def dummy(half, stage, column, y, tie_y):
         half.metal(1, centre - 0.5, tie_y - 0.5, centre + 0.5, y - 1.26)
 
 
-def cascode_half(half, stage):
+# ------------------------------------------------------------------------------
+# One half
+# ------------------------------------------------------------------------------
+def cascode_half(half, stage, paths):
+    s = stage
     own = half.base
-    first = stage.origin(1) - 1.0
-    last = stage.origin(stage.columns - 2) + 1.85 * stage.nx
+    other_letter = other(own)
+    row, row_cc = s.row_ce, s.row_cc
+    places = {True: [], False: []}
 
-    for column in range(stage.columns):
-        x = stage.origin(column)
-        half.place("npn13G2", {"Nx": stage.nx}, x, ROW_CE)
-        half.place("npn13G2", {"Nx": stage.nx}, x, ROW_CC)
-        if column in (0, stage.columns - 1):
-            dummy(half, stage, column, ROW_CE, TIE[0])
-            dummy(half, stage, column, ROW_CC, TIE[1])
+    for column in range(s.columns):
+        x = s.origin(column)
+        half.place("npn13G2", {"Nx": s.nx}, x, row)
+        half.place("npn13G2", {"Nx": s.nx}, x, row_cc)
+        if column in (0, s.columns - 1):
+            dummy(half, s, column, row, s.tie[0])
+            dummy(half, s, column, row_cc, s.tie[1])
             continue
 
         near = column % 2 == 1
-        lane = stage.right_lane(column)
-        stub = stage.left_lane(column)
+        core, plate, base, cascode_base, mid = s.lanes(column)
+        if not near:
+            base = s.strip(column)
+        places[near].append(x)
+        path = {"emitter": [], "base": [], "collector": []}
 
-        # base
-        bus = BASE_NEAR if near else BASE_FAR
-        half.via(1, 2, stub[0] - 0.3, ROW_CE - 1.26, stub[1] + 0.3, ROW_CE - 1.04)
-        half.metal(2, stub[0], bus[0], stub[1], ROW_CE - 1.04)
-        half.via(2, 3, stub[0], bus[0] + 0.1, stub[1], bus[1] - 0.1)
+        # base, own side to the near rail and the other side under it to the far rail
+        rail = s.base_near if near else s.base_far
+        half.via(1, 2, base[0], row - 1.26, base[1], row - 1.04)
+        half.metal(2, base[0], rail[0], base[1], row - 1.04)
+        half.via(2, 3, base[0], rail[0], base[1], rail[1])
+        path["base"] += [(through(1, 2, base[0], 0, base[1], 0.22), 1),
+                         (along(2, 2, row - 1.15 - sum(rail) / 2, base[1] - base[0]), 1),
+                         (through(2, 3, base[0], rail[0], base[1], rail[1]), 1)]
 
-        # emitter stack and stub on the right lane
-        bus = EMIT_NEAR if near else EMIT_FAR
-        half.via(2, 4, lane[0], ROW_CE - 0.6, lane[1], ROW_CE + 0.6)
-        half.metal(4, lane[0], bus[0], lane[1], ROW_CE + 0.6)
-        half.via(4, 5, lane[0], bus[0] + 0.1, lane[1], bus[1] - 0.1)
+        # emitter plate, own side down to rail A past both base rails, other side up to rail B
+        half.metal(2, plate[0], row - 0.785, plate[1], row + 0.77)
+        if near:
+            straps = [(plate[0], base[0] - 0.3), (base[1] + 0.3, plate[1])]
+            for left, right in straps:
+                half.metal(2, left, s.rail_a[1], right, row - 0.785)
+            width = sum(right - left for left, right in straps)
+            path["emitter"].append((along(2, 2, row - sum(s.rail_a) / 2, width), 1))
+        else:
+            half.metal(2, plate[0], row + 0.77, plate[1], s.rail_b[0])
+            path["emitter"].append((along(2, 2, sum(s.rail_b) / 2 - row, plate[1] - plate[0]), 1))
 
-        # midpoint, collector strip straight up into the cascode emitter
-        bus = MID_NEAR if near else MID_FAR
-        half.via(1, 2, lane[0], ROW_CE + 1.02, lane[1], ROW_CE + 1.46)
-        half.metal(2, lane[0], ROW_CE + 1.02, lane[1], ROW_CC - 0.6)
-        half.via(2, 3, lane[0], bus[0] + 0.1, lane[1], bus[1] - 0.1)
+        # midpoint, under rail B on Metal1, then up into the cascode emitter
+        top = s.rail_b[1]
+        half.metal(1, core[0], row + 1.02, core[1], top + 0.95)
+        half.via(1, 2, mid[0], top + 0.35, mid[1], top + 0.95)
+        half.metal(2, mid[0], top + 0.35, mid[1], row_cc - 0.6)
+        bus = s.mid_near if near else s.mid_far
+        half.via(2, 3, mid[0], bus[0] + 0.1, mid[1], bus[1] - 0.1)
 
         # cascode base
-        half.via(1, 3, stub[0] - 0.3, ROW_CC - 1.26, stub[1] + 0.3, ROW_CC - 1.04)
+        half.via(1, 3, cascode_base[0], row_cc - 1.26, cascode_base[1], row_cc - 1.04)
 
-        # collector
-        bus = COL_NEAR if near else COL_FAR
-        half.via(1, 2, lane[0], ROW_CC + 1.02, lane[1], ROW_CC + 1.46)
-        half.metal(2, lane[0], ROW_CC + 1.02, lane[1], bus[1])
-        half.via(2, 3, lane[0], bus[0] + 0.1, lane[1], bus[1] - 0.1)
+        # collector, own side straight into the near rail, the other side under it to the far rail
+        half.metal(1, core[0], row_cc + 1.02, core[1], row_cc + 1.8)
+        if near:
+            half.via(1, 2, core[0], row_cc + 1.02, core[1], row_cc + 1.8)
+            half.metal(2, core[0], row_cc + 1.02, core[1], s.col_near[1])
+            path["collector"] += [(through(1, 2, core[0], row_cc + 1.02, core[1], row_cc + 1.8), 1),
+                                  (along(2, 2, sum(s.col_near) / 2 - row_cc - 1.4, core[1] - core[0]), 1)]
+        else:
+            landing = (s.col_far[0] + 0.1, s.col_far[0] + 0.9)
+            half.metal(1, core[0], row_cc + 1.8, core[1], landing[1])
+            half.via(1, 2, core[0], landing[0], core[1], landing[1])
+            path["collector"] += [(along(1, 1, landing[1] - row_cc - 1.02, core[1] - core[0]), 1),
+                                  (through(1, 2, core[0], landing[0], core[1], landing[1]), 1)]
+        side = own if near else other_letter
+        paths.append((f"{side} column {column} {'upper' if half.sign > 0 else 'lower'}", x, near, path))
 
-    # rails along the rows
-    for near, far, level, start in ((BASE_NEAR, BASE_FAR, 3, "base"), (EMIT_NEAR, EMIT_FAR, 5, "emit"),
-                                    (MID_NEAR, MID_FAR, 3, "mid")):
-        for bus, letter in ((near, own), (far, other(own))):
-            x = LEFT_SPINES[f"{start}_{letter}"] - SPINE_W / 2
-            half.metal(level, x, bus[0], last, bus[1])
-    half.metal(3, spine("casc")[0], CASC_BUS[0], last, CASC_BUS[1])
-    for bus in (COL_NEAR, COL_FAR):
-        half.metal(3, first, bus[0], stage.end + COL_SPINES["n"][1], bus[1])
+    # stacked rails along the rows
+    x1, x2 = s.span
+    for rail in (s.rail_a, s.rail_b, s.col_near, s.col_far):
+        half.via(2, 5, x1, rail[0], x2, rail[1])
+    for rail in (s.base_near, s.base_far):
+        half.via(3, 5, x1, rail[0], x2, rail[1])
+    for near, far, start in ((s.mid_near, s.mid_far, "mid"),):
+        for bus, letter in ((near, own), (far, other_letter)):
+            half.metal(3, spine(f"{start}_{letter}")[0], bus[0], x2, bus[1])
+    half.metal(3, spine("casc")[0], s.casc[0], x2, s.casc[1])
 
     # substrate tie between the rows
-    half.place("ptap1", {"w": f"{snap(stage.end - GND_SPINE[0])}u", "l": "1u"}, GND_SPINE[0], TIE[0])
+    half.place("ptap1", {"w": f"{snap(s.right - GND_SPINE[0])}u", "l": "1u"}, GND_SPINE[0], s.tie[0])
 
-    # degeneration, gnd head toward the axis
-    low, high = rppd_placed(half, 20, stage.degeneration, DEGEN_X, DEGEN_Y)
-    half.metal(1, GND_SPINE[1] - 0.1, 0, low.right, max(abs(low.top), abs(low.bottom)))
-    x = LEFT_SPINES[f"emit_{own}"]
-    half.via(1, 4, x - SPINE_W / 2, abs(high.bottom), x + SPINE_W / 2, abs(high.top))
+    # degeneration, gnd head toward the axis, far head under rail A
+    w, l = s.degeneration
+    ground, emit = resistor_placed(half, "rppd", w, l, s.mid - w / 2, RESISTOR_Y)
+    head = (emit.left, emit.right)
+    half.metal(1, head[0], min(abs(emit.bottom), abs(emit.top)), head[1], s.rail_a[1])
+    half.via(1, 2, head[0], s.rail_a[0], head[1], s.rail_a[1])
+    stack = through(1, 5, head[0], s.rail_a[0], head[1], s.rail_a[1])
+
+    # bridge from this half's rail B to the other half's rail A
+    bridge = sorted(s.mid - half.sign * offset for offset in BRIDGE)
+    foot = (max(x1, s.mid + FOOT[0]), s.mid + FOOT[1])
+    half.via(5, 6, foot[0], s.rail_b[0], foot[1], s.rail_b[1])
+    half.metal(6, bridge[0], -s.rail_a[1], bridge[1], s.rail_b[1])
+    half.via(5, 6, bridge[0], -s.rail_a[1], bridge[1], -s.rail_a[0])
+    crossing = [through(2, 6, foot[0], s.rail_b[0], foot[1], s.rail_b[1]),
+                along(6, 6, sum(s.rail_b) / 2 + sum(s.rail_a) / 2, bridge[1] - bridge[0]),
+                through(2, 6, bridge[0], s.rail_a[0], bridge[1], s.rail_a[1])]
+    return places, head, stack, crossing, foot
+
+
+# ------------------------------------------------------------------------------
+# Spines, feeds and the collector element
+# ------------------------------------------------------------------------------
+def riders(paths, letter, near):
+    """Places of one side's devices on one rail, the near rail of its own half."""
+    return [x for device, x, on_near, _ in paths if device[0] == letter and on_near == near]
+
+
+def base_spines(drawing, stage, paths):
+    """Base rails joined across the axis left of the middle, ports at the left edge."""
+    s = stage
+    for letter, sign in (("p", 1), ("n", -1)):
+        x1, x2 = (s.mid + offset for offset in BASE_X[letter])
+        levels = {True: sign * sum(s.base_near) / 2, False: -sign * sum(s.base_far) / 2}
+        drawing.metal(6, x1, min(levels.values()) - BASE_H / 2, x2, max(levels.values()) + BASE_H / 2)
+        near, far = levels[True], levels[False]
+        foot = (max(s.span[0], x1 - BASE_FOOT), x2)
+        drawing.via(5, 6, foot[0], near - BASE_H / 2, foot[1], near + BASE_H / 2)
+        drawing.via(5, 6, x1, far - BASE_H / 2, x2, far + BASE_H / 2)
+        drawing.metal(6, GND_SPINE[0], near - BASE_H / 2, x2, near + BASE_H / 2)
+        drawing.label(6, GND_SPINE[0] + 0.5, near, f"base_{letter}")
+
+        landings = {True: through(3, 6, *foot, 0, BASE_H), False: through(3, 6, x1, 0, x2, BASE_H)}
+        feed = along(6, 6, x2 - GND_SPINE[0], BASE_H)
+        for device, place, on_near, path in paths:
+            if device[0] != letter:
+                continue
+            ridden = riders(paths, letter, on_near)
+            start = foot[0] if on_near else x1
+            path["base"] += [(rail_shares(ridden, start, x2, 3, 5, BASE_H)[place], 1), (landings[on_near], len(ridden)),
+                             (feed, s.count)]
+            if not on_near:
+                path["base"].append((along(6, 6, abs(near - far), x2 - x1), len(ridden)))
+
+
+def collector_load(drawing, stage):
+    """The element across the collectors at the right edge; returns the port's distance from the axis."""
+    end = stage.right + 3.0
+    if stage.load is None:
+        return end, 3.2
+    model, (w, l) = stage.load
+    x = end - 3.0
+    if model == "rppd":
+        low, high = rppd(drawing, w, l, x - (w - 3.0) / 2, -l / 2)
+        for head, sign in ((high, 1), (low, -1)):
+            inner, outer = sorted((abs(head.bottom), abs(head.top)))
+            drawing.via(1, 5, head.left, sign * inner, head.right, sign * outer)
+            drawing.metal(5, head.left, sign * inner, head.right, sign * 4.7)
+            drawing.via(5, 6, x, sign * 3.2, end, sign * 4.7)
+        return end, 3.2
+
+    # top plate on TopMetal1 to col_p, bottom plate up to col_n
+    plate, top = cmim_placed(drawing, w, l, x - 1.0, -l / 2)
+    reach = snap(top.top + 1.64)
+    drawing.metal(6, x, -reach, end, top.bottom + 1.0)
+    drawing.metal(5, plate.left, plate.top - 1.0, plate.right, reach + 1.5)
+    drawing.via(5, 6, x, reach, end, reach + 1.5)
+    return end, reach
+
+
+def collector_spines(drawing, stage, paths, end, reach):
+    """Collector rails joined right of the middle, fed to the right edge."""
+    s = stage
+    for letter, sign in (("p", 1), ("n", -1)):
+        x1, x2 = (s.mid + offset for offset in COLLECT_X[letter])
+        levels = {True: sign * sum(s.col_near) / 2, False: -sign * sum(s.col_far) / 2}
+        drawing.metal(6, x1, min(levels.values()) - COLLECT_H / 2, x2, max(levels.values()) + COLLECT_H / 2)
+        foot = (x2 - COLLECT_FOOT, x2) if letter == "p" else (x1, min(x1 + COLLECT_FOOT, s.span[1]))
+        for y in levels.values():
+            drawing.via(5, 6, foot[0], y - COLLECT_H / 2, foot[1], y + COLLECT_H / 2)
+
+        # feed along the far rail to the edge, then in toward the axis
+        far, port = levels[False], -sign * reach
+        drawing.metal(6, x1, far - COLLECT_H / 2, end, far + COLLECT_H / 2)
+        drawing.metal(6, end - 3.0, min(far, port), end, max(far, port))
+        drawing.label(6, end - 1.5, port - sign * 0.5, f"col_{letter}")
+
+        landing = through(2, 6, foot[0], 0, foot[1], COLLECT_H)
+        feed = along(6, 6, end - x1 + abs(far - port), COLLECT_H)
+        for device, place, on_near, path in paths:
+            if device[0] != letter:
+                continue
+            ridden = riders(paths, letter, on_near)
+            path["collector"] += [(rail_shares(ridden, *foot, 2, 5, COLLECT_H)[place], 1), (landing, len(ridden)),
+                                  (feed, s.count)]
+            if on_near:
+                path["collector"].append((along(6, 6, abs(levels[True] - levels[False]), x2 - x1), len(ridden)))
 
 
 def cascode_spines(drawing, stage):
-    """Join the two halves on the spines and bring the ports out."""
+    """Join the two halves' midpoints and casc on the left spines."""
+    s = stage
     for name, centre in LEFT_SPINES.items():
         x1, x2 = centre - SPINE_W / 2, centre + SPINE_W / 2
-        start, letter = (name.split("_") + [""])[:2]
         if name == "casc":
-            rails = [CASC_BUS, flipped(CASC_BUS)]
+            rails = [s.casc, flipped(s.casc)]
         else:
-            near, far = {"base": (BASE_NEAR, BASE_FAR), "emit": (EMIT_NEAR, EMIT_FAR),
-                         "mid": (MID_NEAR, MID_FAR)}[start]
-            rails = side_bus(letter, near, far)
-        low, high = (4, 5) if start == "emit" else (3, 4)
-        for rail in rails:
-            drawing.via(low, high, x1, rail[0], x2, rail[1])
-        top = max(rail[1] for rail in rails)
-        bottom = min(rail[0] for rail in rails)
-        if start == "emit":
-            top, bottom = max(top, DEGEN_Y + 1.7), min(bottom, -DEGEN_Y - 1.7)
-        drawing.metal(4, x1, bottom, x2, top)
-        drawing.label(4, centre, (top + bottom) / 2 if start != "base" else top - 0.5, name)
-
-    # collector spines and the element across them
-    spines = {letter: (stage.end + x1, stage.end + x2) for letter, (x1, x2) in COL_SPINES.items()}
-    for letter, (x1, x2) in spines.items():
-        rails = side_bus(letter, COL_NEAR, COL_FAR)
+            rails = side_bus(name[-1], s.mid_near, s.mid_far)
         for rail in rails:
             drawing.via(3, 4, x1, rail[0], x2, rail[1])
         top = max(rail[1] for rail in rails)
         bottom = min(rail[0] for rail in rails)
         drawing.metal(4, x1, bottom, x2, top)
-        drawing.label(4, (x1 + x2) / 2, 0, f"col_{letter}")
-    stage.load(drawing, stage.end + 0.8, spines)
+        if name != "casc":
+            drawing.label(4, centre, (top + bottom) / 2, name)
 
 
-def shunt_load(drawing, x, spines, width, length):
-    low, high = rppd(drawing, width, length, x, -length / 2)
-    for head, letter in ((high, "p"), (low, "n")):
-        x1, x2 = spines[letter]
-        drawing.via(1, 2, head.left + 0.1, head.bottom, head.right - 0.1, head.top)
-        drawing.metal(2, head.left + 0.1, head.bottom, x2, head.top)
-        drawing.via(2, 4, x1, head.bottom, x2, head.top)
-
-
-def tuning_load(drawing, x, spines, side):
-    plate, top = cmim(drawing, side, x, -side / 2)
-    # top plate on TopMetal1 to col_p, bottom plate on Metal5 to col_n
-    y = top.top - 2.0
-    drawing.metal(6, top.left + 1.0, y, spines["p"][1], top.top)
-    drawing.via(4, 6, spines["p"][0], y, spines["p"][1], top.top)
-    drawing.metal(5, plate.left, plate.bottom, spines["n"][1], plate.bottom + 2.0)
-    drawing.via(4, 5, spines["n"][0], plate.bottom, spines["n"][1], plate.bottom + 2.0)
+def ground_plate(drawing, stage):
+    """gnd heads of both rppd joined across the axis, the port in their middle."""
+    s = stage
+    w, _ = s.degeneration
+    x1, x2 = s.mid - w / 2 - 0.2, s.mid + w / 2 + 0.2
+    reach = RESISTOR_Y - 0.13
+    drawing.metal(1, x1, -reach, x2, reach)
+    drawing.via(1, 5, x1 + 0.2, -(RESISTOR_Y - 0.5), x2 - 0.2, RESISTOR_Y - 0.5)
+    drawing.label(1, s.mid, 0, "gnd")
+    drawing.metal(1, GND_SPINE[0], -0.4, x1, 0.4)
+    return along(1, 5, w / 4, 2 * reach)
 
 
 def cascode_supply(drawing, stage):
     """Bleeders, decoupling, ties and the ports of the lower edge."""
+    s = stage
+    bleed_y = (-s.top - 2.8, -s.top - 5.4)
+    edge = bleed_y[1] - 46.0
+    cap_y = edge + 4.1
+    tap, casc, vcc = s.decoupling
+    sides = [tap[0], casc[0], vcc[0]]
+    cap_x = [GND_SPINE[1] + 1.4]
+    for side in sides[:-1]:
+        cap_x.append(cap_x[-1] + side + CAP_SIDE_X[1] + 1.2)
+
     # bleeders, left strip on the midpoint, right strip on gnd
     bars = []
-    for letter, y in zip("pn", BLEED_Y):
+    for letter, y in zip("pn", bleed_y):
         active, strips, gate = mos(drawing, "n", 0.3, 20, 1, BLEED_X, y)
         x1, x2 = spine(f"mid_{letter}")
         drawing.metal(1, x1, active.bottom, strips[0].right, active.top)
         drawing.via(1, 4, x1, active.bottom, x2, active.top)
-        drawing.metal(4, x1, active.bottom, x2, -MID_NEAR[0])
+        rails = side_bus(letter, s.mid_near, s.mid_far)
+        drawing.metal(4, x1, active.bottom, x2, min(rail[0] for rail in rails))
         drawing.metal(1, strips[-1].left, active.bottom, BLEED_X + 22.0, active.top)
         bars.append(gate)
-    ptap(drawing, BLEED_X + 21.5, BLEED_Y[1] - 1.0, BLEED_X + 23.5, BLEED_Y[0] + 1.3)
-    drawing.via(1, 2, BLEED_X + 21.5, BLEED_Y[0] + 1.6, BLEED_X + 23.5, BLEED_Y[0] + 2.2)
-    drawing.metal(2, GND_SPINE[0], BLEED_Y[0] + 1.6, BLEED_X + 23.5, BLEED_Y[0] + 2.2)
-    drawing.metal(1, BLEED_X + 21.5, BLEED_Y[0] + 0.8, BLEED_X + 23.5, BLEED_Y[0] + 2.2)
+    ptap(drawing, BLEED_X + 21.5, bleed_y[1] - 1.0, BLEED_X + 23.5, bleed_y[0] + 1.3)
+    drawing.via(1, 2, BLEED_X + 21.5, bleed_y[0] + 1.6, BLEED_X + 23.5, bleed_y[0] + 2.2)
+    drawing.metal(2, GND_SPINE[0], bleed_y[0] + 1.6, BLEED_X + 23.5, bleed_y[0] + 2.2)
+    drawing.metal(1, BLEED_X + 21.5, bleed_y[0] + 0.8, BLEED_X + 23.5, bleed_y[0] + 2.2)
 
     # pdh joins the gate bars and runs down the first gap
-    gap = (CAP_X[0] + CAP_SIDE + 1.2, CAP_X[0] + CAP_SIDE + 2.4)
+    gap = (cap_x[0] + sides[0] + CAP_SIDE_X[0], cap_x[0] + sides[0] + CAP_SIDE_X[1])
     for gate in bars:
         drawing.via(1, 3, gap[0], gate.bottom, gap[1], gate.top)
-    drawing.metal(3, gap[0], EDGE_Y, gap[1], bars[0].top)
-    drawing.label(3, sum(gap) / 2, EDGE_Y + 0.4, "pdh")
+    drawing.metal(3, gap[0], edge, gap[1], bars[0].top)
+    drawing.label(3, sum(gap) / 2, edge + 0.4, "pdh")
 
     # decoupling, top plates on islands over the upper edge
     islands = []
     plates = []
-    for x in CAP_X:
-        plate, _ = cmim(drawing, CAP_SIDE, x, CAP_Y)
+    for x, (w, l) in zip(cap_x, s.decoupling):
+        plate, _ = cmim_placed(drawing, w, l, x, cap_y)
         plates.append(plate)
         y = plate.top + 0.6
-        island = x + 2.0 if x == CAP_X[0] else x + CAP_SIDE - 4.0
+        island = x + 2.0 if x == cap_x[0] else x + w - 4.0
         drawing.metal(6, island, plate.top - 2.0, island + 3.0, y + 2.8)
         drawing.via(3, 6, island, y, island + 3.0, y + 2.8)
         islands.append((island, y))
@@ -710,53 +975,74 @@ def cascode_supply(drawing, stage):
     x, y = islands[1]
     x1, x2 = spine("casc")
     drawing.metal(4, x1, y, x + 3.0, y + 2.8)
-    drawing.metal(4, x1, y, x2, -CASC_BUS[0])
-    gap = (CAP_X[1] + CAP_SIDE + 1.2, CAP_X[1] + CAP_SIDE + 2.4)
+    drawing.metal(4, x1, y, x2, -s.casc[0])
+    gap = (cap_x[1] + sides[1] + CAP_SIDE_X[0], cap_x[1] + sides[1] + CAP_SIDE_X[1])
     drawing.metal(3, x, y, gap[1], y + 2.8)
-    drawing.metal(3, gap[0], EDGE_Y, gap[1], y + 2.8)
-    drawing.label(3, sum(gap) / 2, EDGE_Y + 0.4, "casc")
+    drawing.metal(3, gap[0], edge, gap[1], y + 2.8)
+    drawing.label(3, sum(gap) / 2, edge + 0.4, "casc")
 
     # vcc down the right side
     x, y = islands[2]
-    right = (CAP_X[2] + CAP_SIDE + 1.2, CAP_X[2] + CAP_SIDE + 2.4)
+    right = (cap_x[2] + sides[2] + CAP_SIDE_X[0], cap_x[2] + sides[2] + CAP_SIDE_X[1])
     drawing.metal(3, x, y, right[1], y + 2.8)
-    drawing.metal(3, right[0], EDGE_Y, right[1], y + 2.8)
-    drawing.label(3, sum(right) / 2, EDGE_Y + 0.4, "vcc")
+    drawing.metal(3, right[0], edge, right[1], y + 2.8)
+    drawing.label(3, sum(right) / 2, edge + 0.4, "vcc")
 
     # bottom plates to the tie strip under the capacitors
-    bottom = CAP_Y - 3.1
+    bottom = cap_y - 3.1
     drawing.metal(5, plates[0].left, plates[0].bottom, plates[-1].right, plates[0].bottom + 0.7)
     ptap(drawing, GND_SPINE[0], bottom, plates[-1].right, bottom + 1.4)
     for plate in plates:
-        for x in range(1, 36, 12):
+        for x in range(1, int(plate.width()) - 1, 12):
             drawing.via(1, 5, plate.left + x, bottom + 0.2, plate.left + x + 3.0, plate.bottom + 0.5)
-    drawing.label(1, GND_SPINE[0] + 1.0, bottom + 0.7, "gnd")
 
-    # gnd spine joins every tie and the degeneration
-    drawing.via(1, 2, GND_SPINE[0], bottom + 0.2, GND_SPINE[1], TIE[1])
+    # gnd spine joins every tie and the axis strip
+    drawing.via(1, 2, GND_SPINE[0], bottom + 0.2, GND_SPINE[1], s.tie[1])
 
 
-def cascode_block(name, stage):
-    drawing = Drawing(name)
+def cmim_placed(drawing, w, l, x, y):
+    """A MIM capacitor of any shape; returns its Metal5 and TopMetal1 plates."""
+    device = drawing.place("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
+    return device.boxes(METALS[5])[0], device.boxes(METALS[6])[0]
+
+
+def cascode_block(stage):
+    drawing = Drawing(stage.name)
+    paths, halves = [], {}
     for sign in (1, -1):
-        cascode_half(Half(drawing, sign), stage)
+        half = Half(drawing, sign)
+        halves[half.base] = cascode_half(half, stage, paths)
+        half.label(2, stage.mid, sum(stage.rail_a) / 2, f"emit_{half.base}")
+    base_spines(drawing, stage, paths)
+    collector_spines(drawing, stage, paths, *collector_load(drawing, stage))
     cascode_spines(drawing, stage)
+    spreading = ground_plate(drawing, stage)
     cascode_supply(drawing, stage)
+
+    # emitters: rail A to the rppd, or rail B, a bridge and the other half's rail A
+    for device, place, near, path in paths:
+        places, head, stack, crossing, foot = halves["p" if device.endswith("upper") else "n"]
+        ridden = places[near]
+        if near:
+            path["emitter"].append((rail_shares(ridden, *head, 2, 5, RAIL_A_H)[place], 1))
+        else:
+            path["emitter"].append((rail_shares(ridden, *foot, 2, 5, RAIL_B_H)[place], 1))
+            path["emitter"] += [(ohms, len(ridden)) for ohms in crossing]
+        path["emitter"] += [(stack, stage.count), (spreading, stage.count)]
+
+    paths.sort(key=lambda one: (one[0][0], one[1]))
+    report(stage.name, [(device, path) for device, _, _, path in paths], stage.bound)
     return drawing
 
 
 @block
 def rodex_gain():
-    stage = Cascode(nx=2, units=6, degeneration=1.27,
-                    load=lambda drawing, x, spines: shunt_load(drawing, x, spines, 4, 1.12))
-    return cascode_block("rodex_gain", stage)
+    return cascode_block(Stage("rodex_gain", "gain.sp"))
 
 
 @block
 def rodex_output():
-    stage = Cascode(nx=5, units=3, degeneration=0.81,
-                    load=lambda drawing, x, spines: tuning_load(drawing, x, spines, 5.15))
-    return cascode_block("rodex_output", stage)
+    return cascode_block(Stage("rodex_output", "output.sp"))
 
 
 # ------------------------------------------------------------------------------
