@@ -477,12 +477,15 @@ def supply(drawing):
 # Collectors take two stacked rails over the cascode row, joined by TopMetal1
 # spines right of the middle whose feeds run to the next winding's edge.
 #
-# Rails and spines of opposite sides are drawn 1.4 um apart or more: 1.7 um
-# between base rails, collector rails and TopMetal1 spines, 1.4 um between
-# rail A and the other side's base rail, rail B and the midpoint rail over
-# it, the two midpoint rails and the two left spines, and 3 um between the
-# emitter bridges. Their coupling loads the interstage windings, and 0.6 um
-# gave 24.6 fF between the gain stage's midpoints.
+# Rails and spines of opposite sides are drawn 1.4 um apart or more: 3.5 um
+# between the base rails, the collector rails and the base spines, 4 um
+# between the collector spines, 3 um between rail A and the other side's
+# base rail and between the emitter bridges, 5 um or more between the two
+# rails A, 2 um between the midpoint rails and between the left spines, and
+# 1.4 um between rail B and the midpoint rail over it and between the
+# emitter plates of neighbouring columns. Their coupling loads the
+# interstage windings, and 0.6 um gave 24.6 fF between the gain stage's
+# midpoints.
 CIRCUIT      = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuit")
 EXTRACTION   = KIT + "/libs.tech/magic/ihp-sg13g2-extract.tech"
 UNIT_CURRENT = 0.25e-3     # A an emitter unit
@@ -497,15 +500,15 @@ BASE_H     = 2.1
 COLLECT_H  = 3.0
 BRIDGE     = (1.5, 11.5)   # emitter bridge, from the middle toward the half's own side
 FOOT       = (-25.0, 11.5) # its takeoff over rail B, from the middle
-BASE_X     = {"p": (-22.9, -18.9), "n": (-17.2, -13.2)}  # base spines from the middle
+BASE_X     = {"p": (-24.7, -20.7), "n": (-17.2, -13.2)}  # base spines from the middle
 BASE_FOOT  = 10.0
-COLLECT_X  = {"p": (14.0, 17.0), "n": (18.7, 21.7)}  # collector spines from the middle
+COLLECT_X  = {"p": (14.0, 17.0), "n": (21.0, 24.0)}  # collector spines from the middle
 COLLECT_FOOT = 20.0
-LEFT_SPINES = {"mid_p": -2.2, "mid_n": -4.8, "casc": -7.4}
+LEFT_SPINES = {"mid_p": -2.2, "mid_n": -5.4, "casc": -8.0}
 SPINE_W    = 1.2
 GND_SPINE  = (-25.4, -23.4)
 BLEED_X    = -0.5
-CAP_SIDE_X = (1.2, 2.4)    # gap beside each decoupling capacitor
+CAP_GAP    = (1.2, 2.4)    # lane beside each decoupling capacitor
 
 
 # ------------------------------------------------------------------------------
@@ -632,20 +635,20 @@ class Stage:
 
         # heights in the upper half
         w, l = self.degeneration
-        self.rail_a = (math.ceil((RESISTOR_Y + l + 0.5) * 10) / 10, 0)
-        self.rail_a = (self.rail_a[0], self.rail_a[0] + RAIL_A_H)
-        self.base_far = (self.rail_a[1] + 1.4, self.rail_a[1] + 1.4 + BASE_H)
-        self.base_near = (self.base_far[1] + 1.7, self.base_far[1] + 1.7 + BASE_H)
+        bottom = math.ceil((RESISTOR_Y + l + 0.5) * 10) / 10
+        self.rail_a = (bottom, bottom + RAIL_A_H)
+        self.base_far = (self.rail_a[1] + 3.0, self.rail_a[1] + 3.0 + BASE_H)
+        self.base_near = (self.base_far[1] + 3.5, self.base_far[1] + 3.5 + BASE_H)
         self.row_ce = self.base_near[1] + 1.8
-        self.rail_b = (self.row_ce + 1.9, self.row_ce + 1.9 + RAIL_B_H)
+        self.rail_b = (self.row_ce + 3.0, self.row_ce + 3.0 + RAIL_B_H)
         top = self.rail_b[1]
         self.tie = (top + 1.35, top + 2.35)
         self.mid_near = (top + 1.4, top + 2.2)
-        self.mid_far = (top + 3.6, top + 4.4)
-        self.row_cc = top + 6.65
+        self.mid_far = (top + 4.2, top + 5.0)
+        self.row_cc = top + 7.25
         self.casc = (self.row_cc - 1.45, self.row_cc - 0.85)
         self.col_near = (self.row_cc + 2.4, self.row_cc + 2.4 + COLLECT_H)
-        self.col_far = (self.col_near[1] + 1.7, self.col_near[1] + 1.7 + COLLECT_H)
+        self.col_far = (self.col_near[1] + 3.5, self.col_near[1] + 3.5 + COLLECT_H)
         self.top = self.col_far[1]
 
         self.current = UNIT_CURRENT * self.nx
@@ -664,7 +667,7 @@ class Stage:
         x = self.origin(column)
         core = (x - 0.925, x + 1.85 * self.nx - 0.925)
         plate = (x - 2.65, x + 1.85 * self.nx + 0.8)
-        return core, plate, (x - 0.975, x + 0.5), (x - 0.975, x - 0.175), (x + 0.125, core[1])
+        return core, plate, (x - 0.975, x + 0.5), (x - 0.975, x - 0.175), (x + 0.125, min(core[1], x + 1.125))
 
 
 def spine(name, width=SPINE_W):
@@ -722,10 +725,10 @@ def cascode_half(half, stage, paths):
         rail = s.base_near if near else s.base_far
         half.via(1, 2, base[0], row - 1.26, base[1], row - 1.04)
         half.metal(2, base[0], rail[0], base[1], row - 1.04)
-        half.via(2, 3, base[0], rail[0], base[1], rail[1])
+        half.via(2, 5, base[0], rail[0], base[1], rail[1])
         path["base"] += [(through(1, 2, base[0], 0, base[1], 0.22), 1),
                          (along(2, 2, row - 1.15 - sum(rail) / 2, base[1] - base[0]), 1),
-                         (through(2, 3, base[0], rail[0], base[1], rail[1]), 1)]
+                         (through(2, 5, base[0], rail[0], base[1], rail[1]), 1)]
 
         # emitter plate, own side down to rail A past both base rails, other side up to rail B
         half.metal(2, plate[0], row - 0.785, plate[1], row + 0.77)
@@ -741,7 +744,7 @@ def cascode_half(half, stage, paths):
 
         # midpoint, under rail B on Metal1, then up into the cascode emitter
         top = s.rail_b[1]
-        half.metal(1, core[0], row + 1.02, core[1], top + 0.95)
+        half.metal(1, mid[0], row + 1.02, mid[1], top + 0.95)
         half.via(1, 2, mid[0], top + 0.35, mid[1], top + 0.95)
         half.metal(2, mid[0], top + 0.35, mid[1], row_cc - 0.6)
         bus = s.mid_near if near else s.mid_far
@@ -755,26 +758,27 @@ def cascode_half(half, stage, paths):
         if near:
             half.via(1, 2, core[0], row_cc + 1.02, core[1], row_cc + 1.8)
             half.metal(2, core[0], row_cc + 1.02, core[1], s.col_near[1])
+            half.via(2, 5, core[0], s.col_near[0], core[1], s.col_near[1])
             path["collector"] += [(through(1, 2, core[0], row_cc + 1.02, core[1], row_cc + 1.8), 1),
-                                  (along(2, 2, sum(s.col_near) / 2 - row_cc - 1.4, core[1] - core[0]), 1)]
+                                  (along(2, 2, sum(s.col_near) / 2 - row_cc - 1.4, core[1] - core[0]), 1),
+                                  (through(2, 5, core[0], s.col_near[0], core[1], s.col_near[1]), 1)]
         else:
-            landing = (s.col_far[0] + 0.1, s.col_far[0] + 0.9)
-            half.metal(1, core[0], row_cc + 1.8, core[1], landing[1])
-            half.via(1, 2, core[0], landing[0], core[1], landing[1])
-            path["collector"] += [(along(1, 1, landing[1] - row_cc - 1.02, core[1] - core[0]), 1),
-                                  (through(1, 2, core[0], landing[0], core[1], landing[1]), 1)]
+            dip = (core[0], core[0] + 1.0)
+            half.metal(1, dip[0], row_cc + 1.8, dip[1], s.col_far[1])
+            half.via(1, 5, dip[0], s.col_far[0], dip[1], s.col_far[1])
+            path["collector"] += [(along(1, 1, sum(s.col_far) / 2 - row_cc - 1.4, dip[1] - dip[0]), 1),
+                                  (through(1, 5, dip[0], s.col_far[0], dip[1], s.col_far[1]), 1)]
         side = own if near else other_letter
         paths.append((f"{side} column {column} {'upper' if half.sign > 0 else 'lower'}", x, near, path))
 
     # stacked rails along the rows
     x1, x2 = s.span
-    for rail in (s.rail_a, s.rail_b, s.col_near, s.col_far):
+    for rail in (s.rail_a, s.rail_b):
         half.via(2, 5, x1, rail[0], x2, rail[1])
-    for rail in (s.base_near, s.base_far):
-        half.via(3, 5, x1, rail[0], x2, rail[1])
-    for near, far, start in ((s.mid_near, s.mid_far, "mid"),):
-        for bus, letter in ((near, own), (far, other_letter)):
-            half.metal(3, spine(f"{start}_{letter}")[0], bus[0], x2, bus[1])
+    for rail in (s.base_near, s.base_far, s.col_near, s.col_far):
+        half.metal(5, x1, rail[0], x2, rail[1])
+    for bus, letter in ((s.mid_near, own), (s.mid_far, other_letter)):
+        half.metal(3, spine(f"mid_{letter}")[0], bus[0], x2, bus[1])
     half.metal(3, spine("casc")[0], s.casc[0], x2, s.casc[1])
 
     # substrate tie between the rows
@@ -782,7 +786,7 @@ def cascode_half(half, stage, paths):
 
     # degeneration, gnd head toward the axis, far head under rail A
     w, l = s.degeneration
-    ground, emit = resistor_placed(half, "rppd", w, l, s.mid - w / 2, RESISTOR_Y)
+    _, emit = resistor_placed(half, "rppd", w, l, s.mid - w / 2, RESISTOR_Y)
     head = (emit.left, emit.right)
     half.metal(1, head[0], min(abs(emit.bottom), abs(emit.top)), head[1], s.rail_a[1])
     half.via(1, 2, head[0], s.rail_a[0], head[1], s.rail_a[1])
@@ -822,14 +826,14 @@ def base_spines(drawing, stage, paths):
         drawing.metal(6, GND_SPINE[0], near - BASE_H / 2, x2, near + BASE_H / 2)
         drawing.label(6, GND_SPINE[0] + 0.5, near, f"base_{letter}")
 
-        landings = {True: through(3, 6, *foot, 0, BASE_H), False: through(3, 6, x1, 0, x2, BASE_H)}
+        landings = {True: through(5, 6, *foot, 0, BASE_H), False: through(5, 6, x1, 0, x2, BASE_H)}
         feed = along(6, 6, x2 - GND_SPINE[0], BASE_H)
         for device, place, on_near, path in paths:
             if device[0] != letter:
                 continue
             ridden = riders(paths, letter, on_near)
             start = foot[0] if on_near else x1
-            path["base"] += [(rail_shares(ridden, start, x2, 3, 5, BASE_H)[place], 1), (landings[on_near], len(ridden)),
+            path["base"] += [(rail_shares(ridden, start, x2, 5, 5, BASE_H)[place], 1), (landings[on_near], len(ridden)),
                              (feed, s.count)]
             if not on_near:
                 path["base"].append((along(6, 6, abs(near - far), x2 - x1), len(ridden)))
@@ -877,13 +881,13 @@ def collector_spines(drawing, stage, paths, end, reach):
         drawing.metal(6, end - 3.0, min(far, port), end, max(far, port))
         drawing.label(6, end - 1.5, port - sign * 0.5, f"col_{letter}")
 
-        landing = through(2, 6, foot[0], 0, foot[1], COLLECT_H)
+        landing = through(5, 6, foot[0], 0, foot[1], COLLECT_H)
         feed = along(6, 6, end - x1 + abs(far - port), COLLECT_H)
         for device, place, on_near, path in paths:
             if device[0] != letter:
                 continue
             ridden = riders(paths, letter, on_near)
-            path["collector"] += [(rail_shares(ridden, *foot, 2, 5, COLLECT_H)[place], 1), (landing, len(ridden)),
+            path["collector"] += [(rail_shares(ridden, *foot, 5, 5, COLLECT_H)[place], 1), (landing, len(ridden)),
                                   (feed, s.count)]
             if on_near:
                 path["collector"].append((along(6, 6, abs(levels[True] - levels[False]), x2 - x1), len(ridden)))
@@ -930,7 +934,7 @@ def cascode_supply(drawing, stage):
     sides = [tap[0], casc[0], vcc[0]]
     cap_x = [GND_SPINE[1] + 1.4]
     for side in sides[:-1]:
-        cap_x.append(cap_x[-1] + side + CAP_SIDE_X[1] + 1.2)
+        cap_x.append(cap_x[-1] + side + CAP_GAP[1] + 1.2)
 
     # bleeders, left strip on the midpoint, right strip on gnd
     bars = []
@@ -949,7 +953,7 @@ def cascode_supply(drawing, stage):
     drawing.metal(1, BLEED_X + 21.5, bleed_y[0] + 0.8, BLEED_X + 23.5, bleed_y[0] + 2.2)
 
     # pdh joins the gate bars and runs down the first gap
-    gap = (cap_x[0] + sides[0] + CAP_SIDE_X[0], cap_x[0] + sides[0] + CAP_SIDE_X[1])
+    gap = (cap_x[0] + sides[0] + CAP_GAP[0], cap_x[0] + sides[0] + CAP_GAP[1])
     for gate in bars:
         drawing.via(1, 3, gap[0], gate.bottom, gap[1], gate.top)
     drawing.metal(3, gap[0], edge, gap[1], bars[0].top)
@@ -976,14 +980,14 @@ def cascode_supply(drawing, stage):
     x1, x2 = spine("casc")
     drawing.metal(4, x1, y, x + 3.0, y + 2.8)
     drawing.metal(4, x1, y, x2, -s.casc[0])
-    gap = (cap_x[1] + sides[1] + CAP_SIDE_X[0], cap_x[1] + sides[1] + CAP_SIDE_X[1])
+    gap = (cap_x[1] + sides[1] + CAP_GAP[0], cap_x[1] + sides[1] + CAP_GAP[1])
     drawing.metal(3, x, y, gap[1], y + 2.8)
     drawing.metal(3, gap[0], edge, gap[1], y + 2.8)
     drawing.label(3, sum(gap) / 2, edge + 0.4, "casc")
 
     # vcc down the right side
     x, y = islands[2]
-    right = (cap_x[2] + sides[2] + CAP_SIDE_X[0], cap_x[2] + sides[2] + CAP_SIDE_X[1])
+    right = (cap_x[2] + sides[2] + CAP_GAP[0], cap_x[2] + sides[2] + CAP_GAP[1])
     drawing.metal(3, x, y, right[1], y + 2.8)
     drawing.metal(3, right[0], edge, right[1], y + 2.8)
     drawing.label(3, sum(right) / 2, edge + 0.4, "vcc")
