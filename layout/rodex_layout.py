@@ -928,10 +928,9 @@ def cascode_supply(drawing, stage):
     """Bleeders, decoupling, ties and the ports of the lower edge."""
     s = stage
     bleed_y = (-s.top - 2.8, -s.top - 5.4)
-    edge = bleed_y[1] - 46.0
-    cap_y = edge + 4.1
-    tap, casc, vcc = s.decoupling
-    sides = [tap[0], casc[0], vcc[0]]
+    cap_y = bleed_y[1] - 5.4 - max(l for _, l in s.decoupling)
+    edge = cap_y - 4.1
+    sides = [w for w, _ in s.decoupling]
     cap_x = [GND_SPINE[1] + 1.4]
     for side in sides[:-1]:
         cap_x.append(cap_x[-1] + side + CAP_GAP[1] + 1.2)
