@@ -42,9 +42,11 @@ XQcn6 col_n casc mid_n gnd npn13G2 Nx=2
 * ------------------------------------------------------------------------------
 * Emitter degeneration
 * ------------------------------------------------------------------------------
-* 20 ohm a side keeps the pair linear for the stage-1 swing at -22 dBm and
-* sets the stage gain. 24 units at 20 ohm is the reference copy's 480 ohm a
-* unit, so the stage-2 base line is taken from iref itself.
+* 15 ohm a side, 45 mV at tt and 35 mV at ss_cold. The linear input swing
+* of a degenerated stage is set by VT plus this drop, and more drop takes
+* the common-emitter device under 0.4 V at ss_cold. 12 units at 15 ohm is
+* the reference copy's 180 ohm a unit, so the stage-2 base line is taken
+* from iref itself.
 XRdp emit_p gnd gnd rppd w=20u l=0.89u
 XRdn emit_n gnd gnd rppd w=20u l=0.89u
 

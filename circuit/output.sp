@@ -77,9 +77,9 @@ XQcn15 col_n casc mid_n gnd npn13G2 Nx=1
 * ------------------------------------------------------------------------------
 * Emitter degeneration
 * ------------------------------------------------------------------------------
-* 14 ohm a side linearises the stage and removes gain where it costs no
-* noise. 30 units at 14 ohm is 420 ohm a unit, so the stage-3 base line
-* is taken 7.5 mV under iref, at the first tap of the reference string.
+* 12 ohm a side, 45 mV at tt like the gain stage, so both stages take the
+* same linear input swing. 15 units at 12 ohm is 180 ohm a unit, the
+* reference copy's.
 XRdp emit_p gnd gnd rppd w=20u l=0.66u
 XRdn emit_n gnd gnd rppd w=20u l=0.66u
 
