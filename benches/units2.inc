@@ -10,24 +10,12 @@ XQ2a3 m2a b2a e2a 0 npn13G2 Nx=2
 XQ2a4 m2a b2a e2a 0 npn13G2 Nx=2
 XQ2a5 m2a b2a e2a 0 npn13G2 Nx=2
 XQ2a6 m2a b2a e2a 0 npn13G2 Nx=2
-XQ2a7 m2a b2a e2a 0 npn13G2 Nx=2
-XQ2a8 m2a b2a e2a 0 npn13G2 Nx=2
-XQ2a9 m2a b2a e2a 0 npn13G2 Nx=2
-XQ2a10 m2a b2a e2a 0 npn13G2 Nx=2
-XQ2a11 m2a b2a e2a 0 npn13G2 Nx=2
-XQ2a12 m2a b2a e2a 0 npn13G2 Nx=2
 XQ2b1 m2b b2b e2b 0 npn13G2 Nx=2
 XQ2b2 m2b b2b e2b 0 npn13G2 Nx=2
 XQ2b3 m2b b2b e2b 0 npn13G2 Nx=2
 XQ2b4 m2b b2b e2b 0 npn13G2 Nx=2
 XQ2b5 m2b b2b e2b 0 npn13G2 Nx=2
 XQ2b6 m2b b2b e2b 0 npn13G2 Nx=2
-XQ2b7 m2b b2b e2b 0 npn13G2 Nx=2
-XQ2b8 m2b b2b e2b 0 npn13G2 Nx=2
-XQ2b9 m2b b2b e2b 0 npn13G2 Nx=2
-XQ2b10 m2b b2b e2b 0 npn13G2 Nx=2
-XQ2b11 m2b b2b e2b 0 npn13G2 Nx=2
-XQ2b12 m2b b2b e2b 0 npn13G2 Nx=2
 * cascodes on casc2
 XQ2ca1 vcc2 casc2 m2a 0 npn13G2 Nx=2
 XQ2ca2 vcc2 casc2 m2a 0 npn13G2 Nx=2
@@ -35,23 +23,11 @@ XQ2ca3 vcc2 casc2 m2a 0 npn13G2 Nx=2
 XQ2ca4 vcc2 casc2 m2a 0 npn13G2 Nx=2
 XQ2ca5 vcc2 casc2 m2a 0 npn13G2 Nx=2
 XQ2ca6 vcc2 casc2 m2a 0 npn13G2 Nx=2
-XQ2ca7 vcc2 casc2 m2a 0 npn13G2 Nx=2
-XQ2ca8 vcc2 casc2 m2a 0 npn13G2 Nx=2
-XQ2ca9 vcc2 casc2 m2a 0 npn13G2 Nx=2
-XQ2ca10 vcc2 casc2 m2a 0 npn13G2 Nx=2
-XQ2ca11 vcc2 casc2 m2a 0 npn13G2 Nx=2
-XQ2ca12 vcc2 casc2 m2a 0 npn13G2 Nx=2
 XQ2cb1 vcc2 casc2 m2b 0 npn13G2 Nx=2
 XQ2cb2 vcc2 casc2 m2b 0 npn13G2 Nx=2
 XQ2cb3 vcc2 casc2 m2b 0 npn13G2 Nx=2
 XQ2cb4 vcc2 casc2 m2b 0 npn13G2 Nx=2
 XQ2cb5 vcc2 casc2 m2b 0 npn13G2 Nx=2
 XQ2cb6 vcc2 casc2 m2b 0 npn13G2 Nx=2
-XQ2cb7 vcc2 casc2 m2b 0 npn13G2 Nx=2
-XQ2cb8 vcc2 casc2 m2b 0 npn13G2 Nx=2
-XQ2cb9 vcc2 casc2 m2b 0 npn13G2 Nx=2
-XQ2cb10 vcc2 casc2 m2b 0 npn13G2 Nx=2
-XQ2cb11 vcc2 casc2 m2b 0 npn13G2 Nx=2
-XQ2cb12 vcc2 casc2 m2b 0 npn13G2 Nx=2
-XRd2a e2a 0 0 rppd w=20u l=1.27u
-XRd2b e2b 0 0 rppd w=20u l=1.27u
+XRd2a e2a 0 0 rppd w=20u l=0.89u
+XRd2b e2b 0 0 rppd w=20u l=0.89u
