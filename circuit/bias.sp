@@ -19,22 +19,25 @@ XQr4 refcol refbase emit4 gnd npn13G2 Nx=1
 * The base currents leave iref ahead of the collectors, so the reference runs
 * short by about 20 base currents a unit. The reference base current across
 * XRbase lifts iref, and every tap with it, above the reference base and makes
-* this up for any beta. Its length covers the 60 mV of emitter drop in a unit
+* this up for any beta. Its length covers the 45 mV of emitter drop in a unit
 * as well as VT.
-XRbase iref   refbase gnd rppd w=2u   l=42.25u
+XRbase iref   refbase gnd rppd w=2u   l=56u
 
-* tap string, 6.6 ohm to the stage-3 tap and 47.0 ohm more to refcol, the
-* stage-1 tap. Stage 2 (480 ohm a unit) takes iref itself.
-XRs3   iref   tap3ref gnd rppd w=100u l=2.26u
-XRs1   tap3ref refcol gnd rppd w=31u  l=5.34u
+* tap string, 2.0 ohm to the stage-3 tap and 39.2 ohm more to refcol, the
+* stage-1 tap. Stage 2 takes iref itself. Stage 3 needs no offset, so XRs3 is
+* the shortest rppd the kit draws and XRb3 is shortened for its 2 mV.
+XRs3   iref   tap3ref gnd rppd w=100u l=0.5u
+XRs1   tap3ref refcol gnd rppd w=31u  l=4.41u
 
-* emitter copies, 477 ohm with the 3 ohm switch, the gain stage's 20 ohm a
-* side over its 24 units. Stage 3 (14 ohm a side, 30 units) and stage 1
-* (winding and 1.8 ohm, about 54 ohm a unit) sit lower on the string.
-XRe1   emit1  sw1     gnd rppd w=8u   l=7.08u
-XRe2   emit2  sw2     gnd rppd w=8u   l=7.08u
-XRe3   emit3  sw3     gnd rppd w=8u   l=7.08u
-XRe4   emit4  sw4     gnd rppd w=8u   l=7.08u
+* emitter copies, 182 ohm with the 3 ohm switch. Each is a twelfth of the
+* gain stage's 15 ohm resistor (w=20u, l=0.89u) cut at the same length, so
+* the copy tracks the stage degeneration over the resistor corners. Stage 3
+* (12 ohm a side, 15 units) is within 1 ohm a unit of it. Stage 1 (winding and
+* 1.8 ohm, about 32 ohm a unit) sits lower on the string.
+XRe1   emit1  sw1     gnd rppd w=1.67u l=0.89u
+XRe2   emit2  sw2     gnd rppd w=1.67u l=0.89u
+XRe3   emit3  sw3     gnd rppd w=1.67u l=0.89u
+XRe4   emit4  sw4     gnd rppd w=1.67u l=0.89u
 
 * emitter switches, about 3 ohm each so the drop stays under 1 mV
 XMe1 sw1 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
@@ -50,13 +53,13 @@ XMe4 sw4 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100
 * Base lines
 * ------------------------------------------------------------------------------
 * Each line takes back the part of the XRbase lift that its stage does not
-* need. Stage 1, with the least degeneration, moves about twice as far per mV
-* as stage 2, so its line is the longest. The three lengths, XRbase and the
-* tap string were trimmed together on benches/bias_alone.sp at the five
-* corners (doc/notes.rst, section 9.1).
-XRb1 refcol  tap1 gnd rppd w=2u l=4.49u
-XRb2 iref    tap2 gnd rppd w=2u l=3.69u
-XRb3 tap3ref tap3 gnd rppd w=2u l=3.46u
+* need. Stage 1, with the least degeneration, moves about 1.8 times as far
+* per mV as stages 2 and 3. The three lengths, XRbase and the tap string were
+* trimmed together on benches/bias_alone.sp at the five corners
+* (doc/notes.rst, section 9.1).
+XRb1 refcol  tap1 gnd rppd w=2u l=4.74u
+XRb2 iref    tap2 gnd rppd w=2u l=5.44u
+XRb3 tap3ref tap3 gnd rppd w=2u l=3.86u
 
 * ------------------------------------------------------------------------------
 * Cascode dividers
@@ -86,7 +89,7 @@ XMi2p pdf en  vccb vccb sg13_hv_pmos w=40u l=0.45u ng=4
 XMi2n pdf en  gnd  gnd  sg13_hv_nmos w=20u l=0.45u ng=2
 + as=6p  ad=6p  ps=24u pd=24u
 
-* third stage drives the 16 pF of emitter switch gates, so en stays light and
+* third stage drives the 9 pF of emitter switch gates, so en stays light and
 * on power-down the feed opens and the shunts close before the emitters open
 XMi3p engate pdf vccb vccb sg13_hv_pmos w=160u l=0.45u ng=16
 + as=48p ad=48p ps=192u pd=192u
