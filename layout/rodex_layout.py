@@ -762,14 +762,18 @@ def rodex_output():
 # ------------------------------------------------------------------------------
 # rodex_bias
 # ------------------------------------------------------------------------------
-# Eight reference columns sit in a row between two dummy columns. Each column
+# Four reference columns sit in a row between two dummy columns. Each column
 # holds its emitter switch at the bottom, as four rows of 25 fingers, the
 # emitter copy above it and the npn13G2 on top. The control devices lie in
 # one row above the reference, and the resistors and the kick capacitor in a
 # row above a channel of Metal3 tracks, one a net. Terminals below the
 # channel reach their track by a Metal4 drop, those above it on Metal5, so
 # the two sets may cross. Pad pins leave at the west edge, stage lines at the
-# north edge.
+# north edge. The reference buses run east past both rows to the refcol and
+# refbase drops, the divider legs and the north risers, which clear them.
+# Resistor sizes are read from circuit/bias.sp, so a retrim needs no edit
+# here.
+BIAS_UNITS  = 4          # reference columns
 BIAS_PITCH  = 25.5       # column pitch
 BIAS_ROWS   = 4          # switch rows a column
 BIAS_ROW    = 11.8       # switch row pitch
@@ -783,8 +787,23 @@ BIAS_TRACKS = ["gnd", "vccb", "iref", "pd", "en", "pdf", "engate", "hold", "pdh"
                "casc2", "casc3", "low2", "low3"]
 BIAS_NORTH  = ["tap1", "tap2", "tap3", "casc2", "casc3", "feed_gate", "pdh"]
 BIAS_PADS   = ["iref", "pd", "vccb"]
-NORTH_X     = 240.0      # first north riser
 DROP        = 0.4        # drop width
+BIAS_SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuit", "bias.sp")
+
+
+def bias_resistors(path=BIAS_SCHEMATIC):
+    """Width and length in um of every resistor of circuit/bias.sp, by instance name."""
+    sizes = {}
+    with open(path) as schematic:
+        for line in schematic:
+            fields = line.split()
+            if not fields or not fields[0].upper().startswith("XR"):
+                continue
+            params = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            if not all(params.get(key, "").endswith("u") for key in ("w", "l")):
+                raise ValueError(f"{path}: give {fields[0]} w and l in um")
+            sizes[fields[0]] = (float(params["w"][:-1]), float(params["l"][:-1]))
+    return sizes
 
 
 class Channel:
@@ -846,10 +865,10 @@ class Channel:
         self.drawing.via(min(level, up), max(level, up), x - DROP / 2, y1, x + DROP / 2, y2)
         self.reach(net, x, (y1 + y2) / 2, level=up)
 
-    def finish(self, north_top):
-        """North risers, then every track over the span of its drops."""
+    def finish(self, north_top, north_x):
+        """North risers from north_x, then every track over the span of its drops."""
         for index, net in enumerate(BIAS_NORTH):
-            x = NORTH_X + index * 2.0
+            x = north_x + index * 2.0
             self.reach(net, x, north_top, width=0.6)
             self.drawing.label(4, x, north_top - 0.3, net)
         for net, (left, right) in self.span.items():
@@ -893,11 +912,11 @@ def bias_device(drawing, channel, kind, w, l, ng, x, nets):
     return active.right
 
 
-def bias_column(drawing, column):
-    """One reference column: switch rows, emitter copy, npn13G2 and tie strip."""
+def bias_column(drawing, column, copy):
+    """One reference column: switch rows, emitter copy (w, l), npn13G2 and tie strip."""
     x = column * BIAS_PITCH
     centre = x + 12.525
-    dummy = column in (0, 9)
+    dummy = column in (0, BIAS_UNITS + 1)
     ptap(drawing, x, BIAS_SW_Y - 3.8, x + 1.0, BIAS_NPN_Y + 3.8)
     drawing.place("npn13G2", {"Nx": 1}, centre, BIAS_NPN_Y)
     y = BIAS_NPN_Y
@@ -920,7 +939,7 @@ def bias_column(drawing, column):
     drawing.via(2, 3, centre + 1.7, y - 4.6, centre + 2.6, y - 4.0)
 
     # emitter copy, emitter on its upper head
-    low, high = rppd(drawing, 4, 7.08, centre - 2.0, BIAS_RE_Y)
+    low, high = rppd(drawing, copy[0], copy[1], centre - copy[0] / 2, BIAS_RE_Y)
     drawing.via(1, 2, centre - 0.4, high.bottom, centre + 0.4, high.top)
     drawing.metal(2, centre - 0.3, high.bottom, centre + 0.3, y)
     drawing.via(1, 3, centre - 0.5, low.bottom, centre + 0.5, low.top)
@@ -944,34 +963,21 @@ def bias_column(drawing, column):
 
 @block
 def rodex_bias():
+    sizes = bias_resistors()
     drawing = Drawing("rodex_bias")
-    for column in range(10):
-        bias_column(drawing, column)
-    east = 9 * BIAS_PITCH + 1.0
+    for column in range(BIAS_UNITS + 2):
+        bias_column(drawing, column, sizes.get(f"XRe{column}"))
+    last = (BIAS_UNITS + 1) * BIAS_PITCH
     y = BIAS_NPN_Y
 
     # gnd rail under the columns, engate bus above it
-    drawing.metal(1, BIAS_WEST, BIAS_SW_Y - 4.0, east, BIAS_SW_Y - 3.0)
+    drawing.metal(1, BIAS_WEST, BIAS_SW_Y - 4.0, last + 1.0, BIAS_SW_Y - 3.0)
     drawing.label(1, BIAS_WEST + 0.3, BIAS_SW_Y - 3.5, "gnd")
-    drawing.metal(3, 2.5, BIAS_SW_Y - 2.6, 8 * BIAS_PITCH + 24.15, BIAS_SW_Y - 2.0)
-
-    # reference buses
-    drawing.metal(3, BIAS_PITCH + 12.0, y + 4.5, 228.8, y + 5.1)
-    drawing.metal(3, BIAS_PITCH + 13.0, y - 4.6, 229.8, y - 4.0)
+    drawing.metal(3, 2.5, BIAS_SW_Y - 2.6, BIAS_UNITS * BIAS_PITCH + 24.15, BIAS_SW_Y - 2.0)
 
     channel = Channel(drawing, BIAS_DEV_Y + 13.2)
-    channel.pad("refcol", 3, 228.6, y + 4.5, y + 5.1)
-    channel.pad("refbase", 3, 229.6, y - 4.6, y - 4.0)
     channel.reach("engate", 3.0, BIAS_SW_Y - 2.3)
     drawing.via(3, 4, 2.8, BIAS_SW_Y - 2.6, 3.2, BIAS_SW_Y - 2.0)
-
-    # cascode divider low legs, hung in the east dummy column
-    for x, (upper, lower) in ((232.0, ("casc2", "low2")), (236.0, ("casc3", "low3"))):
-        bottom = y - 5.0 - 109.7
-        low, high = rppd(drawing, 2, 109.7, x, bottom)
-        channel.pad(upper, 1, x + 0.2, high.bottom, high.top + 0.2)
-        drawing.metal(1, low.left, low.bottom, x + 2.7, low.top)
-        channel.pad(lower, 1, x + 2.5, low.bottom - 0.2, low.top)
 
     # control row, NMOS then PMOS
     devices_n = [(40, 0.45, 4, ("en", "low2", "gnd")),
@@ -1005,20 +1011,22 @@ def rodex_bias():
     drawing.place("ntap1", {"w": f"{snap(x - well - 1.0)}u", "l": "1u"}, well + 0.5, tie_y)
     drawing.box(NWELL, well, BIAS_DEV_Y - 1.6, x - 0.5, tie_y + 1.3)
     channel.pad("vccb", 1, x - 43.0, tie_y + 0.2, tie_y + 0.8)
+    east = x
 
     # resistor row above the channel
     row_y = channel.top + 3.0
-    resistors = [(100, 2.26, "iref", "tap3ref"),
-                 (31, 5.34, "tap3ref", "refcol"),
-                 (2, 42.25, "iref", "refbase"),
-                 (2, 4.49, "refcol", "tap1"),
-                 (2, 3.69, "iref", "tap2"),
-                 (2, 3.46, "tap3ref", "tap3"),
-                 (2, 1.5, "vccb", "casc2"),
-                 (2, 1.5, "vccb", "casc3")]
+    resistors = [("XRs3", "iref", "tap3ref"),
+                 ("XRs1", "tap3ref", "refcol"),
+                 ("XRbase", "iref", "refbase"),
+                 ("XRb1", "refcol", "tap1"),
+                 ("XRb2", "iref", "tap2"),
+                 ("XRb3", "tap3ref", "tap3"),
+                 ("XRu2", "vccb", "casc2"),
+                 ("XRu3", "vccb", "casc3")]
     x = 6.0
     top = row_y
-    for w, l, lower, upper in resistors:
+    for name, lower, upper in resistors:
+        w, l = sizes[name]
         low, high = rppd(drawing, w, l, x, row_y)
         channel.pad_on(lower, x + 0.2, x + w / 2 - 0.5, low.bottom - 0.2, low.top)
         channel.pad_on(upper, x + w - 0.2, x + w / 2 + 0.5, high.bottom, high.top + 0.2)
@@ -1050,8 +1058,24 @@ def rodex_bias():
         row = active.top + 3.8
     drawing.metal(1, active.right + 0.6, active.top + 1.4 - 3.5, active.right + 1.4, active.top + 1.64)
     channel.pad("gnd", 1, active.right + 1.0, active.top - 2.2, active.top - 1.6, up=5)
+    east = max(east, active.right + 3.0, last)
 
-    channel.finish(top)
+    # reference buses out to their drops, east of both rows
+    drawing.metal(3, BIAS_PITCH + 12.0, y + 4.5, east - 0.7, y + 5.1)
+    drawing.metal(3, BIAS_PITCH + 13.0, y - 4.6, east + 0.3, y - 4.0)
+    channel.pad("refcol", 3, east - 0.9, y + 4.5, y + 5.1)
+    channel.pad("refbase", 3, east + 0.1, y - 4.6, y - 4.0)
+
+    # cascode divider low legs, hung beside the columns
+    for x, (name, upper, lower) in ((east + 2.5, ("XRl2", "casc2", "low2")),
+                                    (east + 6.5, ("XRl3", "casc3", "low3"))):
+        w, l = sizes[name]
+        low, high = rppd(drawing, w, l, x, y - 5.0 - l)
+        channel.pad(upper, 1, x + 0.2, high.bottom, high.top + 0.2)
+        drawing.metal(1, low.left, low.bottom, x + w + 0.7, low.top)
+        channel.pad(lower, 1, x + w + 0.5, low.bottom - 0.2, low.top)
+
+    channel.finish(top, east + 10.5)
     return drawing
 
 

@@ -1,24 +1,26 @@
 # ------------------------------------------------------------------------------
 # name_bias_nets.py  unit net names and merged fingers, extracted bias
 # ------------------------------------------------------------------------------
-# The eight reference units of circuit/bias.sp are interchangeable, so LVS
+# The four reference units of circuit/bias.sp are interchangeable, so LVS
 # cannot tell which drawn column is XQr1 and leaves their emitter and switch
-# nets with Magic's names. The benches probe emit1..emit8 and sw1..sw8, so
+# nets with Magic's names. The benches probe emit1..emit4 and sw1..sw4, so
 # each column's nets are renamed after its place in the row (column k, from
 # the west, is unit k).
 #
-# Magic writes every MOS finger as a device of its own, 888 in all, and a
+# Magic writes every MOS finger as a device of its own, 488 in all, and a
 # chain transient spends most of its time in them. The extraction holds no
 # wire resistance, so the fingers of one device share their four nets exactly
 # and are written back as one device with the summed width, areas and
 # perimeters and ng fingers, as in the schematic. Capacitors are kept as
 # they are.
+import os
 import re
 import sys
 from collections import OrderedDict
 
 PITCH = 25.5   # BIAS_PITCH of layout/rodex_layout.py
-UNITS = 8
+UNITS = 4      # BIAS_UNITS of layout/rodex_layout.py
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuit", "bias.sp")
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 MOS_KEYS = {"w", "l", "as", "ad", "ps", "pd", "pre_layout"}
 
@@ -28,16 +30,35 @@ if len(sys.argv) != 3:
 with open(sys.argv[1]) as source:
     lines = source.read().split("\n")
 
+
+def value(text):
+    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([munpf]?)", text.lower())
+    if not found:
+        sys.exit(f"name_bias_nets.py: unreadable value {text}")
+    return float(found.group(1)) * SCALE[found.group(2)]
+
+
+def size(fields):
+    params = dict(field.split("=", 1) for field in fields if "=" in field)
+    return round(value(params["w"]), 10), round(value(params["l"]), 10)
+
+
 # ------------------------------------------------------------------------------
 # Unit nets
 # ------------------------------------------------------------------------------
-# emitter copies, rppd w=4u l=7.08u, between an emitter and a switch drain
+# emitter copies, the size of XRe1 in the schematic, between an emitter and a
+# switch drain
+with open(SCHEMATIC) as schematic:
+    copy = [size(line.split()) for line in schematic if line.split()[:1] == ["XRe1"]]
+if not copy:
+    sys.exit(f"name_bias_nets.py: no XRe1 in {SCHEMATIC}")
+
 names = {}
 for line in lines:
     fields = line.split()
     if len(fields) < 5 or not fields[0].upper().startswith("X") or fields[4].lower() != "rppd":
         continue
-    if "w=4u" not in fields or "l=7.08u" not in fields:
+    if size(fields[5:]) != copy[0]:
         continue
     emitter, switch = fields[1], fields[2]
     if not emitter.startswith("emitter"):
@@ -62,13 +83,6 @@ lines = [pattern.sub(lambda match: names[match.group(1)], line) for line in line
 # ------------------------------------------------------------------------------
 # Parallel fingers
 # ------------------------------------------------------------------------------
-def value(text):
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([munpf]?)", text.lower())
-    if not found:
-        sys.exit(f"name_bias_nets.py: unreadable value {text}")
-    return float(found.group(1)) * SCALE[found.group(2)]
-
-
 devices = OrderedDict()
 merged = []
 fingers = 0
