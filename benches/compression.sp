@@ -39,7 +39,7 @@ save v(xdut.col1_p) v(xdut.col1_n) v(xdut.xchain.xinput.ep) v(xdut.xchain.xinput
 save v(xdut.col2_p) v(xdut.col2_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n)
 save v(xdut.col3_p) v(xdut.col3_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
 save v(xdut.xchain.xgain.emit_p) v(xdut.xchain.xgain.emit_n) v(xdut.xchain.xoutput.emit_p) v(xdut.xchain.xoutput.emit_n)
-save v(xdut.xchain.xbias.refcol) v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.emit6) v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.emit8)
+save v(xdut.xchain.xbias.refcol) v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.emit4)
 
 * Each level starts from the active operating point. The base lines and
 * tap capacitors shift under drive for several ns, so each level runs 7 ns
@@ -53,7 +53,7 @@ foreach level -40 -28 -22 -18 -15 -12
   wrdata $record v(src) v(outp)-v(outn) i(vcc1) i(vcc2) i(vcc3) i(vccb)
 
   if $level = -22
-    wrdata vce v(xdut.col1_p)-v(xdut.xchain.xinput.ep) v(xdut.col1_n)-v(xdut.xchain.xinput.en) v(xdut.col2_p)-v(xdut.xchain.xgain.mid_p) v(xdut.col2_n)-v(xdut.xchain.xgain.mid_n) v(xdut.xchain.xgain.mid_p)-v(xdut.xchain.xgain.emit_p) v(xdut.xchain.xgain.mid_n)-v(xdut.xchain.xgain.emit_n) v(xdut.col3_p)-v(xdut.xchain.xoutput.mid_p) v(xdut.col3_n)-v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xoutput.mid_p)-v(xdut.xchain.xoutput.emit_p) v(xdut.xchain.xoutput.mid_n)-v(xdut.xchain.xoutput.emit_n) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit6) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit8)
+    wrdata vce v(xdut.col1_p)-v(xdut.xchain.xinput.ep) v(xdut.col1_n)-v(xdut.xchain.xinput.en) v(xdut.col2_p)-v(xdut.xchain.xgain.mid_p) v(xdut.col2_n)-v(xdut.xchain.xgain.mid_n) v(xdut.xchain.xgain.mid_p)-v(xdut.xchain.xgain.emit_p) v(xdut.xchain.xgain.mid_n)-v(xdut.xchain.xgain.emit_n) v(xdut.col3_p)-v(xdut.xchain.xoutput.mid_p) v(xdut.col3_n)-v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xoutput.mid_p)-v(xdut.xchain.xoutput.emit_p) v(xdut.xchain.xoutput.mid_n)-v(xdut.xchain.xoutput.emit_n) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit4)
   end
 end
 .endc

@@ -40,7 +40,7 @@ Vpdh pdh 0 0
 set num_threads=1
 op
 
-* 48 stage units against 8 reference units
+* 24 stage units against 4 reference units
 let stage_ma = -i(vcc2)*1e3
 let iref_ma = i(vsense)*1e3
 let current_ratio = stage_ma/(6*iref_ma)

@@ -36,8 +36,9 @@ LOAD       = 100.0
 # lowest is small-signal, the others bracket 1 dB at every corner.
 STAGE_LEVELS = (-30, -12, -9, -6, -3)
 
-# Stage units of Iref / 8: input pair, gain stage, output stage
-UNITS = {"input": 48, "gain": 48, "output": 60}
+# Stage units of Iref / 4, the reference's 0.25 mA at 1 mA: input pair,
+# gain stage, output stage
+UNITS = {"input": 24, "gain": 24, "output": 30}
 SUPPLIES = {"input": "vcc1", "gain": "vcc2", "output": "vcc3"}
 
 
@@ -321,6 +322,13 @@ def main(argv=None):
 
     # blocks, limiter and card
     blocks, currents, records, bias, leak = block_runs(run, values)
+
+    # The stage currents are printed ahead of the fit, so that a fit which
+    # fails still leaves them in the log.
+    reference = reference_current(temperature)
+    for name, current in currents.items():
+        print(f"current_ratio_{name} = {current / (UNITS[name] * reference / 4):.6g}", flush=True)
+
     limiter = stage_tones(run, values)
     card, sections = card_values(blocks, currents, records, bias, leak, limiter)
     model_card(run / "model.card", card, settings["SIGNOFF_CORNER"])
@@ -344,7 +352,6 @@ def main(argv=None):
     chain = network.differential_output(network.read_network(str(run / "chain_sp.txt"), 3))
     circuit_gain = spot(chain, 1, 0)
 
-    reference = reference_current(temperature)
     report = {
         "agree_db": abs(model_gain - circuit_gain),
         "model_gain_db": model_gain,
@@ -359,8 +366,6 @@ def main(argv=None):
         "card_tau_ns": card["tau"] * 1e9,
         "transfer_fit_error": fit.fit_error(sections, blocks.f, blocks.s[:, 1, 0]),
     }
-    for name, current in currents.items():
-        report[f"current_ratio_{name}"] = current / (UNITS[name] * reference / 8)
     for name, value in report.items():
         print(f"{name} = {value:.6g}")
 

@@ -39,7 +39,7 @@ Vpdh pdh 0 0
 set num_threads=1
 op
 
-* 60 stage units against 8 reference units
+* 30 stage units against 4 reference units
 let stage_ma = -i(vcc3)*1e3
 let iref_ma = i(vsense)*1e3
 let current_ratio = stage_ma/(7.5*iref_ma)

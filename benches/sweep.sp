@@ -39,7 +39,7 @@ save v(xdut.col1_p) v(xdut.col1_n) v(xdut.xchain.xinput.ep) v(xdut.xchain.xinput
 save v(xdut.col2_p) v(xdut.col2_n) v(xdut.xchain.xgain.mid_p) v(xdut.xchain.xgain.mid_n)
 save v(xdut.col3_p) v(xdut.col3_n) v(xdut.xchain.xoutput.mid_p) v(xdut.xchain.xoutput.mid_n)
 save v(xdut.xchain.xgain.emit_p) v(xdut.xchain.xgain.emit_n) v(xdut.xchain.xoutput.emit_p) v(xdut.xchain.xoutput.emit_n)
-save v(xdut.xchain.xbias.refcol) v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.emit6) v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.emit8)
+save v(xdut.xchain.xbias.refcol) v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.emit4)
 
 * Levels go in 2 dB steps while the gain is flat, in 1 dB steps from -26 to
 * -10 dBm to resolve the knee around the 1 dB point near -19 dBm, and in
@@ -54,7 +54,7 @@ foreach level -40 -38 -36 -34 -32 -30 -28 -26 -25 -24 -23 -22 -21 -20 -19 -18 -1
   set record = "level$level"
   wrdata $record v(src) v(outp)-v(outn) i(vcc1) i(vcc2) i(vcc3) i(vccb)
   set record = "vce$level"
-  wrdata $record v(xdut.col1_p)-v(xdut.xchain.xinput.ep) v(xdut.col1_n)-v(xdut.xchain.xinput.en) v(xdut.col2_p)-v(xdut.xchain.xgain.mid_p) v(xdut.col2_n)-v(xdut.xchain.xgain.mid_n) v(xdut.xchain.xgain.mid_p)-v(xdut.xchain.xgain.emit_p) v(xdut.xchain.xgain.mid_n)-v(xdut.xchain.xgain.emit_n) v(xdut.col3_p)-v(xdut.xchain.xoutput.mid_p) v(xdut.col3_n)-v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xoutput.mid_p)-v(xdut.xchain.xoutput.emit_p) v(xdut.xchain.xoutput.mid_n)-v(xdut.xchain.xoutput.emit_n) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit6) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit8)
+  wrdata $record v(xdut.col1_p)-v(xdut.xchain.xinput.ep) v(xdut.col1_n)-v(xdut.xchain.xinput.en) v(xdut.col2_p)-v(xdut.xchain.xgain.mid_p) v(xdut.col2_n)-v(xdut.xchain.xgain.mid_n) v(xdut.xchain.xgain.mid_p)-v(xdut.xchain.xgain.emit_p) v(xdut.xchain.xgain.mid_n)-v(xdut.xchain.xgain.emit_n) v(xdut.col3_p)-v(xdut.xchain.xoutput.mid_p) v(xdut.col3_n)-v(xdut.xchain.xoutput.mid_n) v(xdut.xchain.xoutput.mid_p)-v(xdut.xchain.xoutput.emit_p) v(xdut.xchain.xoutput.mid_n)-v(xdut.xchain.xoutput.emit_n) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.refcol)-v(xdut.xchain.xbias.emit4)
 end
 .endc
 

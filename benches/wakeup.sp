@@ -49,12 +49,10 @@ save v(xdut.xchain.tap1) v(xdut.xchain.tap2) v(xdut.xchain.tap3) v(xdut.xchain.c
 save v(xdut.xchain.fed) v(xdut.xchain.xinput.fed_sw) v(xdut.xchain.feed_gate) v(xdut.xchain.pdh)
 save v(xdut.xchain.xbias.refcol) v(xdut.xchain.xbias.refbase)
 save v(xdut.xchain.xbias.low2) v(xdut.xchain.xbias.low3)
-save v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.emit2) v(xdut.xchain.xbias.emit3)
-save v(xdut.xchain.xbias.emit4) v(xdut.xchain.xbias.emit5) v(xdut.xchain.xbias.emit6)
-save v(xdut.xchain.xbias.emit7) v(xdut.xchain.xbias.emit8)
-save v(xdut.xchain.xbias.sw1) v(xdut.xchain.xbias.sw2) v(xdut.xchain.xbias.sw3)
-save v(xdut.xchain.xbias.sw4) v(xdut.xchain.xbias.sw5) v(xdut.xchain.xbias.sw6)
-save v(xdut.xchain.xbias.sw7) v(xdut.xchain.xbias.sw8)
+save v(xdut.xchain.xbias.emit1) v(xdut.xchain.xbias.emit2)
+save v(xdut.xchain.xbias.emit3) v(xdut.xchain.xbias.emit4)
+save v(xdut.xchain.xbias.sw1) v(xdut.xchain.xbias.sw2)
+save v(xdut.xchain.xbias.sw3) v(xdut.xchain.xbias.sw4)
 save v(xdut.xchain.xbias.en) v(xdut.xchain.xbias.pdf) v(xdut.xchain.xbias.engate)
 
 tran 0.1n 4820n 0 0.5n
@@ -112,10 +110,6 @@ let vce_ref   = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit1)
 let vce_ref2  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit2)
 let vce_ref3  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit3)
 let vce_ref4  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit4)
-let vce_ref5  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit5)
-let vce_ref6  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit6)
-let vce_ref7  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit7)
-let vce_ref8  = v(xdut.xchain.xbias.refcol) - v(xdut.xchain.xbias.emit8)
 
 let peak_in  = max(vecmax(vce_in_p),  vecmax(vce_in_n))
 let peak_ce2 = max(vecmax(vce_ce2_p), vecmax(vce_ce2_n))
@@ -124,9 +118,7 @@ let peak_ce3 = max(vecmax(vce_ce3_p), vecmax(vce_ce3_n))
 let peak_cc3 = max(vecmax(vce_cc3_p), vecmax(vce_cc3_n))
 let peak_ref12 = max(vecmax(vce_ref),  vecmax(vce_ref2))
 let peak_ref34 = max(vecmax(vce_ref3), vecmax(vce_ref4))
-let peak_ref56 = max(vecmax(vce_ref5), vecmax(vce_ref6))
-let peak_ref78 = max(vecmax(vce_ref7), vecmax(vce_ref8))
-let peak_ref = max(max(peak_ref12, peak_ref34), max(peak_ref56, peak_ref78))
+let peak_ref = max(peak_ref12, peak_ref34)
 let peak_all = max(max(peak_in, peak_ref), max(max(peak_ce2, peak_cc2), max(peak_ce3, peak_cc3)))
 
 meas tran vce_in_on  avg vce_in_p  from=990n to=1015n
@@ -144,7 +136,7 @@ meas tran casc3_on   avg v(xdut.xchain.casc3) from=990n to=1015n
 let vds_feed = v(vcc1) - v(xdut.xchain.xinput.fed_sw)
 meas tran vfeed avg vds_feed from=990n to=1015n
 meas tran vemit1 avg v(xdut.xchain.xbias.sw1) from=990n to=1015n
-meas tran vemit8 avg v(xdut.xchain.xbias.sw8) from=990n to=1015n
+meas tran vemit4 avg v(xdut.xchain.xbias.sw4) from=990n to=1015n
 meas tran vlow2 avg v(xdut.xchain.xbias.low2) from=990n to=1015n
 meas tran vlow3 avg v(xdut.xchain.xbias.low3) from=990n to=1015n
 
@@ -191,7 +183,7 @@ echo pd_start_ua = $&pd_start_ua
 echo pd_end_ua = $&pd_end_ua
 
 let feed_mv = vfeed * 1e3
-let emit_mv = max(vemit1, vemit8) * 1e3
+let emit_mv = max(vemit1, vemit4) * 1e3
 let divider_mv = max(vlow2, vlow3) * 1e3
 echo vds_feed_mv = $&feed_mv
 echo vds_emitter_mv = $&emit_mv
@@ -225,7 +217,7 @@ let vce_top = vce_in_p
 foreach name vce_in_n vce_ce2_p vce_ce2_n vce_cc2_p vce_cc2_n vce_ce3_p vce_ce3_n vce_cc3_p vce_cc3_n
   let vce_top = (vce_top + $name + abs(vce_top - $name)) / 2
 end
-foreach name vce_ref vce_ref2 vce_ref3 vce_ref4 vce_ref5 vce_ref6 vce_ref7 vce_ref8
+foreach name vce_ref vce_ref2 vce_ref3 vce_ref4
   let vce_top = (vce_top + $name + abs(vce_top - $name)) / 2
 end
 
