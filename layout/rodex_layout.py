@@ -769,10 +769,10 @@ def rodex_output():
 # row above a channel of Metal3 tracks, one a net. Terminals below the
 # channel reach their track by a Metal4 drop, those above it on Metal5, so
 # the two sets may cross. Pad pins leave at the west edge, stage lines at the
-# north edge. The reference buses run east past both rows to the refcol and
-# refbase drops, the divider legs and the north risers, which clear them.
-# Resistor sizes are read from circuit/bias.sp, so a retrim needs no edit
-# here.
+# north edge. The reference buses run on east of both rows, so the refcol
+# and refbase drops, the divider legs and the north risers stand clear of the
+# rows' own drops. Resistor sizes are read from circuit/bias.sp, so a retrim
+# needs no edit here.
 BIAS_UNITS  = 4          # reference columns
 BIAS_PITCH  = 25.5       # column pitch
 BIAS_ROWS   = 4          # switch rows a column
@@ -966,7 +966,8 @@ def rodex_bias():
     sizes = bias_resistors()
     drawing = Drawing("rodex_bias")
     for column in range(BIAS_UNITS + 2):
-        bias_column(drawing, column, sizes.get(f"XRe{column}"))
+        unit = 1 <= column <= BIAS_UNITS
+        bias_column(drawing, column, sizes[f"XRe{column}"] if unit else None)
     last = (BIAS_UNITS + 1) * BIAS_PITCH
     y = BIAS_NPN_Y
 
