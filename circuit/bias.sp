@@ -31,9 +31,9 @@ XRs1   tap3ref refcol gnd rppd w=31u  l=4.41u
 
 * emitter copies, 182 ohm with the 3 ohm switch. Each is a twelfth of the
 * gain stage's 15 ohm resistor (w=20u, l=0.89u) cut at the same length, so
-* the copy tracks the stage degeneration over the resistor corners. Stage 3
-* (12 ohm a side, 15 units) is within 1 ohm a unit of it. Stage 1 (winding and
-* 1.8 ohm, about 32 ohm a unit) sits lower on the string.
+* the copy tracks the stage degeneration over the resistor corners. Stages 2
+* and 3 (12 ohm a side, 15 units) both come to 181 ohm a unit. Stage 1
+* (winding and 1.8 ohm, about 32 ohm a unit) sits lower on the string.
 XRe1   emit1  sw1     gnd rppd w=1.67u l=0.89u
 XRe2   emit2  sw2     gnd rppd w=1.67u l=0.89u
 XRe3   emit3  sw3     gnd rppd w=1.67u l=0.89u
