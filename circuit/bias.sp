@@ -25,7 +25,7 @@ XRbase iref   refbase gnd rppd w=2u   l=56u
 
 * tap string, 2.0 ohm to the stage-3 tap and 39.2 ohm more to refcol, the
 * stage-1 tap. Stage 2 takes iref itself. Stage 3 needs no offset, so XRs3 is
-* the shortest rppd the kit draws and XRb3 is shortened for its 2 mV.
+* the shortest rppd the kit draws.
 XRs3   iref   tap3ref gnd rppd w=100u l=0.5u
 XRs1   tap3ref refcol gnd rppd w=31u  l=4.41u
 
