@@ -36,13 +36,15 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------------------
 layout: $(GDS)
 
-build/gds/%.gds: layout/rodex_layout.py
+# The script reads device counts and resistor and capacitor sizes from the
+# schematics, so a change there redraws the blocks.
+build/gds/%.gds: layout/rodex_layout.py $(wildcard circuit/*.sp)
 	$(KLAYOUT_PY) layout/rodex_layout.py $* $@
 
-# The bias generator's eight units are interchangeable, so LVS leaves their
+# The bias generator's four units are interchangeable, so LVS leaves their
 # nets unnamed. The chain reads this netlist, because the benches probe those
-# nets and Magic's 888 switch fingers would make a compression run 6 times
-# slower.
+# nets and Magic's 488 switch fingers would make a compression run several
+# times slower.
 bias-named: build/extracted/rodex_bias.named.spice
 
 build/extracted/rodex_bias.named.spice: build/gds/rodex_bias.gds tools/name_bias_nets.py
