@@ -2105,3 +2105,96 @@ gain stage's own linearity and not the gain ahead of the output stage: with
 degeneration and the 90 ohm damping therefore stay, and the stretch row is
 printed as missed with 4.59 dB. More current in the gain stage would buy
 both, but the active power is 30.5 mW against 32 mW.
+
+12 Re-plan at the reference's current density
+=============================================
+
+12.1 One-device sweep
+---------------------
+
+``make device-sweep`` runs one npn13G2 Nx=1 at VCE 1 V (benches/device.sp)
+at tt and ss_cold. The emitter current is forced and the collector follows
+the emitter, so VCE holds at 1 V. fT is 20 GHz times the short-circuit
+current gain at 20 GHz. The noise parameters at 24 GHz are fitted by
+tools/device_table.py from the noise figure at twelve source admittances
+(5 to 40 mS, -20 to 20 mS), each from .noise with a noiseless Norton
+source. The run of 2026-12-23 gave the figures in the following table
+(schematic, one device).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ic (mA)
+     - fT at tt (GHz)
+     - NFmin at tt (dB)
+     - Ropt at tt (ohm)
+     - fT at ss_cold (GHz)
+     - NFmin at ss_cold (dB)
+   * - 0.050
+     - 57
+     - 1.50
+     - 823
+     - 61
+     - 1.23
+   * - 0.100
+     - 96
+     - 1.15
+     - 925
+     - 107
+     - 1.01
+   * - 0.150
+     - 128
+     - 1.05
+     - 983
+     - 139
+     - 0.94
+   * - 0.250
+     - 176
+     - 0.97
+     - 1036
+     - 183
+     - 0.88
+   * - 0.399
+     - 221
+     - 0.94
+     - 1056
+     - 224
+     - 0.88
+   * - 0.599
+     - 259
+     - 0.97
+     - 1038
+     - 255
+     - 0.92
+   * - 0.998
+     - 308
+     - 1.05
+     - 965
+     - 298
+     - 1.01
+   * - 1.497
+     - 338
+     - 1.18
+     - 867
+     - 323
+     - 1.14
+   * - 2.494
+     - 349
+     - 1.47
+     - 692
+     - 327
+     - 1.44
+   * - 4.979
+     - 292
+     - 2.35
+     - 407
+     - 271
+     - 2.35
+
+fT peaks at 349 GHz near 2.5 mA at tt, and NFmin at 24 GHz is least
+(0.94 dB) near 0.4 mA. The first plan ran every stage at 0.125 mA a unit,
+where fT is about 113 GHz and NFmin 0.15 dB above its least. Every RF stage
+and the reference now run at 0.25 mA a unit, where NFmin is within 0.03 dB
+of its least at tt and fT is 176 GHz. A higher density would need a larger
+reference share than the 1 mA reference gives four Nx=1 devices, and the
+mirror would then span a density gap (review finding 30).
