@@ -20,13 +20,13 @@ CONT    = (6, 0)
 PSD     = (14, 0)
 NWELL   = (31, 0)
 TGO     = (44, 0)
-METALS  = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
-VIAS    = [None, (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+METALS  = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+VIAS    = [None, (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 LABEL   = 25
 
 # via size, space and metal enclosure, by lower metal
 VIA_RULES = {1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05),
-             4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42)}
+             4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 0.5)}
 
 GRID = 0.005
 
@@ -202,35 +202,64 @@ def block(function):
 # ------------------------------------------------------------------------------
 # rodex_input
 # ------------------------------------------------------------------------------
-# The pair is two rows of npn13G2 Nx=4 about a horizontal differential axis.
-# Each half is drawn once in its own coordinates and flipped onto the other
-# with p and n exchanged, so every wire of one side has its image on the
-# other. Only the two collector spines at the right edge sit side by side.
-# Signal flows from the balun at the left edge to the interstage at the right.
-PITCH   = 12.25          # npn13G2 Nx=4 pSD width, rows abut on pSD
-ROW_Y   = 5.33           # device origin above the axis
-COLUMNS = 8              # a dummy at each end
-OFFSET  = 1.6            # far stubs step aside so the two rows' stubs pass
-STUB    = 0.8            # stub width
+# Two rows of npn13G2 Nx=2 cross a vertical differential axis, a grounded
+# dummy at each row end. The upper row holds p, n, p, n, p, n and the lower
+# row n, p, n, p, n, p, so each side has its centroid on the axis. The left
+# half is drawn once in u (the distance from the axis) and mirrored onto the
+# right with p and n exchanged. The balun attaches at the bottom edge (bases
+# and emitters), interstage A at the top (collectors), and the feed switch
+# and decoupling sit in a column to the right.
+#
+# Every feed is a TopMetal1 track along its row, tapped near the middle of
+# the row by a TopMetal2 trunk that runs to the bottom edge (emitters, bases)
+# or the top edge (collectors). There the two trunks of a side meet on a
+# TopMetal1 join, and the p and n joins of a net cross one above the other.
+#
+# Opposite-side rails are 2.0 um apart across the axis and where two
+# TopMetal2 trunks run side by side, and 1.64 um apart (the TopMetal1 space)
+# where two tracks or joins do, so no pair is closer than 1.4 um. Neighbouring
+# emitter pads of the two sides are 2.55 um apart.
+PITCH      = 8.55        # npn13G2 Nx=2 pSD width, devices abut on pSD
+NX         = 2
+CENTRE     = 0.925       # device origin to the middle of its emitters
+ROW_PITCH  = 33.7
+ROWS       = {"lower": 0.0, "upper": ROW_PITCH}
+MAJOR      = {"upper": "p", "lower": "n"}    # left-half side of columns 1 and 3
+COLUMNS_U  = {3: 4.275, 2: 12.825, 1: 21.375}
+DUMMY_U    = 29.925
+TIE_Y      = (4.17, 5.17)                   # ptap strip above each row
+GND_U      = (40.5, 42.0)                   # Metal2 spine joining the strips
 
-# The buses of one half sit apart from each other and from the other half's,
-# because their coupling loads the interstage tank and the input match.
-BASE_BUS = (2.8, 3.6)    # Metal3
-EMIT_BUS = (1.0, 1.8)    # Metal5
-NEAR_BUS = (11.6, 12.4)  # Metal3 collector bus of the even columns
-FAR_BUS  = (14.4, 15.2)  # Metal3 collector bus of the odd columns
-TIE_Y    = 9.5           # ptap strip
-REM_X    = -9.0          # emitter resistor body, left of the first dummy
-REM_Y    = 6.0
-REM_W    = 7.0           # rsil, 1.78 ohm at 27 C
-SPINE    = {"p": (112.0, 113.2), "n": (116.4, 117.6)}
-GND_X    = (120.0, 122.0)
-LEFT     = -10.0
-RIGHT    = 124.0
-FEED_Y   = -36.0         # feed PMOS active, bottom edge
-BOTTOM   = FEED_Y - 56.2 # decoupling tie strip
+# TopMetal1 tracks against the row origin, major side first
+TRACKS = {"e": ((-4.72, -0.82), (0.82, 4.72)),
+          "b": ((-10.36, -6.36), (-16.0, -12.0)),
+          "c": ((6.36, 10.36), (12.0, 16.0))}
 
+# TopMetal2 trunks in u by left-half side, the inner one first
+SLOTS = {"e": {"p": (1.0, 6.0), "n": (8.0, 13.0)},
+         "b": {"p": (15.0, 19.0), "n": (21.0, 25.0)},
+         "c": {"p": (27.0, 31.0), "n": (33.0, 37.0)}}
 
+# TopMetal1 joins, the p join nearer the rows
+JOINS = {"b": {"p": (-21.64, -17.64), "n": (-27.28, -23.28)},
+         "e": {"p": (-32.92, -28.92), "n": (-38.56, -34.56)},
+         "c": {"p": (ROW_PITCH + 17.64, ROW_PITCH + 21.64),
+               "n": (ROW_PITCH + 23.28, ROW_PITCH + 27.28)}}
+
+FEEDS      = {"e": "emitter", "b": "base", "c": "collector"}
+EMIT_HALF  = 3.0         # emitter pad half width
+STUB_HALF  = 1.0         # base and collector Metal2 stub half width
+STACK_HALF = 2.5         # base and collector stack half width at a track
+RSIL_U     = 8.7
+LANDING    = 6.0         # height of the stack onto the rsil head
+BOTTOM     = -48.0
+TOP        = ROW_PITCH + 34.0
+NEUT_U     = 44.0
+SUPPLY_X   = 52.0
+
+# ------------------------------------------------------------------------------
+# Halves, shared with the cascode stages
+# ------------------------------------------------------------------------------
 def other(letter):
     return "n" if letter == "p" else "p"
 
@@ -261,88 +290,6 @@ class Half:
         return self.drawing.place(name, params, x, self.sign * y, mirror=self.sign < 0)
 
 
-def pair_row(half):
-    for column in range(COLUMNS):
-        x = 3.35 + column * PITCH
-        centre = x + 2.775
-        half.place("npn13G2", {"Nx": 4}, x, ROW_Y)
-
-        # dummies, every terminal on gnd
-        if column in (0, COLUMNS - 1):
-            half.via(1, 2, x - 0.5, ROW_Y - 1.26, x + 6.05, ROW_Y - 1.04)
-            half.via(1, 2, x - 0.5, ROW_Y + 1.02, x + 6.05, ROW_Y + 1.46)
-            half.metal(2, x - 0.5, ROW_Y - 1.26, x + 6.05, ROW_Y + 1.46)
-            half.metal(1, centre - 0.5, ROW_Y + 1.46, centre + 0.5, TIE_Y + 0.5)
-            continue
-
-        odd = column % 2 == 1
-        aside = centre - OFFSET * half.sign
-        width = STUB / 2
-
-        # base stub, near bus for odd columns
-        stub = centre if odd else aside
-        bus = BASE_BUS if odd else flipped(BASE_BUS)
-        half.via(1, 2, stub - width - 0.3, ROW_Y - 1.26, stub + width + 0.3, ROW_Y - 1.04)
-        half.metal(2, stub - width, bus[0], stub + width, ROW_Y - 1.04)
-        half.via(2, 3, stub - width, bus[0] + 0.1, stub + width, bus[1] - 0.1)
-
-        # emitter stack and stub, near bus for even columns
-        stub = aside if odd else centre
-        bus = flipped(EMIT_BUS) if odd else EMIT_BUS
-        half.via(2, 4, stub - width, ROW_Y - 0.6, stub + width, ROW_Y + 0.6)
-        half.metal(4, stub - width, bus[0], stub + width, ROW_Y + 0.6)
-        half.via(4, 5, stub - width, bus[0] + 0.1, stub + width, bus[1] - 0.1)
-
-        # collector stub
-        bus = FAR_BUS if odd else NEAR_BUS
-        half.via(1, 2, centre - width - 0.3, ROW_Y + 1.02, centre + width + 0.3, ROW_Y + 1.46)
-        half.metal(2, centre - width, ROW_Y + 1.02, centre + width, bus[1])
-        half.via(2, 3, centre - width, bus[0] + 0.1, centre + width, bus[1] - 0.1)
-
-
-def pair_half(half):
-    pair_row(half)
-    right = 3.35 + COLUMNS * PITCH - 3.35
-    first = 3.35 + PITCH + 2.775 - OFFSET - STUB
-
-    # substrate tie beside the row, out to the gnd spine
-    half.place("ptap1", {"w": f"{GND_X[1]}u", "l": "1u"}, 0, TIE_Y)
-
-    # buses
-    half.metal(3, LEFT, BASE_BUS[0], 110.0, BASE_BUS[1])
-    half.label(3, LEFT + 0.5, sum(BASE_BUS) / 2, f"base_{half.base}")
-    half.metal(5, REM_X + 1.0, EMIT_BUS[0], right - PITCH, EMIT_BUS[1])
-    for bus, letter in ((NEAR_BUS, half.emit), (FAR_BUS, half.base)):
-        spine = SPINE[letter]
-        half.metal(3, first, bus[0], spine[1], bus[1])
-        half.via(3, 4, spine[0], bus[0], spine[1], bus[1])
-
-    # emitter resistor between the base bus and the tie, inner head down to
-    # the emitter bus. An rppd of 1.8 ohm is 110 um wide, and its heads put
-    # about 20 fF on each emitter node, which with the emitter winding gave
-    # the stage a differential K under 1 near 130 GHz.
-    inner, outer = resistor_placed(half, "rsil", REM_W, 0.5, REM_X, REM_Y)
-    low, high = sorted((half.sign * inner.bottom, half.sign * inner.top))
-    half.via(1, 5, REM_X + 1.0, low, REM_X + 2.0, high)
-    half.metal(5, REM_X + 1.0, EMIT_BUS[0], REM_X + 2.0, high)
-    half.label(1, REM_X + 0.5, half.sign * outer.center().y, f"emit_{half.emit}")
-
-    # neutralisation, collector of the emitter-bus side to the other base
-    right = 102.5 + NEUT_W - 0.5
-    rppd_placed(half, NEUT_W, 0.5, 102.5, 3.3)
-    half.via(1, 3, 103.0, 2.87, right, 3.17)
-    half.via(1, 5, 103.0, 3.93, right, 4.23)
-    half.metal(5, 103.0, 3.93, 110.0, 4.4)
-    half.place("cmim", {"w": f"{NEUT_C}u", "l": f"{NEUT_C}u"}, 106.5, 4.4)
-    spine = SPINE[half.emit]
-    half.metal(6, 110.0, 5.6, spine[1] + 0.4, 7.24)
-    half.via(4, 6, spine[0] - 0.4, 5.6, spine[1] + 0.4, 7.24)
-
-
-NEUT_W = 2.7             # rppd of the neutralisation damping, 75 ohm
-NEUT_C = 4.26            # neutralisation cap_cmim side
-
-
 def rppd_placed(half, w, l, x, y):
     return resistor_placed(half, "rppd", w, l, x, y)
 
@@ -354,98 +301,449 @@ def resistor_placed(half, name, w, l, x, y):
     return heads[0], heads[-1]
 
 
+# ------------------------------------------------------------------------------
+# Feed resistance
+# ------------------------------------------------------------------------------
+# Sheet resistance by metal level and cut resistance by lower metal level, in
+# ohm, from the typical variant of the kit's Magic extraction rules
+# (libs.tech/magic/ihp-sg13g2-extract.tech, its resist and contact lines)
+SHEET = {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088, 6: 0.018, 7: 0.011}
+CUT   = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
+
+# rsil sheet and head resistance of the kit's model card
+# (libs.tech/ngspice/models/resistors_mod.lib, rshspec and rzspec)
+RSIL_SHEET   = 7.0       # ohm/sq
+RSIL_HEAD    = 4.5       # ohm um, each head
+THERMAL_V    = 0.02585   # V at 27 C
+UNIT_CURRENT = 0.25e-3   # A an emitter unit
+
+
+def feed_drop(segments):
+    """Drop per unit of a device's own current along (ohm, current share) segments."""
+    return sum(ohms * share for ohms, share in segments)
+
+
+def check_feeds(paths, bound):
+    """Print each device's feed resistances and refuse any above the bound."""
+    worst = 0.0
+    for device in sorted(paths):
+        drops = {feed: feed_drop(segments) for feed, segments in paths[device].items()}
+        worst = max(worst, *drops.values())
+        print(f"{device:9s} " + "  ".join(f"{feed} {value:5.2f}" for feed, value in drops.items()) + " ohm")
+    print(f"worst feed {worst:.2f} ohm, bound {bound:.2f} ohm")
+    if worst > bound:
+        sys.exit(f"a feed of rodex_input exceeds {bound:.2f} ohm")
+
+
+def strap(level, start, end, width, loads):
+    """Segments of a strap from start to end, loads being the devices fed in along it."""
+    toward = 1 if end > start else -1
+    stops = sorted({start, end} | {p for p in loads if min(start, end) < p < max(start, end)})
+    segments = []
+    for low, high in zip(stops, stops[1:]):
+        near = low if toward > 0 else high
+        share = sum(count for p, count in loads.items() if toward * (near - p) >= -1e-6)
+        segments.append((SHEET[level] * (high - low) / width, share))
+    return segments
+
+
+# ------------------------------------------------------------------------------
+# Sizes from the schematic
+# ------------------------------------------------------------------------------
+def schematic_sizes():
+    """w and l in um of every XR and XC of circuit/input.sp, and the pair's counts."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuit", "input.sp")
+    lines = []
+    for line in open(path):
+        line = line.rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    defaults, sizes, devices = {}, {}, []
+    for line in lines:
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if words[0].lower() == ".subckt":
+            defaults = params
+        elif words[0][:2] in ("XR", "XC"):
+            sizes[words[0]] = {key: micron(params[key], defaults) for key in ("w", "l")}
+        elif words[0].startswith("XQ"):
+            devices.append((words[0], int(params["Nx"])))
+    return sizes, devices
+
+
+def micron(value, defaults):
+    value = value.strip("{}")
+    return float(defaults.get(value, value).rstrip("u"))
+
+
+def rsil_ohms(w, l):
+    return RSIL_SHEET * l / (w + 0.01) + 2 * RSIL_HEAD / w
+
+
+# ------------------------------------------------------------------------------
+# Drawing in u
+# ------------------------------------------------------------------------------
+class Side:
+    """One half of the pair in u; the left half keeps its letters, the right swaps them."""
+
+    def __init__(self, drawing, sign):
+        self.drawing = drawing
+        self.sign = sign
+
+    def letter(self, letter):
+        return letter if self.sign < 0 else other(letter)
+
+    def x(self, u):
+        return self.sign * u
+
+    def metal(self, level, u1, y1, u2, y2):
+        self.drawing.metal(level, self.x(u1), y1, self.x(u2), y2)
+
+    def label(self, level, u, y, text):
+        self.drawing.label(level, self.x(u), y, text)
+
+    def stack(self, low, high, u1, y1, u2, y2):
+        """A via stack; returns the resistance of its cut arrays, lowest first."""
+        x1, x2 = sorted((self.x(u1), self.x(u2)))
+        y1, y2 = sorted((y1, y2))
+        self.drawing.via(low, high, x1, y1, x2, y2)
+        box = pya.DBox(x1 + 0.01, y1 + 0.01, x2 - 0.01, y2 - 0.01).to_itype(self.drawing.layout.dbu)
+        ohms = []
+        for level in range(low, high):
+            shapes = self.drawing.top.shapes(self.drawing.layout.layer(*VIAS[level]))
+            ohms.append(CUT[level] / sum(1 for _ in shapes.each_overlapping(box)))
+        return ohms
+
+    def place(self, name, params, u, y, turn=0):
+        """A kit device that reads the same in u on both halves."""
+        cell = self.drawing.pcell(name, params)
+        if self.sign > 0:
+            transform = pya.DCplxTrans(1, turn, False, snap(u), snap(y))
+        else:
+            transform = pya.DCplxTrans(1, 180 - turn, True, snap(-u), snap(y))
+        self.drawing.top.insert(pya.DCellInstArray(cell.cell_index(), transform))
+        return Placed(self.drawing, cell, transform)
+
+    def heads(self, device):
+        """Metal1 heads of a placed resistor in u, lowest first."""
+        boxes = [pya.DBox(self.sign * box.left, box.bottom, self.sign * box.right, box.top)
+                 for box in device.boxes(METALS[1])]
+        return sorted(boxes, key=lambda box: box.bottom)
+
+
+# ------------------------------------------------------------------------------
+# Pair
+# ------------------------------------------------------------------------------
+def pair_half(side, sizes, paths, trunks):
+    taps = {(net, letter): [] for net in FEEDS for letter in "pn"}
+
+    # rows
+    for row, y in ROWS.items():
+        side.place("npn13G2", {"Nx": NX}, DUMMY_U - CENTRE, y)
+        pair_dummy(side, DUMMY_U, y)
+        for column, u in COLUMNS_U.items():
+            letter = MAJOR[row] if column % 2 else other(MAJOR[row])
+            track = 0 if column % 2 else 1
+            side.place("npn13G2", {"Nx": NX}, u - CENTRE, y)
+            name = f"{side.letter(letter)} {row} {column if side.sign < 0 else 7 - column}"
+            paths[name] = {FEEDS["e"]: emitter(side, u, y, track),
+                           FEEDS["b"]: terminal(side, "b", u, y, track),
+                           FEEDS["c"]: terminal(side, "c", u, y, track)}
+            for net in FEEDS:
+                taps[net, letter].append((row, u, name))
+
+    # feeds
+    for (net, letter), devices in taps.items():
+        trunks[net, side.letter(letter)].append(feed(side, net, letter, devices, paths))
+    rsil(side, sizes)
+    neutralisation(side, sizes)
+
+    # substrate spine
+    side.metal(2, GND_U[0], TIE_Y[0], GND_U[1], ROW_PITCH + TIE_Y[1])
+    for y in ROWS.values():
+        side.stack(1, 2, GND_U[0], y + TIE_Y[0], GND_U[1], y + TIE_Y[1])
+
+
+def pair_dummy(side, u, y):
+    side.stack(1, 2, u - 1.8, y - 1.26, u + 1.8, y - 1.04)
+    side.stack(1, 2, u - 1.8, y + 1.02, u + 1.8, y + 1.46)
+    side.metal(2, u - 1.8, y - 1.26, u + 1.8, y + 1.46)
+    side.metal(1, u - 0.5, y + 1.46, u + 0.5, y + TIE_Y[0] + 0.5)
+
+
+def emitter(side, u, y, track):
+    """Emitter stack from the device's Metal2 bar up onto its own track."""
+    own = (y - 4.6, y + 0.77) if track == 0 else (y - 0.785, y + 4.6)
+    land = (y - 4.6, y + TRACKS["e"][0][1]) if track == 0 else (y + TRACKS["e"][1][0], y + 4.6)
+    ohms = side.stack(2, 3, u - EMIT_HALF, y - 0.785, u + EMIT_HALF, y + 0.77)
+    ohms += side.stack(3, 5, u - EMIT_HALF, own[0], u + EMIT_HALF, own[1])
+    ohms += side.stack(5, 6, u - EMIT_HALF, land[0], u + EMIT_HALF, land[1])
+    return [(value, 1) for value in ohms]
+
+
+def terminal(side, net, u, y, track):
+    """Base or collector bar, its Metal2 stub and the stack onto its track."""
+    low, high = (y + value for value in TRACKS[net][track])
+    if net == "b":
+        pad, start, end = (y - 3.0, y - 1.04), y - 3.0, high
+        side.metal(1, u - 1.8, y - 3.0, u + 1.8, y - 1.02)
+    else:
+        pad, start, end = (y + 1.04, y + 3.6), y + 3.6, low
+        side.metal(1, u - 1.8, y + 1.02, u + 1.8, y + 3.6)
+    ohms = side.stack(1, 2, u - 1.8, pad[0], u + 1.8, pad[1])
+    side.metal(2, u - STUB_HALF, start, u + STUB_HALF, end)
+    ohms.append(SHEET[2] * abs((low + high) / 2 - start) / (2 * STUB_HALF))
+    ohms += side.stack(2, 6, u - STACK_HALF, low, u + STACK_HALF, high)
+    return [(value, 1) for value in ohms]
+
+
+def feed(side, net, letter, devices, paths):
+    """One side's tracks of a net, their trunk and its piece of the join."""
+    slot = SLOTS[net][letter]
+    middle = sum(slot) / 2
+    join = JOINS[net][side.letter(letter)]
+    reach = EMIT_HALF if net == "e" else STACK_HALF
+    outer = letter == "n"
+    taps = {}
+
+    # a track a row, tapped by the trunk
+    span = list(join)
+    for row, y in ROWS.items():
+        own = [(u, name) for where, u, name in devices if where == row]
+        low, high = (y + value for value in TRACKS[net][0 if letter == MAJOR[row] else 1])
+        ends = [u - reach for u, _ in own] + [u + reach for u, _ in own] + list(slot)
+        far = max(ends)
+        if row == "upper" and (net, letter == MAJOR[row]) in (("b", True), ("c", False)):
+            far = NEUT_U + 2.68
+        side.metal(6, max(min(ends), 1.0), low, far, high)
+        via = side.stack(6, 7, slot[0], low, slot[1], high)[0]
+        loads = {u: 1 for u, _ in own}
+        for u, name in own:
+            paths[name][FEEDS[net]] += strap(6, u, middle, high - low, loads)
+            paths[name][FEEDS[net]].append((via, len(own)))
+        taps[(low + high) / 2] = [name for _, name in own]
+        span += [low, high]
+
+    # trunk to its join, and on to the edge for the outer one
+    if outer and net != "e":
+        span.append(BOTTOM if net == "b" else TOP)
+    side.metal(7, slot[0], min(span), slot[1], max(span))
+    via = side.stack(6, 7, slot[0], join[0], slot[1], join[1])[0]
+    centre = sum(join) / 2
+    loads = {value: len(names) for value, names in taps.items()}
+    for value, names in taps.items():
+        for name in names:
+            paths[name][FEEDS[net]] += strap(7, value, centre, slot[1] - slot[0], loads)
+            paths[name][FEEDS[net]].append((via, sum(loads.values())))
+
+    # join piece from the axis
+    side.metal(6, 0, join[0], slot[1], join[1])
+    return {"side": side, "net": net, "x": side.x(middle), "join": join, "outer": outer,
+            "slot": slot, "names": [name for names in taps.values() for name in names]}
+
+
+def rsil_landing(width):
+    return RSIL_U - 1.0, RSIL_U + width + 1.0
+
+
+def rsil(side, sizes):
+    """Emitter resistor of the outer emitter trunk's side, under its join."""
+    letter = side.letter("n")
+    size = sizes[f"XRem{letter}"]
+    top = min(pair[0] for pair in JOINS["e"].values())
+    bottom = top - LANDING
+    device = side.place("rsil", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0},
+                        RSIL_U, bottom - 0.57)
+    outer, inner = side.heads(device)
+    side.metal(1, outer.left, BOTTOM + 0.5, outer.right, outer.top)
+    side.label(1, (outer.left + outer.right) / 2, BOTTOM + 1.5, f"emit_{letter}")
+    return device
+
+
+def neutralisation(side, sizes):
+    """Collector of the far upper track to the other side's base, beside the rows."""
+    letter = side.letter("n")
+    cap, damper = sizes[f"XCn{letter}"], sizes[f"XRn{letter}"]
+    y = ROWS["upper"]
+    side.place("cmim", {"w": f"{cap['w']}u", "l": f"{cap['l']}u"}, NEUT_U, y + TRACKS["c"][1][0] - 0.02)
+    device = side.place("rppd", {"w": f"{damper['w']}u", "l": f"{damper['l']}u", "b": 0}, NEUT_U, y - 7.0)
+    lower, upper = side.heads(device)
+    base = y + TRACKS["b"][0][0] + 0.8
+    side.metal(1, lower.left, base, lower.right, lower.top)
+    side.stack(1, 6, lower.left, base, lower.right, lower.bottom)
+    side.metal(1, upper.left, upper.bottom, upper.right, upper.top + 2.0)
+    side.stack(1, 5, upper.left, upper.top, upper.right, upper.top + 2.0)
+    side.metal(5, upper.left, upper.top, upper.right, y + TRACKS["c"][1][0])
+
+
+# ------------------------------------------------------------------------------
+# Joins, exits and the load
+# ------------------------------------------------------------------------------
+def joins(trunks, paths, sizes):
+    """Join segments of every device, and the way out at the edge."""
+    for (net, letter), pair in trunks.items():
+        outer = next(trunk for trunk in pair if trunk["outer"])
+        join = outer["join"]
+        height = join[1] - join[0]
+        centre = sum(join) / 2
+        if net == "e":
+            landing = rsil_landing(sizes[f"XRem{letter}"]["w"])
+            exit_x = outer["side"].x(sum(landing) / 2)
+        else:
+            exit_x = outer["x"]
+        loads = {trunk["x"]: len(trunk["names"]) for trunk in pair}
+        total = sum(loads.values())
+        exit_path = []
+        side = outer["side"]
+        if net == "e":
+            top = min(pair[0] for pair in JOINS["e"].values())
+            side.metal(6, 0, join[0], landing[1], join[1])
+            if join[0] > top:
+                side.metal(6, landing[0], top, landing[1], join[0])
+            exit_path.append((SHEET[6] * (centre - top) / (landing[1] - landing[0]), total))
+            exit_path += [(value, total) for value in
+                          reversed(side.stack(1, 6, landing[0], top - LANDING, landing[1], top))]
+        else:
+            edge = BOTTOM + 1.0 if net == "b" else TOP - 1.0
+            slot = outer["slot"]
+            exit_path += strap(7, centre, edge, slot[1] - slot[0], {centre: total})
+            side.label(7, sum(slot) / 2, edge, f"{'base' if net == 'b' else 'col'}_{letter}")
+        for trunk in pair:
+            for name in trunk["names"]:
+                paths[name][FEEDS[net]] += strap(6, trunk["x"], exit_x, height, loads) + exit_path
+
+
+def load(drawing, sizes):
+    """Collector load on its side above the joins, col_n on its left head."""
+    size = sizes["XRload"]
+    y = JOINS["c"]["n"][1] + 1.66
+    device = Side(drawing, 1).place("rppd", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0},
+                                    size["l"] / 2, y, turn=90)
+    left, right = sorted(device.boxes(METALS[1]), key=lambda box: box.left)
+    drawing.metal(1, left.left - 3.0, left.bottom, left.right, left.top)
+    drawing.via(1, 6, left.left - 3.0, left.bottom, left.left, left.top)
+    drawing.metal(6, left.left - 3.0, JOINS["c"]["n"][1], left.left, left.top)
+    slot = SLOTS["c"]["n"]
+    drawing.metal(1, right.left, right.bottom, right.right + 3.0, right.top)
+    drawing.via(1, 6, right.right, right.bottom, right.right + 3.0, right.top)
+    drawing.metal(6, right.right, right.bottom, slot[1], right.top)
+    drawing.via(6, 7, slot[0], right.bottom, slot[1], right.top)
+
+
 @block
 def rodex_input():
+    sizes, devices = schematic_sizes()
     drawing = Drawing("rodex_input")
-    for sign in (1, -1):
-        pair_half(Half(drawing, sign))
+    paths = {}
+    trunks = {(net, letter): [] for net in FEEDS for letter in "pn"}
+    for sign in (-1, 1):
+        pair_half(Side(drawing, sign), sizes, paths, trunks)
+    for y in ROWS.values():
+        ptap(drawing, -GND_U[1], y + TIE_Y[0], GND_U[1], y + TIE_Y[1])
+    joins(trunks, paths, sizes)
+    load(drawing, sizes)
+    supply(drawing, sizes)
 
-    # collector spines and the load across them
-    for letter, spine in SPINE.items():
-        low = -FAR_BUS[1] if letter == "n" else -NEAR_BUS[1]
-        high = FAR_BUS[1] if letter == "p" else NEAR_BUS[1]
-        drawing.metal(4, spine[0], low, spine[1], high)
-        drawing.label(4, sum(spine) / 2, 0, f"col_{letter}")
-    upper, lower = rppd(drawing, 2, 10, 99.0, -5.0)[::-1]
-    for head, letter in ((upper, "p"), (lower, "n")):
-        spine = SPINE[letter]
-        drawing.via(1, 2, head.left + 0.1, head.bottom, head.right - 0.1, head.top)
-        drawing.metal(2, head.left + 0.1, head.bottom, spine[1], head.top)
-        drawing.via(2, 4, spine[0], head.bottom, spine[1], head.top)
-
-    supply(drawing)
-
-    # gnd spine joins every tie
-    drawing.via(1, 2, GND_X[0], BOTTOM + 0.2, GND_X[1], TIE_Y + 1.0)
+    # every feed against a tenth of re plus the side's degeneration
+    count = sum(1 for name, _ in devices if name.startswith("XQp"))
+    current = UNIT_CURRENT * devices[0][1]
+    size = sizes["XRemp"]
+    check_feeds(paths, 0.1 * (THERMAL_V / current + count * rsil_ohms(size["w"], size["l"])))
     return drawing
 
 
-def supply(drawing):
-    """Feed switch, shunt and decoupling under the pair."""
-    # feed PMOS, sources and bulk on vcc1
-    source, drain, gate = mos_wired(drawing, "p", 800, 0.45, 80, 0, FEED_Y)
-    drawing.place("ntap1", {"w": f"{snap(source.width())}u", "l": "1u"}, source.left, source.top + 0.5)
-    drawing.box(NWELL, source.left - 0.7, FEED_Y, source.right + 0.7, source.top + 1.9)
-    drawing.metal(1, source.left, source.bottom, source.right, source.top + 1.0)
-    drawing.metal(4, 0, source.top + 0.3, RIGHT, source.top + 1.5)
-    for x in range(2, 66, 8):
-        drawing.via(1, 4, x, source.top + 0.3, x + 3, source.top + 1.4)
-    drawing.label(4, RIGHT - 0.5, source.top + 0.9, "vcc1")
+# ------------------------------------------------------------------------------
+# Supply feed and decoupling
+# ------------------------------------------------------------------------------
+def supply(drawing, sizes):
+    """Feed switch, shunt and decoupling in a column right of the pair."""
+    left = SUPPLY_X
+    right = SUPPLY_X + 90.0
+    top_y = TOP - 13.0
 
-    # feed_gate runs along both gate bars
-    drawing.metal(1, LEFT, gate.bottom, 83.0, gate.top)
-    drawing.label(1, LEFT + 0.5, gate.center().y, "feed_gate")
+    # feed PMOS, sources and bulk on vcc1
+    source, drain, gate = mos_wired(drawing, "p", 800, 0.45, 80, left, top_y)
+    drawing.place("ntap1", {"w": f"{snap(source.width())}u", "l": "1u"}, source.left, source.top + 0.5)
+    drawing.box(NWELL, source.left - 0.7, top_y, source.right + 0.7, source.top + 1.9)
+    drawing.metal(1, source.left, source.bottom, source.right, source.top + 1.0)
+    drawing.metal(4, left, source.top + 0.3, right, source.top + 1.5)
+    for x in range(2, 66, 8):
+        drawing.via(1, 4, left + x, source.top + 0.3, left + x + 3, source.top + 1.4)
+    drawing.label(4, right - 0.5, source.top + 0.9, "vcc1")
+
+    # feed_gate along both gate bars
+    drawing.metal(1, left, gate.bottom, left + 83.0, gate.top)
+    drawing.label(1, left + 0.5, gate.center().y, "feed_gate")
 
     # series resistor from the drain bar to fed
-    low, high = rppd(drawing, 10, 1.5, 68.0, drain.center().y + 0.3)
+    feed = sizes["XRfeed"]
+    low, high = rppd(drawing, feed["w"], feed["l"], left + 68.0, drain.center().y + 0.3)
     drawing.metal(2, drain.right, drain.bottom, low.right, drain.top)
     drawing.via(1, 2, low.left + 0.1, low.bottom, low.right - 0.1, low.top)
     fed_y = (high.bottom - 0.15, high.top + 0.15)
     drawing.via(1, 3, high.left + 0.1, high.bottom, high.right - 0.1, high.top)
-    drawing.metal(3, 36.0, fed_y[0], RIGHT, fed_y[1])
-    drawing.label(3, RIGHT - 0.5, sum(fed_y) / 2, "fed")
+    drawing.metal(3, left + 36.0, fed_y[0], right, fed_y[1])
+    drawing.label(3, right - 0.5, sum(fed_y) / 2, "fed")
 
     # shunt NMOS, drain on fed, source on its own tie
-    s_bar, d_bar, g_bar = mos_wired(drawing, "n", 10, 0.45, 2, 81.0, FEED_Y)
+    s_bar, d_bar, g_bar = mos_wired(drawing, "n", 10, 0.45, 2, left + 81.0, top_y)
     drawing.via(2, 3, d_bar.left, d_bar.bottom, d_bar.right, d_bar.top)
     drawing.metal(3, d_bar.left, d_bar.bottom, d_bar.right, fed_y[1])
-    ptap(drawing, 85.0, FEED_Y, 87.0, FEED_Y + 5.0)
-    drawing.metal(1, s_bar.left, s_bar.bottom, 87.0, s_bar.top)
-    drawing.metal(1, 85.1, FEED_Y + 4.9, 86.9, s_bar.top)
-    drawing.metal(1, 85.1, FEED_Y + 3.0, GND_X[1], FEED_Y + 4.0)
+    ptap(drawing, left + 85.0, top_y, left + 87.0, top_y + 5.0)
+    drawing.metal(1, s_bar.left, s_bar.bottom, left + 87.0, s_bar.top)
+    drawing.metal(1, left + 85.1, top_y + 4.9, left + 86.9, s_bar.top)
+    drawing.via(1, 2, left + 85.1, top_y + 0.2, left + 86.9, top_y + 2.0)
 
-    # decoupling, top plates up through TopMetal1, bottom plates to gnd
-    bottom = FEED_Y - 53.1
-    plates = []
-    for x in (-6.0, 33.0, 72.0):
-        plate, top = cmim(drawing, 36.5, x, bottom)
-        plates.append(plate)
-    islands = []
-    for plate, x in zip(plates, (0.0, 36.0, 95.0)):
+    # decoupling: tap and fed side by side under their dampers, vcc1 below
+    rows = (top_y - 51.1, top_y - 97.6)
+    islands = {}
+    for name, column, row in (("XCtap", 0, 0), ("XCfed", 1, 0), ("XCvcc", 1, 1)):
+        side = sizes[name]["w"]
+        x = left + 0.6 + column * 45.4
+        plate, top = cmim(drawing, side, x, rows[row])
+        island = x + 1.0 if name != "XCvcc" else plate.right - 7.0
         y = plate.top + 0.6
-        drawing.metal(6, x, plate.top - 2.0, x + 6.0, y + 2.8)
-        drawing.via(1, 6, x, y, x + 6.0, y + 2.8)
-        islands.append((x, y + 2.8))
-    drawing.metal(5, plates[0].left, plates[0].bottom, plates[-1].right, plates[0].bottom + 0.7)
-    ptap(drawing, plates[0].left, BOTTOM, GND_X[1], BOTTOM + 1.4)
-    for x in range(0, 110, 12):
-        drawing.via(1, 5, plates[0].left + x + 0.5, BOTTOM + 0.2, plates[0].left + x + 3.5, plates[0].bottom + 0.5)
-    drawing.label(1, GND_X[0] + 1.0, BOTTOM + 0.7, "gnd")
+        drawing.metal(6, island, plate.top - 2.0, island + 6.0, y + 2.8)
+        drawing.via(1, 6, island, y, island + 6.0, y + 2.8)
+        islands[name] = (island, y + 2.8)
 
-    # tap and fed decoupling resistors
-    for (x, top), name in zip(islands[:2], ("tap", "fed")):
-        low, high = rppd(drawing, 10, 0.5, x, FEED_Y - 9.0)
+        # bottom plate to a tie strip below it
+        drawing.metal(5, plate.left, plate.bottom, plate.right, plate.bottom + 0.7)
+        tie = plate.bottom - 2.6
+        ptap(drawing, plate.left, tie, plate.right, tie + 1.4)
+        for step in range(0, int(plate.width()) - 3, 12):
+            drawing.via(1, 5, plate.left + step + 0.5, tie + 0.2, plate.left + step + 3.5, plate.bottom + 0.5)
+        drawing.metal(1, plate.right + 3.9, tie, left - 2.5, tie + 1.4)
+
+    # tap and fed dampers
+    for name, damper in (("XCtap", "XRtapd"), ("XCfed", "XRfedd")):
+        x, top = islands[name]
+        size = sizes[damper]
+        low, high = rppd(drawing, size["w"], size["l"], x, top_y - 9.0)
         drawing.metal(1, x + 0.2, top - 0.2, x + 5.8, low.top)
-        if name == "tap":
-            drawing.metal(1, LEFT, high.bottom, high.right, high.top)
-            drawing.label(1, LEFT + 0.5, high.center().y, "tap")
+        if name == "XCtap":
+            drawing.metal(1, left, high.bottom, high.right, high.top)
+            drawing.label(1, left + 0.5, high.center().y, "tap")
         else:
             drawing.via(1, 3, high.left + 0.1, high.bottom, high.right - 0.1, high.top)
             drawing.metal(3, x, high.bottom, x + 3.0, fed_y[1])
 
-    # vcc1 decoupling
-    x, top = islands[2]
-    drawing.metal(4, x, top - 1.0, x + 6.0, source.top + 1.5)
+    # vcc1 decoupling up the right edge
+    x, top = islands["XCvcc"]
+    drawing.metal(4, x, top - 1.0, right - 1.0, top)
+    drawing.metal(4, right - 5.0, top - 1.0, right - 1.0, source.top + 1.5)
+
+    # gnd spine from the pair's strips to every tie of the column
+    tie = rows[0] - 3.2
+    drawing.metal(2, left + 85.1, tie, left + 86.9, top_y + 2.0)
+    drawing.via(1, 2, left + 85.1, tie, left + 86.9, tie + 1.4)
+    drawing.metal(2, left - 2.5, BOTTOM, left - 1.0, TIE_Y[1])
+    for row in rows:
+        drawing.via(1, 2, left - 2.5, row - 3.2, left - 1.0, row - 1.8)
+    drawing.metal(2, GND_U[0], TIE_Y[0], left - 1.0, TIE_Y[1])
+    drawing.label(2, left - 1.75, BOTTOM + 1.0, "gnd")
 
 
 # ------------------------------------------------------------------------------
