@@ -32,7 +32,7 @@ Rsec sec_ct 0 1k
 set num_threads=1
 op
 
-* 48 pair units against 8 reference units
+* 24 pair units against 4 reference units
 let pair_ma = -i(vcc1)*1e3
 let iref_ma = i(vsense)*1e3
 let current_ratio = pair_ma/(6*iref_ma)

@@ -9,29 +9,17 @@ XQr1 refcol refbase emit1 0 npn13G2 Nx=1
 XQr2 refcol refbase emit2 0 npn13G2 Nx=1
 XQr3 refcol refbase emit3 0 npn13G2 Nx=1
 XQr4 refcol refbase emit4 0 npn13G2 Nx=1
-XQr5 refcol refbase emit5 0 npn13G2 Nx=1
-XQr6 refcol refbase emit6 0 npn13G2 Nx=1
-XQr7 refcol refbase emit7 0 npn13G2 Nx=1
-XQr8 refcol refbase emit8 0 npn13G2 Nx=1
 XRbase ref     refbase 0 rppd w=2u   l=42.25u
 XRs3   ref     tap3ref 0 rppd w=100u l=2.26u
 XRs1   tap3ref refcol  0 rppd w=31u  l=5.34u
-XRe1 emit1 sw1 0 rppd w=4u l=7.08u
-XRe2 emit2 sw2 0 rppd w=4u l=7.08u
-XRe3 emit3 sw3 0 rppd w=4u l=7.08u
-XRe4 emit4 sw4 0 rppd w=4u l=7.08u
-XRe5 emit5 sw5 0 rppd w=4u l=7.08u
-XRe6 emit6 sw6 0 rppd w=4u l=7.08u
-XRe7 emit7 sw7 0 rppd w=4u l=7.08u
-XRe8 emit8 sw8 0 rppd w=4u l=7.08u
+XRe1 emit1 sw1 0 rppd w=8u l=7.08u
+XRe2 emit2 sw2 0 rppd w=8u l=7.08u
+XRe3 emit3 sw3 0 rppd w=8u l=7.08u
+XRe4 emit4 sw4 0 rppd w=8u l=7.08u
 XMe1 sw1 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe2 sw2 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe3 sw3 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe4 sw4 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
-XMe5 sw5 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
-XMe6 sw6 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
-XMe7 sw7 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
-XMe8 sw8 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 
 * base lines, as in circuit/bias.sp
 XRb1 refcol  tap1 0 rppd w=2u l=4.49u

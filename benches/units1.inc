@@ -6,18 +6,18 @@
 * The degeneration is the drawn pair's rsil, 1.78 ohm at 27 C.
 Rb1a tap1 b1a 2.218
 Rb1b tap1 b1b 2.218
-XQ1a1 c1a b1a ep1a 0 npn13G2 Nx=4
-XQ1a2 c1a b1a ep1a 0 npn13G2 Nx=4
-XQ1a3 c1a b1a ep1a 0 npn13G2 Nx=4
-XQ1a4 c1a b1a ep1a 0 npn13G2 Nx=4
-XQ1a5 c1a b1a ep1a 0 npn13G2 Nx=4
-XQ1a6 c1a b1a ep1a 0 npn13G2 Nx=4
-XQ1b1 c1b b1b ep1b 0 npn13G2 Nx=4
-XQ1b2 c1b b1b ep1b 0 npn13G2 Nx=4
-XQ1b3 c1b b1b ep1b 0 npn13G2 Nx=4
-XQ1b4 c1b b1b ep1b 0 npn13G2 Nx=4
-XQ1b5 c1b b1b ep1b 0 npn13G2 Nx=4
-XQ1b6 c1b b1b ep1b 0 npn13G2 Nx=4
+XQ1a1 c1a b1a ep1a 0 npn13G2 Nx=2
+XQ1a2 c1a b1a ep1a 0 npn13G2 Nx=2
+XQ1a3 c1a b1a ep1a 0 npn13G2 Nx=2
+XQ1a4 c1a b1a ep1a 0 npn13G2 Nx=2
+XQ1a5 c1a b1a ep1a 0 npn13G2 Nx=2
+XQ1a6 c1a b1a ep1a 0 npn13G2 Nx=2
+XQ1b1 c1b b1b ep1b 0 npn13G2 Nx=2
+XQ1b2 c1b b1b ep1b 0 npn13G2 Nx=2
+XQ1b3 c1b b1b ep1b 0 npn13G2 Nx=2
+XQ1b4 c1b b1b ep1b 0 npn13G2 Nx=2
+XQ1b5 c1b b1b ep1b 0 npn13G2 Nx=2
+XQ1b6 c1b b1b ep1b 0 npn13G2 Nx=2
 XRe1a ep1a e1a 0 rsil w=7u l=0.5u
 XRe1b ep1b e1b 0 rsil w=7u l=0.5u
 Rw1a  e1a  0   0.848

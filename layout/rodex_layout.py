@@ -235,7 +235,8 @@ TRACKS = {"e": ((-4.72, -0.82), (0.82, 4.72)),
           "b": ((-10.36, -6.36), (-16.0, -12.0)),
           "c": ((6.36, 10.36), (12.0, 16.0))}
 
-# TopMetal2 trunks in u by left-half side, the inner one first
+# TopMetal2 trunks in u by left-half side, the inner one first. None is wider
+# than 5 um, which would need 5 um of space along their length (TM2.bR).
 SLOTS = {"e": {"p": (1.0, 6.0), "n": (8.0, 13.0)},
          "b": {"p": (15.0, 19.0), "n": (21.0, 25.0)},
          "c": {"p": (27.0, 31.0), "n": (33.0, 37.0)}}
@@ -251,8 +252,8 @@ EMIT_HALF  = 3.0         # emitter pad half width
 STUB_HALF  = 1.0         # base and collector Metal2 stub half width
 STACK_HALF = 2.5         # base and collector stack half width at a track
 RSIL_U     = 8.7
-LANDING    = 6.0         # height of the stack onto the rsil head
-BOTTOM     = -48.0
+LANDING    = 10.0        # height of the stack onto the rsil head
+BOTTOM     = -52.0
 TOP        = ROW_PITCH + 34.0
 NEUT_U     = 44.0
 SUPPLY_X   = 52.0
