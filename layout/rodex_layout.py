@@ -342,8 +342,8 @@ def strap(level, start, end, width, loads):
     stops = sorted({start, end} | {p for p in loads if min(start, end) < p < max(start, end)})
     segments = []
     for low, high in zip(stops, stops[1:]):
-        near = low if toward > 0 else high
-        share = sum(count for p, count in loads.items() if toward * (near - p) >= -1e-6)
+        upstream = low if toward > 0 else high
+        share = sum(count for p, count in loads.items() if toward * (upstream - p) >= -1e-6)
         segments.append((SHEET[level] * (high - low) / width, share))
     return segments
 
