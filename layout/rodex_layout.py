@@ -202,61 +202,59 @@ def block(function):
 # ------------------------------------------------------------------------------
 # rodex_input
 # ------------------------------------------------------------------------------
-# Two rows of npn13G2 Nx=2 cross a vertical differential axis, a grounded
-# dummy at each row end. The upper row holds p, n, p, n, p, n and the lower
-# row n, p, n, p, n, p, so each side has its centroid on the axis. The left
-# half is drawn once in u (the distance from the axis) and mirrored onto the
-# right with p and n exchanged. The balun attaches at the bottom edge (bases
-# and emitters), interstage A at the top (collectors), and the feed switch
-# and decoupling sit in a column to the right.
+# Two rows of npn13G2 Nx=2 lie along a horizontal differential axis, with a
+# grounded dummy at each end. The upper row holds p, n, p, n, p, n and the
+# lower row n, p, n, p, n, p, so each side has its centroid on the axis. The
+# upper half is drawn once and flipped onto the lower with p and n exchanged.
+# The balun attaches at the left edge (bases and emitter resistors),
+# interstage A at the right (collector spines), and the feed switch and
+# decoupling sit below.
 #
-# Every feed is a TopMetal1 track along its row, tapped near the middle of
-# the row by a TopMetal2 trunk that runs to the bottom edge (emitters, bases)
-# or the top edge (collectors). There the two trunks of a side meet on a
-# TopMetal1 join, and the p and n joins of a net cross one above the other.
+# Each half holds the emitter bus (Metal4) of one side next to the axis and
+# the base bus (TopMetal1) of the other side outside it, so like buses of the
+# two sides never run side by side. Odd columns take the base straight to the
+# base bus of their own half and cross the axis with the emitter, and even
+# columns the reverse. A crossing stub narrows where it passes under the
+# other side's emitter bus, and the two stubs of a column pass each other
+# point-mirrored about its centre. The collector buses (Metal5) run outside
+# the rows, 3 um apart, to two TopMetal1 spines 6 um apart.
 #
-# Opposite-side rails are 2.0 um apart across the axis and where two
-# TopMetal2 trunks run side by side, and 1.64 um apart (the TopMetal1 space)
-# where two tracks or joins do, so no pair is closer than 1.4 um. Neighbouring
-# emitter pads of the two sides are 2.55 um apart.
+# Magic's resistive extraction puts every emitter of a side at one emitter
+# and lumps the wiring from there to the rsil. signoff picks that emitter in
+# the lowest row, leftmost, so each rsil sits at the left end of its emitter
+# bus, beside the first devices of the lower row, and Metal1 joins the two
+# emitter stripes of every device with one more Via1 column between them.
 PITCH      = 8.55        # npn13G2 Nx=2 pSD width, devices abut on pSD
 NX         = 2
 CENTRE     = 0.925       # device origin to the middle of its emitters
-ROW_PITCH  = 33.7
-ROWS       = {"lower": 0.0, "upper": ROW_PITCH}
-MAJOR      = {"upper": "p", "lower": "n"}    # left-half side of columns 1 and 3
-COLUMNS_U  = {3: 4.275, 2: 12.825, 1: 21.375}
-DUMMY_U    = 29.925
-TIE_Y      = (4.17, 5.17)                   # ptap strip above each row
-GND_U      = (40.5, 42.0)                   # Metal2 spine joining the strips
+COLUMNS    = 8           # a dummy at each end
+ROW_Y      = 14.0        # device origin above the axis
+SHIELD     = (-0.6, 0.6)
+EMIT_BUS   = (1.5, 6.0)
+BASE_BUS   = (9.5, 12.0)
+NEAR_BUS   = (ROW_Y + 6.5, ROW_Y + 10.5)     # even columns
+COL_SHIELD = (ROW_Y + 12.0, ROW_Y + 13.0)
+FAR_BUS    = (ROW_Y + 14.5, ROW_Y + 18.5)    # odd columns
+TIE_Y      = (ROW_Y + 4.17, ROW_Y + 5.17)
+EMIT_LEVEL = 4
+BASE_LEVEL = 6
+COL_LEVEL  = 5
 
-# TopMetal1 tracks against the row origin, major side first
-TRACKS = {"e": ((-4.72, -0.82), (0.82, 4.72)),
-          "b": ((-10.36, -6.36), (-16.0, -12.0)),
-          "c": ((6.36, 10.36), (12.0, 16.0))}
+# lanes against the device centre, for the upper device of a column
+OUTER      = (2.1, 3.9)  # direct base; the crossing base takes its mirror
+STUB       = 1.2         # half width of direct emitter and collector stubs
+NARROW     = 1.2         # crossing stub width under the other side's bus
+EMIT_GAP   = 0.45        # crossing emitter stubs either side of the centre
 
-# TopMetal2 trunks in u by left-half side, the inner one first. None is wider
-# than 5 um, which would need 5 um of space along their length (TM2.bR).
-SLOTS = {"e": {"p": (1.0, 6.0), "n": (8.0, 13.0)},
-         "b": {"p": (15.0, 19.0), "n": (21.0, 25.0)},
-         "c": {"p": (27.0, 31.0), "n": (33.0, 37.0)}}
-
-# TopMetal1 joins, the p join nearer the rows
-JOINS = {"b": {"p": (-21.64, -17.64), "n": (-27.28, -23.28)},
-         "e": {"p": (-32.92, -28.92), "n": (-38.56, -34.56)},
-         "c": {"p": (ROW_PITCH + 17.64, ROW_PITCH + 21.64),
-               "n": (ROW_PITCH + 23.28, ROW_PITCH + 27.28)}}
-
-FEEDS      = {"e": "emitter", "b": "base", "c": "collector"}
-EMIT_HALF  = 3.0         # emitter pad half width
-STUB_HALF  = 1.0         # base and collector Metal2 stub half width
-STACK_HALF = 2.5         # base and collector stack half width at a track
-RSIL_U     = 8.7
-LANDING    = 10.0        # height of the stack onto the rsil head
-BOTTOM     = -52.0
-TOP        = ROW_PITCH + 34.0
-NEUT_U     = 44.0
-SUPPLY_X   = 52.0
+RSIL_X     = 0.5         # turned a quarter, under the first dummy
+RSIL_Y     = 1.0
+EMIT_LAND  = 5.0         # right edge of the emitter bus landing on the rsil
+LEFT       = -12.0
+GND_X      = (-17.0, -15.5)
+NEUT_X     = 58.5
+SPINE      = {"n": (66.0, 69.0), "p": (75.0, 78.0)}
+LOAD_X     = 71.0
+SUPPLY_Y   = -52.0       # feed PMOS origin
 
 # ------------------------------------------------------------------------------
 # Halves, shared with the cascode stages
@@ -383,254 +381,272 @@ def rsil_ohms(w, l):
     return RSIL_SHEET * l / (w + 0.01) + 2 * RSIL_HEAD / w
 
 
+
+
 # ------------------------------------------------------------------------------
-# Drawing in u
+# Drawing in half coordinates
 # ------------------------------------------------------------------------------
-class Side:
-    """One half of the pair in u; the left half keeps its letters, the right swaps them."""
+def stack(half, low, high, x1, y1, x2, y2):
+    """A via stack; returns the resistance of its cut arrays, lowest first."""
+    drawing = half.drawing
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((half.sign * y1, half.sign * y2))
+    drawing.via(low, high, x1, y1, x2, y2)
+    box = pya.DBox(x1 + 0.01, y1 + 0.01, x2 - 0.01, y2 - 0.01).to_itype(drawing.layout.dbu)
+    ohms = []
+    for level in range(low, high):
+        shapes = drawing.top.shapes(drawing.layout.layer(*VIAS[level]))
+        ohms.append(CUT[level] / sum(1 for _ in shapes.each_overlapping(box)))
+    return ohms
 
-    def __init__(self, drawing, sign):
-        self.drawing = drawing
-        self.sign = sign
 
-    def letter(self, letter):
-        return letter if self.sign < 0 else other(letter)
+def wire(level, length, width):
+    return SHEET[level] * abs(length) / width
 
-    def x(self, u):
-        return self.sign * u
 
-    def metal(self, level, u1, y1, u2, y2):
-        self.drawing.metal(level, self.x(u1), y1, self.x(u2), y2)
+class Column:
+    """One column seen from the device of one half; lanes mirror about its centre."""
 
-    def label(self, level, u, y, text):
-        self.drawing.label(level, self.x(u), y, text)
+    def __init__(self, half, index):
+        self.half = half
+        self.index = index
+        self.centre = index * PITCH + CENTRE
 
-    def stack(self, low, high, u1, y1, u2, y2):
-        """A via stack; returns the resistance of its cut arrays, lowest first."""
-        x1, x2 = sorted((self.x(u1), self.x(u2)))
-        y1, y2 = sorted((y1, y2))
-        self.drawing.via(low, high, x1, y1, x2, y2)
-        box = pya.DBox(x1 + 0.01, y1 + 0.01, x2 - 0.01, y2 - 0.01).to_itype(self.drawing.layout.dbu)
-        ohms = []
-        for level in range(low, high):
-            shapes = self.drawing.top.shapes(self.drawing.layout.layer(*VIAS[level]))
-            ohms.append(CUT[level] / sum(1 for _ in shapes.each_overlapping(box)))
-        return ohms
-
-    def place(self, name, params, u, y, turn=0):
-        """A kit device that reads the same in u on both halves."""
-        cell = self.drawing.pcell(name, params)
-        if self.sign > 0:
-            transform = pya.DCplxTrans(1, turn, False, snap(u), snap(y))
-        else:
-            transform = pya.DCplxTrans(1, 180 - turn, True, snap(-u), snap(y))
-        self.drawing.top.insert(pya.DCellInstArray(cell.cell_index(), transform))
-        return Placed(self.drawing, cell, transform)
-
-    def heads(self, device):
-        """Metal1 heads of a placed resistor in u, lowest first."""
-        boxes = [pya.DBox(self.sign * box.left, box.bottom, self.sign * box.right, box.top)
-                 for box in device.boxes(METALS[1])]
-        return sorted(boxes, key=lambda box: box.bottom)
+    def lane(self, a, b):
+        if self.half.sign > 0:
+            return self.centre + a, self.centre + b
+        return self.centre - b, self.centre - a
 
 
 # ------------------------------------------------------------------------------
 # Pair
 # ------------------------------------------------------------------------------
-def pair_half(side, sizes, paths, trunks):
-    taps = {(net, letter): [] for net in FEEDS for letter in "pn"}
+def pair_half(half, paths, landings):
+    row = "upper" if half.sign > 0 else "lower"
+    for index in range(COLUMNS):
+        x = index * PITCH
+        half.place("npn13G2", {"Nx": NX}, x, ROW_Y)
+        if index in (0, COLUMNS - 1):
+            pair_dummy(half, x + CENTRE)
+            continue
+        column = Column(half, index)
+        crossing = index % 2 == 1
+        name = f"{half.base if crossing else half.emit} {row} {index}"
+        emitter_join(half, x)
+        paths[name] = {"emitter": emitter_feed(column, crossing, name, landings),
+                       "base": base_feed(column, not crossing, name, landings),
+                       "collector": collector_feed(column, crossing, name, landings)}
 
-    # rows
-    for row, y in ROWS.items():
-        side.place("npn13G2", {"Nx": NX}, DUMMY_U - CENTRE, y)
-        pair_dummy(side, DUMMY_U, y)
-        for column, u in COLUMNS_U.items():
-            letter = MAJOR[row] if column % 2 else other(MAJOR[row])
-            track = 0 if column % 2 else 1
-            side.place("npn13G2", {"Nx": NX}, u - CENTRE, y)
-            name = f"{side.letter(letter)} {row} {column if side.sign < 0 else 7 - column}"
-            paths[name] = {FEEDS["e"]: emitter(side, u, y, track),
-                           FEEDS["b"]: terminal(side, "b", u, y, track),
-                           FEEDS["c"]: terminal(side, "c", u, y, track)}
-            for net in FEEDS:
-                taps[net, letter].append((row, u, name))
-
-    # feeds
-    for (net, letter), devices in taps.items():
-        trunks[net, side.letter(letter)].append(feed(side, net, letter, devices, paths))
-    rsil(side, sizes)
-    neutralisation(side, sizes)
-
-    # substrate spine
-    side.metal(2, GND_U[0], TIE_Y[0], GND_U[1], ROW_PITCH + TIE_Y[1])
-    for y in ROWS.values():
-        side.stack(1, 2, GND_U[0], y + TIE_Y[0], GND_U[1], y + TIE_Y[1])
+    # substrate tie above the row, out to the gnd spine
+    last = (COLUMNS - 1) * PITCH + 5.2
+    bottom, top = sorted(half.sign * y for y in TIE_Y)
+    ptap(half.drawing, GND_X[0], bottom, last, top)
+    stack(half, 1, 2, GND_X[0] + 0.2, TIE_Y[0] + 0.1, GND_X[1], TIE_Y[1] - 0.1)
 
 
-def pair_dummy(side, u, y):
-    side.stack(1, 2, u - 1.8, y - 1.26, u + 1.8, y - 1.04)
-    side.stack(1, 2, u - 1.8, y + 1.02, u + 1.8, y + 1.46)
-    side.metal(2, u - 1.8, y - 1.26, u + 1.8, y + 1.46)
-    side.metal(1, u - 0.5, y + 1.46, u + 0.5, y + TIE_Y[0] + 0.5)
+def pair_dummy(half, centre):
+    stack(half, 1, 2, centre - 1.8, ROW_Y - 1.26, centre + 1.8, ROW_Y - 1.04)
+    stack(half, 1, 2, centre - 1.8, ROW_Y + 1.02, centre + 1.8, ROW_Y + 1.46)
+    half.metal(2, centre - 1.8, ROW_Y - 1.26, centre + 1.8, ROW_Y + 1.46)
+    half.metal(1, centre - 0.5, ROW_Y + 1.46, centre + 0.5, TIE_Y[0] + 0.5)
 
 
-def emitter(side, u, y, track):
-    """Emitter stack from the device's Metal2 bar up onto its own track."""
-    own = (y - 4.6, y + 0.77) if track == 0 else (y - 0.785, y + 4.6)
-    land = (y - 4.6, y + TRACKS["e"][0][1]) if track == 0 else (y + TRACKS["e"][1][0], y + 4.6)
-    ohms = side.stack(2, 3, u - EMIT_HALF, y - 0.785, u + EMIT_HALF, y + 0.77)
-    ohms += side.stack(3, 5, u - EMIT_HALF, own[0], u + EMIT_HALF, own[1])
-    ohms += side.stack(5, 6, u - EMIT_HALF, land[0], u + EMIT_HALF, land[1])
-    return [(value, 1) for value in ohms]
+def emitter_join(half, x):
+    """Metal1 across both emitter stripes and a Via1 column between them.
+
+    Magic puts the whole side's current through one stripe's vias, so the
+    second stripe and the extra column cut that lump by 0.7 ohm. More columns
+    would make the array break V1.b1.
+    """
+    half.metal(1, x - 0.35, ROW_Y - 0.785, x + 2.2, ROW_Y + 0.77)
+    for bottom in (-0.72, -0.31, 0.1, 0.51):
+        y1, y2 = sorted((half.sign * (ROW_Y + bottom), half.sign * (ROW_Y + bottom + 0.19)))
+        half.drawing.box(VIAS[1], x + 0.83, y1, x + 1.02, y2)
 
 
-def terminal(side, net, u, y, track):
-    """Base or collector bar, its Metal2 stub and the stack onto its track."""
-    low, high = (y + value for value in TRACKS[net][track])
-    if net == "b":
-        pad, start, end = (y - 3.0, y - 1.04), y - 3.0, high
-        side.metal(1, u - 1.8, y - 3.0, u + 1.8, y - 1.02)
+def emitter_feed(column, crossing, name, landings):
+    """Emitter stub to the bus of its side, in its own half or across the axis."""
+    half, centre = column.half, column.centre
+    bar = ROW_Y - 0.785
+    middle = sum(EMIT_BUS) / 2
+    if not crossing:
+        x1, x2 = centre - STUB, centre + STUB
+        half.metal(2, x1, EMIT_BUS[0], x2, ROW_Y)
+        ohms = stack(half, 2, EMIT_LEVEL, x1, EMIT_BUS[0], x2, EMIT_BUS[1])
+        landings["e", half.emit].append((centre, name))
+        return [(wire(2, bar - middle, x2 - x1), 1)] + [(value, 1) for value in ohms]
+
+    # crossing: from the bar, narrow under the other side's bus, across the axis
+    neck = ROW_Y - 2.5
+    start = column.lane(-1.85, -EMIT_GAP)
+    wide = column.lane(-3.9, -EMIT_GAP)
+    narrow = column.lane(-EMIT_GAP - NARROW, -EMIT_GAP)
+    half.metal(2, start[0], neck, start[1], ROW_Y + 0.77)
+    half.metal(2, wide[0], EMIT_BUS[1], wide[1], neck)
+    half.metal(2, narrow[0], EMIT_BUS[0], narrow[1], EMIT_BUS[1])
+    half.metal(2, wide[0], -EMIT_BUS[1], wide[1], EMIT_BUS[0])
+    ohms = stack(half, 2, EMIT_LEVEL, wide[0], -EMIT_BUS[1], wide[1], -EMIT_BUS[0])
+    landings["e", half.base].append((sum(wide) / 2, name))
+    segments = [wire(2, bar - neck, start[1] - start[0]),
+                wire(2, neck - EMIT_BUS[1], wide[1] - wide[0]),
+                wire(2, EMIT_BUS[1] - EMIT_BUS[0], NARROW),
+                wire(2, EMIT_BUS[0] + middle, wide[1] - wide[0])]
+    return [(value, 1) for value in segments + ohms]
+
+
+def base_feed(column, crossing, name, landings):
+    """Base pad out to a lane, then up into the base bus of its own or the other half."""
+    half, centre = column.half, column.centre
+    lane = column.lane(-OUTER[1], -OUTER[0]) if crossing else column.lane(*OUTER)
+    middle = sum(BASE_BUS) / 2
+    half.metal(1, min(lane[0], centre - 1.9), ROW_Y - 1.5, max(lane[1], centre + 1.9), ROW_Y - 1.02)
+    width = lane[1] - lane[0]
+    if not crossing:
+        pad = column.lane(EMIT_GAP, OUTER[1])
+        half.metal(1, lane[0], BASE_BUS[0], lane[1], ROW_Y - 1.02)
+        ohms = stack(half, 1, BASE_LEVEL, pad[0], BASE_BUS[0], pad[1], BASE_BUS[1])
+        landings["b", half.base].append((sum(lane) / 2, name))
+        return [(wire(1, ROW_Y - 1.5 - middle, width), 1)] + [(value, 1) for value in ohms]
+
+    # crossing: Via1 at the pad, Metal2 across the axis, narrow under the other side's bus
+    half.metal(1, lane[0], ROW_Y - 3.5, lane[1], ROW_Y - 1.02)
+    ohms = stack(half, 1, 2, lane[0], ROW_Y - 3.5, lane[1], ROW_Y - 1.04)
+    narrow = column.lane(-OUTER[1], -OUTER[1] + NARROW)
+    half.metal(2, lane[0], -EMIT_BUS[0], lane[1], ROW_Y - 1.04)
+    half.metal(2, narrow[0], -EMIT_BUS[1], narrow[1], -EMIT_BUS[0])
+    half.metal(2, lane[0], -BASE_BUS[1], lane[1], -EMIT_BUS[1])
+    pad = column.lane(-OUTER[1], -STUB - 0.25)
+    half.metal(2, pad[0], -BASE_BUS[1], pad[1], -BASE_BUS[0])
+    ohms += stack(half, 2, BASE_LEVEL, pad[0], -BASE_BUS[1], pad[1], -BASE_BUS[0])
+    landings["b", half.emit].append((sum(lane) / 2, name))
+    segments = [wire(2, ROW_Y - 2.3 + EMIT_BUS[0], width),
+                wire(2, EMIT_BUS[1] - EMIT_BUS[0], NARROW),
+                wire(2, middle - EMIT_BUS[1], width)]
+    return [(value, 1) for value in ohms[:1] + segments + ohms[1:]]
+
+
+def collector_feed(column, far, name, landings):
+    """Collector pad and stub up to the near bus, or narrow under it to the far one."""
+    half, centre = column.half, column.centre
+    x1, x2 = centre - 1.85, centre + 1.85
+    bus = FAR_BUS if far else NEAR_BUS
+    half.metal(1, x1, ROW_Y + 1.02, x2, ROW_Y + 3.6)
+    ohms = stack(half, 1, 2, x1, ROW_Y + 1.04, x2, ROW_Y + 3.6)
+    x1, x2 = centre - STUB, centre + STUB
+    half.metal(2, x1, ROW_Y + 3.0, x2, NEAR_BUS[0])
+    segments = [wire(2, NEAR_BUS[0] - ROW_Y - 2.3, x2 - x1)]
+    if far:
+        half.metal(2, centre - NARROW / 2, NEAR_BUS[0], centre + NARROW / 2, NEAR_BUS[1])
+        half.metal(2, x1, NEAR_BUS[1], x2, FAR_BUS[1])
+        segments += [wire(2, NEAR_BUS[1] - NEAR_BUS[0], NARROW),
+                     wire(2, sum(FAR_BUS) / 2 - NEAR_BUS[1], x2 - x1)]
     else:
-        pad, start, end = (y + 1.04, y + 3.6), y + 3.6, low
-        side.metal(1, u - 1.8, y + 1.02, u + 1.8, y + 3.6)
-    ohms = side.stack(1, 2, u - 1.8, pad[0], u + 1.8, pad[1])
-    side.metal(2, u - STUB_HALF, start, u + STUB_HALF, end)
-    ohms.append(SHEET[2] * abs((low + high) / 2 - start) / (2 * STUB_HALF))
-    ohms += side.stack(2, 6, u - STACK_HALF, low, u + STACK_HALF, high)
-    return [(value, 1) for value in ohms]
+        half.metal(2, x1, NEAR_BUS[0], x2, NEAR_BUS[1])
+    ohms += stack(half, 2, COL_LEVEL, x1, bus[0], x2, bus[1])
+    landings["c", half.sign, far].append((centre, name))
+    return [(value, 1) for value in ohms[:1] + segments + ohms[1:]]
 
 
-def feed(side, net, letter, devices, paths):
-    """One side's tracks of a net, their trunk and its piece of the join."""
-    slot = SLOTS[net][letter]
-    middle = sum(slot) / 2
-    join = JOINS[net][side.letter(letter)]
-    reach = EMIT_HALF if net == "e" else STACK_HALF
-    outer = letter == "n"
-    taps = {}
-
-    # a track a row, tapped by the trunk
-    span = list(join)
-    for row, y in ROWS.items():
-        own = [(u, name) for where, u, name in devices if where == row]
-        low, high = (y + value for value in TRACKS[net][0 if letter == MAJOR[row] else 1])
-        ends = [u - reach for u, _ in own] + [u + reach for u, _ in own] + list(slot)
-        far = max(ends)
-        if row == "upper" and (net, letter == MAJOR[row]) in (("b", True), ("c", False)):
-            far = NEUT_U + 2.68
-        side.metal(6, max(min(ends), 1.0), low, far, high)
-        via = side.stack(6, 7, slot[0], low, slot[1], high)[0]
-        loads = {u: 1 for u, _ in own}
-        for u, name in own:
-            paths[name][FEEDS[net]] += strap(6, u, middle, high - low, loads)
-            paths[name][FEEDS[net]].append((via, len(own)))
-        taps[(low + high) / 2] = [name for _, name in own]
-        span += [low, high]
-
-    # trunk to its join, and on to the edge for the outer one
-    if outer and net != "e":
-        span.append(BOTTOM if net == "b" else TOP)
-    side.metal(7, slot[0], min(span), slot[1], max(span))
-    via = side.stack(6, 7, slot[0], join[0], slot[1], join[1])[0]
-    centre = sum(join) / 2
-    loads = {value: len(names) for value, names in taps.items()}
-    for value, names in taps.items():
-        for name in names:
-            paths[name][FEEDS[net]] += strap(7, value, centre, slot[1] - slot[0], loads)
-            paths[name][FEEDS[net]].append((via, sum(loads.values())))
-
-    # join piece from the axis
-    side.metal(6, 0, join[0], slot[1], join[1])
-    return {"side": side, "net": net, "x": side.x(middle), "join": join, "outer": outer,
-            "slot": slot, "names": [name for names in taps.values() for name in names]}
+# ------------------------------------------------------------------------------
+# Buses, spines, resistors
+# ------------------------------------------------------------------------------
+def feed_strap(paths, feed, level, loads, exit_x, width, tail):
+    """Bus segments from every landing to the exit, then the shared tail."""
+    counts = {}
+    for x, _ in loads:
+        counts[x] = counts.get(x, 0) + 1
+    for x, name in loads:
+        paths[name][feed] += strap(level, x, exit_x, width, counts) + tail
 
 
-def rsil_landing(width):
-    return RSIL_U - 1.0, RSIL_U + width + 1.0
+def buses(half, sizes, paths, landings):
+    """Emitter bus onto its rsil, base bus out to the left edge, collector buses to the spines."""
+    emitters = landings["e", half.emit]
+    size = sizes[f"XRem{half.emit}"]
+    right = max(x for x, _ in emitters) + 2.0
+    half.metal(EMIT_LEVEL, RSIL_X + 0.6, EMIT_BUS[0], right, EMIT_BUS[1])
+
+    # rsil turned so that each head meets a wide landing, emit head on the left
+    cell = half.drawing.pcell("rsil", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0})
+    if half.sign > 0:
+        turn = pya.DCplxTrans(1, 90, False, RSIL_X, RSIL_Y)
+    else:
+        turn = pya.DCplxTrans(1, 270, True, RSIL_X, -RSIL_Y)
+    half.drawing.top.insert(pya.DCellInstArray(cell.cell_index(), turn))
+    inner, outer = sorted(Placed(half.drawing, cell, turn).boxes(METALS[1]), key=lambda box: -box.left)
+    top = RSIL_Y + size["w"] - 0.02
+    half.metal(1, inner.left, RSIL_Y + 0.02, EMIT_LAND, top)
+    landing = stack(half, 1, EMIT_LEVEL, inner.right + 0.3, RSIL_Y + 0.02, EMIT_LAND, top)
+    tail = [(value, len(emitters)) for value in reversed(landing)]
+    feed_strap(paths, "emitter", EMIT_LEVEL, emitters, inner.right + 0.3,
+               EMIT_BUS[1] - EMIT_BUS[0], tail)
+
+    # emit head out to a plate at the left edge
+    half.metal(1, LEFT, RSIL_Y + 0.02, outer.right, top)
+    stack(half, 1, 3, LEFT, RSIL_Y + 0.02, outer.left - 0.3, top)
+    half.label(1, LEFT + 1.0, sum(EMIT_BUS) / 2, f"emit_{half.emit}")
+
+    # base bus, ending past the neutralisation damper
+    bases = landings["b", half.base]
+    half.metal(BASE_LEVEL, LEFT, BASE_BUS[0], NEUT_X + 3.5, BASE_BUS[1])
+    half.label(BASE_LEVEL, LEFT + 1.0, sum(BASE_BUS) / 2, f"base_{half.base}")
+    feed_strap(paths, "base", BASE_LEVEL, bases, LEFT + 1.0, BASE_BUS[1] - BASE_BUS[0], [])
+
+    # collector buses, each onto the spine of its side
+    for far, letter, bus in ((False, half.emit, NEAR_BUS), (True, half.base, FAR_BUS)):
+        collectors = landings["c", half.sign, far]
+        spine = SPINE[letter]
+        half.metal(COL_LEVEL, min(x for x, _ in collectors) - 1.85, bus[0], spine[1], bus[1])
+        drop = stack(half, COL_LEVEL, 6, spine[0], bus[0], spine[1], bus[1])
+        run = wire(6, sum(bus) / 2, spine[1] - spine[0])
+        tail = [(value, len(collectors)) for value in drop + [run]]
+        feed_strap(paths, "collector", COL_LEVEL, collectors, sum(spine) / 2,
+                   bus[1] - bus[0], tail)
 
 
-def rsil(side, sizes):
-    """Emitter resistor of the outer emitter trunk's side, under its join."""
-    letter = side.letter("n")
-    size = sizes[f"XRem{letter}"]
-    top = min(pair[0] for pair in JOINS["e"].values())
-    bottom = top - LANDING
-    device = side.place("rsil", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0},
-                        RSIL_U, bottom - 0.57)
-    outer, inner = side.heads(device)
-    side.metal(1, outer.left, BOTTOM + 0.5, outer.right, outer.top)
-    side.label(1, (outer.left + outer.right) / 2, BOTTOM + 1.5, f"emit_{letter}")
-    return device
+def spines(drawing):
+    """Collector spines from the near bus of one half to the far bus of the other."""
+    for letter, spine in SPINE.items():
+        top, bottom = (FAR_BUS[1], -NEAR_BUS[1]) if letter == "p" else (NEAR_BUS[1], -FAR_BUS[1])
+        drawing.metal(6, spine[0], bottom, spine[1], top)
+        drawing.label(6, sum(spine) / 2, 0.0, f"col_{letter}")
 
 
-def neutralisation(side, sizes):
-    """Collector of the far upper track to the other side's base, beside the rows."""
-    letter = side.letter("n")
+def neutralisation(half, sizes):
+    """Capacitor from the emitter-bus side's collector spine, damper onto this half's base bus."""
+    letter = half.emit
     cap, damper = sizes[f"XCn{letter}"], sizes[f"XRn{letter}"]
-    y = ROWS["upper"]
-    side.place("cmim", {"w": f"{cap['w']}u", "l": f"{cap['l']}u"}, NEUT_U, y + TRACKS["c"][1][0] - 0.02)
-    device = side.place("rppd", {"w": f"{damper['w']}u", "l": f"{damper['l']}u", "b": 0}, NEUT_U, y - 7.0)
-    lower, upper = side.heads(device)
-    base = y + TRACKS["b"][0][0] + 0.8
-    side.metal(1, lower.left, base, lower.right, lower.top)
-    side.stack(1, 6, lower.left, base, lower.right, lower.bottom)
-    side.metal(1, upper.left, upper.bottom, upper.right, upper.top + 2.0)
-    side.stack(1, 5, upper.left, upper.top, upper.right, upper.top + 2.0)
-    side.metal(5, upper.left, upper.top, upper.right, y + TRACKS["c"][1][0])
+    half.place("cmim", {"w": f"{cap['w']}u", "l": f"{cap['l']}u"}, NEUT_X, EMIT_BUS[0])
+    plate = (NEUT_X + 0.24, EMIT_BUS[0] + 0.24, NEUT_X + cap["w"] - 0.24, EMIT_BUS[0] + cap["l"] - 0.24)
+    device = half.place("rppd", {"w": f"{damper['w']}u", "l": f"{damper['l']}u", "b": 0},
+                        NEUT_X + 0.8, 7.5)
+    low, high = sorted(device.boxes(METALS[1]), key=lambda box: abs(box.center().y))
 
+    # lower head onto the bottom plate, upper head up into the base bus
+    bottom_plate = EMIT_BUS[0] + cap["l"] + 0.6
+    half.metal(1, low.left, bottom_plate - 0.36, low.right, 7.37)
+    stack(half, 1, 5, low.left, bottom_plate - 0.36, low.right, 7.37)
+    half.metal(1, high.left, 8.13, high.right, BASE_BUS[1])
+    stack(half, 1, BASE_LEVEL, high.left, 8.8, high.right, BASE_BUS[1])
 
-# ------------------------------------------------------------------------------
-# Joins, exits and the load
-# ------------------------------------------------------------------------------
-def joins(trunks, paths, sizes):
-    """Join segments of every device, and the way out at the edge."""
-    for (net, letter), pair in trunks.items():
-        outer = next(trunk for trunk in pair if trunk["outer"])
-        join = outer["join"]
-        height = join[1] - join[0]
-        centre = sum(join) / 2
-        if net == "e":
-            landing = rsil_landing(sizes[f"XRem{letter}"]["w"])
-            exit_x = outer["side"].x(sum(landing) / 2)
-        else:
-            exit_x = outer["x"]
-        loads = {trunk["x"]: len(trunk["names"]) for trunk in pair}
-        total = sum(loads.values())
-        exit_path = []
-        side = outer["side"]
-        if net == "e":
-            top = min(pair[0] for pair in JOINS["e"].values())
-            side.metal(6, 0, join[0], landing[1], join[1])
-            if join[0] > top:
-                side.metal(6, landing[0], top, landing[1], join[0])
-            exit_path.append((SHEET[6] * (centre - top) / (landing[1] - landing[0]), total))
-            exit_path += [(value, total) for value in
-                          reversed(side.stack(1, 6, landing[0], top - LANDING, landing[1], top))]
-        else:
-            edge = BOTTOM + 1.0 if net == "b" else TOP - 1.0
-            slot = outer["slot"]
-            exit_path += strap(7, centre, edge, slot[1] - slot[0], {centre: total})
-            side.label(7, sum(slot) / 2, edge, f"{'base' if net == 'b' else 'col'}_{letter}")
-        for trunk in pair:
-            for name in trunk["names"]:
-                paths[name][FEEDS[net]] += strap(6, trunk["x"], exit_x, height, loads) + exit_path
+    # top plate over the spines on TopMetal2
+    spine = SPINE[letter]
+    half.metal(7, plate[0], plate[1], spine[1], plate[3])
+    stack(half, 6, 7, *plate)
+    stack(half, 6, 7, spine[0], plate[1], spine[1], plate[3])
 
 
 def load(drawing, sizes):
-    """Collector load on its side above the joins, col_n on its left head."""
+    """Collector load between the spines, across the axis."""
     size = sizes["XRload"]
-    y = JOINS["c"]["n"][1] + 1.66
-    device = Side(drawing, 1).place("rppd", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0},
-                                    size["l"] / 2, y, turn=90)
-    left, right = sorted(device.boxes(METALS[1]), key=lambda box: box.left)
-    drawing.metal(1, left.left - 3.0, left.bottom, left.right, left.top)
-    drawing.via(1, 6, left.left - 3.0, left.bottom, left.left, left.top)
-    drawing.metal(6, left.left - 3.0, JOINS["c"]["n"][1], left.left, left.top)
-    slot = SLOTS["c"]["n"]
-    drawing.metal(1, right.left, right.bottom, right.right + 3.0, right.top)
-    drawing.via(1, 6, right.right, right.bottom, right.right + 3.0, right.top)
-    drawing.metal(6, right.right, right.bottom, slot[1], right.top)
-    drawing.via(6, 7, slot[0], right.bottom, slot[1], right.top)
+    device = drawing.place("rppd", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0},
+                           LOAD_X, -size["l"] / 2)
+    low, high = sorted(device.boxes(METALS[1]), key=lambda box: box.bottom)
+    for head, letter, reach in ((high, "n", 1.2), (low, "p", -1.2)):
+        spine = SPINE[letter]
+        y1, y2 = sorted((head.bottom if reach > 0 else head.top, (head.top if reach > 0 else head.bottom) + reach))
+        drawing.metal(1, min(spine[0], head.left), y1, max(spine[1], head.right), y2)
+        drawing.via(1, 6, spine[0], y1, spine[1], y2)
 
 
 @block
@@ -638,13 +654,27 @@ def rodex_input():
     sizes, devices = schematic_sizes()
     drawing = Drawing("rodex_input")
     paths = {}
-    trunks = {(net, letter): [] for net in FEEDS for letter in "pn"}
-    for sign in (-1, 1):
-        pair_half(Side(drawing, sign), sizes, paths, trunks)
-    for y in ROWS.values():
-        ptap(drawing, -GND_U[1], y + TIE_Y[0], GND_U[1], y + TIE_Y[1])
-    joins(trunks, paths, sizes)
+    landings = {key: [] for key in [(net, letter) for net in "eb" for letter in "pn"] +
+                [("c", sign, far) for sign in (1, -1) for far in (False, True)]}
+    halves = [Half(drawing, sign) for sign in (1, -1)]
+    for half in halves:
+        pair_half(half, paths, landings)
+    for half in halves:
+        buses(half, sizes, paths, landings)
+        neutralisation(half, sizes)
+    spines(drawing)
     load(drawing, sizes)
+
+    # grounded shield between the emitter buses
+    end = max(x for key in (("e", "p"), ("e", "n")) for x, _ in landings[key]) + 2.0
+    drawing.metal(EMIT_LEVEL, GND_X[0], SHIELD[0], end, SHIELD[1])
+    drawing.via(2, EMIT_LEVEL, GND_X[0], SHIELD[0], GND_X[1], SHIELD[1])
+
+    # grounded shields between the collector buses of each half
+    for sign in (1, -1):
+        bottom, top = sorted(sign * y for y in COL_SHIELD)
+        drawing.metal(COL_LEVEL, GND_X[0], bottom, SPINE["n"][1], top)
+        drawing.via(2, COL_LEVEL, GND_X[0], bottom, GND_X[1], top)
     supply(drawing, sizes)
 
     # every feed against a tenth of re plus the side's degeneration
@@ -659,10 +689,10 @@ def rodex_input():
 # Supply feed and decoupling
 # ------------------------------------------------------------------------------
 def supply(drawing, sizes):
-    """Feed switch, shunt and decoupling in a column right of the pair."""
-    left = SUPPLY_X
-    right = SUPPLY_X + 90.0
-    top_y = TOP - 13.0
+    """Feed switch, shunt and decoupling in a block under the pair."""
+    left = GND_X[1] + 1.0
+    right = left + 90.0
+    top_y = SUPPLY_Y
 
     # feed PMOS, sources and bulk on vcc1
     source, drain, gate = mos_wired(drawing, "p", 800, 0.45, 80, left, top_y)
@@ -736,15 +766,14 @@ def supply(drawing, sizes):
     drawing.metal(4, x, top - 1.0, right - 1.0, top)
     drawing.metal(4, right - 5.0, top - 1.0, right - 1.0, source.top + 1.5)
 
-    # gnd spine from the pair's strips to every tie of the column
+    # gnd spine up the left edge, from the lowest tie to the pair's strips
     tie = rows[0] - 3.2
     drawing.metal(2, left + 85.1, tie, left + 86.9, top_y + 2.0)
     drawing.via(1, 2, left + 85.1, tie, left + 86.9, tie + 1.4)
-    drawing.metal(2, left - 2.5, BOTTOM, left - 1.0, TIE_Y[1])
+    drawing.metal(2, GND_X[0], rows[1] - 3.2, GND_X[1], COL_SHIELD[1])
     for row in rows:
-        drawing.via(1, 2, left - 2.5, row - 3.2, left - 1.0, row - 1.8)
-    drawing.metal(2, GND_U[0], TIE_Y[0], left - 1.0, TIE_Y[1])
-    drawing.label(2, left - 1.75, BOTTOM + 1.0, "gnd")
+        drawing.via(1, 2, GND_X[0], row - 3.2, GND_X[1], row - 1.8)
+    drawing.label(2, sum(GND_X) / 2, rows[1] - 2.5, "gnd")
 
 
 # ------------------------------------------------------------------------------
