@@ -205,36 +205,37 @@ def block(function):
 # Two rows of npn13G2 Nx=2 lie along a horizontal differential axis, with a
 # grounded dummy at each end. The upper row holds p, n, p, n, p, n and the
 # lower row n, p, n, p, n, p, so each side has its centroid on the axis. The
-# upper half is drawn once and flipped onto the lower with p and n exchanged.
-# The balun attaches at the left edge (bases and emitter resistors),
-# interstage A at the right (collector spines), and the feed switch and
-# decoupling sit below.
+# upper half is drawn once and flipped onto the lower with p and n exchanged,
+# except that the stubs of a column are point-mirrored about its centre so
+# that those of the two rows pass each other. The balun attaches at the left
+# edge (bases and emit ports), interstage A at the right (collector spines),
+# and the feed switch and decoupling sit below.
 #
 # Each half holds the emitter bus (Metal4) of one side next to the axis and
 # the base bus (TopMetal1) of the other side outside it, so like buses of the
 # two sides never run side by side. Odd columns take the base straight to the
 # base bus of their own half and cross the axis with the emitter, and even
 # columns the reverse. A crossing stub narrows where it passes under the
-# other side's emitter bus, and the two stubs of a column pass each other
-# point-mirrored about its centre. The collector buses (Metal5) run outside
-# the rows, 3 um apart, to two TopMetal1 spines 6 um apart.
+# other side's emitter bus. The emitter buses of the two sides are 4 um apart
+# with a grounded Metal4 shield between them, crossing emitter stubs pass
+# 1.4 um apart, the collector buses (Metal5) are 5.5 um apart and the
+# TopMetal1 spines 10 um apart.
 #
-# Magic's resistive extraction puts every emitter of a side at one emitter
-# and lumps the wiring from there to the rsil. signoff picks that emitter in
-# the lowest row, leftmost, so each rsil sits at the left end of its emitter
-# bus, beside the first devices of the lower row, and Metal1 joins the two
-# emitter stripes of every device with one more Via1 column between them.
+# Magic's resistive extraction joins all emitters of a side at the one that
+# signoff labels first (lowest row, leftmost) and lumps the wiring from there
+# to the rsil into one resistor. Each rsil therefore sits at the left end of
+# its emitter bus, under the first dummy and next to those devices, turned so
+# that both heads meet wide landings.
 PITCH      = 8.55        # npn13G2 Nx=2 pSD width, devices abut on pSD
 NX         = 2
 CENTRE     = 0.925       # device origin to the middle of its emitters
 COLUMNS    = 8           # a dummy at each end
 ROW_Y      = 14.0        # device origin above the axis
-SHIELD     = (-0.6, 0.6)
-EMIT_BUS   = (1.5, 6.0)
+SHIELD     = (-0.5, 0.5)
+EMIT_BUS   = (2.0, 6.5)
 BASE_BUS   = (9.5, 12.0)
 NEAR_BUS   = (ROW_Y + 6.5, ROW_Y + 10.5)     # even columns
-COL_SHIELD = (ROW_Y + 12.0, ROW_Y + 13.0)
-FAR_BUS    = (ROW_Y + 14.5, ROW_Y + 18.5)    # odd columns
+FAR_BUS    = (ROW_Y + 16.0, ROW_Y + 21.0)    # odd columns
 TIE_Y      = (ROW_Y + 4.17, ROW_Y + 5.17)
 EMIT_LEVEL = 4
 BASE_LEVEL = 6
@@ -244,16 +245,16 @@ COL_LEVEL  = 5
 OUTER      = (2.1, 3.9)  # direct base; the crossing base takes its mirror
 STUB       = 1.2         # half width of direct emitter and collector stubs
 NARROW     = 1.2         # crossing stub width under the other side's bus
-EMIT_GAP   = 0.45        # crossing emitter stubs either side of the centre
+EMIT_GAP   = 0.7         # crossing emitter stubs either side of the centre
 
 RSIL_X     = 0.5         # turned a quarter, under the first dummy
 RSIL_Y     = 1.0
 EMIT_LAND  = 5.0         # right edge of the emitter bus landing on the rsil
-LEFT       = -12.0
-GND_X      = (-17.0, -15.5)
+LEFT       = -6.5
+GND_X      = (-9.5, -8.0)
 NEUT_X     = 58.5
-SPINE      = {"n": (66.0, 69.0), "p": (75.0, 78.0)}
-LOAD_X     = 71.0
+SPINE      = {"n": (66.0, 69.0), "p": (79.0, 82.0)}
+LOAD_X     = 73.0
 SUPPLY_Y   = -52.0       # feed PMOS origin
 
 # ------------------------------------------------------------------------------
@@ -409,7 +410,6 @@ class Column:
 
     def __init__(self, half, index):
         self.half = half
-        self.index = index
         self.centre = index * PITCH + CENTRE
 
     def lane(self, a, b):
@@ -512,16 +512,16 @@ def base_feed(column, crossing, name, landings):
     half.metal(1, lane[0], ROW_Y - 3.5, lane[1], ROW_Y - 1.02)
     ohms = stack(half, 1, 2, lane[0], ROW_Y - 3.5, lane[1], ROW_Y - 1.04)
     narrow = column.lane(-OUTER[1], -OUTER[1] + NARROW)
-    half.metal(2, lane[0], -EMIT_BUS[0], lane[1], ROW_Y - 1.04)
-    half.metal(2, narrow[0], -EMIT_BUS[1], narrow[1], -EMIT_BUS[0])
-    half.metal(2, lane[0], -BASE_BUS[1], lane[1], -EMIT_BUS[1])
+    half.metal(2, lane[0], -EMIT_BUS[0] + 0.5, lane[1], ROW_Y - 1.04)
+    half.metal(2, narrow[0], -EMIT_BUS[1] - 0.5, narrow[1], -EMIT_BUS[0] + 0.5)
+    half.metal(2, lane[0], -BASE_BUS[1], lane[1], -EMIT_BUS[1] - 0.5)
     pad = column.lane(-OUTER[1], -STUB - 0.25)
     half.metal(2, pad[0], -BASE_BUS[1], pad[1], -BASE_BUS[0])
     ohms += stack(half, 2, BASE_LEVEL, pad[0], -BASE_BUS[1], pad[1], -BASE_BUS[0])
     landings["b", half.emit].append((sum(lane) / 2, name))
     segments = [wire(2, ROW_Y - 2.3 + EMIT_BUS[0], width),
-                wire(2, EMIT_BUS[1] - EMIT_BUS[0], NARROW),
-                wire(2, middle - EMIT_BUS[1], width)]
+                wire(2, EMIT_BUS[1] - EMIT_BUS[0] + 1.0, NARROW),
+                wire(2, middle - EMIT_BUS[1] - 0.5, width)]
     return [(value, 1) for value in ohms[:1] + segments + ohms[1:]]
 
 
@@ -530,10 +530,10 @@ def collector_feed(column, far, name, landings):
     half, centre = column.half, column.centre
     x1, x2 = centre - 1.85, centre + 1.85
     bus = FAR_BUS if far else NEAR_BUS
-    half.metal(1, x1, ROW_Y + 1.02, x2, ROW_Y + 3.6)
-    ohms = stack(half, 1, 2, x1, ROW_Y + 1.04, x2, ROW_Y + 3.6)
+    half.metal(1, x1, ROW_Y + 1.02, x2, ROW_Y + 2.4)
+    ohms = stack(half, 1, 2, x1, ROW_Y + 1.04, x2, ROW_Y + 2.4)
     x1, x2 = centre - STUB, centre + STUB
-    half.metal(2, x1, ROW_Y + 3.0, x2, NEAR_BUS[0])
+    half.metal(2, x1, ROW_Y + 2.0, x2, NEAR_BUS[0])
     segments = [wire(2, NEAR_BUS[0] - ROW_Y - 2.3, x2 - x1)]
     if far:
         half.metal(2, centre - NARROW / 2, NEAR_BUS[0], centre + NARROW / 2, NEAR_BUS[1])
@@ -618,16 +618,18 @@ def neutralisation(half, sizes):
     cap, damper = sizes[f"XCn{letter}"], sizes[f"XRn{letter}"]
     half.place("cmim", {"w": f"{cap['w']}u", "l": f"{cap['l']}u"}, NEUT_X, EMIT_BUS[0])
     plate = (NEUT_X + 0.24, EMIT_BUS[0] + 0.24, NEUT_X + cap["w"] - 0.24, EMIT_BUS[0] + cap["l"] - 0.24)
+    bottom_plate = EMIT_BUS[0] + cap["l"] + 0.6
     device = half.place("rppd", {"w": f"{damper['w']}u", "l": f"{damper['l']}u", "b": 0},
-                        NEUT_X + 0.8, 7.5)
-    low, high = sorted(device.boxes(METALS[1]), key=lambda box: abs(box.center().y))
+                        NEUT_X + 0.8, bottom_plate + 0.64)
+    low, high = (sorted(half.sign * y for y in (box.bottom, box.top)) for box in
+                 sorted(device.boxes(METALS[1]), key=lambda box: abs(box.center().y)))
+    x1, x2 = NEUT_X + 0.82, NEUT_X + 0.8 + damper["w"] - 0.02
 
     # lower head onto the bottom plate, upper head up into the base bus
-    bottom_plate = EMIT_BUS[0] + cap["l"] + 0.6
-    half.metal(1, low.left, bottom_plate - 0.36, low.right, 7.37)
-    stack(half, 1, 5, low.left, bottom_plate - 0.36, low.right, 7.37)
-    half.metal(1, high.left, 8.13, high.right, BASE_BUS[1])
-    stack(half, 1, BASE_LEVEL, high.left, 8.8, high.right, BASE_BUS[1])
+    half.metal(1, x1, bottom_plate - 0.36, x2, low[1])
+    stack(half, 1, 5, x1, bottom_plate - 0.36, x2, low[1])
+    half.metal(1, x1, high[0], x2, BASE_BUS[1])
+    stack(half, 1, BASE_LEVEL, x1, high[0] + 0.67, x2, BASE_BUS[1])
 
     # top plate over the spines on TopMetal2
     spine = SPINE[letter]
@@ -642,9 +644,9 @@ def load(drawing, sizes):
     device = drawing.place("rppd", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0},
                            LOAD_X, -size["l"] / 2)
     low, high = sorted(device.boxes(METALS[1]), key=lambda box: box.bottom)
-    for head, letter, reach in ((high, "n", 1.2), (low, "p", -1.2)):
+    for letter, head, y1, y2 in (("n", high, high.bottom, high.top + 1.2),
+                                 ("p", low, low.bottom - 1.2, low.top)):
         spine = SPINE[letter]
-        y1, y2 = sorted((head.bottom if reach > 0 else head.top, (head.top if reach > 0 else head.bottom) + reach))
         drawing.metal(1, min(spine[0], head.left), y1, max(spine[1], head.right), y2)
         drawing.via(1, 6, spine[0], y1, spine[1], y2)
 
@@ -670,11 +672,6 @@ def rodex_input():
     drawing.metal(EMIT_LEVEL, GND_X[0], SHIELD[0], end, SHIELD[1])
     drawing.via(2, EMIT_LEVEL, GND_X[0], SHIELD[0], GND_X[1], SHIELD[1])
 
-    # grounded shields between the collector buses of each half
-    for sign in (1, -1):
-        bottom, top = sorted(sign * y for y in COL_SHIELD)
-        drawing.metal(COL_LEVEL, GND_X[0], bottom, SPINE["n"][1], top)
-        drawing.via(2, COL_LEVEL, GND_X[0], bottom, GND_X[1], top)
     supply(drawing, sizes)
 
     # every feed against a tenth of re plus the side's degeneration
@@ -770,7 +767,7 @@ def supply(drawing, sizes):
     tie = rows[0] - 3.2
     drawing.metal(2, left + 85.1, tie, left + 86.9, top_y + 2.0)
     drawing.via(1, 2, left + 85.1, tie, left + 86.9, tie + 1.4)
-    drawing.metal(2, GND_X[0], rows[1] - 3.2, GND_X[1], COL_SHIELD[1])
+    drawing.metal(2, GND_X[0], rows[1] - 3.2, GND_X[1], TIE_Y[1])
     for row in rows:
         drawing.via(1, 2, GND_X[0], row - 3.2, GND_X[1], row - 1.8)
     drawing.label(2, sum(GND_X) / 2, rows[1] - 2.5, "gnd")
