@@ -245,6 +245,7 @@ COL_LEVEL  = 5
 OUTER      = (2.1, 3.9)  # direct base; the crossing base takes its mirror
 STUB       = 1.2         # half width of direct emitter and collector stubs
 NARROW     = 1.2         # crossing stub width under the other side's bus
+EMIT_NECK  = 1.8         # the same for a crossing emitter
 EMIT_GAP   = 0.7         # crossing emitter stubs either side of the centre
 
 RSIL_X     = 0.5         # turned a quarter, under the first dummy
@@ -480,7 +481,7 @@ def emitter_feed(column, crossing, name, landings):
     neck = ROW_Y - 2.5
     start = column.lane(-1.85, -EMIT_GAP)
     wide = column.lane(-3.9, -EMIT_GAP)
-    narrow = column.lane(-EMIT_GAP - NARROW, -EMIT_GAP)
+    narrow = column.lane(-EMIT_GAP - EMIT_NECK, -EMIT_GAP)
     half.metal(2, start[0], neck, start[1], ROW_Y + 0.77)
     half.metal(2, wide[0], EMIT_BUS[1], wide[1], neck)
     half.metal(2, narrow[0], EMIT_BUS[0], narrow[1], EMIT_BUS[1])
@@ -489,7 +490,7 @@ def emitter_feed(column, crossing, name, landings):
     landings["e", half.base].append((sum(wide) / 2, name))
     segments = [wire(2, bar - neck, start[1] - start[0]),
                 wire(2, neck - EMIT_BUS[1], wide[1] - wide[0]),
-                wire(2, EMIT_BUS[1] - EMIT_BUS[0], NARROW),
+                wire(2, EMIT_BUS[1] - EMIT_BUS[0], EMIT_NECK),
                 wire(2, EMIT_BUS[0] + middle, wide[1] - wide[0])]
     return [(value, 1) for value in segments + ohms]
 
