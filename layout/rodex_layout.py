@@ -22,13 +22,13 @@ CONT    = (6, 0)
 PSD     = (14, 0)
 NWELL   = (31, 0)
 TGO     = (44, 0)
-METALS  = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]
-VIAS    = [None, (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+METALS  = [None, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+VIAS    = [None, (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 LABEL   = 25
 
 # via size, space and metal enclosure, by lower metal
 VIA_RULES = {1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05),
-             4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42)}
+             4: (0.19, 0.29, 0.05), 5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 0.5)}
 
 GRID = 0.005
 
@@ -211,35 +211,65 @@ def block(function):
 # ------------------------------------------------------------------------------
 # rodex_input
 # ------------------------------------------------------------------------------
-# The pair is two rows of npn13G2 Nx=4 about a horizontal differential axis.
-# Each half is drawn once in its own coordinates and flipped onto the other
-# with p and n exchanged, so every wire of one side has its image on the
-# other. Only the two collector spines at the right edge sit side by side.
-# Signal flows from the balun at the left edge to the interstage at the right.
-PITCH   = 12.25          # npn13G2 Nx=4 pSD width, rows abut on pSD
-ROW_Y   = 5.33           # device origin above the axis
-COLUMNS = 8              # a dummy at each end
-OFFSET  = 1.6            # far stubs step aside so the two rows' stubs pass
-STUB    = 0.8            # stub width
+# Two rows of npn13G2 Nx=2 lie along a horizontal differential axis, with a
+# grounded dummy at each end. The upper row holds p, n, p, n, p, n and the
+# lower row n, p, n, p, n, p, so each side has its centroid on the axis. The
+# upper half is drawn once and flipped onto the lower with p and n exchanged,
+# except that the stubs of a column are point-mirrored about its centre so
+# that those of the two rows pass each other. The balun attaches at the left
+# edge (bases and emit ports), interstage A at the right (collector spines),
+# and the feed switch and decoupling sit below.
+#
+# Each half holds the emitter bus (Metal4) of one side next to the axis and
+# the base bus (TopMetal1) of the other side outside it, so like buses of the
+# two sides never run side by side. Odd columns take the base straight to the
+# base bus of their own half and cross the axis with the emitter, and even
+# columns the reverse. A crossing stub narrows where it passes under the
+# other side's emitter bus. The emitter buses of the two sides are 4 um apart
+# with a grounded Metal4 shield between them, crossing emitter stubs pass
+# 1.4 um apart, the collector buses (Metal5) are 5.5 um apart and the
+# TopMetal1 spines 10 um apart.
+#
+# Magic's resistive extraction joins all emitters of a side at the one that
+# signoff labels first (lowest row, leftmost) and lumps the wiring from there
+# to the rsil into one resistor. Each rsil therefore sits at the left end of
+# its emitter bus, under the first dummy and next to those devices, turned so
+# that both heads meet wide landings.
+PITCH      = 8.55        # npn13G2 Nx=2 pSD width, devices abut on pSD
+NX         = 2
+CENTRE     = 0.925       # device origin to the middle of its emitters
+COLUMNS    = 8           # a dummy at each end
+ROW_Y      = 14.0        # device origin above the axis
+SHIELD     = (-0.5, 0.5)
+EMIT_BUS   = (2.0, 6.5)
+BASE_BUS   = (9.5, 12.0)
+NEAR_BUS   = (ROW_Y + 6.5, ROW_Y + 10.5)     # even columns
+FAR_BUS    = (ROW_Y + 16.0, ROW_Y + 21.0)    # odd columns
+TIE_Y      = (ROW_Y + 4.17, ROW_Y + 5.17)
+EMIT_LEVEL = 4
+BASE_LEVEL = 6
+COL_LEVEL  = 5
 
-# The buses of one half sit apart from each other and from the other half's,
-# because their coupling loads the interstage tank and the input match.
-BASE_BUS = (2.8, 3.6)    # Metal3
-EMIT_BUS = (1.0, 1.8)    # Metal5
-NEAR_BUS = (11.6, 12.4)  # Metal3 collector bus of the even columns
-FAR_BUS  = (14.4, 15.2)  # Metal3 collector bus of the odd columns
-TIE_Y    = 9.5           # ptap strip
-REM_X    = -9.0          # emitter resistor body, left of the first dummy
-REM_Y    = 6.0
-REM_W    = 7.0           # rsil, 1.78 ohm at 27 C
-SPINE    = {"p": (112.0, 113.2), "n": (116.4, 117.6)}
-GND_X    = (120.0, 122.0)
-LEFT     = -10.0
-RIGHT    = 124.0
-FEED_Y   = -36.0         # feed PMOS active, bottom edge
-BOTTOM   = FEED_Y - 56.2 # decoupling tie strip
+# lanes against the device centre, for the upper device of a column
+OUTER      = (2.1, 3.9)  # direct base; the crossing base takes its mirror
+STUB       = 1.2         # half width of direct emitter and collector stubs
+NARROW     = 1.2         # crossing stub width under the other side's bus
+EMIT_NECK  = 1.8         # the same for a crossing emitter
+EMIT_GAP   = 0.7         # crossing emitter stubs either side of the centre
 
+RSIL_X     = 0.5         # turned a quarter, under the first dummy
+RSIL_Y     = 1.0
+EMIT_LAND  = 5.0         # right edge of the emitter bus landing on the rsil
+LEFT       = -6.5
+GND_X      = (-9.5, -8.0)
+NEUT_X     = 58.5
+SPINE      = {"n": (66.0, 69.0), "p": (79.0, 82.0)}
+LOAD_X     = 73.0
+SUPPLY_Y   = -52.0       # feed PMOS origin
 
+# ------------------------------------------------------------------------------
+# Halves, shared with the cascode stages
+# ------------------------------------------------------------------------------
 def other(letter):
     return "n" if letter == "p" else "p"
 
@@ -270,88 +300,6 @@ class Half:
         return self.drawing.place(name, params, x, self.sign * y, mirror=self.sign < 0)
 
 
-def pair_row(half):
-    for column in range(COLUMNS):
-        x = 3.35 + column * PITCH
-        centre = x + 2.775
-        half.place("npn13G2", {"Nx": 4}, x, ROW_Y)
-
-        # dummies, every terminal on gnd
-        if column in (0, COLUMNS - 1):
-            half.via(1, 2, x - 0.5, ROW_Y - 1.26, x + 6.05, ROW_Y - 1.04)
-            half.via(1, 2, x - 0.5, ROW_Y + 1.02, x + 6.05, ROW_Y + 1.46)
-            half.metal(2, x - 0.5, ROW_Y - 1.26, x + 6.05, ROW_Y + 1.46)
-            half.metal(1, centre - 0.5, ROW_Y + 1.46, centre + 0.5, TIE_Y + 0.5)
-            continue
-
-        odd = column % 2 == 1
-        aside = centre - OFFSET * half.sign
-        width = STUB / 2
-
-        # base stub, near bus for odd columns
-        stub = centre if odd else aside
-        bus = BASE_BUS if odd else flipped(BASE_BUS)
-        half.via(1, 2, stub - width - 0.3, ROW_Y - 1.26, stub + width + 0.3, ROW_Y - 1.04)
-        half.metal(2, stub - width, bus[0], stub + width, ROW_Y - 1.04)
-        half.via(2, 3, stub - width, bus[0] + 0.1, stub + width, bus[1] - 0.1)
-
-        # emitter stack and stub, near bus for even columns
-        stub = aside if odd else centre
-        bus = flipped(EMIT_BUS) if odd else EMIT_BUS
-        half.via(2, 4, stub - width, ROW_Y - 0.6, stub + width, ROW_Y + 0.6)
-        half.metal(4, stub - width, bus[0], stub + width, ROW_Y + 0.6)
-        half.via(4, 5, stub - width, bus[0] + 0.1, stub + width, bus[1] - 0.1)
-
-        # collector stub
-        bus = FAR_BUS if odd else NEAR_BUS
-        half.via(1, 2, centre - width - 0.3, ROW_Y + 1.02, centre + width + 0.3, ROW_Y + 1.46)
-        half.metal(2, centre - width, ROW_Y + 1.02, centre + width, bus[1])
-        half.via(2, 3, centre - width, bus[0] + 0.1, centre + width, bus[1] - 0.1)
-
-
-def pair_half(half):
-    pair_row(half)
-    right = 3.35 + COLUMNS * PITCH - 3.35
-    first = 3.35 + PITCH + 2.775 - OFFSET - STUB
-
-    # substrate tie beside the row, out to the gnd spine
-    half.place("ptap1", {"w": f"{GND_X[1]}u", "l": "1u"}, 0, TIE_Y)
-
-    # buses
-    half.metal(3, LEFT, BASE_BUS[0], 110.0, BASE_BUS[1])
-    half.label(3, LEFT + 0.5, sum(BASE_BUS) / 2, f"base_{half.base}")
-    half.metal(5, REM_X + 1.0, EMIT_BUS[0], right - PITCH, EMIT_BUS[1])
-    for bus, letter in ((NEAR_BUS, half.emit), (FAR_BUS, half.base)):
-        spine = SPINE[letter]
-        half.metal(3, first, bus[0], spine[1], bus[1])
-        half.via(3, 4, spine[0], bus[0], spine[1], bus[1])
-
-    # emitter resistor between the base bus and the tie, inner head down to
-    # the emitter bus. An rppd of 1.8 ohm is 110 um wide, and its heads put
-    # about 20 fF on each emitter node, which with the emitter winding gave
-    # the stage a differential K under 1 near 130 GHz.
-    inner, outer = resistor_placed(half, "rsil", REM_W, 0.5, REM_X, REM_Y)
-    low, high = sorted((half.sign * inner.bottom, half.sign * inner.top))
-    half.via(1, 5, REM_X + 1.0, low, REM_X + 2.0, high)
-    half.metal(5, REM_X + 1.0, EMIT_BUS[0], REM_X + 2.0, high)
-    half.label(1, REM_X + 0.5, half.sign * outer.center().y, f"emit_{half.emit}")
-
-    # neutralisation, collector of the emitter-bus side to the other base
-    right = 102.5 + NEUT_W - 0.5
-    rppd_placed(half, NEUT_W, 0.5, 102.5, 3.3)
-    half.via(1, 3, 103.0, 2.87, right, 3.17)
-    half.via(1, 5, 103.0, 3.93, right, 4.23)
-    half.metal(5, 103.0, 3.93, 110.0, 4.4)
-    half.place("cmim", {"w": f"{NEUT_C}u", "l": f"{NEUT_C}u"}, 106.5, 4.4)
-    spine = SPINE[half.emit]
-    half.metal(6, 110.0, 5.6, spine[1] + 0.4, 7.24)
-    half.via(4, 6, spine[0] - 0.4, 5.6, spine[1] + 0.4, 7.24)
-
-
-NEUT_W = 2.7             # rppd of the neutralisation damping, 75 ohm
-NEUT_C = 4.26            # neutralisation cap_cmim side
-
-
 def rppd_placed(half, w, l, x, y):
     return resistor_placed(half, "rppd", w, l, x, y)
 
@@ -363,98 +311,476 @@ def resistor_placed(half, name, w, l, x, y):
     return heads[0], heads[-1]
 
 
+# ------------------------------------------------------------------------------
+# Feed resistance
+# ------------------------------------------------------------------------------
+# Sheet resistance by metal level and cut resistance by lower metal level, in
+# ohm, from the typical variant of the kit's Magic extraction rules
+# (libs.tech/magic/ihp-sg13g2-extract.tech, its resist and contact lines)
+SHEET = {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088, 6: 0.018, 7: 0.011}
+CUT   = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
+
+# rsil sheet and head resistance of the kit's model card
+# (libs.tech/ngspice/models/resistors_mod.lib, rshspec and rzspec)
+RSIL_SHEET   = 7.0       # ohm/sq
+RSIL_HEAD    = 4.5       # ohm um, each head
+THERMAL_V    = 0.02585   # V at 27 C
+UNIT_CURRENT = 0.25e-3   # A an emitter unit
+
+
+def feed_drop(segments):
+    """Drop per unit of a device's own current along (ohm, current share) segments."""
+    return sum(ohms * share for ohms, share in segments)
+
+
+def check_feeds(paths, bound):
+    """Print each device's feed resistances and refuse any above the bound."""
+    worst = 0.0
+    for device in sorted(paths):
+        drops = {feed: feed_drop(segments) for feed, segments in paths[device].items()}
+        worst = max(worst, *drops.values())
+        print(f"{device:9s} " + "  ".join(f"{feed} {value:5.2f}" for feed, value in drops.items()) + " ohm")
+    print(f"worst feed {worst:.2f} ohm, bound {bound:.2f} ohm")
+    if worst > bound:
+        sys.exit(f"a feed of rodex_input exceeds {bound:.2f} ohm")
+
+
+def strap(level, start, end, width, loads):
+    """Segments of a strap from start to end, loads being the devices fed in along it."""
+    toward = 1 if end > start else -1
+    stops = sorted({start, end} | {p for p in loads if min(start, end) < p < max(start, end)})
+    segments = []
+    for low, high in zip(stops, stops[1:]):
+        upstream = low if toward > 0 else high
+        share = sum(count for p, count in loads.items() if toward * (upstream - p) >= -1e-6)
+        segments.append((SHEET[level] * (high - low) / width, share))
+    return segments
+
+
+# ------------------------------------------------------------------------------
+# Sizes from the schematic
+# ------------------------------------------------------------------------------
+def schematic_sizes():
+    """w and l in um of every XR and XC of circuit/input.sp, and the pair's counts."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuit", "input.sp")
+    lines = []
+    for line in open(path):
+        line = line.rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    defaults, sizes, devices = {}, {}, []
+    for line in lines:
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if words[0].lower() == ".subckt":
+            defaults = params
+        elif words[0][:2] in ("XR", "XC"):
+            sizes[words[0]] = {key: micron(params[key], defaults) for key in ("w", "l")}
+        elif words[0].startswith("XQ"):
+            devices.append((words[0], int(params["Nx"])))
+    return sizes, devices
+
+
+def micron(value, defaults):
+    value = value.strip("{}")
+    return float(defaults.get(value, value).rstrip("u"))
+
+
+def rsil_ohms(w, l):
+    return RSIL_SHEET * l / (w + 0.01) + 2 * RSIL_HEAD / w
+
+
+
+
+# ------------------------------------------------------------------------------
+# Drawing in half coordinates
+# ------------------------------------------------------------------------------
+def stack(half, low, high, x1, y1, x2, y2):
+    """A via stack; returns the resistance of its cut arrays, lowest first."""
+    drawing = half.drawing
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((half.sign * y1, half.sign * y2))
+    drawing.via(low, high, x1, y1, x2, y2)
+    box = pya.DBox(x1 + 0.01, y1 + 0.01, x2 - 0.01, y2 - 0.01).to_itype(drawing.layout.dbu)
+    ohms = []
+    for level in range(low, high):
+        shapes = drawing.top.shapes(drawing.layout.layer(*VIAS[level]))
+        ohms.append(CUT[level] / sum(1 for _ in shapes.each_overlapping(box)))
+    return ohms
+
+
+def wire(level, length, width):
+    return SHEET[level] * abs(length) / width
+
+
+class Column:
+    """One column seen from the device of one half; lanes mirror about its centre."""
+
+    def __init__(self, half, index):
+        self.half = half
+        self.centre = index * PITCH + CENTRE
+
+    def lane(self, a, b):
+        if self.half.sign > 0:
+            return self.centre + a, self.centre + b
+        return self.centre - b, self.centre - a
+
+
+# ------------------------------------------------------------------------------
+# Pair
+# ------------------------------------------------------------------------------
+def pair_half(half, paths, landings):
+    row = "upper" if half.sign > 0 else "lower"
+    for index in range(COLUMNS):
+        x = index * PITCH
+        half.place("npn13G2", {"Nx": NX}, x, ROW_Y)
+        if index in (0, COLUMNS - 1):
+            pair_dummy(half, x + CENTRE)
+            continue
+        column = Column(half, index)
+        crossing = index % 2 == 1
+        name = f"{half.base if crossing else half.emit} {row} {index}"
+        emitter_join(half, x)
+        paths[name] = {"emitter": emitter_feed(column, crossing, name, landings),
+                       "base": base_feed(column, not crossing, name, landings),
+                       "collector": collector_feed(column, crossing, name, landings)}
+
+    # substrate tie above the row, out to the gnd spine
+    last = (COLUMNS - 1) * PITCH + 5.2
+    bottom, top = sorted(half.sign * y for y in TIE_Y)
+    ptap(half.drawing, GND_X[0], bottom, last, top)
+    stack(half, 1, 2, GND_X[0] + 0.2, TIE_Y[0] + 0.1, GND_X[1], TIE_Y[1] - 0.1)
+
+
+def pair_dummy(half, centre):
+    stack(half, 1, 2, centre - 1.8, ROW_Y - 1.26, centre + 1.8, ROW_Y - 1.04)
+    stack(half, 1, 2, centre - 1.8, ROW_Y + 1.02, centre + 1.8, ROW_Y + 1.46)
+    half.metal(2, centre - 1.8, ROW_Y - 1.26, centre + 1.8, ROW_Y + 1.46)
+    half.metal(1, centre - 0.5, ROW_Y + 1.46, centre + 0.5, TIE_Y[0] + 0.5)
+
+
+def emitter_join(half, x):
+    """Metal1 across both emitter stripes and a Via1 column between them.
+
+    Magic puts the whole side's current through one stripe's vias, so the
+    second stripe and the extra column cut that lump by 0.7 ohm. More columns
+    would make the array break V1.b1.
+    """
+    half.metal(1, x - 0.35, ROW_Y - 0.785, x + 2.2, ROW_Y + 0.77)
+    for bottom in (-0.72, -0.31, 0.1, 0.51):
+        y1, y2 = sorted((half.sign * (ROW_Y + bottom), half.sign * (ROW_Y + bottom + 0.19)))
+        half.drawing.box(VIAS[1], x + 0.83, y1, x + 1.02, y2)
+
+
+def emitter_feed(column, crossing, name, landings):
+    """Emitter stub to the bus of its side, in its own half or across the axis."""
+    half, centre = column.half, column.centre
+    bar = ROW_Y - 0.785
+    middle = sum(EMIT_BUS) / 2
+    if not crossing:
+        x1, x2 = centre - STUB, centre + STUB
+        half.metal(2, x1, EMIT_BUS[0], x2, ROW_Y)
+        ohms = stack(half, 2, EMIT_LEVEL, x1, EMIT_BUS[0], x2, EMIT_BUS[1])
+        landings["e", half.emit].append((centre, name))
+        return [(wire(2, bar - middle, x2 - x1), 1)] + [(value, 1) for value in ohms]
+
+    # crossing: from the bar, narrow under the other side's bus, across the axis
+    neck = ROW_Y - 2.5
+    start = column.lane(-1.85, -EMIT_GAP)
+    wide = column.lane(-3.9, -EMIT_GAP)
+    narrow = column.lane(-EMIT_GAP - EMIT_NECK, -EMIT_GAP)
+    half.metal(2, start[0], neck, start[1], ROW_Y + 0.77)
+    half.metal(2, wide[0], EMIT_BUS[1], wide[1], neck)
+    half.metal(2, narrow[0], EMIT_BUS[0], narrow[1], EMIT_BUS[1])
+    half.metal(2, wide[0], -EMIT_BUS[1], wide[1], EMIT_BUS[0])
+    ohms = stack(half, 2, EMIT_LEVEL, wide[0], -EMIT_BUS[1], wide[1], -EMIT_BUS[0])
+    landings["e", half.base].append((sum(wide) / 2, name))
+    segments = [wire(2, bar - neck, start[1] - start[0]),
+                wire(2, neck - EMIT_BUS[1], wide[1] - wide[0]),
+                wire(2, EMIT_BUS[1] - EMIT_BUS[0], EMIT_NECK),
+                wire(2, EMIT_BUS[0] + middle, wide[1] - wide[0])]
+    return [(value, 1) for value in segments + ohms]
+
+
+def base_feed(column, crossing, name, landings):
+    """Base pad out to a lane, then up into the base bus of its own or the other half."""
+    half, centre = column.half, column.centre
+    lane = column.lane(-OUTER[1], -OUTER[0]) if crossing else column.lane(*OUTER)
+    middle = sum(BASE_BUS) / 2
+    half.metal(1, min(lane[0], centre - 1.9), ROW_Y - 1.5, max(lane[1], centre + 1.9), ROW_Y - 1.02)
+    width = lane[1] - lane[0]
+    if not crossing:
+        pad = column.lane(EMIT_GAP, OUTER[1])
+        half.metal(1, lane[0], BASE_BUS[0], lane[1], ROW_Y - 1.02)
+        ohms = stack(half, 1, BASE_LEVEL, pad[0], BASE_BUS[0], pad[1], BASE_BUS[1])
+        landings["b", half.base].append((sum(lane) / 2, name))
+        return [(wire(1, ROW_Y - 1.5 - middle, width), 1)] + [(value, 1) for value in ohms]
+
+    # crossing: Via1 at the pad, Metal2 across the axis, narrow under the other side's bus
+    half.metal(1, lane[0], ROW_Y - 3.5, lane[1], ROW_Y - 1.02)
+    ohms = stack(half, 1, 2, lane[0], ROW_Y - 3.5, lane[1], ROW_Y - 1.04)
+    narrow = column.lane(-OUTER[1], -OUTER[1] + NARROW)
+    half.metal(2, lane[0], -EMIT_BUS[0] + 0.5, lane[1], ROW_Y - 1.04)
+    half.metal(2, narrow[0], -EMIT_BUS[1] - 0.5, narrow[1], -EMIT_BUS[0] + 0.5)
+    half.metal(2, lane[0], -BASE_BUS[1], lane[1], -EMIT_BUS[1] - 0.5)
+    pad = column.lane(-OUTER[1], -STUB - 0.25)
+    half.metal(2, pad[0], -BASE_BUS[1], pad[1], -BASE_BUS[0])
+    ohms += stack(half, 2, BASE_LEVEL, pad[0], -BASE_BUS[1], pad[1], -BASE_BUS[0])
+    landings["b", half.emit].append((sum(lane) / 2, name))
+    segments = [wire(2, ROW_Y - 2.3 + EMIT_BUS[0], width),
+                wire(2, EMIT_BUS[1] - EMIT_BUS[0] + 1.0, NARROW),
+                wire(2, middle - EMIT_BUS[1] - 0.5, width)]
+    return [(value, 1) for value in ohms[:1] + segments + ohms[1:]]
+
+
+def collector_feed(column, far, name, landings):
+    """Collector pad and stub up to the near bus, or narrow under it to the far one."""
+    half, centre = column.half, column.centre
+    x1, x2 = centre - 1.85, centre + 1.85
+    bus = FAR_BUS if far else NEAR_BUS
+    half.metal(1, x1, ROW_Y + 1.02, x2, ROW_Y + 2.4)
+    ohms = stack(half, 1, 2, x1, ROW_Y + 1.04, x2, ROW_Y + 2.4)
+    x1, x2 = centre - STUB, centre + STUB
+    half.metal(2, x1, ROW_Y + 2.0, x2, NEAR_BUS[0])
+    segments = [wire(2, NEAR_BUS[0] - ROW_Y - 2.3, x2 - x1)]
+    if far:
+        half.metal(2, centre - NARROW / 2, NEAR_BUS[0], centre + NARROW / 2, NEAR_BUS[1])
+        half.metal(2, x1, NEAR_BUS[1], x2, FAR_BUS[1])
+        segments += [wire(2, NEAR_BUS[1] - NEAR_BUS[0], NARROW),
+                     wire(2, sum(FAR_BUS) / 2 - NEAR_BUS[1], x2 - x1)]
+    else:
+        half.metal(2, x1, NEAR_BUS[0], x2, NEAR_BUS[1])
+    ohms += stack(half, 2, COL_LEVEL, x1, bus[0], x2, bus[1])
+    landings["c", half.sign, far].append((centre, name))
+    return [(value, 1) for value in ohms[:1] + segments + ohms[1:]]
+
+
+# ------------------------------------------------------------------------------
+# Buses, spines, resistors
+# ------------------------------------------------------------------------------
+def feed_strap(paths, feed, level, loads, exit_x, width, tail):
+    """Bus segments from every landing to the exit, then the shared tail."""
+    counts = {}
+    for x, _ in loads:
+        counts[x] = counts.get(x, 0) + 1
+    for x, name in loads:
+        paths[name][feed] += strap(level, x, exit_x, width, counts) + tail
+
+
+def buses(half, sizes, paths, landings):
+    """Emitter bus onto its rsil, base bus out to the left edge, collector buses to the spines."""
+    emitters = landings["e", half.emit]
+    size = sizes[f"XRem{half.emit}"]
+    right = max(x for x, _ in emitters) + 2.0
+    half.metal(EMIT_LEVEL, RSIL_X + 0.6, EMIT_BUS[0], right, EMIT_BUS[1])
+
+    # rsil turned so that each head meets a wide landing, emit head on the left
+    cell = half.drawing.pcell("rsil", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0})
+    if half.sign > 0:
+        turn = pya.DCplxTrans(1, 90, False, RSIL_X, RSIL_Y)
+    else:
+        turn = pya.DCplxTrans(1, 270, True, RSIL_X, -RSIL_Y)
+    half.drawing.top.insert(pya.DCellInstArray(cell.cell_index(), turn))
+    inner, outer = sorted(Placed(half.drawing, cell, turn).boxes(METALS[1]), key=lambda box: -box.left)
+    top = RSIL_Y + size["w"] - 0.02
+    half.metal(1, inner.left, RSIL_Y + 0.02, EMIT_LAND, top)
+    landing = stack(half, 1, EMIT_LEVEL, inner.right + 0.3, RSIL_Y + 0.02, EMIT_LAND, top)
+    tail = [(value, len(emitters)) for value in reversed(landing)]
+    feed_strap(paths, "emitter", EMIT_LEVEL, emitters, inner.right + 0.3,
+               EMIT_BUS[1] - EMIT_BUS[0], tail)
+
+    # emit head out to a plate at the left edge
+    half.metal(1, LEFT, RSIL_Y + 0.02, outer.right, top)
+    stack(half, 1, 3, LEFT, RSIL_Y + 0.02, outer.left - 0.3, top)
+    half.label(1, LEFT + 1.0, sum(EMIT_BUS) / 2, f"emit_{half.emit}")
+
+    # base bus, ending past the neutralisation damper
+    bases = landings["b", half.base]
+    half.metal(BASE_LEVEL, LEFT, BASE_BUS[0], NEUT_X + 3.5, BASE_BUS[1])
+    half.label(BASE_LEVEL, LEFT + 1.0, sum(BASE_BUS) / 2, f"base_{half.base}")
+    feed_strap(paths, "base", BASE_LEVEL, bases, LEFT + 1.0, BASE_BUS[1] - BASE_BUS[0], [])
+
+    # collector buses, each onto the spine of its side
+    for far, letter, bus in ((False, half.emit, NEAR_BUS), (True, half.base, FAR_BUS)):
+        collectors = landings["c", half.sign, far]
+        spine = SPINE[letter]
+        half.metal(COL_LEVEL, min(x for x, _ in collectors) - 1.85, bus[0], spine[1], bus[1])
+        drop = stack(half, COL_LEVEL, 6, spine[0], bus[0], spine[1], bus[1])
+        run = wire(6, sum(bus) / 2, spine[1] - spine[0])
+        tail = [(value, len(collectors)) for value in drop + [run]]
+        feed_strap(paths, "collector", COL_LEVEL, collectors, sum(spine) / 2,
+                   bus[1] - bus[0], tail)
+
+
+def spines(drawing):
+    """Collector spines from the near bus of one half to the far bus of the other."""
+    for letter, spine in SPINE.items():
+        top, bottom = (FAR_BUS[1], -NEAR_BUS[1]) if letter == "p" else (NEAR_BUS[1], -FAR_BUS[1])
+        drawing.metal(6, spine[0], bottom, spine[1], top)
+        drawing.label(6, sum(spine) / 2, 0.0, f"col_{letter}")
+
+
+def neutralisation(half, sizes):
+    """Capacitor from the emitter-bus side's collector spine, damper onto this half's base bus."""
+    letter = half.emit
+    cap, damper = sizes[f"XCn{letter}"], sizes[f"XRn{letter}"]
+    half.place("cmim", {"w": f"{cap['w']}u", "l": f"{cap['l']}u"}, NEUT_X, EMIT_BUS[0])
+    plate = (NEUT_X + 0.24, EMIT_BUS[0] + 0.24, NEUT_X + cap["w"] - 0.24, EMIT_BUS[0] + cap["l"] - 0.24)
+    bottom_plate = EMIT_BUS[0] + cap["l"] + 0.6
+    device = half.place("rppd", {"w": f"{damper['w']}u", "l": f"{damper['l']}u", "b": 0},
+                        NEUT_X + 0.8, bottom_plate + 0.64)
+    low, high = (sorted(half.sign * y for y in (box.bottom, box.top)) for box in
+                 sorted(device.boxes(METALS[1]), key=lambda box: abs(box.center().y)))
+    x1, x2 = NEUT_X + 0.82, NEUT_X + 0.8 + damper["w"] - 0.02
+
+    # lower head onto the bottom plate, upper head up into the base bus
+    half.metal(1, x1, bottom_plate - 0.36, x2, low[1])
+    stack(half, 1, 5, x1, bottom_plate - 0.36, x2, low[1])
+    half.metal(1, x1, high[0], x2, BASE_BUS[1])
+    stack(half, 1, BASE_LEVEL, x1, high[0] + 0.67, x2, BASE_BUS[1])
+
+    # top plate over the spines on TopMetal2
+    spine = SPINE[letter]
+    half.metal(7, plate[0], plate[1], spine[1], plate[3])
+    stack(half, 6, 7, *plate)
+    stack(half, 6, 7, spine[0], plate[1], spine[1], plate[3])
+
+
+def load(drawing, sizes):
+    """Collector load between the spines, across the axis."""
+    size = sizes["XRload"]
+    device = drawing.place("rppd", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0},
+                           LOAD_X, -size["l"] / 2)
+    low, high = sorted(device.boxes(METALS[1]), key=lambda box: box.bottom)
+    for letter, head, y1, y2 in (("n", high, high.bottom, high.top + 1.2),
+                                 ("p", low, low.bottom - 1.2, low.top)):
+        spine = SPINE[letter]
+        drawing.metal(1, min(spine[0], head.left), y1, max(spine[1], head.right), y2)
+        drawing.via(1, 6, spine[0], y1, spine[1], y2)
+
+
 @block
 def rodex_input():
+    sizes, devices = schematic_sizes()
     drawing = Drawing("rodex_input")
-    for sign in (1, -1):
-        pair_half(Half(drawing, sign))
+    paths = {}
+    landings = {key: [] for key in [(net, letter) for net in "eb" for letter in "pn"] +
+                [("c", sign, far) for sign in (1, -1) for far in (False, True)]}
+    halves = [Half(drawing, sign) for sign in (1, -1)]
+    for half in halves:
+        pair_half(half, paths, landings)
+    for half in halves:
+        buses(half, sizes, paths, landings)
+        neutralisation(half, sizes)
+    spines(drawing)
+    load(drawing, sizes)
 
-    # collector spines and the load across them
-    for letter, spine in SPINE.items():
-        low = -FAR_BUS[1] if letter == "n" else -NEAR_BUS[1]
-        high = FAR_BUS[1] if letter == "p" else NEAR_BUS[1]
-        drawing.metal(4, spine[0], low, spine[1], high)
-        drawing.label(4, sum(spine) / 2, 0, f"col_{letter}")
-    upper, lower = rppd(drawing, 2, 10, 99.0, -5.0)[::-1]
-    for head, letter in ((upper, "p"), (lower, "n")):
-        spine = SPINE[letter]
-        drawing.via(1, 2, head.left + 0.1, head.bottom, head.right - 0.1, head.top)
-        drawing.metal(2, head.left + 0.1, head.bottom, spine[1], head.top)
-        drawing.via(2, 4, spine[0], head.bottom, spine[1], head.top)
+    # grounded shield between the emitter buses
+    end = max(x for key in (("e", "p"), ("e", "n")) for x, _ in landings[key]) + 2.0
+    drawing.metal(EMIT_LEVEL, GND_X[0], SHIELD[0], end, SHIELD[1])
+    drawing.via(2, EMIT_LEVEL, GND_X[0], SHIELD[0], GND_X[1], SHIELD[1])
 
-    supply(drawing)
+    supply(drawing, sizes)
 
-    # gnd spine joins every tie
-    drawing.via(1, 2, GND_X[0], BOTTOM + 0.2, GND_X[1], TIE_Y + 1.0)
+    # every feed against a tenth of re plus the side's degeneration
+    count = sum(1 for name, _ in devices if name.startswith("XQp"))
+    current = UNIT_CURRENT * devices[0][1]
+    size = sizes["XRemp"]
+    check_feeds(paths, 0.1 * (THERMAL_V / current + count * rsil_ohms(size["w"], size["l"])))
     return drawing
 
 
-def supply(drawing):
-    """Feed switch, shunt and decoupling under the pair."""
-    # feed PMOS, sources and bulk on vcc1
-    source, drain, gate = mos_wired(drawing, "p", 800, 0.45, 80, 0, FEED_Y)
-    drawing.place("ntap1", {"w": f"{snap(source.width())}u", "l": "1u"}, source.left, source.top + 0.5)
-    drawing.box(NWELL, source.left - 0.7, FEED_Y, source.right + 0.7, source.top + 1.9)
-    drawing.metal(1, source.left, source.bottom, source.right, source.top + 1.0)
-    drawing.metal(4, 0, source.top + 0.3, RIGHT, source.top + 1.5)
-    for x in range(2, 66, 8):
-        drawing.via(1, 4, x, source.top + 0.3, x + 3, source.top + 1.4)
-    drawing.label(4, RIGHT - 0.5, source.top + 0.9, "vcc1")
+# ------------------------------------------------------------------------------
+# Supply feed and decoupling
+# ------------------------------------------------------------------------------
+def supply(drawing, sizes):
+    """Feed switch, shunt and decoupling in a block under the pair."""
+    left = GND_X[1] + 1.0
+    right = left + 90.0
+    top_y = SUPPLY_Y
 
-    # feed_gate runs along both gate bars
-    drawing.metal(1, LEFT, gate.bottom, 83.0, gate.top)
-    drawing.label(1, LEFT + 0.5, gate.center().y, "feed_gate")
+    # feed PMOS, sources and bulk on vcc1
+    source, drain, gate = mos_wired(drawing, "p", 800, 0.45, 80, left, top_y)
+    drawing.place("ntap1", {"w": f"{snap(source.width())}u", "l": "1u"}, source.left, source.top + 0.5)
+    drawing.box(NWELL, source.left - 0.7, top_y, source.right + 0.7, source.top + 1.9)
+    drawing.metal(1, source.left, source.bottom, source.right, source.top + 1.0)
+    drawing.metal(4, left, source.top + 0.3, right, source.top + 1.5)
+    for x in range(2, 66, 8):
+        drawing.via(1, 4, left + x, source.top + 0.3, left + x + 3, source.top + 1.4)
+    drawing.label(4, right - 0.5, source.top + 0.9, "vcc1")
+
+    # feed_gate along both gate bars
+    drawing.metal(1, left, gate.bottom, left + 83.0, gate.top)
+    drawing.label(1, left + 0.5, gate.center().y, "feed_gate")
 
     # series resistor from the drain bar to fed
-    low, high = rppd(drawing, 10, 1.5, 68.0, drain.center().y + 0.3)
+    feed = sizes["XRfeed"]
+    low, high = rppd(drawing, feed["w"], feed["l"], left + 68.0, drain.center().y + 0.3)
     drawing.metal(2, drain.right, drain.bottom, low.right, drain.top)
     drawing.via(1, 2, low.left + 0.1, low.bottom, low.right - 0.1, low.top)
     fed_y = (high.bottom - 0.15, high.top + 0.15)
     drawing.via(1, 3, high.left + 0.1, high.bottom, high.right - 0.1, high.top)
-    drawing.metal(3, 36.0, fed_y[0], RIGHT, fed_y[1])
-    drawing.label(3, RIGHT - 0.5, sum(fed_y) / 2, "fed")
+    drawing.metal(3, left + 36.0, fed_y[0], right, fed_y[1])
+    drawing.label(3, right - 0.5, sum(fed_y) / 2, "fed")
 
     # shunt NMOS, drain on fed, source on its own tie
-    s_bar, d_bar, g_bar = mos_wired(drawing, "n", 10, 0.45, 2, 81.0, FEED_Y)
+    s_bar, d_bar, g_bar = mos_wired(drawing, "n", 10, 0.45, 2, left + 81.0, top_y)
     drawing.via(2, 3, d_bar.left, d_bar.bottom, d_bar.right, d_bar.top)
     drawing.metal(3, d_bar.left, d_bar.bottom, d_bar.right, fed_y[1])
-    ptap(drawing, 85.0, FEED_Y, 87.0, FEED_Y + 5.0)
-    drawing.metal(1, s_bar.left, s_bar.bottom, 87.0, s_bar.top)
-    drawing.metal(1, 85.1, FEED_Y + 4.9, 86.9, s_bar.top)
-    drawing.metal(1, 85.1, FEED_Y + 3.0, GND_X[1], FEED_Y + 4.0)
+    ptap(drawing, left + 85.0, top_y, left + 87.0, top_y + 5.0)
+    drawing.metal(1, s_bar.left, s_bar.bottom, left + 87.0, s_bar.top)
+    drawing.metal(1, left + 85.1, top_y + 4.9, left + 86.9, s_bar.top)
+    drawing.via(1, 2, left + 85.1, top_y + 0.2, left + 86.9, top_y + 2.0)
 
-    # decoupling, top plates up through TopMetal1, bottom plates to gnd
-    bottom = FEED_Y - 53.1
-    plates = []
-    for x in (-6.0, 33.0, 72.0):
-        plate, top = cmim(drawing, 36.5, x, bottom)
-        plates.append(plate)
-    islands = []
-    for plate, x in zip(plates, (0.0, 36.0, 95.0)):
+    # decoupling: tap and fed side by side under their dampers, vcc1 below
+    rows = (top_y - 51.1, top_y - 97.6)
+    islands = {}
+    for name, column, row in (("XCtap", 0, 0), ("XCfed", 1, 0), ("XCvcc", 1, 1)):
+        side = sizes[name]["w"]
+        x = left + 0.6 + column * 45.4
+        plate, top = cmim(drawing, side, x, rows[row])
+        island = x + 1.0 if name != "XCvcc" else plate.right - 7.0
         y = plate.top + 0.6
-        drawing.metal(6, x, plate.top - 2.0, x + 6.0, y + 2.8)
-        drawing.via(1, 6, x, y, x + 6.0, y + 2.8)
-        islands.append((x, y + 2.8))
-    drawing.metal(5, plates[0].left, plates[0].bottom, plates[-1].right, plates[0].bottom + 0.7)
-    ptap(drawing, plates[0].left, BOTTOM, GND_X[1], BOTTOM + 1.4)
-    for x in range(0, 110, 12):
-        drawing.via(1, 5, plates[0].left + x + 0.5, BOTTOM + 0.2, plates[0].left + x + 3.5, plates[0].bottom + 0.5)
-    drawing.label(1, GND_X[0] + 1.0, BOTTOM + 0.7, "gnd")
+        drawing.metal(6, island, plate.top - 2.0, island + 6.0, y + 2.8)
+        drawing.via(1, 6, island, y, island + 6.0, y + 2.8)
+        islands[name] = (island, y + 2.8)
 
-    # tap and fed decoupling resistors
-    for (x, top), name in zip(islands[:2], ("tap", "fed")):
-        low, high = rppd(drawing, 10, 0.5, x, FEED_Y - 9.0)
+        # bottom plate to a tie strip below it
+        drawing.metal(5, plate.left, plate.bottom, plate.right, plate.bottom + 0.7)
+        tie = plate.bottom - 2.6
+        ptap(drawing, plate.left, tie, plate.right, tie + 1.4)
+        for step in range(0, int(plate.width()) - 3, 12):
+            drawing.via(1, 5, plate.left + step + 0.5, tie + 0.2, plate.left + step + 3.5, plate.bottom + 0.5)
+        drawing.metal(1, plate.right + 3.9, tie, left - 2.5, tie + 1.4)
+
+    # tap and fed dampers
+    for name, damper in (("XCtap", "XRtapd"), ("XCfed", "XRfedd")):
+        x, top = islands[name]
+        size = sizes[damper]
+        low, high = rppd(drawing, size["w"], size["l"], x, top_y - 9.0)
         drawing.metal(1, x + 0.2, top - 0.2, x + 5.8, low.top)
-        if name == "tap":
-            drawing.metal(1, LEFT, high.bottom, high.right, high.top)
-            drawing.label(1, LEFT + 0.5, high.center().y, "tap")
+        if name == "XCtap":
+            drawing.metal(1, left, high.bottom, high.right, high.top)
+            drawing.label(1, left + 0.5, high.center().y, "tap")
         else:
             drawing.via(1, 3, high.left + 0.1, high.bottom, high.right - 0.1, high.top)
             drawing.metal(3, x, high.bottom, x + 3.0, fed_y[1])
 
-    # vcc1 decoupling
-    x, top = islands[2]
-    drawing.metal(4, x, top - 1.0, x + 6.0, source.top + 1.5)
+    # vcc1 decoupling up the right edge
+    x, top = islands["XCvcc"]
+    drawing.metal(4, x, top - 1.0, right - 1.0, top)
+    drawing.metal(4, right - 5.0, top - 1.0, right - 1.0, source.top + 1.5)
+
+    # gnd spine up the left edge, from the lowest tie to the pair's strips
+    tie = rows[0] - 3.2
+    drawing.metal(2, left + 85.1, tie, left + 86.9, top_y + 2.0)
+    drawing.via(1, 2, left + 85.1, tie, left + 86.9, tie + 1.4)
+    drawing.metal(2, GND_X[0], rows[1] - 3.2, GND_X[1], TIE_Y[1])
+    for row in rows:
+        drawing.via(1, 2, GND_X[0], row - 3.2, GND_X[1], row - 1.8)
+    drawing.label(2, sum(GND_X) / 2, rows[1] - 2.5, "gnd")
 
 
 # ------------------------------------------------------------------------------
