@@ -29,7 +29,7 @@ Rsec sec_ct 0 1k
 .include units3.inc
 
 * cascode divider, enabled
-XRu2 vccb casc 0 rppd w=2u l=1.5u
+XRu2 vccb casc 0 rppd w=2u l=0.5u
 XRl2 casc low2 0 rppd w=2u l=109.7u
 XMl2 low2 vccb 0 0 sg13_hv_nmos w=40u l=0.45u ng=4 as=12p ad=12p ps=48u pd=48u
 

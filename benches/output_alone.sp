@@ -28,7 +28,7 @@ Xxo  col_p vcc3 col_n outp 0 outn rodex_xfmr l1=698p l2=333p k=0.80
 .include units2.inc
 
 * cascode divider, enabled
-XRu3 vccb casc 0 rppd w=2u l=1.5u
+XRu3 vccb casc 0 rppd w=2u l=0.5u
 XRl3 casc low3 0 rppd w=2u l=109.7u
 XMl3 low3 vccb 0 0 sg13_hv_nmos w=40u l=0.45u ng=4 as=12p ad=12p ps=48u pd=48u
 

@@ -42,13 +42,13 @@ XQcn6 col_n casc mid_n gnd npn13G2 Nx=2
 * ------------------------------------------------------------------------------
 * Emitter degeneration
 * ------------------------------------------------------------------------------
-* 15 ohm a side, 45 mV at tt and 35 mV at ss_cold. The linear input swing
-* of a degenerated stage is set by VT plus this drop, and more drop takes
-* the common-emitter device under 0.4 V at ss_cold. 12 units at 15 ohm is
-* the reference copy's 180 ohm a unit, so the stage-2 base line is taken
-* from iref itself.
-XRdp emit_p gnd gnd rppd w=20u l=0.89u
-XRdn emit_n gnd gnd rppd w=20u l=0.89u
+* 20 ohm a side, 60 mV at tt and 47 mV at ss_cold. The linear input swing
+* of a degenerated stage is set by VT plus this drop, which the input P1dB
+* at ss_cold needs, and the drop is bounded by the common-emitter device's
+* VCE at ss_cold. 12 units at 20 ohm is the reference copy's 240 ohm a
+* unit, so the stage-2 base line is taken from iref itself.
+XRdp emit_p gnd gnd rppd w=20u l=1.27u
+XRdn emit_n gnd gnd rppd w=20u l=1.27u
 
 * ------------------------------------------------------------------------------
 * Collector damping

@@ -77,11 +77,11 @@ XQcn15 col_n casc mid_n gnd npn13G2 Nx=1
 * ------------------------------------------------------------------------------
 * Emitter degeneration
 * ------------------------------------------------------------------------------
-* 12 ohm a side, 45 mV at tt like the gain stage, so both stages take the
-* same linear input swing. 15 units at 12 ohm is 180 ohm a unit, the
+* 16 ohm a side, 60 mV at tt like the gain stage, so both stages take the
+* same linear input swing. 15 units at 16 ohm is 240 ohm a unit, the
 * reference copy's.
-XRdp emit_p gnd gnd rppd w=20u l=0.66u
-XRdn emit_n gnd gnd rppd w=20u l=0.66u
+XRdp emit_p gnd gnd rppd w=20u l=0.97u
+XRdn emit_n gnd gnd rppd w=20u l=0.97u
 
 * ------------------------------------------------------------------------------
 * Collector tuning
