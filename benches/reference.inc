@@ -11,11 +11,11 @@ XQr3 refcol refbase emit3 0 npn13G2 Nx=1
 XQr4 refcol refbase emit4 0 npn13G2 Nx=1
 XRbase ref     refbase 0 rppd w=2u   l=56u
 XRs3   ref     tap3ref 0 rppd w=100u l=0.5u
-XRs1   tap3ref refcol  0 rppd w=31u  l=6.3u
-XRe1 emit1 sw1 0 rppd w=1.67u l=1.27u
-XRe2 emit2 sw2 0 rppd w=1.67u l=1.27u
-XRe3 emit3 sw3 0 rppd w=1.67u l=1.27u
-XRe4 emit4 sw4 0 rppd w=1.67u l=1.27u
+XRs1   tap3ref refcol  0 rppd w=31u  l=8.0u
+XRe1 emit1 sw1 0 rppd w=1.67u l=1.66u
+XRe2 emit2 sw2 0 rppd w=1.67u l=1.66u
+XRe3 emit3 sw3 0 rppd w=1.67u l=1.66u
+XRe4 emit4 sw4 0 rppd w=1.67u l=1.66u
 XMe1 sw1 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe2 sw2 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u
 XMe3 sw3 vccb 0 0 sg13_hv_nmos w=1000u l=0.45u ng=100 as=300p ad=300p ps=1200u pd=1200u

@@ -29,5 +29,5 @@ XQ2cb3 vcc2 casc2 m2b 0 npn13G2 Nx=2
 XQ2cb4 vcc2 casc2 m2b 0 npn13G2 Nx=2
 XQ2cb5 vcc2 casc2 m2b 0 npn13G2 Nx=2
 XQ2cb6 vcc2 casc2 m2b 0 npn13G2 Nx=2
-XRd2a e2a 0 0 rppd w=20u l=1.27u
-XRd2b e2b 0 0 rppd w=20u l=1.27u
+XRd2a e2a 0 0 rppd w=20u l=1.66u
+XRd2b e2b 0 0 rppd w=20u l=1.66u

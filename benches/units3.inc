@@ -65,5 +65,5 @@ XQ3cb12 vcc3 casc3 m3b 0 npn13G2 Nx=1
 XQ3cb13 vcc3 casc3 m3b 0 npn13G2 Nx=1
 XQ3cb14 vcc3 casc3 m3b 0 npn13G2 Nx=1
 XQ3cb15 vcc3 casc3 m3b 0 npn13G2 Nx=1
-XRd3a e3a 0 0 rppd w=20u l=0.97u
-XRd3b e3b 0 0 rppd w=20u l=0.97u
+XRd3a e3a 0 0 rppd w=20u l=1.27u
+XRd3b e3b 0 0 rppd w=20u l=1.27u

@@ -19,25 +19,25 @@ XQr4 refcol refbase emit4 gnd npn13G2 Nx=1
 * The base currents leave iref ahead of the collectors, so the reference runs
 * short by about 20 base currents a unit. The reference base current across
 * XRbase lifts iref, and every tap with it, above the reference base and makes
-* this up for any beta. Its length covers the 60 mV of emitter drop in a unit
+* this up for any beta. Its length covers the 75 mV of emitter drop in a unit
 * as well as VT.
 XRbase iref   refbase gnd rppd w=2u   l=56u
 
-* tap string, 2.0 ohm to the stage-3 tap and about 56 ohm more to refcol, the
+* tap string, 2.0 ohm to the stage-3 tap and about 71 ohm more to refcol, the
 * stage-1 tap. Stage 2 takes iref itself. Stage 3 needs no offset, so XRs3 is
 * the shortest rppd the kit draws.
 XRs3   iref   tap3ref gnd rppd w=100u l=0.5u
-XRs1   tap3ref refcol gnd rppd w=31u  l=6.3u
+XRs1   tap3ref refcol gnd rppd w=31u  l=8.0u
 
-* emitter copies, about 243 ohm with the 3 ohm switch. Each is a twelfth of
-* the gain stage's 20 ohm resistor (w=20u, l=1.27u) cut at the same length,
+* emitter copies, about 303 ohm with the 3 ohm switch. Each is a twelfth of
+* the gain stage's 25 ohm resistor (w=20u, l=1.66u) cut at the same length,
 * so the copy tracks the stage degeneration over the resistor corners.
-* Stages 2 and 3 (16 ohm a side, 15 units) both come to 240 ohm a unit. Stage 1
+* Stages 2 and 3 (20 ohm a side, 15 units) both come to 300 ohm a unit. Stage 1
 * (winding and 1.8 ohm, about 32 ohm a unit) sits lower on the string.
-XRe1   emit1  sw1     gnd rppd w=1.67u l=1.27u
-XRe2   emit2  sw2     gnd rppd w=1.67u l=1.27u
-XRe3   emit3  sw3     gnd rppd w=1.67u l=1.27u
-XRe4   emit4  sw4     gnd rppd w=1.67u l=1.27u
+XRe1   emit1  sw1     gnd rppd w=1.67u l=1.66u
+XRe2   emit2  sw2     gnd rppd w=1.67u l=1.66u
+XRe3   emit3  sw3     gnd rppd w=1.67u l=1.66u
+XRe4   emit4  sw4     gnd rppd w=1.67u l=1.66u
 
 * emitter switches, about 3 ohm each so the drop stays under 1 mV
 XMe1 sw1 engate gnd gnd sg13_hv_nmos w=1000u l=0.45u ng=100

@@ -42,13 +42,14 @@ XQcn6 col_n casc mid_n gnd npn13G2 Nx=2
 * ------------------------------------------------------------------------------
 * Emitter degeneration
 * ------------------------------------------------------------------------------
-* 20 ohm a side, 60 mV at tt and 47 mV at ss_cold. The linear input swing
+* 25 ohm a side, 75 mV at tt and 59 mV at ss_cold. The linear input swing
 * of a degenerated stage is set by VT plus this drop, which the input P1dB
-* at ss_cold needs, and the drop is bounded by the common-emitter device's
-* VCE at ss_cold. 12 units at 20 ohm is the reference copy's 240 ohm a
-* unit, so the stage-2 base line is taken from iref itself.
-XRdp emit_p gnd gnd rppd w=20u l=1.27u
-XRdn emit_n gnd gnd rppd w=20u l=1.27u
+* at ss_cold needs at the noise figure's least front-end gain. The drop
+* leaves the common-emitter device under 0.4 V at ss_cold (doc/notes.rst
+* 12.5). 12 units at 25 ohm is the reference copy's 300 ohm a unit, so the
+* stage-2 base line is taken from iref itself.
+XRdp emit_p gnd gnd rppd w=20u l=1.66u
+XRdn emit_n gnd gnd rppd w=20u l=1.66u
 
 * ------------------------------------------------------------------------------
 * Collector damping

@@ -77,11 +77,11 @@ XQcn15 col_n casc mid_n gnd npn13G2 Nx=1
 * ------------------------------------------------------------------------------
 * Emitter degeneration
 * ------------------------------------------------------------------------------
-* 16 ohm a side, 60 mV at tt like the gain stage, so both stages take the
-* same linear input swing. 15 units at 16 ohm is 240 ohm a unit, the
+* 20 ohm a side, 75 mV at tt like the gain stage, so both stages take the
+* same linear input swing. 15 units at 20 ohm is 300 ohm a unit, the
 * reference copy's.
-XRdp emit_p gnd gnd rppd w=20u l=0.97u
-XRdn emit_n gnd gnd rppd w=20u l=0.97u
+XRdp emit_p gnd gnd rppd w=20u l=1.27u
+XRdn emit_n gnd gnd rppd w=20u l=1.27u
 
 * ------------------------------------------------------------------------------
 * Collector tuning
