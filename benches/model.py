@@ -34,7 +34,7 @@ LOAD       = 100.0
 
 # Levels of the cascode-stage tone runs, dBm available from 100 ohm. The
 # lowest is small-signal, the others bracket 1 dB at every corner.
-STAGE_LEVELS = (-30, -12, -9, -6, -3)
+STAGE_LEVELS = (-30, -15, -12, -9, -6, -3, 0, 3)
 
 # Stage units of Iref / 4, the reference's 0.25 mA at 1 mA: input pair,
 # gain stage, output stage
@@ -244,9 +244,8 @@ def card_values(blocks, currents, records, bias, leak, limiter):
         weighted += tau * currents[name]
 
     output_dbm, drive = limiter
-    card = {"rin": inlet.resistance,
-            "lin": 0.0 if math.isinf(inlet.inductance) else inlet.inductance,
-            "cin": inlet.capacitance, "z0": 50.0}
+    card = {"rin": inlet.resistance, "lin": inlet.inductance,
+            "lsh": inlet.shunt_inductance, "rsh": inlet.shunt_resistance, "z0": 50.0}
     for index in range(fit.SECTIONS):
         section = sections[index] if index < len(sections) else None
         card[f"f{index + 1}"] = section.frequency if section else FREQUENCY
@@ -434,6 +433,7 @@ def main(argv=None):
         "model_s11_db": spot(model, 0, 0),
         "circuit_s11_db": spot(chain, 0, 0),
         "s11_agree_db": s11_difference(model, chain),
+        "blocks_s11_agree_db": s11_difference(model, blocks),
         "compression_agree_db": abs(model_compression - circuit_compression),
         "model_compression_db": model_compression,
         "circuit_compression_db": circuit_compression,

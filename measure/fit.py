@@ -8,7 +8,8 @@ The transfer is a sum of second-order sections, each
     H_k(s) = (c_k n + d_k) / (n^2 + n / q_k + 1),   n = s / (2 pi f_k),
 
 taken from a scikit-rf vector fit of S21 with its poles paired. The input
-is a parallel R, L and C fitted to S11 over the signal band.
+is a series R and L ahead of an L and R in parallel, fitted to S11 over
+the signal band.
 """
 
 import math
@@ -17,7 +18,7 @@ from dataclasses import dataclass
 
 import numpy as np
 import skrf
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 from . import MeasureError
 from . import tone
@@ -30,7 +31,6 @@ from .tone import COMPRESSION_DB
 SECTIONS            = 6
 FIT_ERROR_MAX       = 1e-2
 INPUT_POINTS_MIN    = 3
-INDUCTIVE_SHARE_MIN = 1e-6
 SETTLED_SHARE       = 0.005
 
 
@@ -79,23 +79,26 @@ def cascade(blocks):
 class InputNetwork:
     resistance: float
     inductance: float
-    capacitance: float
+    shunt_inductance: float
+    shunt_resistance: float
 
-    def admittance(self, frequency):
-        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-        inverse = 0.0 if math.isinf(self.inductance) else 1 / self.inductance
-        return 1 / self.resistance + 1j * (omega * self.capacitance - inverse / omega)
+    def impedance(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        shunt = 1 / (1 / (s * self.shunt_inductance) + 1 / self.shunt_resistance)
+        return self.resistance + s * self.inductance + shunt
 
     def reflection(self, frequency, z0):
-        impedance = 1 / self.admittance(frequency)
+        impedance = self.impedance(frequency)
         return (impedance - z0) / (impedance + z0)
 
 
 def fit_input(frequency, s11, z0, band):
-    """Parallel R, L and C whose S11 fits the record's over the band.
+    """Series R and L ahead of L and R in parallel, whose S11 fits the record's
+    over the band.
 
-    An inductive part that comes out negative within the fit's own noise
-    is dropped, so an RC input gives an infinite inductance.
+    A linear fit of the impedance gives the start, and a least-squares fit of
+    log S11, magnitude and phase alike, gives the network. An element that
+    comes out zero or negative is refused.
     """
     frequency, s11 = _checked(frequency, s11, "input record")
     low, high = band
@@ -103,33 +106,48 @@ def fit_input(frequency, s11, z0, band):
     if np.count_nonzero(mask) < INPUT_POINTS_MIN:
         raise MeasureError(f"input record: {np.count_nonzero(mask)} points from "
                            f"{low / 1e9:g} to {high / 1e9:g} GHz, at least {INPUT_POINTS_MIN} needed")
-    if np.any(np.abs(s11[mask] - 1) < 1e-12):
-        raise MeasureError("input record: S11 is 1, an open input has no admittance")
+    s11 = s11[mask]
+    if np.any(np.abs(s11) < 1e-12):
+        raise MeasureError("input record: S11 is 0, its level in dB is undefined")
+    if np.any(np.abs(s11 - 1) < 1e-12):
+        raise MeasureError("input record: S11 is 1, an open input has no finite impedance")
 
-    admittance = (1 - s11[mask]) / (1 + s11[mask]) / z0
-    omega = 2 * np.pi * frequency[mask]
+    # In units of z0 and the band centre, z = r1 + j n l1 + j n l2 r2 / (r2 + j n l2)
+    # gives z = r1 + j n a - n^2 b - j n t z with t = l2 / r2, a = r1 t + l1 + l2
+    # and b = l1 t, which is linear in r1, a, b and t.
+    centre = 2 * np.pi * math.sqrt(low * high)
+    n = 2 * np.pi * frequency[mask] / centre
+    z = (1 + s11) / (1 - s11)
+    columns = np.stack([np.ones(len(n)), 1j * n, -n * n, -1j * n * z], axis=1)
+    (r1, a, b, t), *_ = np.linalg.lstsq(np.concatenate([columns.real, columns.imag]),
+                                        np.concatenate([z.real, z.imag]), rcond=None)
+    with np.errstate(all="ignore"):
+        l1 = b / t
+        l2 = a - r1 * t - l1
+        start = np.array([r1, l1, l2, l2 / t])
 
-    # The columns are scaled to one at the band centre, so that lstsq keeps
-    # both terms.
-    centre = np.sqrt(omega[0] * omega[-1])
-    columns = np.stack([omega / centre, -centre / omega], axis=1)
-    (capacitive, inductive), *_ = np.linalg.lstsq(columns, admittance.imag, rcond=None)
-    conductance = float(np.mean(admittance.real))
+    # the network in these units, swept at n / 2 pi against z0 = 1
+    def misfit(scaled):
+        with np.errstate(all="ignore"):
+            ratio = np.log(InputNetwork(*scaled).reflection(n / (2 * np.pi), 1.0) / s11)
+        return np.concatenate([ratio.real, ratio.imag])
 
-    capacitance = capacitive / centre
-    inverse = inductive * centre
-    if conductance <= 0:
-        raise MeasureError(f"input record: conductance {conductance:.4g} S is not positive")
-    if capacitance <= 0:
-        raise MeasureError(f"input record: capacitance {capacitance:.4g} F is not positive")
-
-    # susceptance of the inductive part at the band centre against the largest
-    scale = float(np.max(np.abs(admittance)))
-    share = inverse / centre / scale
-    if share < -INDUCTIVE_SHARE_MIN:
-        raise MeasureError(f"input record: inductance {1 / inverse:.4g} H is negative")
-    inductance = math.inf if share <= INDUCTIVE_SHARE_MIN else 1 / inverse
-    return InputNetwork(1 / conductance, inductance, capacitance)
+    if not (np.all(np.isfinite(start)) and np.all(np.isfinite(misfit(start)))):
+        raise MeasureError(f"input record: the linear fit gives no usable start "
+                           f"({', '.join(f'{value:.4g}' for value in start)})")
+    result = least_squares(misfit, start, x_scale=np.maximum(np.abs(start), 1e-6),
+                           xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    if not result.success or not np.all(np.isfinite(result.x)):
+        raise MeasureError(f"input record: the network fit did not converge ({result.message})")
+    r1, l1, l2, r2 = result.x
+    network = InputNetwork(r1 * z0, l1 * z0 / centre, l2 * z0 / centre, r2 * z0)
+    for name, value, unit in (("series resistance", network.resistance, "ohm"),
+                              ("series inductance", network.inductance, "H"),
+                              ("shunt inductance", network.shunt_inductance, "H"),
+                              ("shunt resistance", network.shunt_resistance, "ohm")):
+        if value <= 0:
+            raise MeasureError(f"input record: {name} {value:.4g} {unit} is not positive")
+    return network
 
 
 # ----------------------------------------------------------------------------

@@ -12,14 +12,15 @@
 module rodex(rfin, outp, outn, pd, vcc, gnd);
     inout rfin, outp, outn, pd, vcc, gnd;
     electrical rfin, outp, outn, pd, vcc, gnd;
-    electrical inductor;
+    electrical series, inner, shunt;
     electrical x1, w1, x2, w2, x3, w3, x4, w4, x5, w5, x6, w6;
     electrical wake;
 
-    // input network, parallel R, L and C (lin = 0 leaves L out)
-    parameter real rin     = 50       from (0:inf);
-    parameter real lin     = 0        from [0:inf);
-    parameter real cin     = 100e-15  from [0:inf);
+    // input network, rin and lin in series with lsh and rsh in parallel
+    parameter real rin     = 5        from (0:inf);
+    parameter real lin     = 100e-12  from (0:inf);
+    parameter real lsh     = 400e-12  from (0:inf);
+    parameter real rsh     = 50       from (0:inf);
     parameter real z0      = 50       from (0:inf);
 
     // transfer from the incident wave to the output wave, six sections
@@ -62,13 +63,12 @@ module rodex(rfin, outp, outn, pd, vcc, gnd);
     real current, incident, outgoing, emf, limited, enable, state;
 
     analog begin
-        // input network, V(inductor) is the inductor current
-        if (lin > 0)
-            I(inductor) <+ lin * ddt(V(inductor)) - V(rfin, gnd);
-        else
-            I(inductor) <+ V(inductor);
-        current = V(rfin, gnd) / rin + cin * ddt(V(rfin, gnd)) + V(inductor);
-        I(rfin, gnd) <+ current;
+        // input network, V(series) and V(shunt) are the inductor currents
+        I(series) <+ lin * ddt(V(series)) + rin * V(series) - V(rfin, inner);
+        I(shunt)  <+ lsh * ddt(V(shunt)) - V(inner, gnd);
+        I(inner, gnd) <+ V(inner, gnd) / rsh + V(shunt);
+        I(rfin, inner) <+ V(series);
+        current = V(series);
 
         // incident wave at the input
         incident = (V(rfin, gnd) + z0 * current) / (2 * sqrt(z0));

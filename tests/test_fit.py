@@ -34,9 +34,10 @@ def band_pass(sections, frequency):
     return total
 
 
-def parallel_rlc(frequency, resistance, inductance, capacitance):
-    omega = 2 * np.pi * frequency
-    return 1 / resistance + 1j * (omega * capacitance - 1 / (omega * inductance))
+def input_reflection(frequency, resistance, inductance, shunt_inductance, shunt_resistance):
+    s = 2j * np.pi * frequency
+    z = resistance + s * inductance + 1 / (1 / (s * shunt_inductance) + 1 / shunt_resistance)
+    return (z - Z0) / (z + Z0)
 
 
 def s_from_abcd(abcd, z1, z2):
@@ -95,25 +96,44 @@ def test_transfer_follows_scale_and_sign(scale):
 # Input network
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("resistance, inductance, capacitance",
-                         [(30.0, math.inf, 120e-15), (30.0, 150e-12, 120e-15),
-                          (80.0, 400e-12, 90e-15)])
-def test_input_recovers_parallel_rlc(resistance, inductance, capacitance):
-    y = parallel_rlc(GRID, resistance, inductance, capacitance)
-    s11 = (1 - y * Z0) / (1 + y * Z0)
+# series R and L, shunt L and R: the transformer-fed input pair at tt, a
+# deep match and a high-resistance input
+NETWORKS = [(1.64, 65e-12, 458e-12, 46.2), (4.0, 52e-12, 330e-12, 49.0),
+            (12.0, 210e-12, 900e-12, 140.0)]
+
+
+@pytest.mark.parametrize("elements", NETWORKS, ids=["typical", "deep", "high"])
+def test_input_recovers_network(elements):
+    s11 = input_reflection(GRID, *elements)
     inlet = fit.fit_input(GRID, s11, Z0, BAND)
 
-    assert inlet.resistance == pytest.approx(resistance, rel=1e-6)
-    assert inlet.capacitance == pytest.approx(capacitance, rel=1e-6)
-    if math.isinf(inductance):
-        assert math.isinf(inlet.inductance)
-    else:
-        assert inlet.inductance == pytest.approx(inductance, rel=1e-6)
+    fitted = (inlet.resistance, inlet.inductance, inlet.shunt_inductance, inlet.shunt_resistance)
+    assert fitted == pytest.approx(elements, rel=1e-6)
     assert np.allclose(inlet.reflection(GRID, Z0), s11, rtol=0, atol=1e-9)
 
-    # the reflection written with its sign slipped, 1 / S11
-    with pytest.raises(MeasureError, match="conductance"):
-        fit.fit_input(GRID, (1 + y * Z0) / (1 - y * Z0), Z0, BAND)
+
+def test_input_is_fitted_in_band_only():
+    s11 = input_reflection(GRID, *NETWORKS[0])
+    outside = (GRID < BAND[0]) | (GRID > BAND[1])
+    s11[outside] *= -0.5
+    inlet = fit.fit_input(GRID, s11, Z0, BAND)
+    assert inlet.shunt_resistance == pytest.approx(NETWORKS[0][3], rel=1e-6)
+
+
+@pytest.mark.parametrize("index, name", [(0, "series resistance"), (1, "series inductance"),
+                                         (2, "shunt inductance"), (3, "shunt resistance")])
+def test_input_refuses_a_negative_element(index, name):
+    elements = list(NETWORKS[1])
+    elements[index] = -elements[index]
+    with pytest.raises(MeasureError, match=name):
+        fit.fit_input(GRID, input_reflection(GRID, *elements), Z0, BAND)
+
+
+def test_input_refuses_a_slipped_sign():
+    # 1 / S11, the reflection of the negated impedance
+    s11 = input_reflection(GRID, *NETWORKS[0])
+    with pytest.raises(MeasureError, match="not positive"):
+        fit.fit_input(GRID, 1 / s11, Z0, BAND)
 
 
 # ----------------------------------------------------------------------------
@@ -235,18 +255,21 @@ def test_garbled_transfer_records():
 
 
 def test_garbled_input_records():
-    y = parallel_rlc(GRID, 30.0, math.inf, 120e-15)
-    s11 = (1 - y * Z0) / (1 + y * Z0)
-    opened = s11.copy()
-    opened[(GRID >= 23e9) & (GRID <= 24e9)] = 1
-    with pytest.raises(MeasureError, match="S11 is 1"):
-        fit.fit_input(GRID, opened, Z0, BAND)
+    s11 = input_reflection(GRID, *NETWORKS[0])
+    inside = (GRID >= 23e9) & (GRID <= 24e9)
+    for value, message in ((1, "S11 is 1"), (0, "S11 is 0")):
+        garbled = s11.copy()
+        garbled[inside] = value
+        with pytest.raises(MeasureError, match=message):
+            fit.fit_input(GRID, garbled, Z0, BAND)
+    garbled = s11.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        fit.fit_input(GRID, garbled, Z0, BAND)
     with pytest.raises(MeasureError, match="at least 3"):
         fit.fit_input(GRID, s11, Z0, (22e9, 22.3e9))
-
-    negative = parallel_rlc(GRID, 30.0, math.inf, -120e-15)
-    with pytest.raises(MeasureError, match="capacitance"):
-        fit.fit_input(GRID, (1 - negative * Z0) / (1 + negative * Z0), Z0, BAND)
+    with pytest.raises(MeasureError, match="frequencies against"):
+        fit.fit_input(GRID, s11[1:], Z0, BAND)
 
 
 def test_garbled_cascades():

@@ -20,7 +20,7 @@ VDD    = 1.5
 EDGE   = 20.1e-9
 
 # mismatched input, two sections, a limiter far above the test levels
-CARD = {"rin":  30.0,  "lin":  150e-12, "cin": 120e-15, "z0":    50.0,
+CARD = {"rin":  4.0,   "lin":  60e-12,  "lsh": 450e-12, "rsh":   70.0, "z0":  50.0,
         "f1":   20e9,  "q1":   3.0,     "c1":  1.5,     "d1":    0.4,
         "f2":   30e9,  "q2":   6.0,     "c2":  -0.8,    "d2":    0.3,
         "vsat": 100.0, "rout": 100.0,   "iq":  20e-3,   "ileak": 3e-6, "tau": 5e-9}
@@ -107,9 +107,9 @@ def test_small_signal_follows_card(tmp_path, osdi):
     frequency = three_port.f
     assert np.allclose(frequency, np.arange(8e9, 41e9, 4e9), rtol=1e-9, atol=0)
 
-    omega = 2 * np.pi * frequency
-    admittance = 1 / CARD["rin"] + 1j * (omega * CARD["cin"] - 1 / (omega * CARD["lin"]))
-    s11 = (1 - 50 * admittance) / (1 + 50 * admittance)
+    s = 2j * np.pi * frequency
+    impedance = CARD["rin"] + s * CARD["lin"] + 1 / (1 / (s * CARD["lsh"]) + 1 / CARD["rsh"])
+    s11 = (impedance - 50) / (impedance + 50)
     s21 = np.zeros(len(frequency), dtype=complex)
     for index in (1, 2):
         n = 1j * frequency / CARD[f"f{index}"]
