@@ -418,8 +418,10 @@ def main(argv=None):
     # gain compression of the model and of whole-chain tones, used by no fit
     check = dict(values, LEVELS=" ".join(str(level) for level in CHECK_LEVELS))
     ngspice(write_deck("chain_tone", run, check), run)
-    chain_tones = [tone.measure_level(str(run / f"chain_tone{level}"), FREQUENCY, 50.0, LOAD)
+    chain_tones = [tone.measure_level(str(run / f"chain_tone{level}"), FREQUENCY, 50.0, LOAD,
+                                      settling=True, supply_columns=())
                    for level in CHECK_LEVELS]
+    tone.check_settled(chain_tones)
     folder = model_folder(run, "check")
     ngspice(write_deck("model_tran", folder, check), folder)
     model_compression = compression_db(model_tones(folder, CHECK_LEVELS))
