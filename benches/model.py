@@ -244,8 +244,8 @@ def card_values(blocks, currents, records, bias, leak, limiter):
         weighted += tau * currents[name]
 
     output_dbm, drive = limiter
-    card = {"rin": inlet.resistance, "lin": inlet.inductance,
-            "lsh": inlet.shunt_inductance, "rsh": inlet.shunt_resistance, "z0": 50.0}
+    card = {"rin": inlet.resistance, "lin": inlet.inductance, "lsh": inlet.shunt_inductance,
+            "rsh": inlet.shunt_resistance, "csh": inlet.shunt_capacitance, "z0": 50.0}
     for index in range(fit.SECTIONS):
         section = sections[index] if index < len(sections) else None
         card[f"f{index + 1}"] = section.frequency if section else FREQUENCY

@@ -8,8 +8,8 @@ The transfer is a sum of second-order sections, each
     H_k(s) = (c_k n + d_k) / (n^2 + n / q_k + 1),   n = s / (2 pi f_k),
 
 taken from a scikit-rf vector fit of S21 with its poles paired. The input
-is a series R and L ahead of an L and R in parallel, fitted to S11 over
-the signal band.
+is a series R and L, then a shunt L beside a series R and C, fitted to S11
+over the signal band.
 """
 
 import math
@@ -31,6 +31,9 @@ from .tone import COMPRESSION_DB
 SECTIONS            = 6
 FIT_ERROR_MAX       = 1e-2
 INPUT_POINTS_MIN    = 3
+INPUT_ERROR_MAX     = 0.1
+SHUNT_INDUCTANCE_MAX  = 1e-6
+SHUNT_CAPACITANCE_MAX = 1e-9
 SETTLED_SHARE       = 0.005
 
 
@@ -81,10 +84,12 @@ class InputNetwork:
     inductance: float
     shunt_inductance: float
     shunt_resistance: float
+    shunt_capacitance: float
 
     def impedance(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        shunt = 1 / (1 / (s * self.shunt_inductance) + 1 / self.shunt_resistance)
+        branch = self.shunt_resistance + 1 / (s * self.shunt_capacitance)
+        shunt = 1 / (1 / (s * self.shunt_inductance) + 1 / branch)
         return self.resistance + s * self.inductance + shunt
 
     def reflection(self, frequency, z0):
@@ -93,12 +98,13 @@ class InputNetwork:
 
 
 def fit_input(frequency, s11, z0, band):
-    """Series R and L ahead of L and R in parallel, whose S11 fits the record's
-    over the band.
+    """Series R and L, then a shunt L beside a series R and C, whose S11 fits
+    the record's over the band.
 
     A linear fit of the impedance gives the start, and a least-squares fit of
-    log S11, magnitude and phase alike, gives the network. An element that
-    comes out zero or negative is refused.
+    log S11, magnitude and phase alike, gives the network. The elements are
+    held within bounds, and a network that misses the record by more than
+    INPUT_ERROR_MAX in log S11 is refused.
     """
     frequency, s11 = _checked(frequency, s11, "input record")
     low, high = band
@@ -112,42 +118,59 @@ def fit_input(frequency, s11, z0, band):
     if np.any(np.abs(s11 - 1) < 1e-12):
         raise MeasureError("input record: S11 is 1, an open input has no finite impedance")
 
-    # In units of z0 and the band centre, z = r1 + j n l1 + j n l2 r2 / (r2 + j n l2)
-    # gives z = r1 + j n a - n^2 b - j n t z with t = l2 / r2, a = r1 t + l1 + l2
-    # and b = l1 t, which is linear in r1, a, b and t.
+    # In units of z0 and the band centre, with the shunt L and C as their
+    # reciprocals k and e, z = r1 + s l1 + s (r2 s + e) / (s^2 + k r2 s + k e).
+    # Multiplied out, z s^2 = c3 s^3 + c2 s^2 + c1 s + c0 - p1 s z - p0 z is
+    # linear in its six coefficients, which give the five elements. With the
+    # capacitor shorted, z = r1 + s a + s^2 b - s t z with t = 1 / (k r2),
+    # a = r1 t + l1 + 1 / k and b = l1 t, which gives a second start.
     centre = 2 * np.pi * math.sqrt(low * high)
-    n = 2 * np.pi * frequency[mask] / centre
+    s = 2j * np.pi * frequency[mask] / centre
     z = (1 + s11) / (1 - s11)
-    columns = np.stack([np.ones(len(n)), 1j * n, -n * n, -1j * n * z], axis=1)
-    (r1, a, b, t), *_ = np.linalg.lstsq(np.concatenate([columns.real, columns.imag]),
-                                        np.concatenate([z.real, z.imag]), rcond=None)
-    with np.errstate(all="ignore"):
-        l1 = b / t
-        l2 = a - r1 * t - l1
-        start = np.array([r1, l1, l2, l2 / t])
 
-    # the network in these units, swept at n / 2 pi against z0 = 1
+    def solve(*columns, target):
+        stacked = np.stack(columns, axis=1)
+        return np.linalg.lstsq(np.concatenate([stacked.real, stacked.imag]),
+                               np.concatenate([target.real, target.imag]), rcond=None)[0]
+
+    ones = np.ones(len(s))
+    c3, c2, _, c0, p1, p0 = solve(s ** 3, s ** 2, s, ones, -s * z, -z, target=s * s * z)
+    r1, a, b, t = solve(ones, s, s * s, -s * z, target=z)
+    with np.errstate(all="ignore"):
+        r2 = c2 - c0 / p0 - c3 * p1
+        l2 = a - r1 * t - b / t
+        starts = [(c0 / p0, c3, p1 / r2, r2, p0 * r2 / p1), (r1, b / t, 1 / l2, l2 / t, 0)]
+
+    # A shunt inductance at its bound is open in the band, and a branch
+    # capacitance at its bound a short.
+    lower = np.array([0, 0, z0 / (centre * SHUNT_INDUCTANCE_MAX), 0,
+                      1 / (centre * z0 * SHUNT_CAPACITANCE_MAX)])
+
+    def network(scaled):
+        r1, l1, k, r2, e = scaled
+        return InputNetwork(r1 * z0, l1 * z0 / centre, z0 / (k * centre), r2 * z0,
+                            1 / (e * centre * z0))
+
     def misfit(scaled):
         with np.errstate(all="ignore"):
-            ratio = np.log(InputNetwork(*scaled).reflection(n / (2 * np.pi), 1.0) / s11)
+            ratio = np.log(network(scaled).reflection(frequency[mask], z0) / s11)
         return np.concatenate([ratio.real, ratio.imag])
 
-    if not (np.all(np.isfinite(start)) and np.all(np.isfinite(misfit(start)))):
-        raise MeasureError(f"input record: the linear fit gives no usable start "
-                           f"({', '.join(f'{value:.4g}' for value in start)})")
-    result = least_squares(misfit, start, x_scale=np.maximum(np.abs(start), 1e-6),
-                           xtol=1e-14, ftol=1e-14, gtol=1e-14)
-    if not result.success or not np.all(np.isfinite(result.x)):
+    results = []
+    for start in starts:
+        start = np.maximum(np.nan_to_num(start, nan=1.0, posinf=1.0, neginf=1.0), lower + 1e-6)
+        results.append(least_squares(misfit, start, bounds=(lower, np.inf),
+                                     x_scale=np.maximum(start, 0.01),
+                                     xtol=1e-14, ftol=1e-14, gtol=1e-14))
+    result = min(results, key=lambda item: item.cost if item.success else math.inf)
+    if not result.success or not np.all(np.isfinite(result.fun)):
         raise MeasureError(f"input record: the network fit did not converge ({result.message})")
-    r1, l1, l2, r2 = result.x
-    network = InputNetwork(r1 * z0, l1 * z0 / centre, l2 * z0 / centre, r2 * z0)
-    for name, value, unit in (("series resistance", network.resistance, "ohm"),
-                              ("series inductance", network.inductance, "H"),
-                              ("shunt inductance", network.shunt_inductance, "H"),
-                              ("shunt resistance", network.shunt_resistance, "ohm")):
-        if value <= 0:
-            raise MeasureError(f"input record: {name} {value:.4g} {unit} is not positive")
-    return network
+    if np.max(np.abs(result.fun)) > INPUT_ERROR_MAX:
+        magnitude, phase = np.max(np.abs(result.fun.reshape(2, -1)), axis=1)
+        raise MeasureError(f"input record: the network misses S11 by up to "
+                           f"{magnitude * 20 / math.log(10):.3g} dB and {math.degrees(phase):.3g} "
+                           f"degrees, at most {INPUT_ERROR_MAX} in log S11 is allowed")
+    return network(result.x)
 
 
 # ----------------------------------------------------------------------------

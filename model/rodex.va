@@ -12,15 +12,16 @@
 module rodex(rfin, outp, outn, pd, vcc, gnd);
     inout rfin, outp, outn, pd, vcc, gnd;
     electrical rfin, outp, outn, pd, vcc, gnd;
-    electrical series, inner, shunt;
+    electrical series, inner, shunt, capacitor;
     electrical x1, w1, x2, w2, x3, w3, x4, w4, x5, w5, x6, w6;
     electrical wake;
 
-    // input network, rin and lin in series with lsh and rsh in parallel
-    parameter real rin     = 5        from (0:inf);
-    parameter real lin     = 100e-12  from (0:inf);
+    // input network, rin and lin in series, then lsh beside rsh and csh
+    parameter real rin     = 5        from [0:inf);
+    parameter real lin     = 100e-12  from [0:inf);
     parameter real lsh     = 400e-12  from (0:inf);
-    parameter real rsh     = 50       from (0:inf);
+    parameter real rsh     = 50       from [0:inf);
+    parameter real csh     = 1e-12    from (0:inf);
     parameter real z0      = 50       from (0:inf);
 
     // transfer from the incident wave to the output wave, six sections
@@ -64,10 +65,12 @@ module rodex(rfin, outp, outn, pd, vcc, gnd);
 
     analog begin
         // input network, V(series) and V(shunt) are the inductor currents
+        // and V(capacitor) the voltage on csh
         I(series) <+ lin * ddt(V(series)) + rin * V(series) - V(rfin, inner);
         I(shunt)  <+ lsh * ddt(V(shunt)) - V(inner, gnd);
-        I(inner, gnd) <+ V(inner, gnd) / rsh + V(shunt);
+        I(capacitor) <+ rsh * csh * ddt(V(capacitor)) + V(capacitor) - V(inner, gnd);
         I(rfin, inner) <+ V(series);
+        I(inner, gnd)  <+ V(shunt) + csh * ddt(V(capacitor));
         current = V(series);
 
         // incident wave at the input

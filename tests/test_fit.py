@@ -34,9 +34,11 @@ def band_pass(sections, frequency):
     return total
 
 
-def input_reflection(frequency, resistance, inductance, shunt_inductance, shunt_resistance):
+def input_reflection(frequency, resistance, inductance, shunt_inductance, shunt_resistance,
+                     shunt_capacitance):
     s = 2j * np.pi * frequency
-    z = resistance + s * inductance + 1 / (1 / (s * shunt_inductance) + 1 / shunt_resistance)
+    branch = shunt_resistance + 1 / (s * shunt_capacitance)
+    z = resistance + s * inductance + 1 / (1 / (s * shunt_inductance) + 1 / branch)
     return (z - Z0) / (z + Z0)
 
 
@@ -96,10 +98,16 @@ def test_transfer_follows_scale_and_sign(scale):
 # Input network
 # ----------------------------------------------------------------------------
 
-# series R and L, shunt L and R: the transformer-fed input pair at tt, a
+# series R and L, then a shunt L beside R and C: the input at tt, a capacitive
 # deep match and a high-resistance input
-NETWORKS = [(1.64, 65e-12, 458e-12, 46.2), (4.0, 52e-12, 330e-12, 49.0),
-            (12.0, 210e-12, 900e-12, 140.0)]
+NETWORKS = [(10.85, 83.6e-12, 202.6e-12, 32.15, 489e-15),
+            (3.0, 20e-12, 1e-9, 45.0, 300e-15),
+            (12.0, 210e-12, 900e-12, 140.0, 150e-15)]
+
+
+def elements_of(inlet):
+    return (inlet.resistance, inlet.inductance, inlet.shunt_inductance, inlet.shunt_resistance,
+            inlet.shunt_capacitance)
 
 
 @pytest.mark.parametrize("elements", NETWORKS, ids=["typical", "deep", "high"])
@@ -107,8 +115,7 @@ def test_input_recovers_network(elements):
     s11 = input_reflection(GRID, *elements)
     inlet = fit.fit_input(GRID, s11, Z0, BAND)
 
-    fitted = (inlet.resistance, inlet.inductance, inlet.shunt_inductance, inlet.shunt_resistance)
-    assert fitted == pytest.approx(elements, rel=1e-6)
+    assert elements_of(inlet) == pytest.approx(elements, rel=1e-6)
     assert np.allclose(inlet.reflection(GRID, Z0), s11, rtol=0, atol=1e-9)
 
 
@@ -120,20 +127,48 @@ def test_input_is_fitted_in_band_only():
     assert inlet.shunt_resistance == pytest.approx(NETWORKS[0][3], rel=1e-6)
 
 
-@pytest.mark.parametrize("index, name", [(0, "series resistance"), (1, "series inductance"),
-                                         (2, "shunt inductance"), (3, "shunt resistance")])
-def test_input_refuses_a_negative_element(index, name):
-    elements = list(NETWORKS[1])
-    elements[index] = -elements[index]
-    with pytest.raises(MeasureError, match=name):
-        fit.fit_input(GRID, input_reflection(GRID, *elements), Z0, BAND)
+def test_input_without_branch_capacitor():
+    elements = NETWORKS[0][:4] + (1.0,)
+    s11 = input_reflection(GRID, *elements)
+    inlet = fit.fit_input(GRID, s11, Z0, BAND)
+
+    # held at or under its bound, and a short in the band
+    assert 100e-12 < inlet.shunt_capacitance <= fit.SHUNT_CAPACITANCE_MAX * (1 + 1e-9)
+    inside = (GRID >= BAND[0]) & (GRID <= BAND[1])
+    assert np.allclose(inlet.reflection(GRID[inside], Z0), s11[inside], rtol=0, atol=1e-4)
 
 
-def test_input_refuses_a_slipped_sign():
-    # 1 / S11, the reflection of the negated impedance
-    s11 = input_reflection(GRID, *NETWORKS[0])
-    with pytest.raises(MeasureError, match="not positive"):
-        fit.fit_input(GRID, 1 / s11, Z0, BAND)
+# A series element that would come out negative is held at zero, and the
+# network still follows the record.
+@pytest.mark.parametrize("index, value", [(0, -0.5), (1, -10e-12)])
+def test_input_holds_a_series_element_at_zero(index, value):
+    elements = list(NETWORKS[0])
+    elements[index] = value
+    s11 = input_reflection(GRID, *elements)
+    inlet = fit.fit_input(GRID, s11, Z0, BAND)
+
+    fitted = elements_of(inlet)
+    assert fitted[index] == pytest.approx(0, abs=1e-6 * abs(value))
+    assert min(fitted) >= 0
+    inside = (GRID >= BAND[0]) & (GRID <= BAND[1])
+    ratio = np.log(inlet.reflection(GRID[inside], Z0) / s11[inside])
+    assert np.max(np.abs(ratio)) < 0.01
+
+
+# |S11| over 1 and a negative shunt resistance are active, and a phase that
+# jumps from point to point follows no network.
+@pytest.mark.parametrize("garble", ["inverse", "shunt resistance", "jumps"])
+def test_input_refuses_a_record_it_cannot_follow(garble):
+    elements = list(NETWORKS[0])
+    if garble == "shunt resistance":
+        elements[3] *= -1
+    s11 = input_reflection(GRID, *elements)
+    if garble == "inverse":
+        s11 = 1 / s11
+    if garble == "jumps":
+        s11 = s11 * np.exp(0.2j * (-1) ** np.arange(len(GRID)))
+    with pytest.raises(MeasureError, match="misses S11"):
+        fit.fit_input(GRID, s11, Z0, BAND)
 
 
 # ----------------------------------------------------------------------------
