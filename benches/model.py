@@ -33,8 +33,10 @@ EDGE       = 20.1e-9
 LOAD       = 100.0
 
 # Levels of the cascode-stage tone runs, dBm available from 100 ohm. The
-# lowest is small-signal, the others bracket 1 dB at every corner.
-STAGE_LEVELS = (-30, -15, -12, -9, -6, -3, 0, 3)
+# lowest is small-signal. The high levels run only where none of the others
+# is compressed by 1 dB, because each level costs about a minute.
+STAGE_LEVELS      = (-30, -15, -12, -9, -6, -3)
+STAGE_LEVELS_HIGH = (0, 3)
 
 # Stage units of Iref / 4, the reference's 0.25 mA at 1 mA: input pair,
 # gain stage, output stage
@@ -204,14 +206,27 @@ def block_runs(run, values):
     return blocks, currents, records, bias, leak
 
 
+def stage_levels(folder, values, levels):
+    ngspice(write_deck("tone", folder, dict(values, LEVELS=" ".join(map(str, levels)))), folder)
+    return [tone.measure_level(str(folder / f"tone{level}"), FREQUENCY, LOAD, LOAD,
+                               source_column="v(src_p)-v(src_n)",
+                               output_column="v(outp)-v(outn)", settling=True)
+            for level in levels]
+
+
+def bracketed(levels):
+    """Whether a level is compressed by 1 dB against the lowest one."""
+    small = min(levels, key=lambda level: level.available_dbm).gain_db
+    return any(small - level.gain_db >= tone.COMPRESSION_DB for level in levels)
+
+
 def stage_tones(run, values):
     """Output power at 1 dB compression of the cascode stages, and the
     extra supply current against the output EMF at that drive."""
-    ngspice(write_deck("tone", run, values), run)
-    levels = [tone.measure_level(str(run / f"tone{level}"), FREQUENCY, LOAD, LOAD,
-                                 source_column="v(src_p)-v(src_n)",
-                                 output_column="v(outp)-v(outn)", settling=True)
-              for level in STAGE_LEVELS]
+    levels = stage_levels(run, values, STAGE_LEVELS)
+    if not bracketed(levels):
+        levels += stage_levels(run_folder(run, "tone_high", (".spiceinit",)), values,
+                               STAGE_LEVELS_HIGH)
     tone.check_settled(levels)
 
     return fit.stage_limiter(levels, LOAD, ("vcc2", "vcc3"))
@@ -282,11 +297,11 @@ def model_tones(folder, levels, settling=False):
             for level in levels]
 
 
-def model_folder(run, name):
-    """Own folder for a model run, so the fit's records stay as they were."""
+def run_folder(run, name, items=("model.card", "rodex.osdi", ".spiceinit")):
+    """Own folder for a further run, so the records before it stay as they were."""
     folder = run / name
     folder.mkdir(exist_ok=True)
-    for item in ("model.card", "rodex.osdi", ".spiceinit"):
+    for item in items:
         shutil.copy(run / item, folder / item)
     return folder
 
@@ -324,7 +339,7 @@ def compression_sweep(run, values, model_p1db, target):
     does, and the later one gives the figures. The model has no HBT, so
     vce_max_v is written as nan.
     """
-    folder = model_folder(run, "sweep")
+    folder = run_folder(run, "sweep")
     levels = list(range(-40, math.ceil(model_p1db + 3) + 1))
     values = dict(values, LEVELS=" ".join(str(level) for level in levels))
     ngspice(write_deck("model_tran", folder, values), folder)
@@ -376,8 +391,7 @@ def main(argv=None):
     vdd = float(settings["SIGNOFF_VDD"])
     temperature = float(settings["SIGNOFF_TEMP"])
     values = {"ROOT": str(ROOT), "HEADER": settings["SIGNOFF_HEADER"],
-              "NETLIST": settings["SIGNOFF_NETLIST"], "VDD": f"{vdd:g}",
-              "LEVELS": " ".join(str(level) for level in STAGE_LEVELS)}
+              "NETLIST": settings["SIGNOFF_NETLIST"], "VDD": f"{vdd:g}"}
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(kit, run / ".spiceinit")
     card_coverage(TOP.read_text(), {name: deck_patterns((DECKS / f"{name}.sp").read_text())
@@ -422,7 +436,7 @@ def main(argv=None):
                                       settling=True, supply_columns=())
                    for level in CHECK_LEVELS]
     tone.check_settled(chain_tones)
-    folder = model_folder(run, "check")
+    folder = run_folder(run, "check")
     ngspice(write_deck("model_tran", folder, check), folder)
     model_compression = compression_db(model_tones(folder, CHECK_LEVELS))
     circuit_compression = compression_db(chain_tones)

@@ -108,3 +108,18 @@ def test_s11_difference_refuses_other_grids():
 def test_compression_in_both_orders(order):
     levels = [Level("a", -40.0, -21.0), Level("b", -22.0, -3.6)][::order]
     assert bench.compression_db(levels) == pytest.approx(0.6)
+
+
+# ----------------------------------------------------------------------------
+# Stage tone levels
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracketed_against_the_lowest_level(order):
+    # gains 10.0, 9.5 and 9.0 dB, so 1 dB is reached only at the top
+    levels = [Level("a", -30.0, -20.0), Level("b", -6.0, 3.5), Level("c", -3.0, 6.0)]
+    assert bench.bracketed(levels[::order])
+    assert not bench.bracketed(levels[:2][::order])
+
+    # the same compression measured against the middle level is not 1 dB
+    assert not bench.bracketed(levels[1:][::order])
