@@ -66,9 +66,9 @@ module rodex(rfin, outp, outn, pd, vcc, gnd);
     analog begin
         // input network, V(series) and V(shunt) are the inductor currents
         // and V(capacitor) the voltage on csh
-        I(series) <+ lin * ddt(V(series)) + rin * V(series) - V(rfin, inner);
-        I(shunt)  <+ lsh * ddt(V(shunt)) - V(inner, gnd);
-        I(capacitor) <+ rsh * csh * ddt(V(capacitor)) + V(capacitor) - V(inner, gnd);
+        I(series)      <+ lin * ddt(V(series)) + rin * V(series) - V(rfin, inner);
+        I(shunt)       <+ lsh * ddt(V(shunt)) - V(inner, gnd);
+        I(capacitor)   <+ rsh * csh * ddt(V(capacitor)) + V(capacitor) - V(inner, gnd);
         I(rfin, inner) <+ V(series);
         I(inner, gnd)  <+ V(shunt) + csh * ddt(V(capacitor));
         current = V(series);
