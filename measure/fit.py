@@ -28,13 +28,13 @@ from .tone import COMPRESSION_DB
 # Limits
 # ----------------------------------------------------------------------------
 
-SECTIONS            = 6
-FIT_ERROR_MAX       = 1e-2
-INPUT_POINTS_MIN    = 3
-INPUT_ERROR_MAX     = 0.1
+SECTIONS              = 6
+FIT_ERROR_MAX         = 1e-2
+INPUT_POINTS_MIN      = 3
+INPUT_ERROR_MAX       = 0.1
 SHUNT_INDUCTANCE_MAX  = 1e-6
 SHUNT_CAPACITANCE_MAX = 1e-9
-SETTLED_SHARE       = 0.005
+SETTLED_SHARE         = 0.005
 
 
 # ----------------------------------------------------------------------------
@@ -141,8 +141,10 @@ def fit_input(frequency, s11, z0, band):
         l2 = a - r1 * t - b / t
         starts = [(c0 / p0, c3, p1 / r2, r2, p0 * r2 / p1), (r1, b / t, 1 / l2, l2 / t, 0)]
 
-    # A shunt inductance at its bound is open in the band, and a branch
-    # capacitance at its bound a short.
+    # A series element can want a small negative value where zero fits as
+    # well, so every element is bounded rather than refused. A shunt
+    # inductance at its bound is open in the band, and a branch capacitance
+    # at its bound a short.
     lower = np.array([0, 0, z0 / (centre * SHUNT_INDUCTANCE_MAX), 0,
                       1 / (centre * z0 * SHUNT_CAPACITANCE_MAX)])
 
