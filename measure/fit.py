@@ -8,7 +8,8 @@ The transfer is a sum of second-order sections, each
     H_k(s) = (c_k n + d_k) / (n^2 + n / q_k + 1),   n = s / (2 pi f_k),
 
 taken from a scikit-rf vector fit of S21 with its poles paired. The input
-is a parallel R, L and C fitted to S11 over the signal band.
+is a series R and L, then a shunt L beside a series R and C, fitted to S11
+over the signal band.
 """
 
 import math
@@ -17,7 +18,7 @@ from dataclasses import dataclass
 
 import numpy as np
 import skrf
-from scipy.optimize import brentq
+from scipy.optimize import brentq, least_squares
 
 from . import MeasureError
 from . import tone
@@ -27,11 +28,13 @@ from .tone import COMPRESSION_DB
 # Limits
 # ----------------------------------------------------------------------------
 
-SECTIONS            = 6
-FIT_ERROR_MAX       = 1e-2
-INPUT_POINTS_MIN    = 3
-INDUCTIVE_SHARE_MIN = 1e-6
-SETTLED_SHARE       = 0.005
+SECTIONS              = 6
+FIT_ERROR_MAX         = 1e-2
+INPUT_POINTS_MIN      = 3
+INPUT_ERROR_MAX       = 0.1
+SHUNT_INDUCTANCE_MAX  = 1e-6
+SHUNT_CAPACITANCE_MAX = 1e-9
+SETTLED_SHARE         = 0.005
 
 
 # ----------------------------------------------------------------------------
@@ -79,23 +82,29 @@ def cascade(blocks):
 class InputNetwork:
     resistance: float
     inductance: float
-    capacitance: float
+    shunt_inductance: float
+    shunt_resistance: float
+    shunt_capacitance: float
 
-    def admittance(self, frequency):
-        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-        inverse = 0.0 if math.isinf(self.inductance) else 1 / self.inductance
-        return 1 / self.resistance + 1j * (omega * self.capacitance - inverse / omega)
+    def impedance(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        branch = self.shunt_resistance + 1 / (s * self.shunt_capacitance)
+        shunt = 1 / (1 / (s * self.shunt_inductance) + 1 / branch)
+        return self.resistance + s * self.inductance + shunt
 
     def reflection(self, frequency, z0):
-        impedance = 1 / self.admittance(frequency)
+        impedance = self.impedance(frequency)
         return (impedance - z0) / (impedance + z0)
 
 
 def fit_input(frequency, s11, z0, band):
-    """Parallel R, L and C whose S11 fits the record's over the band.
+    """Series R and L, then a shunt L beside a series R and C, whose S11 fits
+    the record's over the band.
 
-    An inductive part that comes out negative within the fit's own noise
-    is dropped, so an RC input gives an infinite inductance.
+    A linear fit of the impedance gives the start, and a least-squares fit of
+    log S11, magnitude and phase alike, gives the network. The elements are
+    held within bounds, and a network that misses the record by more than
+    INPUT_ERROR_MAX in log S11 is refused.
     """
     frequency, s11 = _checked(frequency, s11, "input record")
     low, high = band
@@ -103,33 +112,67 @@ def fit_input(frequency, s11, z0, band):
     if np.count_nonzero(mask) < INPUT_POINTS_MIN:
         raise MeasureError(f"input record: {np.count_nonzero(mask)} points from "
                            f"{low / 1e9:g} to {high / 1e9:g} GHz, at least {INPUT_POINTS_MIN} needed")
-    if np.any(np.abs(s11[mask] - 1) < 1e-12):
-        raise MeasureError("input record: S11 is 1, an open input has no admittance")
+    s11 = s11[mask]
+    if np.any(np.abs(s11) < 1e-12):
+        raise MeasureError("input record: S11 is 0, its level in dB is undefined")
+    if np.any(np.abs(s11 - 1) < 1e-12):
+        raise MeasureError("input record: S11 is 1, an open input has no finite impedance")
 
-    admittance = (1 - s11[mask]) / (1 + s11[mask]) / z0
-    omega = 2 * np.pi * frequency[mask]
+    # In units of z0 and the band centre, with the shunt L and C as their
+    # reciprocals k and e, z = r1 + s l1 + s (r2 s + e) / (s^2 + k r2 s + k e).
+    # Multiplied out, z s^2 = c3 s^3 + c2 s^2 + c1 s + c0 - p1 s z - p0 z is
+    # linear in its six coefficients, which give the five elements. With the
+    # capacitor shorted, z = r1 + s a + s^2 b - s t z with t = 1 / (k r2),
+    # a = r1 t + l1 + 1 / k and b = l1 t, which gives a second start.
+    centre = 2 * np.pi * math.sqrt(low * high)
+    s = 2j * np.pi * frequency[mask] / centre
+    z = (1 + s11) / (1 - s11)
 
-    # The columns are scaled to one at the band centre, so that lstsq keeps
-    # both terms.
-    centre = np.sqrt(omega[0] * omega[-1])
-    columns = np.stack([omega / centre, -centre / omega], axis=1)
-    (capacitive, inductive), *_ = np.linalg.lstsq(columns, admittance.imag, rcond=None)
-    conductance = float(np.mean(admittance.real))
+    def solve(*columns, target):
+        stacked = np.stack(columns, axis=1)
+        return np.linalg.lstsq(np.concatenate([stacked.real, stacked.imag]),
+                               np.concatenate([target.real, target.imag]), rcond=None)[0]
 
-    capacitance = capacitive / centre
-    inverse = inductive * centre
-    if conductance <= 0:
-        raise MeasureError(f"input record: conductance {conductance:.4g} S is not positive")
-    if capacitance <= 0:
-        raise MeasureError(f"input record: capacitance {capacitance:.4g} F is not positive")
+    ones = np.ones(len(s))
+    c3, c2, _, c0, p1, p0 = solve(s ** 3, s ** 2, s, ones, -s * z, -z, target=s * s * z)
+    r1, a, b, t = solve(ones, s, s * s, -s * z, target=z)
+    with np.errstate(all="ignore"):
+        r2 = c2 - c0 / p0 - c3 * p1
+        l2 = a - r1 * t - b / t
+        starts = [(c0 / p0, c3, p1 / r2, r2, p0 * r2 / p1), (r1, b / t, 1 / l2, l2 / t, 0)]
 
-    # susceptance of the inductive part at the band centre against the largest
-    scale = float(np.max(np.abs(admittance)))
-    share = inverse / centre / scale
-    if share < -INDUCTIVE_SHARE_MIN:
-        raise MeasureError(f"input record: inductance {1 / inverse:.4g} H is negative")
-    inductance = math.inf if share <= INDUCTIVE_SHARE_MIN else 1 / inverse
-    return InputNetwork(1 / conductance, inductance, capacitance)
+    # A series element can want a small negative value where zero fits as
+    # well, so every element is bounded rather than refused. A shunt
+    # inductance at its bound is open in the band, and a branch capacitance
+    # at its bound a short.
+    lower = np.array([0, 0, z0 / (centre * SHUNT_INDUCTANCE_MAX), 0,
+                      1 / (centre * z0 * SHUNT_CAPACITANCE_MAX)])
+
+    def network(scaled):
+        r1, l1, k, r2, e = scaled
+        return InputNetwork(r1 * z0, l1 * z0 / centre, z0 / (k * centre), r2 * z0,
+                            1 / (e * centre * z0))
+
+    def misfit(scaled):
+        with np.errstate(all="ignore"):
+            ratio = np.log(network(scaled).reflection(frequency[mask], z0) / s11)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    results = []
+    for start in starts:
+        start = np.maximum(np.nan_to_num(start, nan=1.0, posinf=1.0, neginf=1.0), lower + 1e-6)
+        results.append(least_squares(misfit, start, bounds=(lower, np.inf),
+                                     x_scale=np.maximum(start, 0.01),
+                                     xtol=1e-14, ftol=1e-14, gtol=1e-14))
+    result = min(results, key=lambda item: item.cost if item.success else math.inf)
+    if not result.success or not np.all(np.isfinite(result.fun)):
+        raise MeasureError(f"input record: the network fit did not converge ({result.message})")
+    if np.max(np.abs(result.fun)) > INPUT_ERROR_MAX:
+        magnitude, phase = np.max(np.abs(result.fun.reshape(2, -1)), axis=1)
+        raise MeasureError(f"input record: the network misses S11 by up to "
+                           f"{magnitude * 20 / math.log(10):.3g} dB and {math.degrees(phase):.3g} "
+                           f"degrees, at most {INPUT_ERROR_MAX} in log S11 is allowed")
+    return network(result.x)
 
 
 # ----------------------------------------------------------------------------

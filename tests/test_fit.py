@@ -34,9 +34,12 @@ def band_pass(sections, frequency):
     return total
 
 
-def parallel_rlc(frequency, resistance, inductance, capacitance):
-    omega = 2 * np.pi * frequency
-    return 1 / resistance + 1j * (omega * capacitance - 1 / (omega * inductance))
+def input_reflection(frequency, resistance, inductance, shunt_inductance, shunt_resistance,
+                     shunt_capacitance):
+    s = 2j * np.pi * frequency
+    branch = shunt_resistance + 1 / (s * shunt_capacitance)
+    z = resistance + s * inductance + 1 / (1 / (s * shunt_inductance) + 1 / branch)
+    return (z - Z0) / (z + Z0)
 
 
 def s_from_abcd(abcd, z1, z2):
@@ -95,25 +98,77 @@ def test_transfer_follows_scale_and_sign(scale):
 # Input network
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("resistance, inductance, capacitance",
-                         [(30.0, math.inf, 120e-15), (30.0, 150e-12, 120e-15),
-                          (80.0, 400e-12, 90e-15)])
-def test_input_recovers_parallel_rlc(resistance, inductance, capacitance):
-    y = parallel_rlc(GRID, resistance, inductance, capacitance)
-    s11 = (1 - y * Z0) / (1 + y * Z0)
+# series R and L, then a shunt L beside R and C: the input at tt, a capacitive
+# deep match and a high-resistance input
+NETWORKS = [(10.85, 83.6e-12, 202.6e-12, 32.15, 489e-15),
+            (3.0, 20e-12, 1e-9, 45.0, 300e-15),
+            (12.0, 210e-12, 900e-12, 140.0, 150e-15)]
+
+
+def elements_of(inlet):
+    return (inlet.resistance, inlet.inductance, inlet.shunt_inductance, inlet.shunt_resistance,
+            inlet.shunt_capacitance)
+
+
+@pytest.mark.parametrize("elements", NETWORKS, ids=["typical", "deep", "high"])
+def test_input_recovers_network(elements):
+    s11 = input_reflection(GRID, *elements)
     inlet = fit.fit_input(GRID, s11, Z0, BAND)
 
-    assert inlet.resistance == pytest.approx(resistance, rel=1e-6)
-    assert inlet.capacitance == pytest.approx(capacitance, rel=1e-6)
-    if math.isinf(inductance):
-        assert math.isinf(inlet.inductance)
-    else:
-        assert inlet.inductance == pytest.approx(inductance, rel=1e-6)
+    assert elements_of(inlet) == pytest.approx(elements, rel=1e-6)
     assert np.allclose(inlet.reflection(GRID, Z0), s11, rtol=0, atol=1e-9)
 
-    # the reflection written with its sign slipped, 1 / S11
-    with pytest.raises(MeasureError, match="conductance"):
-        fit.fit_input(GRID, (1 + y * Z0) / (1 - y * Z0), Z0, BAND)
+
+def test_input_is_fitted_in_band_only():
+    s11 = input_reflection(GRID, *NETWORKS[0])
+    outside = (GRID < BAND[0]) | (GRID > BAND[1])
+    s11[outside] *= -0.5
+    inlet = fit.fit_input(GRID, s11, Z0, BAND)
+    assert inlet.shunt_resistance == pytest.approx(NETWORKS[0][3], rel=1e-6)
+
+
+def test_input_without_branch_capacitor():
+    elements = NETWORKS[0][:4] + (1.0,)
+    s11 = input_reflection(GRID, *elements)
+    inlet = fit.fit_input(GRID, s11, Z0, BAND)
+
+    # held at or under its bound, and a short in the band
+    assert 100e-12 < inlet.shunt_capacitance <= fit.SHUNT_CAPACITANCE_MAX * (1 + 1e-9)
+    inside = (GRID >= BAND[0]) & (GRID <= BAND[1])
+    assert np.allclose(inlet.reflection(GRID[inside], Z0), s11[inside], rtol=0, atol=1e-4)
+
+
+# A series element that would come out negative is held at zero, and the
+# network still follows the record.
+@pytest.mark.parametrize("index, value", [(0, -0.5), (1, -10e-12)])
+def test_input_holds_a_series_element_at_zero(index, value):
+    elements = list(NETWORKS[0])
+    elements[index] = value
+    s11 = input_reflection(GRID, *elements)
+    inlet = fit.fit_input(GRID, s11, Z0, BAND)
+
+    fitted = elements_of(inlet)
+    assert fitted[index] == pytest.approx(0, abs=1e-6 * abs(value))
+    assert min(fitted) >= 0
+    inside = (GRID >= BAND[0]) & (GRID <= BAND[1])
+    ratio = np.log(inlet.reflection(GRID[inside], Z0) / s11[inside])
+    assert np.max(np.abs(ratio)) < 0.01
+
+
+# |S11| over 1 and a negative shunt resistance are active, and a phase that
+# jumps from point to point follows no network.
+@pytest.mark.parametrize("garble", ["inverse", "shunt resistance", "jumps"])
+def test_input_refuses_a_record_it_cannot_follow(garble):
+    elements = list(NETWORKS[0])
+    if garble == "shunt resistance":
+        elements[3] *= -1
+    s11 = input_reflection(GRID, *elements)
+    if garble == "inverse":
+        s11 = 1 / s11
+    if garble == "jumps":
+        s11 = s11 * np.exp(0.2j * (-1) ** np.arange(len(GRID)))
+    with pytest.raises(MeasureError, match="misses S11"):
+        fit.fit_input(GRID, s11, Z0, BAND)
 
 
 # ----------------------------------------------------------------------------
@@ -235,18 +290,21 @@ def test_garbled_transfer_records():
 
 
 def test_garbled_input_records():
-    y = parallel_rlc(GRID, 30.0, math.inf, 120e-15)
-    s11 = (1 - y * Z0) / (1 + y * Z0)
-    opened = s11.copy()
-    opened[(GRID >= 23e9) & (GRID <= 24e9)] = 1
-    with pytest.raises(MeasureError, match="S11 is 1"):
-        fit.fit_input(GRID, opened, Z0, BAND)
+    s11 = input_reflection(GRID, *NETWORKS[0])
+    inside = (GRID >= 23e9) & (GRID <= 24e9)
+    for value, message in ((1, "S11 is 1"), (0, "S11 is 0")):
+        garbled = s11.copy()
+        garbled[inside] = value
+        with pytest.raises(MeasureError, match=message):
+            fit.fit_input(GRID, garbled, Z0, BAND)
+    garbled = s11.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        fit.fit_input(GRID, garbled, Z0, BAND)
     with pytest.raises(MeasureError, match="at least 3"):
         fit.fit_input(GRID, s11, Z0, (22e9, 22.3e9))
-
-    negative = parallel_rlc(GRID, 30.0, math.inf, -120e-15)
-    with pytest.raises(MeasureError, match="capacitance"):
-        fit.fit_input(GRID, (1 - negative * Z0) / (1 + negative * Z0), Z0, BAND)
+    with pytest.raises(MeasureError, match="frequencies against"):
+        fit.fit_input(GRID, s11[1:], Z0, BAND)
 
 
 def test_garbled_cascades():
