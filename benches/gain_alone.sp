@@ -13,9 +13,9 @@ Xdut base_p base_n tap2 col_p col_n casc pdh vcc2 0 rodex_gain
 * Interstage A feeds the bases and interstage B the collectors, as in
 * circuit/rodex.sp, so the base line and the collector feed carry their own
 * winding resistance
-Xxa  pri_p pri_ct pri_n base_p tap2 base_n rodex_xfmr l1=270p l2=245p k=0.80
+Xxa  pri_p pri_ct pri_n base_p tap2 base_n rodex_xfmr l1=673p l2=169p k=0.80
 Rpri pri_ct 0 1k
-Xxb  col_p vcc2 col_n sec_p sec_ct sec_n rodex_xfmr l1=354p l2=400p k=0.80
+Xxb  col_p vcc2 col_n sec_p sec_ct sec_n rodex_xfmr l1=1030p l2=668p k=0.786
 Rsec sec_ct 0 1k
 
 * ------------------------------------------------------------------------------

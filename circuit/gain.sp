@@ -57,7 +57,7 @@ XRdn emit_n gnd gnd rppd w=20u l=1.66u
 * 90 ohm across the collectors lowers the gain and the Q of interstage B,
 * so the gain at 24 GHz moves less over the capacitor corners. Its noise
 * is about 7% of the output noise at tt, less than the gain it removes.
-XRsh col_p col_n gnd rppd w=4u l=1.12u
+XRsh col_p col_n gnd rppd w=3.69u l=1.12u
 
 * ------------------------------------------------------------------------------
 * Midpoint bleeders

@@ -4,7 +4,7 @@
 
 .subckt rodex_input base_p base_n emit_p emit_n col_p col_n tap fed vcc1
 + feed_gate gnd
-+ wneut=4.26u
++ wneut=3.57u
 
 * ------------------------------------------------------------------------------
 * Input pair, six Nx=2 instances a side
@@ -37,16 +37,16 @@ XQn6 col_n base_n en gnd npn13G2 Nx=2
 * 1.13 near 31 GHz with ff devices at -40 C and wcs resistors, a corner
 * crossing.
 XCnp col_p neut_p cap_cmim w={wneut} l={wneut}
-XRnp neut_p base_n gnd rppd w=2.7u l=0.5u
+XRnp neut_p base_n gnd rppd w=1.64u l=0.5u
 XCnn col_n neut_n cap_cmim w={wneut} l={wneut}
-XRnn neut_n base_p gnd rppd w=2.7u l=0.5u
+XRnn neut_n base_p gnd rppd w=1.64u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Collector load
 * ------------------------------------------------------------------------------
 * 1.4 kohm across the collectors damps the interstage tank that feeds the
 * input resonance near 31 GHz (K below 0 at ff_cold without it)
-XRload col_p col_n gnd rppd w=2u l=10u
+XRload col_p col_n gnd rppd w=2u l=2.04u
 
 * ------------------------------------------------------------------------------
 * Emitter degeneration

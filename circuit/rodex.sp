@@ -19,7 +19,7 @@ Xchain rfin outp outn pd iref vcc1 vcc2 vcc3 vccb gnd
 * Input balun
 * ------------------------------------------------------------------------------
 Xbal rfin base1_a tap1 base1_b emit1_a gnd emit1_b gnd rodex_balun_in
-+ lp=414p lg=353p ls=135p
++ lp=504p lg=597p ls=185p
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -32,19 +32,19 @@ Xinput base1_a base1_b emit1_b emit1_a col1_p col1_n tap1 fed vcc1
 * ------------------------------------------------------------------------------
 * Interstage A and gain stage
 * ------------------------------------------------------------------------------
-Xxa col1_p fed col1_n base2_p tap2 base2_n rodex_xfmr l1=270p l2=245p k=0.80
+Xxa col1_p fed col1_n base2_p tap2 base2_n rodex_xfmr l1=673p l2=169p k=0.80
 Xgain base2_p base2_n tap2 col2_p col2_n casc2 pdh vcc2 gnd rodex_gain
 
 * ------------------------------------------------------------------------------
 * Interstage B and output stage
 * ------------------------------------------------------------------------------
-Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=354p l2=400p k=0.80
+Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=1030p l2=668p k=0.786
 Xoutput base3_p base3_n tap3 col3_p col3_n casc3 pdh vcc3 gnd rodex_output
 
 * ------------------------------------------------------------------------------
 * Output balun
 * ------------------------------------------------------------------------------
-Xxo col3_p vcc3 col3_n outp gnd outn rodex_xfmr l1=698p l2=333p k=0.80
+Xxo col3_p vcc3 col3_n outp gnd outn rodex_xfmr l1=696p l2=450p k=0.80
 
 * ------------------------------------------------------------------------------
 * Bias generator

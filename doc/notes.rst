@@ -2198,3 +2198,236 @@ and the reference now run at 0.25 mA a unit, where NFmin is within 0.03 dB
 of its least at tt and fT is 176 GHz. A higher density would need a larger
 reference share than the 1 mA reference gives four Nx=1 devices, and the
 mirror would then span a density gap (review finding 30).
+
+12.2 Stage plan
+---------------
+
+The reference is four npn13G2 Nx=1 devices at 0.25 mA (1 mA at 27 C), and
+every stage runs at that density, so each mirror compares equal densities.
+The stage totals stay 6, 6 and 7.5 mA (48, 48 and 60 units of Iref / 8), and
+the stage current rows hold them as before. The devices are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices a side
+     - Degeneration a side
+     - DC drop at tt, ss_cold
+   * - input pair
+     - 6 x Nx=2
+     - rsil 1.78 ohm and the emitter winding
+     - 5 mV, 4 mV
+   * - gain stage
+     - 6 x Nx=2, cascode the same
+     - rppd 15 ohm
+     - 45 mV, 35 mV
+   * - output stage
+     - 15 x Nx=1, cascode the same
+     - rppd 12 ohm
+     - 45 mV, 35 mV
+   * - reference
+     - 4 x Nx=1
+     - rppd 180 ohm and a 3 ohm switch
+     - 45 mV, 35 mV
+
+A degenerated stage carries a signal current of its input swing over
+(VT + I R) a side, whatever its load, so its linear range is set by the DC
+drop and not by the current. The drop is held near 35 mV at ss_cold,
+because the cascode base sits 25 mV under vccb and the cascode device's VBE
+leaves the common-emitter device about 0.43 V there. The reference's
+emitter copies are twelfth-width slices of the gain stage's resistor, which
+track it over the resistor corners within 1 % where an 8 um copy moved 6 %.
+The bias generator was retrimmed on ``benches/bias_alone.sp`` at the five
+corners (schematic and extraction agree to four digits). The worst unit
+error is 2.93 % at ss_hot, and 1.44 % at tt.
+
+The trim sensitivities at tt, in % of each stage's ratio per um of length,
+are given in the following table, for later retrims.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Length
+     - Stage 1
+     - Stage 2
+     - Stage 3
+   * - XRe1 to XRe4 together
+     - +77
+     - +42.5
+     - +42.5
+   * - XRbase
+     - +0.33
+     - +0.18
+     - +0.18
+   * - XRs3
+     - -5.3
+     - +0.09
+     - -2.9
+   * - XRs1
+     - -17.0
+     - +0.17
+     - +0.17
+   * - XRb1, XRb2, XRb3 on their own stage
+     - -2.08
+     - -1.17
+     - -1.42
+   * - gain-stage XRd, output-stage XRd, rsil
+     - -6.3 (rsil)
+     - -46
+     - -56
+
+The string terms barely depend on beta, while XRbase and the base lines
+scale about tenfold between ff_cold and ss_hot, so a constant offset is
+taken out with XRe or the string and XRbase only balances beta. XRs3 is at
+the kit's least length (0.5 um), so more output-stage degeneration can only
+be met through XRe, which moves stage 2 as well.
+
+12.3 Drawn blocks and their feeds
+---------------------------------
+
+``layout/rodex_layout.py`` draws the three RF stages again for their new
+devices and reads every device count and resistor and capacitor size from
+the schematics, so a retuned value needs no edit of the script (``make
+layout`` redraws a block when its schematic changes). Each device's emitter,
+base and collector path is summed from the drawn shapes as the drop per
+unit of that device's own current, a shared piece counting with every
+device it carries. Sheet and via values come from the kit's Magic
+extraction file (typical set: 110 mohm/sq Metal1, 88 mohm/sq Metal2 to
+Metal5, 18 mohm/sq TopMetal1, 9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1
+cut). ``make layout`` prints every path and fails when one exceeds a tenth
+of VT / Ic plus N times the side's degeneration. The worst paths of the
+drawings in this section are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bound
+     - Emitter
+     - Base
+     - Collector
+   * - rodex_input
+     - 6.24 ohm
+     - 5.89 ohm
+     - 5.04 ohm
+     - 5.53 ohm
+   * - rodex_gain
+     - 14.2 ohm
+     - 1.55 ohm
+     - 9.42 ohm
+     - 8.28 ohm
+   * - rodex_output
+     - 28.5 ohm
+     - 3.80 ohm
+     - 22.23 ohm
+     - 20.17 ohm
+
+The input pair keeps its two rows along a horizontal axis, with one side's
+emitter bus (Metal4, next to the axis) and the other side's base bus
+(TopMetal1, outside it) in each half, so like buses of the two sides never
+run side by side. A grounded Metal4 track lies between the two emitter
+buses, 4 um apart. A first redraw with TopMetal1 tracks for every terminal
+along both rows and a vertical axis coupled the sides by 26.8 fF (collectors)
+and 26.2 fF (emitter nodes) and was drawn again. In the cascode stages each
+side's degeneration resistor sits on the axis at the middle of the rows,
+the emitters reach it over Metal2 to Metal5 rails with via arrays along
+their length, and TopMetal1 bridges join the two halves. The base and
+collector rails along the rows are Metal5 only, because a four-layer stack
+there tripled the collector coupling (28.8 fF). The opposite-side rails sit
+2 to 5 um apart (1.4 um only where an emitter rail passes the midpoint rail
+of its own side).
+
+The extracted capacitance of the p side, with the coupling to the n side,
+is given in the following table, from ``signoff extract`` on the drawings
+before the windings were retuned (fF, the n side within 0.5 fF unless noted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Input pair
+     - Gain stage (first drawing)
+     - Output stage (first drawing)
+   * - col to gnd
+     - 37.5 (col_n 33.2)
+     - 28.0 (25.6)
+     - 45.6 (22.1)
+   * - col_p to col_n
+     - 5.4
+     - 8.6 (9.9)
+     - 12.4 (8.2)
+   * - base to gnd
+     - 18.8
+     - 12.3 (15.1)
+     - 19.9 (13.3)
+   * - base_p to base_n
+     - 2.9
+     - 6.2 (9.3)
+     - 8.9 (7.6)
+   * - mid to gnd
+     - 
+     - 19.0 (25.1)
+     - 32.4 (22.4)
+   * - mid_p to mid_n
+     - 
+     - 7.6 (24.6)
+     - 13.7 (19.4)
+   * - emitter node to gnd
+     - 16.6 (ep)
+     - 43.9
+     - 77.7
+   * - emitter node p to n
+     - 5.3 (ep to en)
+     - 13.8 (20.4)
+     - 18.3 (15.4)
+
+The midpoint coupling of the gain stage fell from 24.6 to 7.6 fF. The
+output stage's fifteen interleaved columns a row couple its collectors
+and emitters more than the first drawing did, and its collector carries
+more capacitance to ground. Its tank is tuned with that load (section
+12.5).
+
+12.4 Current rows on a resistive extraction
+-------------------------------------------
+
+Each RF block's own configuration takes ``parasitics = "rc"``, so its DC
+current row sees the wiring resistance that Magic extracts. signoff notes
+that Magic extracts no resistance in the wires to an npn13G2, so each
+device terminal sits on its net's named node and only the wiring from there
+to the resistors is seen. The printed path check above stands in for the
+rest. The rows on both extractions are given in the following table
+(``signoff run signoff/rodex_NAME.toml`` for rc, a copy of the configuration
+without the key for c, worst corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - rc
+     - c
+   * - rodex_gain
+     - passes (SIGNOFF PASS)
+     - within 0.3 to 0.8 % of rc at every corner
+   * - rodex_output
+     - passes (SIGNOFF PASS)
+     - within 0.3 to 0.8 % of rc at every corner
+   * - rodex_input
+     - 4.1 to 12.6 % (ff_cold), missed
+     - 0.8 to 3.3 %
+
+On the input pair Magic joins the six emitters of a side at one device and
+lumps 2.51 ohm (ep) and 2.62 ohm (en) between that point and the 1.78 ohm
+rsil, so the whole 3 mA of a side crosses it. A scratch cell with one Nx=2
+device drawn straight onto an rsil head still gets 1.75 ohm on its emitter
+net, of which about 0.35 ohm is the cell's own Metal2 and pad. With the
+lumps scaled to that floor the row reads 6.53 % (tt), 5.44 % (ss_hot),
+5.48 % (ss_cold), 7.86 % (ff_cold) and 7.37 % (ff_hot), so no drawing of
+the feeds meets 6 % on this extraction. The floor accounts for 65 % of the
+rc loss at tt and the drawn wiring, 0.76 ohm and 0.87 ohm above it, for the
+rest. The row stays open in ``signoff/pending`` with a reason starting with
+'tool:', and the printed path check stands in. The same lumping on the two
+cascode stages costs under 1 %, because their degeneration is 12 and 15 ohm.
+An earlier drawing of the input pair with one Metal5 bus a side lumped
+34.8 ohm and read 64 % low at tt.
