@@ -19,7 +19,7 @@ Xchain rfin outp outn pd iref vcc1 vcc2 vcc3 vccb gnd
 * Input balun
 * ------------------------------------------------------------------------------
 Xbal rfin base1_a tap1 base1_b emit1_a gnd emit1_b gnd rodex_balun_in
-+ lp=504p lg=597p ls=185p
++ lp=445p lg=644p ls=170p
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -32,19 +32,19 @@ Xinput base1_a base1_b emit1_b emit1_a col1_p col1_n tap1 fed vcc1
 * ------------------------------------------------------------------------------
 * Interstage A and gain stage
 * ------------------------------------------------------------------------------
-Xxa col1_p fed col1_n base2_p tap2 base2_n rodex_xfmr l1=673p l2=169p k=0.80
+Xxa col1_p fed col1_n base2_p tap2 base2_n rodex_xfmr l1=488p l2=185p k=0.794
 Xgain base2_p base2_n tap2 col2_p col2_n casc2 pdh vcc2 gnd rodex_gain
 
 * ------------------------------------------------------------------------------
 * Interstage B and output stage
 * ------------------------------------------------------------------------------
-Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=1030p l2=668p k=0.786
+Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=1175p l2=770p k=0.796
 Xoutput base3_p base3_n tap3 col3_p col3_n casc3 pdh vcc3 gnd rodex_output
 
 * ------------------------------------------------------------------------------
 * Output balun
 * ------------------------------------------------------------------------------
-Xxo col3_p vcc3 col3_n outp gnd outn rodex_xfmr l1=696p l2=450p k=0.80
+Xxo col3_p vcc3 col3_n outp gnd outn rodex_xfmr l1=832p l2=366p k=0.653
 
 * ------------------------------------------------------------------------------
 * Bias generator

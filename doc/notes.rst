@@ -2431,3 +2431,49 @@ rest. The row stays open in ``signoff/pending`` with a reason starting with
 cascode stages costs under 1 %, because their degeneration is 12 and 15 ohm.
 An earlier drawing of the input pair with one Metal5 bus a side lumped
 34.8 ohm and read 64 % low at tt.
+
+12.5 Tuning on the whole extraction, state at the end of this work
+------------------------------------------------------------------
+
+The windings, their couplings, the output tuning capacitor, the
+neutralisation, its damping and the two collector loads were tuned on the
+extraction of all four blocks, from AC and noise runs of the sparam run
+folders at tt, ff_hot, ff_cold and ss_hot. Each stage's 24 GHz current over
+its bias at -22 dBm was taken from the AC voltage across its degeneration,
+and the input P1dB was checked on copies of the compression run folder at
+ss_cold. The gain was traded against the noise figure as follows (whole
+extraction, the compression copies at ss_cold, NF from ``signoff sim
+signoff/rodex.toml noise``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Change
+     - Worst NF
+     - Input P1dB at ss_cold
+   * - A
+     - degeneration 15 and 12 ohm, damping resistors kept
+     - 6.3 dB (ff_hot)
+     - -22.8 dBm with the current ratios at 0.82 and 0.76
+   * - B
+     - degeneration 20 and 16 ohm, cascode bases 10 mV under vccb
+     - 5.7 dB (ff_hot)
+     - -22.5 dBm
+   * - C
+     - degeneration 25 and 20 ohm (75 mV at tt), windings retuned
+     - 6.20 dB (ss_hot), 5.57 dB (ff_hot)
+     - -21.75 dBm, least common-emitter VCE 0.373 V
+   * - D
+     - C with the windings and couplings retuned for ss_hot
+     - 5.57 dB (ss_hot), 5.55 dB (ff_hot)
+     - not run
+
+Step D (the committed circuit) gives S21 of 17.8 dB at tt and 15.7 dB at
+ss_hot, but S11 of -7.18 dB at ss_hot, which misses -8 dB. The stability
+bench of step C at ff_cold gives the gain stage a common-mode K of 0.22
+(0.10 above 60 GHz) and the output stage 0.35, and the input stage a
+differential K of -0.29 above 60 GHz. The gain stage's collectors swing in
+common mode near 71.5 GHz at ff_cold in the model bench's stage tone run.
+These rows are open, and the chain's sign-off run on the whole extraction
+was not made.
