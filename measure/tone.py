@@ -262,20 +262,22 @@ def input_p1db(levels):
         f"at up to {levels[-1].available_dbm:.4g} dBm)")
 
 
-def peak(path):
-    """Largest value of every vector of a transient record."""
+def record_vectors(path):
+    """Every vector of a transient record but time, refused when there is none."""
     table = wrdata.read(path, "time")
     if not table.names:
         raise MeasureError(f"{table.path}: holds no vector besides time")
-    return max(float(np.max(table.real(name))) for name in table.names)
+    return [table.real(name) for name in table.names]
+
+
+def peak(path):
+    """Largest value of every vector of a transient record."""
+    return max(float(np.max(vector)) for vector in record_vectors(path))
 
 
 def valley(path):
     """Smallest value of every vector of a transient record."""
-    table = wrdata.read(path, "time")
-    if not table.names:
-        raise MeasureError(f"{table.path}: holds no vector besides time")
-    return min(float(np.min(table.real(name))) for name in table.names)
+    return min(float(np.min(vector)) for vector in record_vectors(path))
 
 
 def current_swings(path, frequency):
