@@ -5,7 +5,7 @@
 
 .include ../circuit/transformers.sp
 
-Xdut base_p base_n tap3 col_p col_n casc pdh vcc3 0 rodex_output
+Xdut base_p base_n tap3 col_p col_n casc pdh vcc3 feed3 0 rodex_output
 
 * ------------------------------------------------------------------------------
 * Windings at DC
@@ -15,7 +15,7 @@ Xdut base_p base_n tap3 col_p col_n casc pdh vcc3 0 rodex_output
 * winding resistance
 Xxb  pri_p pri_ct pri_n base_p tap3 base_n rodex_xfmr l1=1175p l2=770p k=0.796
 Rpri pri_ct 0 1k
-Xxo  col_p vcc3 col_n outp 0 outn rodex_xfmr l1=832p l2=366p k=0.653
+Xxo  col_p feed3 col_n outp 0 outn rodex_xfmr l1=832p l2=366p k=0.653
 
 * ------------------------------------------------------------------------------
 * Mirror reference, a copy of circuit/bias.sp

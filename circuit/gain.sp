@@ -54,10 +54,15 @@ XRdn emit_n gnd gnd rppd w=20u l=1.66u
 * ------------------------------------------------------------------------------
 * Collector damping
 * ------------------------------------------------------------------------------
-* 90 ohm across the collectors lowers the gain and the Q of interstage B,
-* so the gain at 24 GHz moves less over the capacitor corners. Its noise
-* is about 7% of the output noise at tt, less than the gain it removes.
-XRsh col_p col_n gnd rppd w=3.69u l=1.12u
+* About 59 ohm from each collector to vcc, 118 ohm across the collectors
+* for the differential mode, as the single 98 ohm damper was before, so the
+* gain at 24 GHz moves less over the capacitor corners. The common mode sees
+* the two halves in parallel, 30 ohm to vcc, which damps the collectors'
+* common-mode resonance near 65 GHz: with one resistor across the
+* collectors the stage's common-mode K from 1 to 150 GHz was 0.08 at ff_cold
+* (doc/notes.rst 13.1). Their noise is about 7% of the output noise at tt.
+XRshp col_p vcc gnd rppd w=3.69u l=0.56u
+XRshn col_n vcc gnd rppd w=3.69u l=0.56u
 
 * ------------------------------------------------------------------------------
 * Midpoint bleeders

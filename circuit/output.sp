@@ -2,42 +2,62 @@
 * output.sp  cascode output stage
 * ------------------------------------------------------------------------------
 
-.subckt rodex_output base_p base_n tap col_p col_n casc pdh vcc gnd
+.subckt rodex_output base_p base_n tap col_p col_n casc pdh vcc feed gnd
 
 * ------------------------------------------------------------------------------
 * Common-emitter pair, 15 Nx=1 instances a side
 * ------------------------------------------------------------------------------
 * 3.75 mA a side at 0.25 mA a unit, the reference's density
-XQp1 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp2 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp3 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp4 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp5 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp6 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp7 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp8 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp9 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp10 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp11 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp12 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp13 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp14 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQp15 mid_p base_p emit_p gnd npn13G2 Nx=1
-XQn1 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn2 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn3 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn4 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn5 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn6 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn7 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn8 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn9 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn10 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn11 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn12 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn13 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn14 mid_n base_n emit_n gnd npn13G2 Nx=1
-XQn15 mid_n base_n emit_n gnd npn13G2 Nx=1
+XQp1 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp2 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp3 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp4 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp5 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp6 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp7 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp8 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp9 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp10 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp11 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp12 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp13 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp14 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQp15 mid_p bq_p emit_p gnd npn13G2 Nx=1
+XQn1 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn2 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn3 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn4 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn5 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn6 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn7 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn8 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn9 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn10 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn11 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn12 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn13 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn14 mid_n bq_n emit_n gnd npn13G2 Nx=1
+XQn15 mid_n bq_n emit_n gnd npn13G2 Nx=1
+
+* ------------------------------------------------------------------------------
+* Base stoppers
+* ------------------------------------------------------------------------------
+* About 5 ohm in series with each side's bases. The emitter nodes carry
+* 78 fF of drawn wiring a side, which turns into a negative resistance at
+* the bases above 60 GHz; with no stopper the stage's differential K from
+* 60 to 150 GHz was 0.01 at ff_cold (doc/notes.rst 13.1). rsil keeps the
+* stopper small; it falls to about 4 ohm at -40 C.
+XRsp base_p bq_p gnd rsil w=4.5u l=1.9u
+XRsn base_n bq_n gnd rsil w=4.5u l=1.9u
+
+* ------------------------------------------------------------------------------
+* Collector feed
+* ------------------------------------------------------------------------------
+* The output balun's centre tap reaches vcc through about 10 ohm, which the
+* common mode of the collectors sees and the differential mode does not.
+* With the tap on vcc the stage's common-mode K from 1 to 150 GHz was 0.31
+* at ff_cold. 7.5 mA drops 75 mV here at tt.
+XRfeed vcc feed gnd rppd w=30u l=0.9u
 
 * ------------------------------------------------------------------------------
 * Cascode pair

@@ -39,12 +39,12 @@ Xgain base2_p base2_n tap2 col2_p col2_n casc2 pdh vcc2 gnd rodex_gain
 * Interstage B and output stage
 * ------------------------------------------------------------------------------
 Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=1175p l2=770p k=0.796
-Xoutput base3_p base3_n tap3 col3_p col3_n casc3 pdh vcc3 gnd rodex_output
+Xoutput base3_p base3_n tap3 col3_p col3_n casc3 pdh vcc3 feed3 gnd rodex_output
 
 * ------------------------------------------------------------------------------
 * Output balun
 * ------------------------------------------------------------------------------
-Xxo col3_p vcc3 col3_n outp gnd outn rodex_xfmr l1=832p l2=366p k=0.653
+Xxo col3_p feed3 col3_n outp gnd outn rodex_xfmr l1=832p l2=366p k=0.653
 
 * ------------------------------------------------------------------------------
 * Bias generator

@@ -951,6 +951,21 @@ class Stage:
         self.degeneration = size["XRdp"]
         self.load = next(((model, size[key]) for key, (nodes, model, _) in parts.items()
                           if sorted(nodes[:2]) == ["col_n", "col_p"]), None)
+        # a damper from each collector to vcc, drawn as a pair at the same place
+        dampers = [size[key] for key, (nodes, model, _) in parts.items()
+                   if model == "rppd" and sorted(nodes[:2]) in (["col_p", "vcc"], ["col_n", "vcc"])]
+        if len(set(dampers)) > 1 or len(dampers) not in (0, 2):
+            sys.exit(f"{deck}: the collector dampers must be one rppd from each collector to vcc, of one size")
+        self.damper = dampers[0] if dampers else None
+        # an rsil in series with each side's bases, between the port and the devices
+        stoppers = [size[key] for key, (nodes, model, _) in parts.items()
+                    if model == "rsil" and nodes[0] in ("base_p", "base_n")]
+        if len(set(stoppers)) > 1 or len(stoppers) not in (0, 2):
+            sys.exit(f"{deck}: the base stoppers must be one rsil on each side, of one size")
+        self.stopper = stoppers[0] if stoppers else None
+        # an rppd from vcc to the output balun's centre tap
+        self.feed = next((size[key] for key, (nodes, model, _) in parts.items()
+                          if model == "rppd" and nodes[:2] == ["vcc", "feed"]), None)
         self.decoupling = [size[key] for key in ("XCtap", "XCcasc", "XCvcc")]
 
         self.pitch = 4.85 + 1.85 * self.nx     # pSD width, rows abut on pSD
@@ -1149,11 +1164,12 @@ def base_spines(drawing, stage, paths):
         foot = (max(s.span[0], x1 - BASE_FOOT), x2)
         drawing.via(5, 6, foot[0], near - BASE_H / 2, foot[1], near + BASE_H / 2)
         drawing.via(5, 6, x1, far - BASE_H / 2, x2, far + BASE_H / 2)
-        drawing.metal(6, GND_SPINE[0], near - BASE_H / 2, x2, near + BASE_H / 2)
+        start = base_stopper(drawing, stage, near) if s.stopper else GND_SPINE[0]
+        drawing.metal(6, start, near - BASE_H / 2, x2, near + BASE_H / 2)
         drawing.label(6, GND_SPINE[0] + 0.5, near, f"base_{letter}")
 
         landings = {True: through(5, 6, *foot, 0, BASE_H), False: through(5, 6, x1, 0, x2, BASE_H)}
-        feed = along(6, 6, x2 - GND_SPINE[0], BASE_H)
+        feed = along(6, 6, x2 - start, BASE_H)
         for device, place, on_near, path in paths:
             if device[0] != letter:
                 continue
@@ -1165,9 +1181,35 @@ def base_spines(drawing, stage, paths):
                 path["base"].append((along(6, 6, abs(near - far), x2 - x1), len(ridden)))
 
 
+def base_stopper(drawing, stage, near):
+    """An rsil turned across the base feed at the left edge; returns where the feed starts.
+
+    The port plate on TopMetal1 runs from the edge to the resistor's outer head
+    and the feed on from its inner head, each head lifted on a Metal5 pad
+    with TopVia1 away from the body.
+    """
+    w, l = stage.stopper
+    cell = drawing.pcell("rsil", {"w": f"{w}u", "l": f"{l}u", "b": 0})
+    x = snap(GND_SPINE[1] + 2.83 + l)         # inner head's outer edge, less 0.07
+    y = snap(near - w / 2)
+    turn = pya.DCplxTrans(1, 90, False, x, y)
+    drawing.top.insert(pya.DCellInstArray(cell.cell_index(), turn))
+    outer, inner = sorted(Placed(drawing, cell, turn).boxes(METALS[1]), key=lambda box: box.left)
+    low, high = y + 0.02, y + w - 0.02
+    for head, pad in ((outer, (outer.left - 1.6, outer.right)), (inner, (inner.left, inner.right + 1.7))):
+        drawing.via(1, 5, head.left, low, head.right, high)
+        drawing.metal(5, pad[0], low, pad[1], high)
+    drawing.via(5, 6, outer.left - 1.6, near - BASE_H / 2, outer.left, near + BASE_H / 2)
+    drawing.via(5, 6, inner.right, near - BASE_H / 2, inner.right + 1.7, near + BASE_H / 2)
+    drawing.metal(6, GND_SPINE[0], near - BASE_H / 2, outer.right, near + BASE_H / 2)
+    return inner.left
+
+
 def collector_load(drawing, stage):
     """The element across the collectors at the right edge; returns the port's distance from the axis."""
     end = stage.right + 3.0
+    if stage.damper is not None:
+        return collector_dampers(drawing, stage, end)
     if stage.load is None:
         return end, 3.2
     model, (w, l) = stage.load
@@ -1184,10 +1226,35 @@ def collector_load(drawing, stage):
     # top plate on TopMetal1 to col_p, bottom plate up to col_n
     plate, top = cmim_placed(drawing, w, l, x - 1.0, -l / 2)
     reach = snap(top.top + 1.64)
-    drawing.metal(6, x, -reach, end, top.bottom + 1.0)
+    drawing.metal(6, min(x, top.left), -reach, end, top.top)
     drawing.metal(5, plate.left, plate.top - 1.0, plate.right, reach + 1.5)
     drawing.via(5, 6, x, reach, end, reach + 1.5)
     return end, reach
+
+
+def collector_dampers(drawing, stage, end):
+    """One rppd from each collector port to vcc, the vcc heads joined on the axis.
+
+    The upper resistor meets the port above the axis and the lower one the port
+    under it; their inner heads join across the axis and reach vcc over a
+    Metal3 line to the vcc island of the decoupling row (cascode_supply).
+    """
+    w, l = stage.damper
+    x = end - 3.0 - (w - 3.0) / 2
+    gap = 0.95                                # body start from the axis
+    for sign in (1, -1):
+        low, high = rppd(drawing, w, l, x, gap if sign > 0 else -gap - l)
+        outer = high if sign > 0 else low
+        inner_y, outer_y = sorted((abs(outer.bottom), abs(outer.top)))
+        drawing.via(1, 5, outer.left, sign * inner_y, outer.right, sign * outer_y)
+        drawing.metal(5, outer.left, min(sign * inner_y, sign * 4.7), outer.right, max(sign * inner_y, sign * 4.7))
+        drawing.via(5, 6, end - 3.0, sign * 3.2, end, sign * 4.7)
+    # inner heads, joined across the axis on Metal1 and up to Metal3
+    reach = gap - 0.13
+    drawing.metal(1, x + 0.02, -reach, x + w - 0.02, reach)
+    drawing.via(1, 3, x + 0.02, -reach, x + w - 0.02, reach)
+    stage.damper_join = (x + 0.02, reach)     # cascode_supply runs vcc to it
+    return end, 3.2
 
 
 def collector_spines(drawing, stage, paths, end, reach):
@@ -1310,12 +1377,29 @@ def cascode_supply(drawing, stage):
     drawing.metal(3, gap[0], edge, gap[1], y + 2.8)
     drawing.label(3, sum(gap) / 2, edge + 0.4, "casc")
 
-    # vcc down the right side
+    # vcc up the right side to the collector dampers, along the axis to their join
     x, y = islands[2]
+    if s.damper is not None:
+        join, reach = s.damper_join
+        drawing.metal(3, x, y, x + 3.0, reach)
+        drawing.metal(3, join, -reach, x + 3.0, reach)
+
+    # vcc down the right side
     right = (cap_x[2] + sides[2] + CAP_GAP[0], cap_x[2] + sides[2] + CAP_GAP[1])
     drawing.metal(3, x, y, right[1], y + 2.8)
     drawing.metal(3, right[0], edge, right[1], y + 2.8)
     drawing.label(3, sum(right) / 2, edge + 0.4, "vcc")
+
+    # collector feed, an rppd from the vcc lane with its port at the lower edge
+    if s.feed is not None:
+        w, l = s.feed
+        x = right[1] + 1.5
+        low, high = rppd(drawing, w, l, x, edge + 3.0)
+        drawing.via(1, 3, high.left, high.bottom, high.right, high.top)
+        drawing.metal(3, right[0], high.bottom, high.right, high.top)
+        drawing.via(1, 3, low.left, low.bottom, low.right, low.top)
+        drawing.metal(3, low.right - 3.0, edge, low.right, low.top)
+        drawing.label(3, low.right - 1.5, edge + 0.4, "feed")
 
     # bottom plates to the tie strip under the capacitors
     bottom = cap_y - 3.1
