@@ -54,15 +54,20 @@ XRdn emit_n gnd gnd rppd w=20u l=1.66u
 * ------------------------------------------------------------------------------
 * Collector damping
 * ------------------------------------------------------------------------------
-* About 59 ohm from each collector to vcc, 118 ohm across the collectors
-* for the differential mode, as the single 98 ohm damper was before, so the
-* gain at 24 GHz moves less over the capacitor corners. The common mode sees
-* the two halves in parallel, 30 ohm to vcc, which damps the collectors'
-* common-mode resonance near 65 GHz: with one resistor across the
-* collectors the stage's common-mode K from 1 to 150 GHz was 0.08 at ff_cold
-* (doc/notes.rst 13.1). Their noise is about 7% of the output noise at tt.
-XRshp col_p vcc gnd rppd w=3.69u l=0.56u
-XRshn col_n vcc gnd rppd w=3.69u l=0.56u
+* 58 ohm (rsil, at 27 C) from each collector to vcc, 116 ohm across the
+* collectors for the differential mode. It lowers the gain and the Q of
+* interstage B, so the gain at 24 GHz moves less over the capacitor corners.
+* rsil rises about 3100 ppm/K, so it loads the stage least when hot: the
+* chain gains about 0.8 dB at ss_hot and loses about 1 dB at ss_cold
+* against an rppd of the same value, which the noise figure at ss_hot and
+* the input P1dB at ss_cold both want (doc/notes.rst 13.2). The common mode
+* sees the two halves in parallel, 29 ohm to vcc, which damps the
+* collectors' common-mode resonance near 65 GHz: with one resistor across
+* the collectors the stage's common-mode K from 1 to 150 GHz was 0.08 at
+* ff_cold (doc/notes.rst 13.1). Their noise is about 7% of the output noise
+* at tt.
+XRshp col_p vcc gnd rsil w=1u l=7.14u
+XRshn col_n vcc gnd rsil w=1u l=7.14u
 
 * ------------------------------------------------------------------------------
 * Midpoint bleeders

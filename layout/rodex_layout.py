@@ -952,10 +952,10 @@ class Stage:
         self.load = next(((model, size[key]) for key, (nodes, model, _) in parts.items()
                           if sorted(nodes[:2]) == ["col_n", "col_p"]), None)
         # a damper from each collector to vcc, drawn as a pair at the same place
-        dampers = [size[key] for key, (nodes, model, _) in parts.items()
-                   if model == "rppd" and sorted(nodes[:2]) in (["col_p", "vcc"], ["col_n", "vcc"])]
+        dampers = [(model, size[key]) for key, (nodes, model, _) in parts.items()
+                   if model in ("rppd", "rsil") and sorted(nodes[:2]) in (["col_p", "vcc"], ["col_n", "vcc"])]
         if len(set(dampers)) > 1 or len(dampers) not in (0, 2):
-            sys.exit(f"{deck}: the collector dampers must be one rppd from each collector to vcc, of one size")
+            sys.exit(f"{deck}: the collector dampers must be one resistor from each collector to vcc, of one size")
         self.damper = dampers[0] if dampers else None
         # an rsil in series with each side's bases, between the port and the devices
         stoppers = [size[key] for key, (nodes, model, _) in parts.items()
@@ -1233,27 +1233,31 @@ def collector_load(drawing, stage):
 
 
 def collector_dampers(drawing, stage, end):
-    """One rppd from each collector port to vcc, the vcc heads joined on the axis.
+    """One resistor from each collector port to vcc, the vcc heads joined on the axis.
 
     The upper resistor meets the port above the axis and the lower one the port
     under it; their inner heads join across the axis and reach vcc over a
     Metal3 line to the vcc island of the decoupling row (cascode_supply).
     """
-    w, l = stage.damper
+    model, (w, l) = stage.damper
     x = end - 3.0 - (w - 3.0) / 2
     gap = 0.95                                # body start from the axis
+    inner = []
     for sign in (1, -1):
-        low, high = rppd(drawing, w, l, x, gap if sign > 0 else -gap - l)
-        outer = high if sign > 0 else low
+        device = drawing.place(model, {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, gap if sign > 0 else -gap - l)
+        heads = sorted(device.boxes(METALS[1]), key=lambda box: abs(box.center().y))
+        near, outer = heads[0], heads[-1]
+        inner.append(near)
         inner_y, outer_y = sorted((abs(outer.bottom), abs(outer.top)))
         drawing.via(1, 5, outer.left, sign * inner_y, outer.right, sign * outer_y)
         drawing.metal(5, outer.left, min(sign * inner_y, sign * 4.7), outer.right, max(sign * inner_y, sign * 4.7))
         drawing.via(5, 6, end - 3.0, sign * 3.2, end, sign * 4.7)
     # inner heads, joined across the axis on Metal1 and up to Metal3
-    reach = gap - 0.13
-    drawing.metal(1, x + 0.02, -reach, x + w - 0.02, reach)
-    drawing.via(1, 3, x + 0.02, -reach, x + w - 0.02, reach)
-    stage.damper_join = (x + 0.02, reach)     # cascode_supply runs vcc to it
+    reach = min(max(abs(box.bottom), abs(box.top)) for box in inner)
+    left, right = inner[0].left, inner[0].right
+    drawing.metal(1, left, -reach, right, reach)
+    drawing.via(1, 3, left, -reach, right, reach)
+    stage.damper_join = (left, reach)         # cascode_supply runs vcc to it
     return end, 3.2
 
 
