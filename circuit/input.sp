@@ -12,18 +12,38 @@
 * 3 mA a side at 0.25 mA a unit, where NFmin at 24 GHz is within 0.03 dB of
 * its least (doc/notes.rst 12.1); six instances average the per-instance
 * area mismatch to about 4%
-XQp1 col_p base_p ep gnd npn13G2 Nx=2
-XQp2 col_p base_p ep gnd npn13G2 Nx=2
-XQp3 col_p base_p ep gnd npn13G2 Nx=2
-XQp4 col_p base_p ep gnd npn13G2 Nx=2
-XQp5 col_p base_p ep gnd npn13G2 Nx=2
-XQp6 col_p base_p ep gnd npn13G2 Nx=2
-XQn1 col_n base_n en gnd npn13G2 Nx=2
-XQn2 col_n base_n en gnd npn13G2 Nx=2
-XQn3 col_n base_n en gnd npn13G2 Nx=2
-XQn4 col_n base_n en gnd npn13G2 Nx=2
-XQn5 col_n base_n en gnd npn13G2 Nx=2
-XQn6 col_n base_n en gnd npn13G2 Nx=2
+XQp1 col_p bq_p ep gnd npn13G2 Nx=2
+XQp2 col_p bq_p ep gnd npn13G2 Nx=2
+XQp3 col_p bq_p ep gnd npn13G2 Nx=2
+XQp4 col_p bq_p ep gnd npn13G2 Nx=2
+XQp5 col_p bq_p ep gnd npn13G2 Nx=2
+XQp6 col_p bq_p ep gnd npn13G2 Nx=2
+XQn1 col_n bq_n en gnd npn13G2 Nx=2
+XQn2 col_n bq_n en gnd npn13G2 Nx=2
+XQn3 col_n bq_n en gnd npn13G2 Nx=2
+XQn4 col_n bq_n en gnd npn13G2 Nx=2
+XQn5 col_n bq_n en gnd npn13G2 Nx=2
+XQn6 col_n bq_n en gnd npn13G2 Nx=2
+
+* ------------------------------------------------------------------------------
+* Base stoppers
+* ------------------------------------------------------------------------------
+* About 3.1 ohm in series with each side's bases. The drawn emitter nodes
+* carry some 40 fF a side (to gnd, to the other emitter and to the other
+* side's base), which turns into a negative resistance at the bases above
+* 100 GHz; without a stopper the stage's differential K from 60 to 150 GHz
+* was -0.23 at ff_cold (doc/notes.rst 13.1). rppd holds its value over
+* temperature, where an rsil would be 30% higher at ss_hot and cost noise
+* figure there. The cost is about 0.4 dB of noise figure at ss_hot.
+* Four 16 um pieces in parallel a side, so the drawn stopper stays short.
+XRbp1 base_p bq_p gnd rppd w=16u l=0.5u
+XRbp2 base_p bq_p gnd rppd w=16u l=0.5u
+XRbp3 base_p bq_p gnd rppd w=16u l=0.5u
+XRbp4 base_p bq_p gnd rppd w=16u l=0.5u
+XRbn1 base_n bq_n gnd rppd w=16u l=0.5u
+XRbn2 base_n bq_n gnd rppd w=16u l=0.5u
+XRbn3 base_n bq_n gnd rppd w=16u l=0.5u
+XRbn4 base_n bq_n gnd rppd w=16u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Neutralisation
@@ -37,9 +57,9 @@ XQn6 col_n base_n en gnd npn13G2 Nx=2
 * 1.13 near 31 GHz with ff devices at -40 C and wcs resistors, a corner
 * crossing.
 XCnp col_p neut_p cap_cmim w={wneut} l={wneut}
-XRnp neut_p base_n gnd rppd w=1.64u l=0.5u
+XRnp neut_p bq_n gnd rppd w=1.64u l=0.5u
 XCnn col_n neut_n cap_cmim w={wneut} l={wneut}
-XRnn neut_n base_p gnd rppd w=1.64u l=0.5u
+XRnn neut_n bq_p gnd rppd w=1.64u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Collector load

@@ -266,6 +266,9 @@ NEUT_X     = 58.5
 SPINE      = {"n": (66.0, 69.0), "p": (79.0, 82.0)}
 LOAD_X     = 73.0
 SUPPLY_Y   = -52.0       # feed PMOS origin
+TM1_MIN    = 1.7         # TopMetal1 least width (1.64) on the grid
+STOP_X     = -11.0       # right end of the base stopper, left of the gnd spine
+STOP_PITCH = 2.6         # between its stacked pieces
 
 # ------------------------------------------------------------------------------
 # Halves, shared with the cascode stages
@@ -596,10 +599,10 @@ def buses(half, sizes, paths, landings):
     stack(half, 1, 3, LEFT, RSIL_Y + 0.02, outer.left - 0.3, top)
     half.label(1, LEFT + 1.0, sum(EMIT_BUS) / 2, f"emit_{half.emit}")
 
-    # base bus, ending past the neutralisation damper
+    # base bus, ending past the neutralisation damper, fed from the stopper
     bases = landings["b", half.base]
     half.metal(BASE_LEVEL, LEFT, BASE_BUS[0], NEUT_X + 3.5, BASE_BUS[1])
-    half.label(BASE_LEVEL, LEFT + 1.0, sum(BASE_BUS) / 2, f"base_{half.base}")
+    input_stopper(half, [size for name, size in sizes.items() if re.fullmatch(f"XRb{half.base}\\d+", name)])
     feed_strap(paths, "base", BASE_LEVEL, bases, LEFT + 1.0, BASE_BUS[1] - BASE_BUS[0], [])
 
     # collector buses, each onto the spine of its side
@@ -612,6 +615,36 @@ def buses(half, sizes, paths, landings):
         tail = [(value, len(collectors)) for value in drop + [run]]
         feed_strap(paths, "collector", COL_LEVEL, collectors, sum(spine) / 2,
                    bus[1] - bus[0], tail)
+
+
+def input_stopper(half, pieces):
+    """The base stopper, rppd pieces in parallel stacked left of the gnd spine.
+
+    Every piece lies along x with its lower head on the port and its upper
+    head on the base; a Metal2 strap joins each set at one end. The base
+    strap lifts to TopMetal1, which runs on into the base bus over the gnd
+    spine, and the port strap to the port plate at the left edge.
+    """
+    w, l = pieces[0]["w"], pieces[0]["l"]
+    x = STOP_X - w
+    middle = sum(BASE_BUS) / 2
+    ports, bases = [], []
+    for index in range(len(pieces)):
+        y = middle + (index - (len(pieces) - 1) / 2) * STOP_PITCH - l / 2
+        low, high = sorted(resistor_placed(half, "rppd", w, l, x, y), key=lambda box: box.bottom * half.sign)
+        ports.append(low)
+        bases.append(high)
+    edge = lambda box: sorted((half.sign * box.bottom, half.sign * box.top))
+    bottom, top = edge(ports[0])[0], edge(bases[-1])[1]
+    for heads, strap in ((ports, (x + 0.02, x + 1.02)), (bases, (x + w - 1.02, x + w - 0.02))):
+        for head in heads:
+            y1, y2 = edge(head)
+            half.via(1, 2, strap[0], y1, strap[1], y2)
+        half.metal(2, strap[0], bottom, strap[1], top)
+    half.via(2, BASE_LEVEL, x + w - 1.02 - TM1_MIN, BASE_BUS[0], x + w - 0.02, BASE_BUS[1])
+    half.metal(BASE_LEVEL, x + w - 1.02 - TM1_MIN, BASE_BUS[0], LEFT, BASE_BUS[1])
+    half.via(2, BASE_LEVEL, x - TM1_MIN, BASE_BUS[0], x + 1.02, BASE_BUS[1])
+    half.label(BASE_LEVEL, x - TM1_MIN + 0.5, middle, f"base_{half.base}")
 
 
 def spines(drawing):
@@ -640,6 +673,7 @@ def neutralisation(half, sizes):
     stack(half, 1, 5, x1, bottom_plate - 0.36, x2, low[1])
     half.metal(1, x1, high[0], x2, BASE_BUS[1])
     stack(half, 1, BASE_LEVEL, x1, high[0] + 0.67, x2, BASE_BUS[1])
+    half.metal(BASE_LEVEL, x1, high[0] + 0.67, max(x2, x1 + TM1_MIN), BASE_BUS[1])
 
     # top plate over the spines on TopMetal2
     spine = SPINE[letter]
