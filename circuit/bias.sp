@@ -64,15 +64,17 @@ XRb3 tap3ref tap3 gnd rppd w=2u l=3.86u
 * ------------------------------------------------------------------------------
 * Cascode dividers
 * ------------------------------------------------------------------------------
-* The upper legs are the kit's shortest rppd, so each cascode base sits
-* about 10 mV under vccb. At ss_cold the cascode device's VBE then leaves the
-* degenerated pair below about 0.4 V with the swing at -22 dBm.
-XRu2 vccb  casc2 gnd rppd w=2u l=0.5u
+* The upper legs are the kit's shortest rppd, 10 um wide (20 ohm), so each
+* cascode base sits about 2 mV under vccb; with 2 um (101 ohm) it sat 10 mV
+* under. At ss_cold the cascode device's VBE leaves the degenerated pair
+* below it about 0.45 V at rest, and the swing at -22 dBm takes some 80 mV
+* of that (doc/notes.rst 13.3).
+XRu2 vccb  casc2 gnd rppd w=10u l=0.5u
 XRl2 casc2 low2  gnd rppd w=2u l=109.7u
 XMl2 low2  en    gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4
 + as=12p ad=12p ps=48u pd=48u
 
-XRu3 vccb  casc3 gnd rppd w=2u l=0.5u
+XRu3 vccb  casc3 gnd rppd w=10u l=0.5u
 XRl3 casc3 low3  gnd rppd w=2u l=109.7u
 XMl3 low3  en    gnd gnd sg13_hv_nmos w=40u l=0.45u ng=4
 + as=12p ad=12p ps=48u pd=48u
