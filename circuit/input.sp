@@ -28,22 +28,22 @@ XQn6 col_n bq_n en gnd npn13G2 Nx=2
 * ------------------------------------------------------------------------------
 * Base stoppers
 * ------------------------------------------------------------------------------
-* About 3.1 ohm in series with each side's bases. The drawn emitter nodes
+* About 2.5 ohm in series with each side's bases. The drawn emitter nodes
 * carry some 40 fF a side (to gnd, to the other emitter and to the other
 * side's base), which turns into a negative resistance at the bases above
 * 100 GHz; without a stopper the stage's differential K from 60 to 150 GHz
 * was -0.23 at ff_cold (doc/notes.rst 13.1). rppd holds its value over
 * temperature, where an rsil would be 30% higher at ss_hot and cost noise
 * figure there. The cost is about 0.4 dB of noise figure at ss_hot.
-* Four 16 um pieces in parallel a side, so the drawn stopper stays short.
-XRbp1 base_p bq_p gnd rppd w=16u l=0.5u
-XRbp2 base_p bq_p gnd rppd w=16u l=0.5u
-XRbp3 base_p bq_p gnd rppd w=16u l=0.5u
-XRbp4 base_p bq_p gnd rppd w=16u l=0.5u
-XRbn1 base_n bq_n gnd rppd w=16u l=0.5u
-XRbn2 base_n bq_n gnd rppd w=16u l=0.5u
-XRbn3 base_n bq_n gnd rppd w=16u l=0.5u
-XRbn4 base_n bq_n gnd rppd w=16u l=0.5u
+* Four 20 um pieces in parallel a side, so the drawn stopper stays short.
+XRbp1 base_p bq_p gnd rppd w=20u l=0.5u
+XRbp2 base_p bq_p gnd rppd w=20u l=0.5u
+XRbp3 base_p bq_p gnd rppd w=20u l=0.5u
+XRbp4 base_p bq_p gnd rppd w=20u l=0.5u
+XRbn1 base_n bq_n gnd rppd w=20u l=0.5u
+XRbn2 base_n bq_n gnd rppd w=20u l=0.5u
+XRbn3 base_n bq_n gnd rppd w=20u l=0.5u
+XRbn4 base_n bq_n gnd rppd w=20u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Neutralisation
