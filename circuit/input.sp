@@ -64,9 +64,13 @@ XRnn neut_n bq_p gnd rppd w=1.64u l=0.5u
 * ------------------------------------------------------------------------------
 * Collector load
 * ------------------------------------------------------------------------------
-* 1.4 kohm across the collectors damps the interstage tank that feeds the
-* input resonance near 31 GHz (K below 0 at ff_cold without it)
-XRload col_p col_n gnd rppd w=2u l=2.04u
+* About 300 ohm (at 27 C) across the collectors damps the interstage tank
+* that feeds the input resonance near 31 GHz (K below 0 at ff_cold without
+* it). rsil rises about 3100 ppm/K, so the stage loads itself least when hot
+* and most when cold: against an rppd of the same value the chain gains
+* about 1.4 dB and 0.4 dB of noise figure at ss_hot and gives up 1.8 dB of
+* gain at ss_cold, where the input P1dB is decided (doc/notes.rst 13.2).
+XRload col_p col_n gnd rsil w=0.5u l=20.8u
 
 * ------------------------------------------------------------------------------
 * Emitter degeneration

@@ -381,6 +381,7 @@ def schematic_sizes():
             defaults = params
         elif words[0][:2] in ("XR", "XC"):
             sizes[words[0]] = {key: micron(params[key], defaults) for key in ("w", "l")}
+            sizes[words[0]]["model"] = [word for word in words if "=" not in word][-1]
         elif words[0].startswith("XQ"):
             devices.append((words[0], int(params["Nx"])))
     return sizes, devices
@@ -685,7 +686,7 @@ def neutralisation(half, sizes):
 def load(drawing, sizes):
     """Collector load between the spines, across the axis."""
     size = sizes["XRload"]
-    device = drawing.place("rppd", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0},
+    device = drawing.place(size["model"], {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0},
                            LOAD_X, -size["l"] / 2)
     low, high = sorted(device.boxes(METALS[1]), key=lambda box: box.bottom)
     for letter, head, y1, y2 in (("n", high, high.bottom, high.top + 1.2),
