@@ -260,7 +260,9 @@ def card_values(blocks, currents, records, bias, leak, limiter):
 
     output_dbm, drive = limiter
     card = {"rin": inlet.resistance, "lin": inlet.inductance, "lsh": inlet.shunt_inductance,
-            "rsh": inlet.shunt_resistance, "csh": inlet.shunt_capacitance, "z0": 50.0}
+            "rsh": inlet.shunt_resistance, "csh": inlet.shunt_capacitance,
+            "rtr": inlet.trap_resistance, "ltr": inlet.trap_inductance,
+            "ctr": inlet.trap_capacitance, "z0": 50.0}
     for index in range(fit.SECTIONS):
         section = sections[index] if index < len(sections) else None
         card[f"f{index + 1}"] = section.frequency if section else FREQUENCY

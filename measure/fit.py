@@ -8,8 +8,8 @@ The transfer is a sum of second-order sections, each
     H_k(s) = (c_k n + d_k) / (n^2 + n / q_k + 1),   n = s / (2 pi f_k),
 
 taken from a scikit-rf vector fit of S21 with its poles paired. The input
-is a series R and L, then a shunt L beside a series R and C, fitted to S11
-over the signal band.
+is a series R, L and C across the port beside a series R and L, then a
+shunt L beside a series R and C, fitted to S11 over the signal band.
 """
 
 import math
@@ -35,6 +35,15 @@ INPUT_ERROR_MAX       = 0.1
 SHUNT_INDUCTANCE_MAX  = 1e-6
 SHUNT_CAPACITANCE_MAX = 1e-9
 SETTLED_SHARE         = 0.005
+
+# Input trap, in units of z0 and the band centre: open, the ladder's own
+# error under which it stays open, and its starts, tuned to each frequency
+# with each resistance at one quality
+TRAP_OPEN             = (1e12, 0.0, 1.0)
+LADDER_ERROR_MAX      = 0.01
+TRAP_TUNINGS          = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.35, 1.5)
+TRAP_RESISTANCES      = (0.25, 1.0, 4.0)
+TRAP_QUALITY          = 5.0
 
 
 # ----------------------------------------------------------------------------
@@ -85,12 +94,17 @@ class InputNetwork:
     shunt_inductance: float
     shunt_resistance: float
     shunt_capacitance: float
+    trap_resistance: float
+    trap_inductance: float
+    trap_capacitance: float
 
     def impedance(self, frequency):
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
         branch = self.shunt_resistance + 1 / (s * self.shunt_capacitance)
         shunt = 1 / (1 / (s * self.shunt_inductance) + 1 / branch)
-        return self.resistance + s * self.inductance + shunt
+        ladder = self.resistance + s * self.inductance + shunt
+        trap = self.trap_resistance + s * self.trap_inductance + 1 / (s * self.trap_capacitance)
+        return 1 / (1 / ladder + 1 / trap)
 
     def reflection(self, frequency, z0):
         impedance = self.impedance(frequency)
@@ -98,13 +112,17 @@ class InputNetwork:
 
 
 def fit_input(frequency, s11, z0, band):
-    """Series R and L, then a shunt L beside a series R and C, whose S11 fits
+    """A series R, L and C across the port (the trap), beside a series R and
+    L, then a shunt L beside a series R and C (the ladder), whose S11 fits
     the record's over the band.
 
-    A linear fit of the impedance gives the start, and a least-squares fit of
-    log S11, magnitude and phase alike, gives the network. The elements are
-    held within bounds, and a network that misses the record by more than
-    INPUT_ERROR_MAX in log S11 is refused.
+    The ladder is fitted first, with the trap open, from a linear fit of its
+    impedance. Where it misses the record by more than LADDER_ERROR_MAX, the
+    whole network is fitted from that ladder with the trap tuned to each of
+    a grid of frequencies about the band. The fits are least-squares fits of
+    log S11, magnitude and phase alike, with the elements held within
+    bounds. A network that misses the record by more than INPUT_ERROR_MAX in
+    log S11 is refused.
     """
     frequency, s11 = _checked(frequency, s11, "input record")
     low, high = band
@@ -119,11 +137,12 @@ def fit_input(frequency, s11, z0, band):
         raise MeasureError("input record: S11 is 1, an open input has no finite impedance")
 
     # In units of z0 and the band centre, with the shunt L and C as their
-    # reciprocals k and e, z = r1 + s l1 + s (r2 s + e) / (s^2 + k r2 s + k e).
-    # Multiplied out, z s^2 = c3 s^3 + c2 s^2 + c1 s + c0 - p1 s z - p0 z is
-    # linear in its six coefficients, which give the five elements. With the
-    # capacitor shorted, z = r1 + s a + s^2 b - s t z with t = 1 / (k r2),
-    # a = r1 t + l1 + 1 / k and b = l1 t, which gives a second start.
+    # reciprocals k and e, the ladder is z = r1 + s l1 + s (r2 s + e) /
+    # (s^2 + k r2 s + k e). Multiplied out, z s^2 = c3 s^3 + c2 s^2 + c1 s +
+    # c0 - p1 s z - p0 z is linear in its six coefficients, which give the
+    # five elements. With the capacitor shorted, z = r1 + s a + s^2 b - s t z
+    # with t = 1 / (k r2), a = r1 t + l1 + 1 / k and b = l1 t, which gives a
+    # second start.
     centre = 2 * np.pi * math.sqrt(low * high)
     s = 2j * np.pi * frequency[mask] / centre
     z = (1 + s11) / (1 - s11)
@@ -143,28 +162,59 @@ def fit_input(frequency, s11, z0, band):
 
     # A series element can want a small negative value where zero fits as
     # well, so every element is bounded rather than refused. A shunt
-    # inductance at its bound is open in the band, and a branch capacitance
-    # at its bound a short.
-    lower = np.array([0, 0, z0 / (centre * SHUNT_INDUCTANCE_MAX), 0,
-                      1 / (centre * z0 * SHUNT_CAPACITANCE_MAX)])
+    # inductance at its bound is open in the band, and a capacitance at its
+    # bound a short.
+    shorted = 1 / (centre * z0 * SHUNT_CAPACITANCE_MAX)
+    lower = np.array([0, 0, z0 / (centre * SHUNT_INDUCTANCE_MAX), 0, shorted, 0, 0, shorted])
 
     def network(scaled):
-        r1, l1, k, r2, e = scaled
+        r1, l1, k, r2, e, r3, l3, e3 = scaled
         return InputNetwork(r1 * z0, l1 * z0 / centre, z0 / (k * centre), r2 * z0,
-                            1 / (e * centre * z0))
+                            1 / (e * centre * z0), r3 * z0, l3 * z0 / centre,
+                            1 / (e3 * centre * z0))
 
     def misfit(scaled):
         with np.errstate(all="ignore"):
             ratio = np.log(network(scaled).reflection(frequency[mask], z0) / s11)
         return np.concatenate([ratio.real, ratio.imag])
 
-    results = []
-    for start in starts:
-        start = np.maximum(np.nan_to_num(start, nan=1.0, posinf=1.0, neginf=1.0), lower + 1e-6)
-        results.append(least_squares(misfit, start, bounds=(lower, np.inf),
-                                     x_scale=np.maximum(start, 0.01),
-                                     xtol=1e-14, ftol=1e-14, gtol=1e-14))
-    result = min(results, key=lambda item: item.cost if item.success else math.inf)
+    # A start of five elements fits the ladder alone, with the trap held open.
+    def whole(scaled):
+        return np.concatenate([scaled, TRAP_OPEN[len(scaled) - 5:]])
+
+    def refined(start, tolerance=1e-8):
+        count = len(start)
+        start = np.maximum(np.nan_to_num(start, nan=1.0, posinf=1.0, neginf=1.0),
+                           lower[:count] + 1e-6)
+        result = least_squares(lambda scaled: misfit(whole(scaled)), start,
+                               bounds=(lower[:count], np.inf), x_scale=np.maximum(start, 0.01),
+                               xtol=tolerance, ftol=tolerance, gtol=tolerance)
+        result.x = whole(result.x)
+        return result
+
+    def best(results):
+        return min(results, key=lambda item: item.cost if item.success and
+                   np.all(np.isfinite(item.fun)) else math.inf)
+
+    def error(result):
+        return np.max(np.abs(result.fun))
+
+    # The trap is only added where the ladder misses, so that a record the
+    # ladder follows keeps the ladder's own elements. A trap of resistance
+    # r3 tuned to n times the band centre with a quality q has l3 = q r3 / n
+    # and e3 = n^2 l3, and the best of the coarse fits is refined to the
+    # last digits.
+    result = best([refined(start, 1e-14) for start in starts])
+    if not error(result) <= LADDER_ERROR_MAX:
+        ladder = result.x[:5]
+        fits = [result]
+        for tuning in TRAP_TUNINGS:
+            for resistance in TRAP_RESISTANCES:
+                inductance = TRAP_QUALITY * resistance / tuning
+                trap = (resistance, inductance, tuning ** 2 * inductance)
+                fits.append(refined(np.concatenate([ladder, trap])))
+        coarse = best(fits)
+        result = best([coarse, refined(coarse.x, 1e-14)])
     if not result.success or not np.all(np.isfinite(result.fun)):
         raise MeasureError(f"input record: the network fit did not converge ({result.message})")
     if np.max(np.abs(result.fun)) > INPUT_ERROR_MAX:

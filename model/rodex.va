@@ -12,16 +12,20 @@
 module rodex(rfin, outp, outn, pd, vcc, gnd);
     inout rfin, outp, outn, pd, vcc, gnd;
     electrical rfin, outp, outn, pd, vcc, gnd;
-    electrical series, inner, shunt, capacitor;
+    electrical series, inner, shunt, capacitor, trap, trapcap;
     electrical x1, w1, x2, w2, x3, w3, x4, w4, x5, w5, x6, w6;
     electrical wake;
 
-    // input network, rin and lin in series, then lsh beside rsh and csh
+    // input network, rtr, ltr and ctr in series across the port, beside rin
+    // and lin in series, then lsh beside rsh and csh
     parameter real rin     = 5        from [0:inf);
     parameter real lin     = 100e-12  from [0:inf);
     parameter real lsh     = 400e-12  from (0:inf);
     parameter real rsh     = 50       from [0:inf);
     parameter real csh     = 1e-12    from (0:inf);
+    parameter real rtr     = 1e6      from [0:inf);
+    parameter real ltr     = 0        from [0:inf);
+    parameter real ctr     = 1e-12    from (0:inf);
     parameter real z0      = 50       from (0:inf);
 
     // transfer from the incident wave to the output wave, six sections
@@ -64,14 +68,17 @@ module rodex(rfin, outp, outn, pd, vcc, gnd);
     real current, incident, outgoing, emf, limited, enable, state;
 
     analog begin
-        // input network, V(series) and V(shunt) are the inductor currents
-        // and V(capacitor) the voltage on csh
+        // input network, V(series), V(shunt) and V(trap) are the inductor
+        // currents, V(capacitor) the voltage on csh and V(trapcap) on ctr
         I(series)      <+ lin * ddt(V(series)) + rin * V(series) - V(rfin, inner);
         I(shunt)       <+ lsh * ddt(V(shunt)) - V(inner, gnd);
         I(capacitor)   <+ rsh * csh * ddt(V(capacitor)) + V(capacitor) - V(inner, gnd);
+        I(trap)        <+ ltr * ddt(V(trap)) + rtr * V(trap) + V(trapcap) - V(rfin, gnd);
+        I(trapcap)     <+ ctr * ddt(V(trapcap)) - V(trap);
         I(rfin, inner) <+ V(series);
         I(inner, gnd)  <+ V(shunt) + csh * ddt(V(capacitor));
-        current = V(series);
+        I(rfin, gnd)   <+ V(trap);
+        current = V(series) + V(trap);
 
         // incident wave at the input
         incident = (V(rfin, gnd) + z0 * current) / (2 * sqrt(z0));

@@ -35,10 +35,15 @@ def band_pass(sections, frequency):
 
 
 def input_reflection(frequency, resistance, inductance, shunt_inductance, shunt_resistance,
-                     shunt_capacitance):
+                     shunt_capacitance, *trap):
+    """The ladder's S11, with the trap's series R, L and C across the port
+    where they are given."""
     s = 2j * np.pi * frequency
     branch = shunt_resistance + 1 / (s * shunt_capacitance)
     z = resistance + s * inductance + 1 / (1 / (s * shunt_inductance) + 1 / branch)
+    if trap:
+        trap_resistance, trap_inductance, trap_capacitance = trap
+        z = 1 / (1 / z + 1 / (trap_resistance + s * trap_inductance + 1 / (s * trap_capacitance)))
     return (z - Z0) / (z + Z0)
 
 
@@ -98,16 +103,29 @@ def test_transfer_follows_scale_and_sign(scale):
 # Input network
 # ----------------------------------------------------------------------------
 
-# series R and L, then a shunt L beside R and C: the input at tt, a capacitive
-# deep match and a high-resistance input
+# Ladders of a series R and L, then a shunt L beside R and C: the input at
+# tt before the base stoppers, a capacitive deep match and a high-resistance
+# input
 NETWORKS = [(10.85, 83.6e-12, 202.6e-12, 32.15, 489e-15),
             (3.0, 20e-12, 1e-9, 45.0, 300e-15),
             (12.0, 210e-12, 900e-12, 140.0, 150e-15)]
+
+# Ladders with a trap across the port, tuned near the band: the input at tt
+# with the base stoppers, a trap under the band and a high-resistance input
+TRAPPED = [(5.91, 154e-12, 114e-12, 8.26, 793e-15, 21.1, 1.035e-9, 34.1e-15),
+           (3.0, 20e-12, 1e-9, 45.0, 300e-15, 40.0, 2e-9, 25e-15),
+           (12.0, 210e-12, 900e-12, 140.0, 150e-15, 15.0, 0.6e-9, 60e-15)]
+
+INSIDE = (GRID >= BAND[0]) & (GRID <= BAND[1])
 
 
 def elements_of(inlet):
     return (inlet.resistance, inlet.inductance, inlet.shunt_inductance, inlet.shunt_resistance,
             inlet.shunt_capacitance)
+
+
+def trap_of(inlet):
+    return (inlet.trap_resistance, inlet.trap_inductance, inlet.trap_capacitance)
 
 
 @pytest.mark.parametrize("elements", NETWORKS, ids=["typical", "deep", "high"])
@@ -119,12 +137,42 @@ def test_input_recovers_network(elements):
     assert np.allclose(inlet.reflection(GRID, Z0), s11, rtol=0, atol=1e-9)
 
 
-def test_input_is_fitted_in_band_only():
-    s11 = input_reflection(GRID, *NETWORKS[0])
-    outside = (GRID < BAND[0]) | (GRID > BAND[1])
-    s11[outside] *= -0.5
+# A record that the ladder follows leaves the trap open, at its start.
+@pytest.mark.parametrize("elements", NETWORKS, ids=["typical", "deep", "high"])
+def test_input_leaves_the_trap_open(elements):
+    inlet = fit.fit_input(GRID, input_reflection(GRID, *elements), Z0, BAND)
+    assert inlet.trap_resistance == pytest.approx(fit.TRAP_OPEN[0] * Z0, rel=1e-12)
+    assert inlet.trap_inductance == 0
+
+
+@pytest.mark.parametrize("elements", TRAPPED, ids=["typical", "low", "high"])
+def test_input_recovers_trapped_network(elements):
+    s11 = input_reflection(GRID, *elements)
     inlet = fit.fit_input(GRID, s11, Z0, BAND)
-    assert inlet.shunt_resistance == pytest.approx(NETWORKS[0][3], rel=1e-6)
+
+    assert elements_of(inlet) + trap_of(inlet) == pytest.approx(elements, rel=1e-6)
+    assert np.allclose(inlet.reflection(GRID, Z0), s11, rtol=0, atol=1e-9)
+
+
+# The trap of the typical input moved over the band, as the windings are
+# retuned, is still found.
+@pytest.mark.parametrize("tuning", [0.8, 0.9, 1.1, 1.25])
+def test_input_follows_a_retuned_trap(tuning):
+    elements = list(TRAPPED[0])
+    elements[7] /= tuning ** 2
+    s11 = input_reflection(GRID, *elements)
+    inlet = fit.fit_input(GRID, s11, Z0, BAND)
+
+    ratio = np.log(inlet.reflection(GRID[INSIDE], Z0) / s11[INSIDE])
+    assert np.max(np.abs(ratio)) < 1e-4
+
+
+def test_input_is_fitted_in_band_only():
+    for elements in (NETWORKS[0], TRAPPED[0]):
+        s11 = input_reflection(GRID, *elements)
+        s11[~INSIDE] *= -0.5
+        inlet = fit.fit_input(GRID, s11, Z0, BAND)
+        assert inlet.shunt_resistance == pytest.approx(elements[3], rel=1e-6)
 
 
 def test_input_without_branch_capacitor():
@@ -134,8 +182,7 @@ def test_input_without_branch_capacitor():
 
     # held at or under its bound, and a short in the band
     assert 100e-12 < inlet.shunt_capacitance <= fit.SHUNT_CAPACITANCE_MAX * (1 + 1e-9)
-    inside = (GRID >= BAND[0]) & (GRID <= BAND[1])
-    assert np.allclose(inlet.reflection(GRID[inside], Z0), s11[inside], rtol=0, atol=1e-4)
+    assert np.allclose(inlet.reflection(GRID[INSIDE], Z0), s11[INSIDE], rtol=0, atol=1e-4)
 
 
 # A series element that would come out negative is held at zero, and the
@@ -150,18 +197,27 @@ def test_input_holds_a_series_element_at_zero(index, value):
     fitted = elements_of(inlet)
     assert fitted[index] == pytest.approx(0, abs=1e-6 * abs(value))
     assert min(fitted) >= 0
-    inside = (GRID >= BAND[0]) & (GRID <= BAND[1])
-    ratio = np.log(inlet.reflection(GRID[inside], Z0) / s11[inside])
+    ratio = np.log(inlet.reflection(GRID[INSIDE], Z0) / s11[INSIDE])
     assert np.max(np.abs(ratio)) < 0.01
 
 
-# |S11| over 1 and a negative shunt resistance are active, and a phase that
-# jumps from point to point follows no network.
-@pytest.mark.parametrize("garble", ["inverse", "shunt resistance", "jumps"])
-def test_input_refuses_a_record_it_cannot_follow(garble):
-    elements = list(NETWORKS[0])
+# |S11| over 1 and a negative resistance are active, and a phase that jumps
+# from point to point follows no network.
+GARBLES = [(elements, garble) for elements in (NETWORKS[0], TRAPPED[0])
+           for garble in ("inverse", "shunt resistance", "trap resistance", "jumps")]
+
+
+@pytest.mark.parametrize("elements, garble", GARBLES,
+                         ids=[f"{'trapped' if len(elements) == 8 else 'ladder'}-{garble}"
+                              for elements, garble in GARBLES])
+def test_input_refuses_a_record_it_cannot_follow(elements, garble):
+    elements = list(elements)
     if garble == "shunt resistance":
         elements[3] *= -1
+    if garble == "trap resistance":
+        if len(elements) == 5:
+            elements += TRAPPED[0][5:]
+        elements[5] *= -1
     s11 = input_reflection(GRID, *elements)
     if garble == "inverse":
         s11 = 1 / s11

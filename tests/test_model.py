@@ -19,9 +19,10 @@ ROOT2  = np.sqrt(2)
 VDD    = 1.5
 EDGE   = 20.1e-9
 
-# mismatched input, two sections, a limiter far above the test levels
+# mismatched input with a trap at 27 GHz, two sections, a limiter far above
+# the test levels
 CARD = {"rin":  4.0,   "lin":  60e-12,  "lsh": 450e-12, "rsh":   30.0, "csh": 0.3e-12,
-        "z0":   50.0,
+        "rtr":  20.0,  "ltr":  1e-9,    "ctr": 35e-15,  "z0":    50.0,
         "f1":   20e9,  "q1":   3.0,     "c1":  1.5,     "d1":    0.4,
         "f2":   30e9,  "q2":   6.0,     "c2":  -0.8,    "d2":    0.3,
         "vsat": 100.0, "rout": 100.0,   "iq":  20e-3,   "ileak": 3e-6, "tau": 5e-9}
@@ -102,9 +103,11 @@ SMALL_SIGNAL = ([
 ])
 
 
-# The input fit may leave rin, lin and rsh at zero.
-@pytest.mark.parametrize("card", [CARD, dict(CARD, rin=0.0, lin=0.0, rsh=0.0)],
-                         ids=["card", "zero elements"])
+# The input fit may leave rin, lin, rsh, rtr and ltr at zero, and leaves the
+# trap open where the ladder alone follows the record.
+@pytest.mark.parametrize("card", [CARD, dict(CARD, rin=0.0, lin=0.0, rsh=0.0, rtr=0.0, ltr=0.0),
+                                  dict(CARD, rtr=fit.TRAP_OPEN[0] * 50.0, ltr=0.0)],
+                         ids=["card", "zero elements", "open trap"])
 def test_small_signal_follows_card(tmp_path, osdi, card):
     simulate(tmp_path, osdi, SMALL_SIGNAL, card)
     three_port = network.read_network(str(tmp_path / "model_sp.txt"), 3)
@@ -113,7 +116,9 @@ def test_small_signal_follows_card(tmp_path, osdi, card):
 
     s = 2j * np.pi * frequency
     branch = card["rsh"] + 1 / (s * card["csh"])
-    impedance = card["rin"] + s * card["lin"] + 1 / (1 / (s * card["lsh"]) + 1 / branch)
+    ladder = card["rin"] + s * card["lin"] + 1 / (1 / (s * card["lsh"]) + 1 / branch)
+    trap = card["rtr"] + s * card["ltr"] + 1 / (s * card["ctr"])
+    impedance = 1 / (1 / ladder + 1 / trap)
     s11 = (impedance - 50) / (impedance + 50)
     s21 = np.zeros(len(frequency), dtype=complex)
     for index in (1, 2):
