@@ -733,8 +733,13 @@ system simulation. It is a two-port from rfin to outp-outn with a supply
 pin and the pd pin, written with ddt and algebra alone. Its equations are
 the following, with one card of parameters for each corner.
 
-* Input. A parallel R, L and C from rfin to gnd (rin, lin, cin), fitted to
-  S11 from 22 to 26 GHz. lin = 0 leaves the inductor out.
+* Input. A ladder from rfin to gnd of rin and lin in series, then lsh
+  beside rsh and csh in series, with a trap of rtr, ltr and ctr in series
+  across rfin and gnd, fitted to S11 from 22 to 26 GHz. The trap follows a
+  resonance of the input block at the top of the band. It is fitted only
+  where the ladder alone misses S11 by more than 0.01 in log S11, and is
+  otherwise left open (rtr of 5e13 ohm, ltr = 0). A network that misses S11
+  by more than 0.1 in log S11 is refused.
 * Transfer. The wave a1 = (v + z0 i) / (2 sqrt(z0)) incident at rfin drives
   six second-order sections, each H_k = (c_k n + d_k) / (n^2 + n / q_k + 1)
   with n = s / (2 pi f_k), and their sum is the outgoing wave b2. The
