@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
 * units3.inc  stage-3 units as the bias generator sees them
 * ------------------------------------------------------------------------------
-* interstage B secondary, 4.84 ohm a half (l2=770p)
-Rb3a tap3 b3a 4.838
-Rb3b tap3 b3b 4.838
+* interstage B secondary, 4.37 ohm a half (l2=695p), and the 4.94 ohm
+* base stopper
+Rb3a tap3 b3a 9.310
+Rb3b tap3 b3b 9.310
 XQ3a1 m3a b3a e3a 0 npn13G2 Nx=1
 XQ3a2 m3a b3a e3a 0 npn13G2 Nx=1
 XQ3a3 m3a b3a e3a 0 npn13G2 Nx=1

@@ -19,7 +19,7 @@ Xchain rfin outp outn pd iref vcc1 vcc2 vcc3 vccb gnd
 * Input balun
 * ------------------------------------------------------------------------------
 Xbal rfin base1_a tap1 base1_b emit1_a gnd emit1_b gnd rodex_balun_in
-+ lp=445p lg=644p ls=170p
++ lp=507p lg=488p ls=181p
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -32,19 +32,19 @@ Xinput base1_a base1_b emit1_b emit1_a col1_p col1_n tap1 fed vcc1
 * ------------------------------------------------------------------------------
 * Interstage A and gain stage
 * ------------------------------------------------------------------------------
-Xxa col1_p fed col1_n base2_p tap2 base2_n rodex_xfmr l1=488p l2=185p k=0.794
+Xxa col1_p fed col1_n base2_p tap2 base2_n rodex_xfmr l1=484p l2=209p k=0.801
 Xgain base2_p base2_n tap2 col2_p col2_n casc2 pdh vcc2 gnd rodex_gain
 
 * ------------------------------------------------------------------------------
 * Interstage B and output stage
 * ------------------------------------------------------------------------------
-Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=1175p l2=770p k=0.796
+Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=919p l2=695p k=0.826
 Xoutput base3_p base3_n tap3 col3_p col3_n casc3 pdh vcc3 feed3 gnd rodex_output
 
 * ------------------------------------------------------------------------------
 * Output balun
 * ------------------------------------------------------------------------------
-Xxo col3_p feed3 col3_n outp gnd outn rodex_xfmr l1=832p l2=366p k=0.653
+Xxo col3_p feed3 col3_n outp gnd outn rodex_xfmr l1=814p l2=294p k=0.778
 
 * ------------------------------------------------------------------------------
 * Bias generator
