@@ -13,9 +13,9 @@ Xdut base_p base_n tap2 col_p col_n casc pdh vcc2 0 rodex_gain
 * Interstage A feeds the bases and interstage B the collectors, as in
 * circuit/rodex.sp, so the base line and the collector feed carry their own
 * winding resistance
-Xxa  pri_p pri_ct pri_n base_p tap2 base_n rodex_xfmr l1=484p l2=209p k=0.801
+Xxa  pri_p pri_ct pri_n base_p tap2 base_n rodex_xfmr l1=485p l2=199p k=0.757
 Rpri pri_ct 0 1k
-Xxb  col_p vcc2 col_n sec_p sec_ct sec_n rodex_xfmr l1=919p l2=695p k=0.826
+Xxb  col_p vcc2 col_n sec_p sec_ct sec_n rodex_xfmr l1=931p l2=665p k=0.748
 Rsec sec_ct 0 1k
 
 * ------------------------------------------------------------------------------

@@ -13,9 +13,9 @@ Xdut base_p base_n emit_p emit_n col_p col_n tap1 fed vcc1 feed_gate 0 rodex_inp
 * The balun and interstage A as in circuit/rodex.sp, so the base line, the
 * emitter returns and the collector feed carry their own winding resistance
 Xbal rfin base_p tap1 base_n emit_n 0 emit_p 0 rodex_balun_in
-+ lp=507p lg=488p ls=181p
++ lp=476p lg=492p ls=203p
 Rs   rfin 0 50
-Xxa  col_p fed col_n sec_p sec_ct sec_n rodex_xfmr l1=484p l2=209p k=0.801
+Xxa  col_p fed col_n sec_p sec_ct sec_n rodex_xfmr l1=485p l2=199p k=0.757
 Rsec sec_ct 0 1k
 
 * ------------------------------------------------------------------------------

@@ -13,9 +13,9 @@ Xdut base_p base_n tap3 col_p col_n casc pdh vcc3 feed3 0 rodex_output
 * Interstage B feeds the bases and the output balun the collectors, as in
 * circuit/rodex.sp, so the base line and the collector feed carry their own
 * winding resistance
-Xxb  pri_p pri_ct pri_n base_p tap3 base_n rodex_xfmr l1=919p l2=695p k=0.826
+Xxb  pri_p pri_ct pri_n base_p tap3 base_n rodex_xfmr l1=931p l2=665p k=0.748
 Rpri pri_ct 0 1k
-Xxo  col_p feed3 col_n outp 0 outn rodex_xfmr l1=814p l2=294p k=0.778
+Xxo  col_p feed3 col_n outp 0 outn rodex_xfmr l1=756p l2=291p k=0.718
 
 * ------------------------------------------------------------------------------
 * Mirror reference, a copy of circuit/bias.sp

@@ -11,7 +11,7 @@ XQr3 refcol refbase emit3 0 npn13G2 Nx=1
 XQr4 refcol refbase emit4 0 npn13G2 Nx=1
 XRbase ref     refbase 0 rppd w=2u   l=56u
 XRs3   ref     tap3ref 0 rppd w=100u l=0.5u
-XRs1   tap3ref refcol  0 rppd w=31u  l=8.0u
+XRs1   tap3ref refcol  0 rppd w=31u  l=7.85u
 XRe1 emit1 sw1 0 rppd w=1.67u l=1.66u
 XRe2 emit2 sw2 0 rppd w=1.67u l=1.66u
 XRe3 emit3 sw3 0 rppd w=1.67u l=1.66u

@@ -1,9 +1,9 @@
 * ------------------------------------------------------------------------------
 * units2.inc  stage-2 units as the bias generator sees them
 * ------------------------------------------------------------------------------
-* interstage A secondary, 1.31 ohm a half (l2=209p)
-Rb2a tap2 b2a 1.313
-Rb2b tap2 b2b 1.313
+* interstage A secondary, 1.25 ohm a half (l2=199p)
+Rb2a tap2 b2a 1.250
+Rb2b tap2 b2b 1.250
 XQ2a1 m2a b2a e2a 0 npn13G2 Nx=2
 XQ2a2 m2a b2a e2a 0 npn13G2 Nx=2
 XQ2a3 m2a b2a e2a 0 npn13G2 Nx=2

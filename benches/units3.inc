@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------------------
 * units3.inc  stage-3 units as the bias generator sees them
 * ------------------------------------------------------------------------------
-* interstage B secondary, 4.37 ohm a half (l2=695p), and the 4.94 ohm
+* interstage B secondary, 4.18 ohm a half (l2=665p), and the 4.94 ohm
 * base stopper
-Rb3a tap3 b3a 9.310
-Rb3b tap3 b3b 9.310
+Rb3a tap3 b3a 9.121
+Rb3b tap3 b3b 9.121
 XQ3a1 m3a b3a e3a 0 npn13G2 Nx=1
 XQ3a2 m3a b3a e3a 0 npn13G2 Nx=1
 XQ3a3 m3a b3a e3a 0 npn13G2 Nx=1

@@ -27,7 +27,7 @@ XRbase iref   refbase gnd rppd w=2u   l=56u
 * stage-1 tap. Stage 2 takes iref itself. Stage 3 needs no offset, so XRs3 is
 * the shortest rppd the kit draws.
 XRs3   iref   tap3ref gnd rppd w=100u l=0.5u
-XRs1   tap3ref refcol gnd rppd w=31u  l=8.0u
+XRs1   tap3ref refcol gnd rppd w=31u  l=7.85u
 
 * emitter copies, about 303 ohm with the 3 ohm switch. Each is a twelfth of
 * the gain stage's 25 ohm resistor (w=20u, l=1.66u) cut at the same length,

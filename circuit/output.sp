@@ -108,7 +108,7 @@ XRdn emit_n gnd gnd rppd w=20u l=1.27u
 * ------------------------------------------------------------------------------
 * resonates the output balun's primary with the collector capacitance at
 * 24 GHz, so the collectors see about 350 ohm across the pair
-XCt col_p col_n cap_cmim w=1.145u l=1.145u
+XCt col_p col_n cap_cmim w=1.29u l=1.29u
 
 * ------------------------------------------------------------------------------
 * Midpoint bleeders

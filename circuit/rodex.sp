@@ -19,7 +19,7 @@ Xchain rfin outp outn pd iref vcc1 vcc2 vcc3 vccb gnd
 * Input balun
 * ------------------------------------------------------------------------------
 Xbal rfin base1_a tap1 base1_b emit1_a gnd emit1_b gnd rodex_balun_in
-+ lp=507p lg=488p ls=181p
++ lp=476p lg=492p ls=203p
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -32,19 +32,19 @@ Xinput base1_a base1_b emit1_b emit1_a col1_p col1_n tap1 fed vcc1
 * ------------------------------------------------------------------------------
 * Interstage A and gain stage
 * ------------------------------------------------------------------------------
-Xxa col1_p fed col1_n base2_p tap2 base2_n rodex_xfmr l1=484p l2=209p k=0.801
+Xxa col1_p fed col1_n base2_p tap2 base2_n rodex_xfmr l1=485p l2=199p k=0.757
 Xgain base2_p base2_n tap2 col2_p col2_n casc2 pdh vcc2 gnd rodex_gain
 
 * ------------------------------------------------------------------------------
 * Interstage B and output stage
 * ------------------------------------------------------------------------------
-Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=919p l2=695p k=0.826
+Xxb col2_p vcc2 col2_n base3_p tap3 base3_n rodex_xfmr l1=931p l2=665p k=0.748
 Xoutput base3_p base3_n tap3 col3_p col3_n casc3 pdh vcc3 feed3 gnd rodex_output
 
 * ------------------------------------------------------------------------------
 * Output balun
 * ------------------------------------------------------------------------------
-Xxo col3_p feed3 col3_n outp gnd outn rodex_xfmr l1=814p l2=294p k=0.778
+Xxo col3_p feed3 col3_n outp gnd outn rodex_xfmr l1=756p l2=291p k=0.718
 
 * ------------------------------------------------------------------------------
 * Bias generator

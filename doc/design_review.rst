@@ -250,3 +250,103 @@ from those runs, and section 2 of ``doc/notes.rst`` gives the re-plan.
        drawn block. The slow fall now peaks at 1.465 V at ff_hot.
      - Rows ``vce_pd_fall`` and ``vce_modes`` (the wake-up bench's 1 us pd
        fall 2 us after a power-down), doc/notes.rst 9.5.
+
+4 Review of the corners, model and drawn core
+=============================================
+
+A review of the signed-off project found that two of the four drawn blocks
+were simulated from schematics that had lost their wiring. Each case below
+was seen in a run of that project. The fixes were checked with ``signoff sim
+signoff/rodex.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples
+0`` with all four blocks extracted, and section 12 and 13 of
+``doc/notes.rst`` give the work. The case numbers follow on from section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Every stage ran at 0.125 mA an emitter unit, where npn13G2's fT is
+       about 113 GHz against its 349 GHz peak, so device capacitance pulled
+       the drawn tanks (interstage A from 29.8 to 27.8 GHz, the output tank
+       from 21.2 to 19.0 GHz).
+     - high
+     - A one-device sweep (``make device-sweep``) gave fT and NFmin against
+       current. Every stage and the reference run at 0.25 mA a unit (fT 176
+       GHz, NFmin within 0.03 dB of its least), with half the emitters,
+       and every tank was retuned on the whole extraction.
+     - The sweep table in doc/notes.rst 12.1, and every locked row on the
+       extraction of all four blocks.
+   * - 21
+     - With both cascodes extracted the input P1dB at ss_cold was -28.9
+       dBm, and at -22 dBm the gain and output stages' 24 GHz current
+       reached 1.28 and 1.40 times their bias.
+     - high
+     - Degeneration of 75 mV at tt in both cascodes, dampers that follow
+       temperature (doc/notes.rst 13.2), and windings retuned. The input
+       P1dB is now at least -21.41 dBm at every corner, and at ss_cold the
+       largest stage current ratio at -22 dBm is 0.65.
+     - Row ``ip1db`` at every corner. The compression bench prints
+       ``swing_ratio_stage1`` to ``swing_ratio_stage3``.
+   * - 22
+     - The 90 ohm across the gain-stage collectors carried three quarters
+       of that stage's signal current at -22 dBm.
+     - medium
+     - The stage's linear range now comes from its degeneration. The damper
+       stays for the Q of interstage B, split into 58 ohm rsil from each
+       collector to vcc, which also damps the collectors' common mode, and
+       its noise cost is stated in circuit/gain.sp.
+     - Rows ``k_common`` and ``k_stage_common_hf``, and the swing ratios.
+   * - 23
+     - The chain peaked at 28.25 GHz at tt and S21 rose about 2 dB/GHz
+       across the band, 3.3 dB over the least in-band gain at 24 GHz.
+     - medium
+     - The windings were retuned on the whole extraction at all five
+       corners. The in-band spread is now at most 2.4 dB (ss_hot).
+     - The sparam bench prints ``s21_spread_db`` and ``peak_ghz``.
+   * - 24
+     - The capacitance-only extraction cannot see feed resistance. The
+       input pair's emitter bus was about 9.4 ohm, and with parasitics =
+       "rc" the stage current rows read 38 to 64% low.
+     - high
+     - Every RF stage's feeds are drawn on thick metal with via arrays, the
+       layout script prints each device's emitter, base and collector path
+       and fails above a tenth of re plus the degeneration, and each RF
+       block's own configuration takes parasitics = "rc".
+     - ``make layout`` (path check), and the current rows of
+       signoff/rodex_input.toml, rodex_gain.toml and rodex_output.toml in
+       CI. The input pair's row on rc is open as a tool item.
+   * - 25
+     - The two sides' rails were closer than stated (0.6 um between the
+       midpoint rails), with 24.6 fF from mid_p to mid_n.
+     - medium
+     - The rails were drawn again 2 to 5 um apart. The midpoint coupling of
+       the gain stage fell to 7.6 fF.
+     - The extracted couplings in doc/notes.rst 12.3.
+   * - 26
+     - The chain's sign-off held the two cascodes on schematics with no
+       wiring capacitance.
+     - high
+     - All four blocks take their layout keys in signoff/rodex.toml,
+       benches/crossings.toml and benches/sweep.toml. With them the stages
+       were found unstable (K 0.01 to 0.33 at ff_cold), which base stoppers,
+       split dampers and a damped balun tap fixed (doc/notes.rst 13.1).
+     - The layout keys, and the stage K rows in both modes at every corner
+       and in 16 samples.
+   * - 27
+     - The model's drive coefficient became 0 without an error, its S11
+       missed the chain's by 6.5 dB at ss_hot, and no row held its S11 or
+       compression.
+     - medium
+     - The drive fit refuses an undefined coefficient, the model bench
+       checks that every card of the chain lands in one block, the input
+       network carries a trap where the ladder alone misses, and two rows
+       compare the model's S11 and compression with whole-chain runs.
+     - ``tests/test_fit.py`` and ``tests/test_model_bench.py``, and rows
+       ``model_s11_agreement`` and ``model_compression_agreement`` at
+       every corner.

@@ -2432,8 +2432,8 @@ cascode stages costs under 1 %, because their degeneration is 12 and 15 ohm.
 An earlier drawing of the input pair with one Metal5 bus a side lumped
 34.8 ohm and read 64 % low at tt.
 
-12.5 Tuning on the whole extraction, state at the end of this work
-------------------------------------------------------------------
+12.5 First tuning on the whole extraction
+----------------------------------------
 
 The windings, their couplings, the output tuning capacitor, the
 neutralisation, its damping and the two collector loads were tuned on the
@@ -2475,5 +2475,198 @@ bench of step C at ff_cold gives the gain stage a common-mode K of 0.22
 (0.10 above 60 GHz) and the output stage 0.35, and the input stage a
 differential K of -0.29 above 60 GHz. The gain stage's collectors swing in
 common mode near 71.5 GHz at ff_cold in the model bench's stage tone run.
-These rows are open, and the chain's sign-off run on the whole extraction
-was not made.
+These rows were open at that point. Section 13 gives their fixes.
+
+13 Stability and tuning on the whole extraction
+===============================================
+
+13.1 Stage stability
+--------------------
+
+With all four blocks extracted, ``signoff sim signoff/rodex.toml stability
+--corner ff_cold --samples 0`` on the circuit of section 12.5 gave the least
+stage K in the following table. Every stage was below 1 in at least one
+mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Differential, 1 to 60 GHz
+     - Common, 1 to 60 GHz
+     - Differential, 60 to 150 GHz
+     - Common, 60 to 150 GHz
+   * - input pair
+     - 1.48
+     - 2.45
+     - -0.23
+     - 1.28
+   * - gain stage
+     - 332
+     - 0.13
+     - 9.1
+     - 0.08
+   * - output stage
+     - 0.65
+     - 0.31
+     - 0.01
+     - 0.33
+
+The causes were found on copies of that run folder, run again by hand with
+extra elements or with groups of extracted capacitors deleted.
+
+The gain stage's collectors had a common-mode reflection above 1 from 50 to
+150 GHz. The single damper across the collectors carries no common-mode
+current. Splitting it into one resistor from each collector to vcc keeps
+the differential load and gives the common mode about 29 ohm to vcc. The
+common-mode K rose to 10.4 (1 to 60 GHz) and 1.88 (60 to 150 GHz). A
+capacitor to gnd at the split point gave the same figures, so the point goes
+straight to vcc, which is the collectors' own DC level.
+
+The output stage's common-mode reverse transmission (``|S12|`` 0.07 to 0.1)
+came from the drawn collector's coupling to the emitter node (9 fF a side,
+partly through the TopMetal1 collector spines crossing the Metal5 emitter
+rails) and to the midpoint (5.8 fF). With 5 ohm base stoppers in place,
+deleting the collector-to-emitter capacitors raised the common-mode K from
+0.67 to 1.26, deleting the collector-to-midpoint ones to 0.97, and deleting
+every capacitor on the collectors to 4.05. Moving the collector spines 20 um
+away from the emitter bridge feet cut the collector-to-emitter coupling of
+one side from 5.5 to 3.5 fF only. The stage therefore takes circuit damping
+instead. A resistor in series with the output balun's centre tap is seen by
+the common mode only (10 ohm gave a common-mode K of 1.78 and 1.25 at a
+cost of 0.04 dB of S21), and 5 ohm base stoppers damp the differential mode
+above 60 GHz, where the 78 fF on each emitter node gives the bases a
+negative resistance (K 0.01 to 1.91). A split collector damper of 2 x 150
+ohm also fixed both modes but cost 3.3 dB of S21, and a 2 x 100 ohm base
+damper 7.3 dB.
+
+The input pair's differential K above 100 GHz was set by the capacitance on
+its emitter nodes (to gnd, to the other emitter and to the other side's
+base, some 40 fF a side). Deleting all of it raised K from -0.23 to 1.65,
+deleting only the emitter-to-gnd part to 0.48. None of these moved K above
+0.8: 20 to 100 ohm with 5 to 30 fF across the bases, more or less
+neutralisation damping, a larger or smaller neutralisation capacitor, an
+R-C from each emitter to gnd or across the emitters, a longer rsil, a
+capacitor or resistor across the emitters, and a changed collector load.
+An ideal series resistor in each base gave 1.04 at 3 ohm at a cost of 0.51
+dB of noise figure at ss_hot, about 0.17 dB an ohm. The stopper is an rppd,
+whose value holds over temperature, where an rsil would fall to 79% of its
+value at -40 C (ff_cold, where K is least) and rise to 130% at 125 C
+(ss_hot, where the noise figure is worst). The attempts at the input
+stopper are given in the following table (whole extraction, ff_cold for K,
+ss_hot for NF, both before the windings were retuned).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Stopper
+     - Least input K, 60 to 150 GHz
+     - NF at ss_hot
+     - S11 at tt
+   * - 1
+     - one 64 um rppd a side along the block edge, Metal3 drop (3.45 ohm)
+     - 2.21
+     - 6.10 dB
+     - -3.10 dB
+   * - 2
+     - four 16 um pieces a side left of the gnd spine (3.45 ohm)
+     - 1.52
+     - 5.85 dB
+     - -6.89 dB
+   * - 3
+     - four 20 um pieces a side (2.54 ohm), adopted
+     - 1.25
+     - 5.74 dB
+     - -6.04 dB
+
+The first drawing put about 50 fF a side on the base nodes (its Metal3 run
+along the 64 um head and the port plate), and the second about 22 fF. The
+stoppers then need the windings retuned, which section 13.4 gives.
+
+13.2 Dampers that follow temperature
+------------------------------------
+
+The gain falls from cold to hot, so the input P1dB is set at ss_cold and
+the noise figure at ss_hot, and tuning traded one against the other. The
+gain-stage dampers and the input pair's collector load are now rsil, whose
+value rises about 3100 ppm/K. Each stage then loads itself least when hot.
+The chain's figures with each change are given in the following table
+(``signoff sim signoff/rodex.toml sparam noise``, whole extraction, same
+windings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dampers
+     - S21 at ss_hot
+     - NF at ss_hot
+     - S21 at ss_cold
+   * - gain-stage dampers and input load rppd
+     - 14.51 dB
+     - 5.60 dB
+     - 17.48 dB
+   * - gain-stage dampers rsil
+     - 15.39 dB
+     - 5.39 dB
+     - 16.54 dB
+   * - both rsil (with the input stoppers of 13.1)
+     - 15.54 dB
+     - 5.32 dB
+     - 15.03 dB
+
+With the input load as rsil and no input stoppers the chain's ``|S11|``
+reached 1.005 at 49 GHz at ff_cold. With the stoppers it stays under 0.9
+there.
+
+13.3 Collector-emitter voltage of the common-emitter devices
+------------------------------------------------------------
+
+The row ``vce_ce_swing`` holds the least collector-emitter voltage of the
+two cascodes' common-emitter devices at -22 dBm at 0.4 V. At ss_cold the
+cascode base sits at vccb (1.4 V), the cascode device's VBE is about 0.88 V
+and the degeneration drops 59 mV, so the devices rest at about 0.46 V. At
+the peak of the 24 GHz current the emitter rises by the current ratio times
+that drop and the cascode's VBE grows, which takes 65 to 80 mV. The attempts
+are given in the following table (``signoff sim signoff/rodex.toml
+compression --corner ss_cold --samples 0``, whole extraction).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Least VCE at ss_cold
+     - Input P1dB at ss_cold
+   * - 1
+     - section 12.5, step C
+     - 0.373 V
+     - -21.75 dBm
+   * - 2
+     - stoppers, dampers, cascode bases 2 mV under vccb (10 um upper divider
+       legs in place of 2 um), windings retuned
+     - 0.391 V
+     - -20.92 dBm
+   * - 3
+     - windings retuned for less drive into the later stages at ss_cold
+       (largest current ratio 0.57 against 0.65)
+     - 0.395 V (gain stage 0.401 V)
+     - -20.09 dBm
+   * - 4
+     - 3 with the output stage degenerated by 18 ohm and XRb2 and XRb3
+       lengthened to 7.1 and 10 um, so the later stages run about 2% low
+     - 0.402 V
+     - -20.28 dBm
+
+Attempts 3 and 4 ran on copies of the compression run folder with the new
+values. In attempt 2 both cascodes reached their least VCE together (0.391
+and 0.392 V), and in attempt 3 the output stage set it. Attempt 4 met the
+row, but the longer base lines moved the stage currents as the base
+current does, by ten times more at ss_hot than at tt, and benches/
+bias_alone.sp then gave a unit error of 14.9% at ss_hot against 6%, with the
+output stage's own current row at 6.14%. It was not kept. The row needs
+about 10 mV more at ss_cold: less degeneration with the reference copies
+rescaled and stage 1's string retrimmed at five corners, or cascode devices
+at a lower current density than the common-emitter ones, which the drawn
+rows do not allow today. It is listed as open with its best figure,
+attempt 3.
