@@ -162,6 +162,13 @@ ff_hot     ff       bcs                       1.6 V   125 C
 4 Electrical characteristics
 ============================
 
+The tables and curves of sections 4 to 9 come from the sign-off run of
+2026-12-23 at 05:43 UTC, with the cascode stages on their schematics and the
+circuit before the re-plan at 0.25 mA an emitter unit. The figures of the
+whole extraction of the present circuit (``make signoff`` from 15:51 to
+16:16 UTC) are in section 3 of the README and section 13 of
+``doc/notes.rst``, and these sections have not been made again from it.
+
 The characteristics at the five corners are given in the following table.
 Typ is the tt corner, and Min and Max are the least and the greatest over
 the five corners, with the corner in parentheses. Unless marked otherwise,

@@ -2670,3 +2670,94 @@ rescaled and stage 1's string retrimmed at five corners, or cascode devices
 at a lower current density than the common-emitter ones, which the drawn
 rows do not allow today. It is listed as open with its best figure,
 attempt 3.
+
+13.4 Windings and stage-1 string
+--------------------------------
+
+The windings and the output tuning capacitor were retuned with the
+stoppers, dampers and balun feed in place, from AC and noise runs of the
+sparam run folders at the five corners (whole extraction), aiming at S21 of
+14.8 dB, S11 under -9.8 dB, NF under 5.8 dB at ss_hot, and the largest
+stage current ratio at -22 dBm at ss_cold under about 0.57. The values are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Winding
+     - Section 12.5
+     - Now
+   * - input balun lp, lg, ls
+     - 445, 644, 170 pH
+     - 476, 492, 203 pH
+   * - interstage A l1, l2, k
+     - 488, 185 pH, 0.794
+     - 485, 199 pH, 0.757
+   * - interstage B l1, l2, k
+     - 1175, 770 pH, 0.796
+     - 931, 665 pH, 0.748
+   * - output balun l1, l2, k
+     - 832, 366 pH, 0.653
+     - 756, 291 pH, 0.718
+   * - output tuning capacitor
+     - 1.35 um
+     - 1.29 um
+
+The input stoppers lowered the input pair's current against its mirror by
+about 2.5% (benches/bias_alone.sp gave 6.08% low at ff_hot), because the
+pair's base line now carries them. XRs1 was shortened from 8.0 to 7.85 um,
+which leaves the worst unit error at 3.87% (ff_hot, stage 1), and the
+bench copy of the string (benches/reference.inc) follows it. The stage-1
+figure on the resistive extraction of the block alone is 5.3 to 13.2% and
+on the capacitance-only one 0.4 to 3.9% (``signoff run
+signoff/rodex_input.toml``, and a copy without the parasitics key).
+
+13.5 Sign-off on the whole extraction
+-------------------------------------
+
+``make signoff`` on 2026-12-23 from 15:51 to 16:16 UTC ran every row with
+all four blocks extracted (capacitance only), at the five corners and in
+16 mismatch samples at tt. It met 48 of 49 spec items and caught 3 of 3
+planted faults. The worst figures against the plan's targets are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst on the whole extraction
+     - Limit or plan target
+   * - S21, least in band
+     - 15.45 dB (ff_cold)
+     - at least 14 dB
+   * - in-band spread
+     - 2.4 dB (ss_hot, sparam run of section 13.4)
+     - plan: at most 3 dB
+   * - NF at 24 GHz
+     - 5.77 dB (ss_hot)
+     - at most 6 dB
+   * - S11, greatest in band
+     - -10.24 dB (ss_hot)
+     - at most -8 dB
+   * - input P1dB
+     - -21.17 dBm (ss_hot)
+     - at least -22 dBm, plan: -20.5 dBm
+   * - largest stage current ratio at -22 dBm, ss_cold
+     - 0.57 (compression copy of section 13.3, attempt 3)
+     - plan: at most 0.7
+   * - common-emitter VCE at -22 dBm
+     - 0.395 V (ss_cold)
+     - at least 0.4 V, open
+   * - stage K, common mode, 1 to 150 GHz
+     - 1.21 (ff_cold, 60 to 150 GHz)
+     - above 1
+   * - stage K, differential, 60 to 150 GHz
+     - 1.17 (ff_hot)
+     - above 1
+   * - stage currents over their mirror ratios
+     - 0.961 (input pair, ff_hot)
+     - 0.94 to 1.06
+
+The input P1dB misses the plan's -20.5 dBm at ss_hot (-21.17 dBm) and at
+ss_cold, where the gain is now lowest but the later stages' linear range is
+least. ``make crossings`` was not run on this circuit.

@@ -30,8 +30,8 @@ COLOURS   = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
              "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 RUNS      = ROOT / "build" / "signoff"
 DOC       = ROOT / "doc"
-NETLISTS  = "input pair and bias generator extracted, cascode stages schematic"
-EXTRACTED = ("rodex_input", "rodex_bias")
+NETLISTS  = "all four blocks extracted"
+EXTRACTED = ("rodex_input", "rodex_gain", "rodex_output", "rodex_bias")
 
 SIZE      = (6, 4.5)
 DPI       = 100

@@ -41,7 +41,7 @@ def main():
     top.set_ylabel("dB")
     top.grid(True, linewidth=0.3)
     top.legend(loc="lower right", fontsize=8)
-    top.set_title("Rodex at tt, input pair and bias extracted, cascodes schematic, signoff sim sparam and noise", fontsize=8)
+    top.set_title("Rodex at tt, all four blocks extracted, signoff sim sparam and noise", fontsize=8)
 
     bottom.plot(table.scale / 1e9, figure_db, marker="o", markersize=3)
     bottom.set_xlabel("frequency (GHz)")

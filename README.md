@@ -19,7 +19,7 @@ The core holds the four leaf blocks.
 rfin ─ input balun ─┬─ bases ─────┐
  50 Ω   P : G, S    └─ emitters ──┴─ input pair ─ interstage A ─ gain stage ─ interstage B ─ output stage ─ output balun ─ outp/outn
                        (crossed)     (CE, neutralised)           (cascode)                  (cascode)                     100 Ω diff
-                                     [extracted]                 [schematic]                [schematic]
+                                     [extracted]                 [extracted]                [extracted]
 iref, pd ─ bias generator [extracted] ─ base lines, cascode bases, stage-1 feed gate
 ```
 
@@ -32,9 +32,9 @@ The blocks and their files are listed below.
 |---|---|---|---|
 | rodex, rodex_chain | circuit/rodex.sp | top level, transformers, wire estimates, crossed emitter secondary | not drawn |
 | rodex_balun_in, rodex_xfmr | circuit/transformers.sp | input balun, interstages A and B, output balun | coupled-inductor models, not drawn |
-| rodex_input | circuit/input.sp | gm-boosted CE pair, neutralisation, switched stage-1 feed | drawn, extracted |
-| rodex_gain | circuit/gain.sp | degenerated cascode gain stage, collector damping, midpoint bleeders, decoupling | drawn, schematic |
-| rodex_output | circuit/output.sp | degenerated cascode output stage, collector tuning, midpoint bleeders, decoupling | drawn, schematic |
+| rodex_input | circuit/input.sp | gm-boosted CE pair, base stoppers, neutralisation, switched stage-1 feed | drawn, extracted |
+| rodex_gain | circuit/gain.sp | degenerated cascode gain stage, collector dampers to vcc, midpoint bleeders, decoupling | drawn, extracted |
+| rodex_output | circuit/output.sp | degenerated cascode output stage, base stoppers, collector tuning and feed, midpoint bleeders, decoupling | drawn, extracted |
 | rodex_bias | circuit/bias.sp | reference, mirrors, cascode dividers, power-down control | drawn, extracted with parallel fingers merged (make bias-named) |
 
 ## 2 Ports
@@ -55,66 +55,59 @@ Every supply pin takes the same rail.
 
 The datasheet, with the figures at each corner and their curves, is [doc/datasheet.rst](doc/datasheet.rst).
 
-Every figure below comes from the full sign-off run of 2026-12-23, `signoff
-run signoff/rodex.toml` from 05:43 to 05:56 UTC (the five corners, and 16
-fixed-seed mismatch samples at tt where rows ask), which ended SIGNOFF PASS
-with 46 of 46 spec items met and 3 of 3 planted faults caught. It simulated
-rodex_input and rodex_bias from their extracted layouts and rodex_gain and
-rodex_output from their schematics. All four blocks are drawn and pass DRC,
-LVS and their own row alone, but the chain takes the two cascode stages from
-their schematics, because with them extracted the input P1dB misses its row
-at ss_cold (sections 8.3 and 8.4 of `doc/notes.rst`). "Worst" is the worst
-corner or sample.
+Every figure below comes from the full sign-off run of 2026-12-23, `make
+signoff` from 15:51 to 16:16 UTC (`signoff run signoff/rodex.toml` at the
+five corners, and 16 fixed-seed mismatch samples at tt where rows ask), with
+all four blocks taken from their extracted layouts (capacitance only). It
+ended SIGNOFF OPEN with 48 of 49 spec items met and 3 of 3 planted faults
+caught. The one item not met is the project row for the common-emitter
+devices' collector-emitter voltage at ss_cold, listed in `signoff/pending`.
+"Worst" is the worst corner or sample.
 
-The column "All schematic" gives the worst figure at the five corners with
-`--schematic`, where the drawn blocks lose the capacitance of their wiring.
-Its wakeup and model rows (from the stage current error to the model row)
-come from `signoff sim signoff/rodex.toml wakeup model --schematic --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2` on 2026-12-23 from 05:58
-to 06:05 UTC. With `--corner` the tt-only active power row is judged at
-every corner named, so that run reports it missed at ss_hot and ff_hot and
-exits with status 1, with every figure printed. The other rows keep the
-figures of the earlier run of the sparam, noise, stability, compression and
-function benches at the five corners with `--schematic`, which was made
-before the bias generator's XMhn took en and was not repeated. The change
-moved none of those rows' figures on the mixed netlist, to the digits
-given.
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| S21, 22 to 26 GHz (least) | at least 14 dB | 17.81 dB | 15.45 dB (ff_cold) | met |
+| Noise figure at 24 GHz | at most 6 dB | 5.22 dB | 5.77 dB (ss_hot) | met |
+| S11, 22 to 26 GHz (greatest) | at most -8 dB | -10.92 dB | -10.24 dB (ss_hot) | met |
+| Input P1dB at 24 GHz | at least -22 dBm | -19.33 dBm | -21.17 dBm (ss_hot) | met |
+| HBT VCE with the swing at -22 dBm | at most 1.5 V | 1.220 V | 1.417 V (ff_cold) | met |
+| K, differential, whole chain, 1 to 60 GHz | above 1 | 2643 | 2469 (ff_cold) | met |
+| Determinant, differential, whole chain | at most 1 | 0.741 | 0.777 (ff_cold) | met |
+| K, common mode, least over stages | above 1 | 2.52 | 1.70 (ff_cold) | met |
+| Determinant, common mode, over stages | at most 1 | 0.764 | 0.769 (ss_cold) | met |
+| 24 GHz gain after enable, transient | at least 14 dB | 19.23 dB | 16.72 dB (ss_cold) | met |
+| S21, S11 and NF under mismatch | as above | | 17.47 dB, -10.50 dB, 5.38 dB | met |
+| K under mismatch, chain and common mode over stages | above 1 | | 2642, 2.31 | met |
+| Project: stage K, differential, 1 to 60 GHz | above 1 | 2.38 | 2.22 (ff_hot) | met |
+| Project: chain K, 60 to 150 GHz | above 1 | 886 | 852 (ff_cold) | met |
+| Project: stage K, differential, 60 to 150 GHz | above 1 | 1.54 | 1.17 (ff_hot) | met |
+| Project: stage K, common mode, 60 to 150 GHz | above 1 | 1.53 | 1.21 (ff_cold) | met |
+| Project: least common-emitter VCE at -22 dBm | at least 0.4 V | 0.530 V | 0.395 V (ss_cold) | open |
+| Stage current error 100 ns after enable | at most 2 % | 0.0013 % | 0.028 % (ss_cold) | met |
+| Power-down current, reference excluded | at most 2 uA | 0.21 uA | 0.44 uA (ff_hot) | met |
+| Active power | at most 32 mW | 30.3 mW | (tt only) | met |
+| HBT VCE through power-down and the pd cases | at most 1.5 V | | 1.376 V (ff_hot) | met |
+| Project: supply current over active in the pd cases | at most 1.5 | | 1.118 (ss_cold) | met |
+| Project: stage currents over N x Iref(T) / 8 | 0.94 to 1.06 | | 0.961 (input, ff_hot) | met |
+| Model against circuit: S21, S11, compression | 1, 1, 0.5 dB | | 0.0015, 0.012, 0.129 dB | met |
+| Stretch: NF at typical | at most 4.5 dB | 5.22 dB | | missed (gates nothing) |
+| Stretch: output imbalance under mismatch | at most 0.5 dB | | 1.1e-5 dB | met, see note |
 
-| Row | Limit | tt | Worst | All schematic | Status |
-|---|---|---|---|---|---|
-| S21, 22 to 26 GHz (least) | at least 14 dB | 16.0 dB | 15.6 dB (ff_hot) | 13.7 dB (ss_hot) | met |
-| Noise figure at 24 GHz | at most 6 dB | 4.59 dB | 5.71 dB (ff_hot) | 6.90 dB (ff_hot) | met |
-| S11, 22 to 26 GHz (greatest) | at most -8 dB | -11.4 dB | -10.6 dB (ff_cold) | -9.6 dB (ff_hot) | met |
-| Input P1dB at 24 GHz | at least -22 dBm | -18.8 dBm | -21.9 dBm (ss_cold) | -19.2 dBm (ss_cold) | met |
-| HBT VCE with the swing at -22 dBm | at most 1.5 V | 1.18 V | 1.40 V (ff_cold) | 1.38 V (ff_cold) | met |
-| K, differential, whole chain, 1 to 60 GHz | above 1 | 1659 | 1281 (mismatch) | 881 (ff_cold) | met |
-| Determinant, differential, whole chain | at most 1 | 0.744 | 0.761 (ff_cold) | 0.744 (ss_hot) | met |
-| K, common mode, least over stages | above 1 | 1.31 | 1.22 (mismatch) | 1.35 (ss_hot) | met |
-| Determinant, common mode, over stages | at most 1 | 0.858 | 0.858 (ss_cold) | 0.859 (ss_cold) | met |
-| 24 GHz gain after enable, transient | at least 14 dB | 19.6 dB | 19.3 dB (ss_hot) | 16.0 dB (ss_hot) | met |
-| S21 under mismatch | at least 14 dB | | 15.4 dB | | met |
-| S11 under mismatch | at most -8 dB | | -10.7 dB | | met |
-| NF under mismatch | at most 6 dB | | 4.93 dB | | met |
-| Project: K and determinant over stages, differential, 1 to 60 GHz | above 1, at most 1 | 1.92, 0.863 | 1.65 (ff_cold), 0.863 | 1.72, 0.863 | met |
-| Project: chain K, 60 to 150 GHz | above 1 | 1816 | 1775 (ff_cold) | 1454 (ff_cold) | met |
-| Project: stage K, differential, 60 to 150 GHz | above 1 | 1.22 | 1.11 (ff_cold) | 1.71 (ff_cold) | met |
-| Project: stage K, common mode, 60 to 150 GHz | above 1 | 1.63 | 1.58 (ff_cold) | 1.63 (ff_cold) | met |
-| Stage current error 100 ns after enable | at most 2 % | 0.0042 % | 0.048 % (ss_hot) | 0.27 % (ss_hot) | met |
-| Power-down current, reference excluded | at most 2 uA | 0.29 uA | 0.54 uA (ff_hot) | 0.61 uA (ff_hot) | met |
-| Active power | at most 32 mW | 30.5 mW | (tt only) | 30.5 mW | met |
-| HBT VCE through power-down, both edges and the pd cases | at most 1.5 V | 1.21 V | 1.465 V (ff_hot) | 1.468 V (ff_hot) | met |
-| Project: HBT VCE, pd held at half the supply | at most 1.5 V | 1.02 V | 1.33 V (ff_hot) | 1.33 V (ff_hot) | met |
-| Project: HBT VCE, 1 us pd fall to enable | at most 1.5 V | 1.20 V | 1.465 V (ff_hot) | 1.467 V (ff_hot) | met |
-| Project: HBT VCE, 1 us pd rise to power-down | at most 1.5 V | 1.12 V | 1.34 V (ff_cold) | 1.34 V (ff_cold) | met |
-| Project: supply current over active, pd at half the supply | at most 1.5 | 0.011 | 1.04 (ss_hot) | 1.04 (ss_hot) | met |
-| Project: supply current over active, 1 us pd fall | at most 1.5 | 1.15 | 1.32 (ff_cold) | 1.29 (ff_cold) | met |
-| Project: supply current over active, 1 us pd rise | at most 1.5 | 1.005 | 1.024 (ff_cold) | 1.020 (ff_cold) | met |
-| Project: input pair current over 48 x Iref(T) / 8 | 0.94 to 1.06 | 0.997 | 0.961 (ff_hot) | 0.961 (ff_hot) | met |
-| Project: gain stage current over 48 x Iref(T) / 8 | 0.94 to 1.06 | 1.001 | 0.981 (ff_cold) | 0.981 (ff_cold) | met |
-| Project: output stage current over 60 x Iref(T) / 8 | 0.94 to 1.06 | 1.005 | 0.981 (ff_cold) | 0.981 (ff_cold) | met |
-| Model against circuit, S21 at 24 GHz | at most 1 dB | 0.0034 dB | 0.0036 dB (ff_cold) | 0.0032 dB (ff_cold) | met |
-| Stretch: NF at typical | at most 4.5 dB | 4.59 dB | | 5.66 dB | missed (gates nothing) |
-| Stretch: output imbalance under mismatch | at most 0.5 dB | | 1.2e-5 dB | | met, see note |
+Each RF block's own configuration (`signoff run signoff/rodex_input.toml`,
+`rodex_gain.toml`, `rodex_output.toml`, `rodex_bias.toml`) runs its DC
+current row, the gain and output stages' on a resistive extraction. The
+input pair's row on that extraction reads 5.3 to 13.2 % against 6 %, a
+known limit of Magic's lumping listed as a tool item in `signoff/pending`,
+and 0.4 to 3.9 % on the capacitance-only one. Sections 12 and 13 of
+`doc/notes.rst` give the re-plan at 0.25 mA an emitter unit, the stability
+work on the whole extraction (base stoppers, split collector dampers, a
+damped output-balun tap) and the attempts at the open row.
+
+The datasheet's tables and curves in `doc/datasheet.rst`, the text and
+the curves below and `doc/sweep.rst` still come from the earlier sign-off
+run of 05:43 UTC, with the cascode stages on their schematics and the
+circuit before sections 12 and 13 of the notes. Their titles name that
+run; they have not been made again on the whole extraction.
 
 The sparam bench also prints figures that are not rows. At tt the gain peaks
 at 28.25 GHz (27.75 to 29 GHz over the samples), S21 is -5.1 dB at 48 GHz
