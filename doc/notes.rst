@@ -2758,6 +2758,7 @@ the following table.
      - 0.961 (input pair, ff_hot)
      - 0.94 to 1.06
 
-The input P1dB misses the plan's -20.5 dBm at ss_hot (-21.17 dBm) and at
-ss_cold, where the gain is now lowest but the later stages' linear range is
-least. ``make crossings`` was not run on this circuit.
+The input P1dB meets the plan's -20.5 dBm at tt, ss_cold (-20.15 dBm) and
+ff_cold, and misses it at ss_hot (-21.17 dBm) and ff_hot (-20.98 dBm), where
+the rsil dampers give the most gain. ``make crossings`` was not run on this
+circuit.
