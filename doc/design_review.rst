@@ -289,8 +289,8 @@ signoff/rodex.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples
      - high
      - Degeneration of 75 mV at tt in both cascodes, dampers that follow
        temperature (doc/notes.rst 13.2), and windings retuned. The input
-       P1dB is now at least -21.41 dBm at every corner, and at ss_cold the
-       largest stage current ratio at -22 dBm is 0.65.
+       P1dB is now at least -21.17 dBm at every corner (ss_hot), and at
+       ss_cold the largest stage current ratio at -22 dBm is 0.57.
      - Row ``ip1db`` at every corner. The compression bench prints
        ``swing_ratio_stage1`` to ``swing_ratio_stage3``.
    * - 22
@@ -307,7 +307,7 @@ signoff/rodex.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples
        across the band, 3.3 dB over the least in-band gain at 24 GHz.
      - medium
      - The windings were retuned on the whole extraction at all five
-       corners. The in-band spread is now at most 2.4 dB (ss_hot).
+       corners. The in-band spread is now at most 2.35 dB (ff_cold).
      - The sparam bench prints ``s21_spread_db`` and ``peak_ghz``.
    * - 24
      - The capacitance-only extraction cannot see feed resistance. The

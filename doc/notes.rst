@@ -2731,7 +2731,7 @@ the following table.
      - 15.45 dB (ff_cold)
      - at least 14 dB
    * - in-band spread
-     - 2.4 dB (ss_hot, sparam run of section 13.4)
+     - 2.35 dB (ff_cold)
      - plan: at most 3 dB
    * - NF at 24 GHz
      - 5.77 dB (ss_hot)
@@ -2743,7 +2743,7 @@ the following table.
      - -21.17 dBm (ss_hot)
      - at least -22 dBm, plan: -20.5 dBm
    * - largest stage current ratio at -22 dBm, ss_cold
-     - 0.57 (compression copy of section 13.3, attempt 3)
+     - 0.574 (gain stage)
      - plan: at most 0.7
    * - common-emitter VCE at -22 dBm
      - 0.395 V (ss_cold)
