@@ -632,9 +632,9 @@ def input_stopper(half, pieces):
     ports, bases = [], []
     for index in range(len(pieces)):
         y = middle + (index - (len(pieces) - 1) / 2) * STOP_PITCH - l / 2
-        low, high = sorted(resistor_placed(half, "rppd", w, l, x, y), key=lambda box: box.bottom * half.sign)
-        ports.append(low)
-        bases.append(high)
+        port, base = resistor_placed(half, "rppd", w, l, x, y)
+        ports.append(port)
+        bases.append(base)
     edge = lambda box: sorted((half.sign * box.bottom, half.sign * box.top))
     bottom, top = edge(ports[0])[0], edge(bases[-1])[1]
     for heads, strap in ((ports, (x + 0.02, x + 1.02)), (bases, (x + w - 1.02, x + w - 0.02))):
@@ -987,17 +987,13 @@ class Stage:
         self.load = next(((model, size[key]) for key, (nodes, model, _) in parts.items()
                           if sorted(nodes[:2]) == ["col_n", "col_p"]), None)
         # a damper from each collector to vcc, drawn as a pair at the same place
-        dampers = [(model, size[key]) for key, (nodes, model, _) in parts.items()
-                   if model in ("rppd", "rsil") and sorted(nodes[:2]) in (["col_p", "vcc"], ["col_n", "vcc"])]
-        if len(set(dampers)) > 1 or len(dampers) not in (0, 2):
-            sys.exit(f"{deck}: the collector dampers must be one resistor from each collector to vcc, of one size")
-        self.damper = dampers[0] if dampers else None
+        self.damper = side_pair(deck, "collector dampers", [
+            (model, size[key]) for key, (nodes, model, _) in parts.items()
+            if model in ("rppd", "rsil") and sorted(nodes[:2]) in (["col_p", "vcc"], ["col_n", "vcc"])])
         # an rsil in series with each side's bases, between the port and the devices
-        stoppers = [size[key] for key, (nodes, model, _) in parts.items()
-                    if model == "rsil" and nodes[0] in ("base_p", "base_n")]
-        if len(set(stoppers)) > 1 or len(stoppers) not in (0, 2):
-            sys.exit(f"{deck}: the base stoppers must be one rsil on each side, of one size")
-        self.stopper = stoppers[0] if stoppers else None
+        self.stopper = side_pair(deck, "base stoppers", [
+            size[key] for key, (nodes, model, _) in parts.items()
+            if model == "rsil" and nodes[0] in ("base_p", "base_n")])
         # an rppd from vcc to the output balun's centre tap
         self.feed = next((size[key] for key, (nodes, model, _) in parts.items()
                           if model == "rppd" and nodes[:2] == ["vcc", "feed"]), None)
@@ -1044,6 +1040,13 @@ class Stage:
         core = (x - 0.925, x + 1.85 * self.nx - 0.925)
         plate = (x - 2.65, x + 1.85 * self.nx + 0.8)
         return core, plate, (x - 0.975, x + 0.5), (x - 0.975, x - 0.175), (x + 0.125, min(core[1], x + 1.125))
+
+
+def side_pair(deck, what, found):
+    """The one size of an optional element drawn once a side, or None."""
+    if len(set(found)) > 1 or len(found) not in (0, 2):
+        sys.exit(f"{deck}: the {what} must be one element on each side, of one size")
+    return found[0] if found else None
 
 
 def spine(name, width=SPINE_W):
