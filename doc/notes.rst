@@ -2762,3 +2762,16 @@ The input P1dB meets the plan's -20.5 dBm at tt, ss_cold (-20.15 dBm) and
 ff_cold, and misses it at ss_hot (-21.17 dBm) and ff_hot (-20.98 dBm), where
 the rsil dampers give the most gain. ``make crossings`` was not run on this
 circuit.
+
+13.6 Two drawing faults found by DRC
+------------------------------------
+
+The runs of ``signoff run signoff/rodex_output.toml`` and
+``rodex_input.toml`` in this work failed DRC rule TM1.a (TopMetal1 at least
+1.64 um wide) on the drawings that were already committed. In the output
+stage the TopMetal1 over the 1.35 um tuning capacitor covered only the
+lower part of its top plate, which is narrower than the rule. The strip now
+covers the whole plate. In the input pair the via stack from the 1.64 um
+neutralisation damper to the base bus was as narrow as the damper. Its
+TopMetal1 is now drawn at least 1.7 um wide. Both blocks then passed DRC
+and LVS.
