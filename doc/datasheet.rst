@@ -95,7 +95,8 @@ order on the ``.subckt`` line. Every supply pin takes the same rail.
      - pd
      - input
      - 0 or vccb
-     - power-down, high powers the amplifier down
+     - power-down, high powers the amplifier down. Hold pd high until the
+       reference current into iref has settled.
    * - 5
      - iref
      - input
@@ -576,9 +577,13 @@ PMOS feed opens while its shunt closes the fed node to ground. Each cascode
 base then rests at vccb through its upper resistor. On enable the bias is
 released before the stage-1 feed closes, and on power-down the feed opens
 before the bias is removed, so no HBT sees more than 1.5 V from collector to
-emitter in any state. XMhn, which holds the bleeder control pdh low while
-active, takes en, so it is off before the kick on power-down lifts pdh
-(``doc/notes.rst``, section 9.5).
+emitter in any state with the reference current present. XMhn, which holds
+the bleeder control pdh low while active, takes en, so it is off before the
+kick on power-down lifts pdh (``doc/notes.rst``, section 9.5).
+
+With pd low and no reference current the input pair carries no current and
+its collector-emitter voltage equals vcc1, which fails the 1.5 V rule above
+a 1.5 V supply, so pd must stay high until the reference has settled.
 
 The wakeup bench starts from the power-down operating point, enables the
 amplifier at 20 ns with a 0.1 ns edge on pd, holds it active for 1 us and

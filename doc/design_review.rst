@@ -37,10 +37,11 @@ the fix and the bench, row or test that covers it in this project.
      - At 1.6 V the input pair saw 1.6 V collector-emitter in power-down and
        above 1.5 V on both edges, and cascode midpoints floated.
      - high
-     - The rule holds in every state. The stage-1 feed is an sg13_hv PMOS
-       series switch with an NMOS shunt, sequenced bias before feed on
-       enable and feed before bias on power-down. Dividers open only their
-       low leg, so each cascode base rests at vccb.
+     - The rule holds in every state with the reference current present.
+       The stage-1 feed is an sg13_hv PMOS series switch with an NMOS
+       shunt, sequenced bias before feed on enable and feed before bias on
+       power-down. Dividers open only their low leg, so each cascode base
+       rests at vccb.
      - Rows ``vce_modes`` (``wakeup.vce_peak_v`` over every HBT for the whole
        run) and ``vce_swing`` (``compression.vce_peak_v``) at every corner.
    * - 3

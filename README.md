@@ -45,7 +45,7 @@ Every supply pin takes the same rail.
 |---|---|---|---|
 | rfin | input | 0 V DC | single-ended RF input, 50 ohm |
 | outp, outn | output | 0 V DC | differential RF output into 100 ohm |
-| pd | input | 0 or vccb | power-down, high powers the amplifier down |
+| pd | input | 0 or vccb | power-down, high powers the amplifier down. Hold pd high until the reference current into iref has settled. |
 | iref | input | about 0.86 V | PTAT reference sunk by the macro, 1 mA at 27 C |
 | vcc1, vcc2, vcc3 | supply | 1.4 to 1.6 V | input pair, gain stage, output stage |
 | vccb | supply | 1.4 to 1.6 V | bias generator and power-down control |
