@@ -2049,7 +2049,8 @@ caught at all five corners, with the ratio between 0.511 (ff_cold) and
 The locked vce_swing row holds the largest VCE at -22 dBm, where it is
 1.40 V at worst (ff_cold). ``make sweep`` shows that at tt the output
 stage's cascode devices pass 1.5 V between -16 and -15 dBm of input, about
-3 dB past the input P1dB, and reach 1.88 V at -4 dBm (doc/sweep.rst). The
+3 dB past the input P1dB, and reach 1.88 V at -4 dBm (``make sweep`` of
+2026-12-23 from 05:31 UTC, cascode stages on their schematics). The
 datasheet gives this as the largest input level for operation within
 1.5 V. The sweep ran at tt only, so the level at the other corners is not
 known.
@@ -2433,7 +2434,7 @@ An earlier drawing of the input pair with one Metal5 bus a side lumped
 34.8 ohm and read 64 % low at tt.
 
 12.5 First tuning on the whole extraction
-----------------------------------------
+-----------------------------------------
 
 The windings, their couplings, the output tuning capacitor, the
 neutralisation, its damping and the two collector loads were tuned on the

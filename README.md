@@ -53,7 +53,7 @@ Every supply pin takes the same rail.
 
 ## 3 Results
 
-The datasheet, with the figures at each corner and their curves, is [doc/datasheet.rst](doc/datasheet.rst).
+The datasheet, with the same run's figures and the operating limits, is [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below comes from the full sign-off run of 2026-12-23, `make
 signoff` from 15:51 to 16:16 UTC (`signoff run signoff/rodex.toml` at the
@@ -98,47 +98,29 @@ Each RF block's own configuration (`signoff run signoff/rodex_input.toml`,
 current row, the gain and output stages' on a resistive extraction. The
 input pair's row on that extraction reads 5.3 to 13.2 % against 6 %, a
 known limit of Magic's lumping listed as a tool item in `signoff/pending`,
-and 0.4 to 3.9 % on the capacitance-only one. Sections 12 and 13 of
+and 0.4 to 3.9 % on the capacitance-only one (a copy of that
+configuration without its parasitics key). Sections 12 and 13 of
 `doc/notes.rst` give the re-plan at 0.25 mA an emitter unit, the stability
 work on the whole extraction (base stoppers, split collector dampers, a
 damped output-balun tap) and the attempts at the open row.
 
-The datasheet's tables and curves in `doc/datasheet.rst`, the text and
-the curves below and `doc/sweep.rst` still come from the earlier sign-off
-run of 05:43 UTC, with the cascode stages on their schematics and the
-circuit before sections 12 and 13 of the notes. Their titles name that
-run; they have not been made again on the whole extraction.
-
-The sparam bench also prints figures that are not rows. At tt the gain peaks
-at 28.25 GHz (27.75 to 29 GHz over the samples), S21 is -5.1 dB at 48 GHz
-and -23.7 dB at 72 GHz, and the imbalance at the output-stage collectors
-reaches 0.33 dB over the 16 samples. The compression bench gives the
-output's third harmonic at -40 dBm as 85 to 97 dB under the fundamental, and
-the supply current at -22 dBm at most 6.1 % over its quiescent value
-(ss_cold). The corner crossings are in section 4 of `doc/notes.rst`.
+The benches also print figures that are not rows, and section 4 of the
+datasheet gives those that the same run recorded. The corner crossings of
+`benches/crossings.toml` have not been run on this circuit.
 
 The model bench fits the Verilog-A model `model/rodex.va` at each corner
-from runs of the blocks alone, and compares its S21 at 24 GHz with a
-whole-chain run that no fit uses. The same block runs give the stage current
+from runs of the blocks alone, and compares its S21 at 24 GHz, its S11 and
+its compression with whole-chain runs that no fit uses. The same block runs give the stage current
 ratios, and the planted mirror-ratio fault fails stage3_current_ratio in the
 full run. The pd rows come from the wakeup bench, which after the first
 power-down holds pd at half the supply for 1 us and then ramps it down and
 up over 1 us each.
 
-`make sweep` recorded the 24 GHz compression sweep on 2026-12-23 from 05:31
-to 05:51 UTC, the circuit at tt on the netlist above and the model at the
-five corners (`doc/sweep.rst` and `doc/compression.png`). The circuit's
-input P1dB in 1 dB steps is -18.58 dBm, its output P1dB -0.21 dBm and its
-saturated output power 7.50 dBm. Its largest HBT VCE passes 1.5 V between
--16 and -15 dBm of input, so the datasheet limits the input power to
--16 dBm at tt. `make views` writes a Touchstone file and a model card for
+The 24 GHz compression sweep (`make sweep`) and the curves (`make plots`,
+`make curves`) have not been run on this circuit. The input power limit of
+-16 dBm in section 3 of the datasheet, and the sweep that found it, are
+described there. `make views` writes a Touchstone file and a model card for
 each corner and the compiled model into `build/views`.
-
-The curves below are written by `make plots` (tools/plot_curves.py) from the
-tt runs of the sparam and noise benches, with the input pair and the bias
-generator extracted and the cascode stages on their schematics.
-
-![S21, S11 and noise figure at tt](doc/curves.png)
 
 The output imbalance is about 1e-5 dB because the coupled-inductor balun has
 no interwinding capacitance, so its grounded centre tap splits the secondary
@@ -154,8 +136,7 @@ together with ngspice 45, OpenVAF, Magic and the IHP SG13G2 kit under
 `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. Open items stand in `signoff/pending`. A row of a configuration there
 (NAME:CHECK:ITEM) turns its run into `SIGNOFF OPEN`, and the project's own
-items (the drawn cascodes not yet in the chain, the stretch noise figure)
-gate nothing but are printed by CI.
+item (the stretch noise figure) gates nothing but is printed by CI.
 
 Two commands do all the set-up:
 
@@ -164,11 +145,11 @@ make        # Python environment, then every bench at the typical corner
 make test   # what CI runs: pytest, then signoff run on each configuration
 ```
 
-`make plots` redraws `doc/curves.png` and `make curves` the datasheet's
+`make plots` draws `doc/curves.png` and `make curves` the datasheet's
 curves at the five corners. `make crossings` runs every bench once at the
 corner crossings of `benches/crossings.toml`, and `make sweep` the
 compression sweep of the chain at tt and of the model at the five corners
-(`benches/sweep.toml`, recorded in `doc/sweep.rst`), both outside CI.
+(`benches/sweep.toml`, described in `doc/sweep.rst`), both outside CI.
 `make views` writes, for a user's system simulation, the Touchstone file of
 the macro at every corner (`build/views/rodex_CORNER.s3p`), the model card
 of every corner (`build/views/rodex_CORNER.card`) and the compiled model
