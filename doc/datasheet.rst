@@ -175,8 +175,9 @@ ff_hot     ff       bcs                       1.6 V   125 C
 The characteristics are given in the following table. Every figure comes
 from the sign-off run of section 10, with all four blocks simulated from
 their extracted layouts (capacitance only). Typ is the tt corner, and Worst
-is the worst of the five corners, with the corner in parentheses. The run
-reports no other corner of a row. The last column names the bench.
+is the worst of the five corners, with the corner in parentheses. The
+figures recorded from the run give no other corner of a row. The last
+column names the bench.
 
 .. list-table::
    :header-rows: 1
@@ -580,8 +581,8 @@ rodex_bias extracted and the cascode stages on their schematics.
 
 The sign-off run on the whole extraction ended SIGNOFF OPEN, with 48 of 49
 spec items met and 3 of 3 planted faults caught, including the mirror-ratio
-fault, which fails stage3_current_ratio. Its report gives the tt figure and
-the worst corner or sample of each row. The input P1dB at ss_cold and
+fault, which fails stage3_current_ratio. The figures recorded from it are
+the tt figure and the worst corner or sample of each row. The input P1dB at ss_cold and
 ff_hot and the stage current ratio at -22 dBm in section 4 come from the
 same run's compression bench (``doc/notes.rst``, section 13.5).
 

@@ -110,9 +110,9 @@ datasheet gives those that the same run recorded. The corner crossings of
 
 The model bench fits the Verilog-A model `model/rodex.va` at each corner
 from runs of the blocks alone, and compares its S21 at 24 GHz, its S11 and
-its compression with whole-chain runs that no fit uses. The same block runs give the stage current
-ratios, and the planted mirror-ratio fault fails stage3_current_ratio in the
-full run. The pd rows come from the wakeup bench, which after the first
+its compression with whole-chain runs that no fit uses. The same block runs
+give the stage current ratios, and the planted mirror-ratio fault fails
+stage3_current_ratio in the full run. The pd rows come from the wakeup bench, which after the first
 power-down holds pd at half the supply for 1 us and then ramps it down and
 up over 1 us each.
 
